@@ -221,9 +221,11 @@ XNB6 B6 D6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * keeps the channel resistance low (Q of the varactor well above the tank's 13).
 XMVP VTUNE GVP VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
 XMVN VTUNE GVN VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
-* coupling MIMs 0.2 pF (11.5 um square), about 5x the varactor's largest C
-XCVP TP GVP cap_cmim w=11.5u l=11.5u
-XCVN TN GVN cap_cmim w=11.5u l=11.5u
+* coupling MIMs 0.2 pF (11.5 um square), about 5x the varactor's largest C; top plate (first
+* terminal) on the varactor's gate, bottom plate on the tank node, where its plate parasitic
+* (XPVP, XPVN) is one more fixed capacitance and not a divider loss before the varactor
+XCVP GVP TP cap_cmim w=11.5u l=11.5u
+XCVN GVN TN cap_cmim w=11.5u l=11.5u
 XPVP TP VSS cparasitic c=2f
 XPVN TN VSS cparasitic c=2f
 * gate DC to VG0 through 60 kOhm rppd (w 0.5 um, l 116 um: 232 squares): tau 60k x 0.25 pF

@@ -22,8 +22,10 @@
 
 * ---- input: C_b, R_b, M0, Cex
 * C_b: DC block between the RF pad and M0's gate (design review R1), 3.0 pF = 44.7 um square
-* at 1.5 fF/um2; with Cgs + Cex (0.8 pF) it sets lgate = 14.5 nH. Bottom plate on the pad side.
-XCB  G0 g cap_cmim w=44.7u l=44.7u
+* at 1.5 fF/um2; with Cgs + Cex (0.8 pF) it sets lgate = 14.5 nH. Top plate (first terminal) on
+* the gate, bottom plate (MINUS) on the pad side, so that its plate parasitic loads the 50 ohm
+* side and not the gate, and the substrate under it does not couple into M0's gate.
+XCB  g G0 cap_cmim w=44.7u l=44.7u
 XPCB G0 VSS cparasitic c=30f
 * R_b: 6.2 kOhm rppd from VB0 (260 ohm/sq, 23.7 squares plus two 35 ohm heads);
 * tau_G0 = R_b (C_b + Cgs + Cex) = 6.2k x 3.8 pF = 23.6 ns, under the 25 ns budget; 6.2 kOhm is
@@ -51,11 +53,15 @@ XCC3 G3 TP cap_cmim w=28.3u l=28.3u
 XCC4 G4 TN cap_cmim w=28.3u l=28.3u
 XPC3 TP VSS cparasitic c=12f
 XPC4 TN VSS cparasitic c=12f
-* gate bias from VB3: 20 kOhm rppd (w 0.5 um, 76 squares): loads each tank node by about
-* 0.7/20k = 35 uS (the tank's own 1.56 mS at Q 13); tau 20k x 1.4 pF = 28 ns.
+* gate bias from VB3: 5 kOhm rppd (w 0.5 um, 19 squares plus two 35 ohm heads). Its size is a
+* three-way trade: settling after an amplitude step, tau = 5k x 1.4 pF = 7 ns (20 kOhm gave
+* 28 ns and set the tank bench's holds); its noise, 4kTR of 5 kOhm moves M3-M4's switching
+* instants 4x less in power than 20 kOhm did (design review C2); its loss, the gate swings 0.84
+* of the tank, so each side is loaded by 0.84^2/5k = 140 uS against the tank's own 1.56 mS,
+* which also trims the amplitude that the constant-gm bias spreads over the corners.
 * At the balanced point (tt) VB3 = 1.0 V puts X at 0.454 V: M3's Vds - Vdsat is 60 mV.
-XR3  VB3 G3 VSS rppd w=0.5u l=38.6u
-XR4  VB3 G4 VSS rppd w=0.5u l=38.6u
+XR3  VB3 G3 VSS rppd w=0.5u l=9.5u
+XR4  VB3 G4 VSS rppd w=0.5u l=9.5u
 
 * ---- cross-coupled pair M1-M2: sources at IFP/IFN, drains at TP/TN, gates on the other node.
 * 48 fingers of 4 um (shared size): 1.0 mA each is 5.2 uA/um, near weak inversion
