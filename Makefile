@@ -4,6 +4,8 @@
 #   make test              measurement tests (pytest), then `signoff run` on each configuration
 #   make gmid              gm/ID tables and thresholds in build/gmid (generated, not committed)
 #   make bench BENCH=vgstab CORNER=tt   one sign-off bench at one corner
+#   make crossed           each block's shortest bench at the crossed corners (outside sign-off):
+#                          build/crossed/BENCH.log, one bench at a time over JOBS cores
 CORNER ?= tt
 SEED ?= 1
 BENCH ?= vgstab
@@ -11,7 +13,16 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: sim trim test pytest signoff gmid bench clean
+CROSSED_CORNERS := x_ss_hv_cold x_ff_lv_hot x_ff_lv_cold x_ss_bcs_cold x_ff_wcs_hot x_sf x_fs
+# lmv: the channel (the trim, then the long run); bank: the tank bench; vgamp: vgstab; bias and
+# start-up: the startup bench; the whole channel's operating point: headroom
+CROSSED_BENCHES := vgstab startup headroom tank channel
+CROSSED_SAMPLES := 2
+JOBS ?= 4
+comma := ,
+space := $(empty) $(empty)
+
+.PHONY: sim trim test pytest signoff gmid bench clean crossed
 
 sim:
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
@@ -21,6 +32,14 @@ trim:
 
 bench:
 	signoff sim signoff/ramlmv.toml $(BENCH) --corner $(CORNER)
+
+crossed:
+	@mkdir -p build/crossed; for b in $(CROSSED_BENCHES); do \
+	  echo "== crossed: $$b at $(CROSSED_CORNERS)"; \
+	  signoff sim crossed/ramlmv_crossed.toml $$b --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \
+	    --samples $(CROSSED_SAMPLES) -j $(JOBS) --out build/crossed/$$b > build/crossed/$$b.log 2>&1 \
+	    || echo "   $$b: signoff sim exited non-zero"; \
+	  grep -E "^$$b |rror|fail" build/crossed/$$b.log || true; done
 
 gmid: build/gmid/vth.txt
 

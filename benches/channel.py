@@ -5,22 +5,26 @@ One corner and one mismatch sample a call, through $SIGNOFF_HEADER and $SIGNOFF_
 $SIGNOFF_DIR. Two ngspice runs, each on one thread:
 
 1. Trim, one short run after a single start-up (design review R5, R10): supply ramp 0-100 ns,
-   code 64; LO by zero crossings of LOP-LON once the amplitude has settled, and the IF at the
-   output (searched within 1.5 MHz of |RF - LO|); a second code chosen from that LO to land
-   about 8 MHz below 1571 MHz (low side, IF in band), switched in the same run; LO and IF again;
-   the side from the IF change, cross-checked against the zero-crossing LO; 1/f^2 solved for
-   the code; then the solved code switched in and its LO checked, moving the written code by a
-   code where the LO misses 1571 MHz by more than half a step. A disagreement, a dead
-   oscillator, a miss of more than two steps or a code outside 0-127 fails with no code
-   written.
+   code 64; the run goes on until the LO has settled (settle_lo: its halves over 40 ns agree
+   within 100 kHz, checked every 20 ns from 150 ns after the ramp); LO by zero crossings of
+   LOP-LON and the IF at the output (searched within 1.5 MHz of |RF - LO|) over 200 ns from the
+   settled LO's window on; a second code chosen from that LO to land about 8 MHz below 1571 MHz
+   (low side, IF in band), switched in within the same run by altering the code pins; after
+   40 ns, LO and IF again over 200 ns; the side from the IF change, cross-checked against the
+   zero-crossing LO; 1/f^2 solved for the code; then the solved code switched in and its LO
+   checked over 60 ns after 40 ns, moving the written code by a code where the LO misses
+   1571 MHz by more than half a step. A disagreement, a dead oscillator, a miss of more than two
+   steps or a code outside 0-127 fails with no code written.
 2. The long run at that code from a 100 ns supply ramp with a -70 dBm tone at 1575.42 MHz from
-   50 ohm: the oscillation's settling, then 100 ns of IF settling, then a least-squares fit over
-   one period of the measured IF of DC, drift and cos/sin at LO (refined), RF and IF (R4): of the
-   differential output, and of the voltage and current at RFIN for S11 from incident and
+   50 ohm: the oscillation's settling (osc_settle_ns) and the LO's (settle_lo, as above), then a
+   least-squares fit, from 100 ns after the oscillation settled and never before the LO did,
+   over one period of the measured IF, of DC, drift and cos/sin at LO (refined), RF and IF (R4):
+   of the differential output, and of the voltage and current at RFIN for S11 from incident and
    reflected waves. A residual above 10% of the IF fails the run.
 
 Prints (name = number): code, lo_mhz, lo_error_mhz, osc_settle_ns, conv_gain_db, s11_db,
-power_mw, if_cm_v, amp_v, and the trim's figures. Exits non-zero when a simulation or a
+power_mw, if_cm_v, amp_v, the trim's figures, and each run's cost: simulated ns, ngspice time
+points (trim_steps, long_steps) and CPU seconds (trim_cpu_s, long_cpu_s). Exits non-zero when a simulation or a
 measurement fails.
 """
 import os
@@ -32,7 +36,7 @@ sys.path.insert(0, ROOT)
 
 from ramlmv import measure as m          # noqa: E402
 from ramlmv import raw                   # noqa: E402
-from ramlmv.bench import (DEVICE_NODES, SAVES, T_RAMP, Z0, code_bits, cpu_children,  # noqa: E402
+from ramlmv.bench import (DEVICE_NODES, FAR, SAVES, T_RAMP, Z0, code_bits, cpu_children,  # noqa: E402
                           device_voltages, env, pwl_text, read_raw, resume, steps_pwl, tran,
                           write_deck)
 from ramlmv.ngpipe import NgPipe, SimError  # noqa: E402
@@ -40,16 +44,30 @@ from ramlmv.ngpipe import NgPipe, SimError  # noqa: E402
 OSC_BUDGET = 300e-9      # osc_settle row
 IF_SETTLE = 100e-9       # after the oscillation settles (specification)
 TONE_DBM = -70.0         # available power of the RF source
-DT = 10e-12              # uniform grid for the fits; also the simulator's largest step
-CODE_FIRST = 64          # the nominal code of the trim's first measurement
-# trim windows: the first code is measured once the oscillation has settled (the start-up
-# budget, 300 ns, less the 100 ns of its LO window); each later code after 60 ns of settling
-# (the bank's 5 tau is 40 ns); LO and IF over 200 ns, about two periods of the second code's IF;
-# the solved code's LO over 100 ns
-TRIM_T1 = 450e-9
-TRIM_SETTLE = 60e-9
+DT = 10e-12              # uniform grid for the fits
+# The trim's first code: the bank's middle. Its IF and the second code's (which aims SECOND_BELOW
+# under 1571 MHz, low side, IF about 12 MHz) must lie under the amplifier's IF pole (Rf Cf, 20-30
+# MHz) to be found, and each IF window must hold at least one period of the band searched, with
+# the LO's and the IF nodes' re-settling after a code switch a small part of it: TRIM_WIN =
+# 200 ns (100 ns windows found no IF, at 10 to 23 MHz: design notes, channel 7).
+CODE_FIRST = 64
+SECOND_BELOW = 8e6
+# Settled LO: the start-up carries the LO for about 200 ns after the ramp (M0's gate network,
+# R_b into C_b + Cgs + Cex, 24 ns, sets M0's current, the amplitude and so the LO). Each run goes
+# on in steps of EXTEND until the LO's two halves over the last LO_WIN agree within LO_HALVES,
+# at most SETTLE_TRIES times. The -70 dBm tone pulls the LO at the IF rate by tens of kHz
+# (design notes, channel 1), so LO_HALVES is 100 kHz, not the tank bench's 20 kHz.
+FIRST_MIN = 150e-9       # from the ramp's end: the earliest the oscillation has grown (osc_settle)
+LO_WIN = 40e-9
+LO_HALVES = 100e3
+EXTEND = 20e-9
+SETTLE_TRIES = 15        # up to 280 ns past FIRST_MIN
+# trim windows: LO and IF at the first two codes over TRIM_WIN (above), the second after a switch held first for 5
+# time constants of the slowest node that moves the LO (the lmv cell's M3-M4 gate feed, 7 ns,
+# and the bank's nodes, at most 8 ns); the solved code's LO over TRIM_CHECK
+TRIM_SETTLE = 40e-9
 TRIM_WIN = 200e-9
-TRIM_CHECK = 100e-9
+TRIM_CHECK = 60e-9
 # the amplifier's input-pair tail (vgamp stays a schematic: its device is probed by name), R3
 TAIL_DEV = "@n.xdut.xvg.xcore.xmt.nsg13_lv_nmos"
 TAIL = [f"{TAIL_DEV}[vds]", f"{TAIL_DEV}[vdss]"]
@@ -67,38 +85,69 @@ def if_freq(t, v, t0, t1, f_lo, band=1.5e6):
     return m.tone_freq(tu, y, fmin, min(80e6, expect + band))
 
 
+def settle_lo(ng, rawf, t_first):
+    """Run to t_first, then on in steps of EXTEND until the LO's halves over the last LO_WIN agree
+    within LO_HALVES (at most SETTLE_TRIES runs); the time reached. The LO's traces and the
+    channel's saved nodes are left in rawf. A dead oscillator, or one not settled by then,
+    raises MeasureError."""
+    t_end, last = t_first, None
+    for k in range(SETTLE_TRIES):
+        if k == 0:
+            tran(ng, t_end)
+        else:
+            resume(ng, t_end)
+        ng.cmd(f"write {rawf} " + " ".join(SAVES))
+        t, v = read_raw(rawf)
+        try:
+            m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t_end - LO_WIN, t_end, halves_hz=LO_HALVES)
+            return t_end
+        except m.MeasureError as e:
+            last = e
+            t_end += EXTEND
+    raise m.MeasureError(f"the LO had not settled {(t_end - EXTEND - T_RAMP) * 1e9:.0f} ns after the ramp: {last}")
+
+
 def trim(work, vdd):
-    """The trim in one run after a single start-up: LO and IF at CODE_FIRST, then at a second
-    code chosen from them, the side check, the 1/f^2 solve, and a check at the solved code."""
+    """The trim in one run after a single start-up: LO and IF at CODE_FIRST once the LO has
+    settled, then at a second code chosen from them, the side check, the 1/f^2 solve, and a
+    check at the solved code."""
     deck = os.path.join(work, "trim.sp")
-    t_sw2 = TRIM_T1 + 2e-9
-    t2 = t_sw2 + TRIM_SETTLE + TRIM_WIN
-    t_sw3 = t2 + 2e-9
-    t3 = t_sw3 + TRIM_SETTLE + TRIM_CHECK
-    # the code pins hold CODE_FIRST across both switching times until the codes are altered in
-    write_deck(deck, vdd, [CODE_FIRST] * 3, [t_sw2, t_sw3], tone_dbm=TONE_DBM)
+    # the code pins hold CODE_FIRST until the codes are altered in, with their switching times
+    write_deck(deck, vdd, [CODE_FIRST] * 3, [FAR, FAR + 1e-6], tone_dbm=TONE_DBM)
+    codes, times = [CODE_FIRST], []
 
     def lo(t, v, t0, t1):
         # no halves test here: the RF tone pulls the LO at the IF rate (tens of kHz), and a
         # window of one or two IF periods averages that out; the tank bench has the test (R6)
         return m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t0, t1)[0]
 
-    def set_codes(ng, codes):
+    def switch_and_hold(ng, code, t_now, window, name):
+        """Switch to `code` 1 ns after t_now, hold TRIM_SETTLE plus `window`; the traces."""
+        codes.append(code)
+        times.append(t_now + 1e-9)
+        levels = codes + [code] * (3 - len(codes))
+        park = [FAR + k * 1e-6 for k in range(2 - len(times))]
         for k in range(7):
-            pts = steps_pwl(code_bits(codes, k, vdd), [t_sw2, t_sw3])
+            pts = steps_pwl(code_bits(levels, k, vdd), times + park)
             ng.cmd(f"alter @vd{k}[pwl] = [ {pwl_text(pts)} ]")
+        t_end = times[-1] + TRIM_SETTLE + window
+        resume(ng, t_end)
+        ng.cmd(f"write {work}/{name}.raw " + " ".join(SAVES))
+        t, v = read_raw(os.path.join(work, f"{name}.raw"))
+        return t_end, t, v
 
     with NgPipe(deck, work, os.path.join(work, "trim.log")) as ng:
-        tran(ng, TRIM_T1, DT)
+        t_lo = settle_lo(ng, os.path.join(work, "trim1.raw"), T_RAMP + FIRST_MIN)
+        # the first code's IF over TRIM_WIN from the LO's settled window on (before it, the
+        # start-up sweeps the IF across the band and smears the fit)
+        t1 = t_lo - LO_WIN + TRIM_WIN
+        resume(ng, t1)
         ng.cmd(f"write {work}/trim1.raw " + " ".join(SAVES))
         t, v = read_raw(os.path.join(work, "trim1.raw"))
-        f1 = lo(t, v, TRIM_T1 - 100e-9, TRIM_T1)
-        if1 = if_freq(t, v["v(outp)"] - v["v(outn)"], TRIM_T1 - TRIM_WIN, TRIM_T1, f1)
-        c2 = m.second_code(CODE_FIRST, f1)
-        set_codes(ng, [CODE_FIRST, c2, c2])
-        resume(ng, t2)
-        ng.cmd(f"write {work}/trim2.raw " + " ".join(SAVES))
-        t, v = read_raw(os.path.join(work, "trim2.raw"))
+        f1 = lo(t, v, t1 - TRIM_WIN, t1)
+        if1 = if_freq(t, v["v(outp)"] - v["v(outn)"], t1 - TRIM_WIN, t1, f1)
+        c2 = m.second_code(CODE_FIRST, f1, below=SECOND_BELOW)
+        t2, t, v = switch_and_hold(ng, c2, t1, TRIM_WIN, "trim2")
         f2 = lo(t, v, t2 - TRIM_WIN, t2)
         if2 = if_freq(t, v["v(outp)"] - v["v(outn)"], t2 - TRIM_WIN, t2, f2)
         if if2 is None:
@@ -107,15 +156,14 @@ def trim(work, vdd):
         m.check_side(f1, s1, if1)
         m.check_side(f2, s2, if2)
         c3, c_exact = m.trim_solve(CODE_FIRST, f1, c2, f2)
-        set_codes(ng, [CODE_FIRST, c2, c3])
-        resume(ng, t3)
-        ng.cmd(f"write {work}/trim3.raw " + " ".join(SAVES))
-    t, v = read_raw(os.path.join(work, "trim3.raw"))
+        t3, t, v = switch_and_hold(ng, c3, t2, TRIM_CHECK, "trim3")
+        st = ng.stats()
     f3 = lo(t, v, t3 - TRIM_CHECK, t3)
     # the LO's mean fall per code between the two measured codes
     code = m.final_code(c3, f3, abs(f1 - f2) / abs(c2 - CODE_FIRST))
     fig = dict(trim_lo1_mhz=f1 / 1e6, trim_code2=c2, trim_lo2_mhz=f2 / 1e6, trim_if2_mhz=if2 / 1e6,
-               trim_code_exact=c_exact, trim_code3=c3, trim_lo3_mhz=f3 / 1e6)
+               trim_code_exact=c_exact, trim_code3=c3, trim_lo3_mhz=f3 / 1e6,
+               trim_first_ns=(t_lo - T_RAMP) * 1e9, trim_sim_ns=t3 * 1e9, trim_steps=st["steps"])
     if if1 is not None:
         fig["trim_if1_mhz"] = if1 / 1e6
     return code, fig
@@ -126,30 +174,26 @@ def long_run(work, vdd, code):
     write_deck(deck, vdd, [code], tone_dbm=TONE_DBM, extra_saves=TAIL)
     rawf = os.path.join(work, "long.raw")
     with NgPipe(deck, work, os.path.join(work, "long.log")) as ng:
-        t_a = T_RAMP + OSC_BUDGET
-        tran(ng, t_a, DT)
-        for _ in range(3):
-            ng.cmd(f"write {rawf} " + " ".join(SAVES))
-            t, v = read_raw(rawf)
-            f_lo, _, _ = m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t_a - 50e-9, t_a)
-            try:
-                ts = m.settle_time(t, v["v(lop)"], v["v(lon)"], T_RAMP, t_a - 30e-9)
-                break
-            except m.MeasureError:
-                t_a += 200e-9  # still growing: the row will fail, the other figures still count
-                resume(ng, t_a)
-        else:
-            raise m.MeasureError("the oscillation had not settled 700 ns after the ramp")
+        t_lo = settle_lo(ng, rawf, T_RAMP + FIRST_MIN)
+        t, v = read_raw(rawf)
+        try:
+            ts = m.settle_time(t, v["v(lop)"], v["v(lon)"], T_RAMP, t_lo - LO_WIN)
+        except m.MeasureError as e:
+            raise m.MeasureError(f"the oscillation had not settled by {t_lo * 1e9:.0f} ns: {e}")
+        f_lo, _, _ = m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t_lo - LO_WIN, t_lo)
         f_if = m.F_RF - f_lo
         if f_if < 1e6:
             raise m.MeasureError(f"LO {f_lo / 1e6:.3f} MHz leaves no IF to fit")
-        t0 = max(T_RAMP + ts, 0) + IF_SETTLE
-        t0 = max(t0, t_a - 50e-9)   # the fit window starts after the LO was checked
+        # 100 ns of IF settling after the oscillation settles, and never before the LO settled
+        t0 = max(T_RAMP + ts + IF_SETTLE, t_lo)
         t1 = t0 + 1.0 / f_if
         resume(ng, t1 + 1e-9)
         ng.cmd(f"write {rawf} " + " ".join(SAVES + DEVICE_NODES + TAIL))
+        st = ng.stats()
     t, v = read_raw(rawf, SAVES + DEVICE_NODES + TAIL)
-    return analyse_long(t, v, t0, t1)
+    fig = analyse_long(t, v, t0, t1)
+    fig.update(long_sim_ns=(t1 + 1e-9) * 1e9, long_steps=st["steps"])
+    return fig
 
 
 def analyse_long(t, v, t0, t1):
@@ -179,12 +223,13 @@ def analyse_long(t, v, t0, t1):
     power = float(np.mean(vd * (vs - vd)))  # 1 ohm feed
     _, ip = m.window(t, v["v(xdut.ifp)"], t0, t1, DT)
     _, inn = m.window(t, v["v(xdut.ifn)"], t0, t1, DT)
-    vmax, which = device_voltages(t, v, t0, t1)
+    (vmax, which), (vmax_b, which_b) = device_voltages(t, v, t0, t1)
     k = (t >= t0) & (t <= t1)
     tail_margin = float(np.min(v[TAIL[0]][k] - v[TAIL[1]][k]))
-    print(f"channel: largest device voltage {vmax:.3f} V, {which}", file=sys.stderr)
+    print(f"channel: largest device voltage {vmax:.3f} V, {which}; to the bulk {vmax_b:.3f} V, {which_b}",
+          file=sys.stderr)
     return {
-        "vmax_dev_v": vmax,
+        "vmax_dev_v": vmax, "vmax_bulk_v": vmax_b,
         "tail_margin_mv": tail_margin * 1e3,
         "lo_mhz": f_lo / 1e6, "lo_error_mhz": abs(f_lo - m.F_LO) / 1e6, "osc_settle_ns": ts * 1e9,
         "conv_gain_db": gain_db, "s11_db": s11_db, "power_mw": power * 1e3,
@@ -200,11 +245,11 @@ def standalone(corner, seed):
     work = os.path.join(ROOT, "build", "trim", f"{corner}_s{seed}")
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "header.spice"), "w") as f:
-        f.write(sim.header(corner, seed) + ".option method=gear reltol=1e-4\n")
+        f.write(sim.header(corner, seed) + f".option {sim.spice_options()}\n")
     with open(os.path.join(work, "cells.spice"), "w") as f:
         f.write("".join(f".include {ROOT}/cells/{c}.sp\n" for c in sim.CELLS))
     sim.write_spiceinit(work)
-    os.environ.update(SIGNOFF_DIR=work, SIGNOFF_VDD=str(sim.CORNERS[corner][1]),
+    os.environ.update(SIGNOFF_DIR=work, SIGNOFF_VDD=str(sim.ALL_CORNERS[corner]["vdd"]),
                       SIGNOFF_HEADER=os.path.join(work, "header.spice"),
                       SIGNOFF_NETLIST=os.path.join(work, "cells.spice"),
                       SPICE_USERINIT_DIR=work)

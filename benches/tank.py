@@ -2,13 +2,22 @@
 """Tank bench of ramlmv (sign-off bench 'tank', a command): the bank's range, steps and VTUNE.
 
 One corner and one mismatch sample a call, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR. Two ngspice runs of the whole channel (no RF tone), each from a 100 ns supply
-ramp, step D6:0 through code 0, the one-hot codes, 127 and 63, each held five time constants of
-the slowest bank node plus 40 ns of measurement (design review R6 asks for at least 20 ns; 20 ns
-halves keep the simulator's timing noise under the 20 kHz test); the LO is taken by zero
-crossings of LOP-LON over those 40 ns, its two halves agreeing within 20 kHz, with at least
-0.3 V per side. Then, at code 63, VTUNE steps from vdd/2 to 0.2 V and to 1.0 V, each held five
-time constants of the varactor's gate feed plus the same 40 ns.
+$SIGNOFF_DIR. One ngspice run of the whole channel (no RF tone) from a 100 ns supply ramp, held
+in ngspice's pipe mode so that each code is switched in (by altering the code pins' PWL) as soon
+as the one before it has been measured:
+
+- the first code (0) is measured once the start-up has settled: from FIRST_MIN after the ramp,
+  every EXTEND until its LO passes the measurement below, at most FIRST_TRIES times;
+- every later code (the one-hot codes, 127, then 63) is held HOLD = 5 time constants of the
+  slowest node that moves the LO after a code step, plus the MEAS window (design review R6 asks
+  for at least 20 ns), and its hold is extended by EXTEND, at most EXTENSIONS times, while the
+  measurement does not pass;
+- then, at code 63, VTUNE steps from vdd/2 to 0.2 V and to 1.0 V, each held VT_HOLD (5 time
+  constants of the varactor's gate feed plus MEAS), extended likewise.
+
+The measurement: LO by zero crossings of LOP-LON over the last MEAS of the hold, its two halves
+agreeing within 20 kHz (R6), at least 0.3 V per side (R7). A code that never passes leaves its
+figures unprinted, so that its rows fail, and the reason goes to the log.
 
 From the ten codes, 1/f^2 = u0 + S + kappa S^2, with S the sum of the set bits' weights, is
 fitted by least squares (an offset, seven weights and the channel's curvature: ramlmv/tankfit.py),
@@ -19,11 +28,11 @@ Prints: fmax_mhz (code 0), fmin_mhz (code 127), step_mhz (largest step of the 12
 c0_ff and lsb_ff (per side, from the 5 nH tank), dnl_<k> at each carry (in LSB), the fit's
 largest misfit, lo_vtune_lo_mhz / lo_vtune_hi_mhz (LO shift at 0.2 V and 1.0 V from vdd/2),
 vtune_shift_min_mhz (the smaller of the two shifts, each counted in the direction of tuning, so
-a one-sided or dead varactor gives a small or negative figure) and vtune_sign (+1 if LO rises
-with VTUNE). Each figure is printed only from the measurements it rests on (fmax: code 0; fmin:
-code 127; steps, C0, LSB, DNL: all ten codes; VTUNE: code 63 and both levels), so a code whose
-LO fails the floor or the halves test leaves its figures unprinted, and their rows fail, while
-the others are judged; the reasons go to the log. Exits non-zero when a simulation fails.
+a one-sided or dead varactor gives a small or negative figure), vtune_sign (+1 if LO rises
+with VTUNE), and the run's cost: simulated ns, ngspice time points and CPU seconds, and the
+number of hold extensions. Each figure is printed only from the measurements it rests on (fmax:
+code 0; fmin: code 127; steps, C0, LSB, DNL: all ten codes; VTUNE: code 63 and both levels).
+Exits non-zero when a simulation fails.
 """
 import os
 import sys
@@ -36,88 +45,113 @@ sys.path.insert(0, ROOT)
 from ramlmv import measure as m          # noqa: E402
 from ramlmv import raw                   # noqa: E402
 from ramlmv import tankfit               # noqa: E402
-from ramlmv.bench import T_RAMP, cpu_children, env, read_raw, tran, write_deck  # noqa: E402
+from ramlmv.bench import (FAR, T_RAMP, code_bits, cpu_children,  # noqa: E402
+                          device_voltages, env, pwl_text, read_raw, resume, steps_pwl, tran,
+                          write_deck, WATCH_NODES)
 from ramlmv.ngpipe import NgPipe, SimError  # noqa: E402
 
 L_TANK = 5e-9
 MEAS = 40e-9             # LO window at the end of each hold: halves of 20 ns keep the numerical
                          # timing noise of the zero crossings (about 0.1 ps) under 20 kHz
-# The slowest node that moves the LO after a code step is not in the bank (its nodes settle with
-# tau at most 3.3 ns) but the lmv cell's M3-M4 gate feed (20 kOhm into 1.4 pF, 28 ns), which
-# re-settles when a code step changes the amplitude: at ss_cold even the steps to codes 8 and 16
-# drift 15-30 kHz in 20 ns after 5 x 8 ns. Every code is held 5 x 24 ns plus the window.
-TAU_SLOW = 24e-9
-T_FIRST = T_RAMP + 500e-9  # the first code waits out the start-up and the bias (ss_cold)
-# two runs; 63 last: VTUNE then steps at mid-code
-RUNS = [[0, 1, 2, 4, 8, 16], [32, 64, 127, 63]]
-HOLDS = [5 * TAU_SLOW + MEAS, 5 * TAU_SLOW + MEAS]
-CODES = RUNS[0] + RUNS[1]
-TAU_VT = 30e-9           # varactor gate feed (60 kOhm rppd into 0.2 pF) behind VTUNE's 10 kOhm, and
-                         # the amplitude's re-settling through the lmv cell's gate feed (28 ns)
+# The slowest nodes that move the LO after a code step: the lmv cell's M3-M4 gate feed (5 kOhm
+# into 1.4 pF, 7 ns), which re-settles when a step changes the amplitude, and the bank's bit
+# nodes (tau at most 8 ns by design, benches/bank_ac.sp). Every code is held 5 x 8 ns plus MEAS.
+TAU_SLOW = 8e-9
+HOLD = 5 * TAU_SLOW + MEAS
+# The first code waits out the start-up: the supply ramp, the oscillation's growth and M0's gate
+# network (R_b into C_b + Cgs + Cex, 24 ns), which carries M0's current, the amplitude and so the
+# LO for about 200 ns after the ramp. It is first measured FIRST_MIN after the ramp's end.
+FIRST_MIN = 200e-9
+FIRST_TRIES = 12         # then every EXTEND: up to 220 ns more
+EXTEND = 20e-9
+EXTENSIONS = 4           # a later code's hold is extended at most this many times
+# varactor gate feed (60 kOhm rppd into about 0.25 pF: 15 ns) behind VTUNE's 10 kOhm
+TAU_VT = 15e-9
 VT_HOLD = 5 * TAU_VT + MEAS
-DT = 10e-12
+CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 63]    # 63 last: VTUNE then steps at mid-code
 CARRIES = [1, 3, 7, 15, 31, 63]   # code before each carry
 
 
-def schedule(codes, hold):
-    """Start of each code (after the first) and the end of each one's measurement window."""
-    starts, ends = [], [T_FIRST]
-    t = T_FIRST
-    for _ in codes[1:]:
-        starts.append(t)
-        t += hold
-        ends.append(t)
-    return starts, ends, t
+class Run:
+    """The one ngspice run, its switching times and the measurements taken so far."""
 
+    def __init__(self, work, vdd):
+        self.work, self.vdd = work, vdd
+        self.code_times = [FAR + k * 1e-6 for k in range(len(CODES) - 1)]
+        self.vt_levels = [vdd / 2, 0.2, 1.0]
+        self.vt_times = [FAR + 1e-4, FAR + 2e-4]
+        self.deck = os.path.join(work, "tank.sp")
+        write_deck(self.deck, vdd, CODES, self.code_times, vtune=self.vt_levels, vtune_times=self.vt_times)
+        self.rawf = os.path.join(work, "tank.raw")
+        self.errors = []
+        self.t = 0.0
 
-def run(work, vdd, k, codes, hold, vtune_steps):
-    """One ngspice run stepping `codes`; with vtune_steps, VTUNE then steps to 0.2 V and 1.0 V.
-    Returns the LO at each code and at each VTUNE level, None where that measurement failed
-    (with the reason in `errors`)."""
-    starts, ends, t_codes = schedule(codes, hold)
-    vt_levels, vt_times, t_end = [vdd / 2], [], t_codes
-    if vtune_steps:
-        vt_levels = [vdd / 2, 0.2, 1.0]
-        vt_times = [t_codes, t_codes + VT_HOLD]
-        t_end = t_codes + 2 * VT_HOLD
-    deck = os.path.join(work, f"tank{k}.sp")
-    write_deck(deck, vdd, codes, starts, vtune=vt_levels, vtune_times=vt_times)
-    rawf = os.path.join(work, f"tank{k}.raw")
-    with NgPipe(deck, work, os.path.join(work, f"tank{k}.log")) as ng:
-        tran(ng, t_end, DT)
-        ng.cmd(f"write {rawf} v(lop) v(lon) v(vtune)")
-    t, v = read_raw(rawf, ["v(lop)", "v(lon)", "v(vtune)"])
+    def lo_at(self, ng, t_end, tries, what):
+        """Run to t_end and measure; while the measurement fails, run EXTEND further, up to
+        `tries` measurements in all. Returns the LO and the number of extensions it took, or
+        None (reason logged) and tries - 1."""
+        last = None
+        for k in range(tries):
+            if self.t > 0:
+                resume(ng, t_end)
+            else:
+                tran(ng, t_end)
+            self.t = t_end
+            ng.cmd(f"write {self.rawf} v(lop) v(lon)")
+            t, v = read_raw(self.rawf, ["v(lop)", "v(lon)"])
+            try:
+                f = m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t_end - MEAS, t_end, halves_hz=20e3)[0]
+                return f, k
+            except m.MeasureError as e:
+                last = e
+                t_end += EXTEND
+        self.errors.append(f"{what}: {last} (after {tries} tries)")
+        return None, tries - 1
 
-    def lo(te, what):
-        try:
-            return m.lo_frequency(t, v["v(lop)"], v["v(lon)"], te - MEAS, te, halves_hz=20e3)[0]
-        except m.MeasureError as e:
-            errors.append(f"{what}: {e}")
-            return None
-    f = [lo(te, f"code {c}") for c, te in zip(codes, ends)]
-    f_vt = [lo(t_codes + (j + 1) * VT_HOLD, f"VTUNE {lv} V") for j, lv in enumerate(vt_levels[1:])]
-    return f, f_vt
+    def switch_code(self, ng, i):
+        """Switch from CODES[i-1] to CODES[i] 1 ns from now."""
+        self.code_times[i - 1] = self.t + 1e-9
+        for k in range(7):
+            pts = steps_pwl(code_bits(CODES, k, self.vdd), self.code_times)
+            ng.cmd(f"alter @vd{k}[pwl] = [ {pwl_text(pts)} ]")
 
-
-errors = []
+    def switch_vtune(self, ng, j):
+        self.vt_times[j] = self.t + 1e-9
+        ng.cmd(f"alter @vvt[pwl] = [ {pwl_text(steps_pwl(self.vt_levels, self.vt_times))} ]")
 
 
 def main():
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     c0 = cpu_children()
-    f, cpu = [], []
+    r = Run(work, vdd)
     try:
-        for k, codes in enumerate(RUNS):
-            fk, f_vt = run(work, vdd, k, codes, HOLDS[k], vtune_steps=(k == len(RUNS) - 1))
-            f += fk
-            cpu.append(cpu_children() - c0 - sum(cpu))
+        with NgPipe(r.deck, work, os.path.join(work, "tank.log")) as ng:
+            f0, _ = r.lo_at(ng, T_RAMP + FIRST_MIN, FIRST_TRIES, "code 0")
+            first_ns = (r.t - T_RAMP) * 1e9
+            f, ext = [f0], 0
+            for i in range(1, len(CODES)):
+                r.switch_code(ng, i)
+                fi, k = r.lo_at(ng, r.t + HOLD, EXTENSIONS + 1, f"code {CODES[i]}")
+                f.append(fi)
+                ext += k
+            f_vt = []
+            for j, lv in enumerate(r.vt_levels[1:]):
+                r.switch_vtune(ng, j)
+                fj, k = r.lo_at(ng, r.t + VT_HOLD, EXTENSIONS + 1, f"VTUNE {lv} V")
+                f_vt.append(fj)
+                ext += k
+            st = ng.stats()
+            watch = sorted({"v(lop)", "v(lon)"} | set(WATCH_NODES))
+            ng.cmd(f"write {r.rawf} " + " ".join(watch))
+        t, v = read_raw(r.rawf, watch)
+        # every watched device over every code and VTUNE level, from the first code's window on
+        (vmax, which), (vmax_b, which_b) = device_voltages(t, v, T_RAMP + first_ns * 1e-9 - MEAS, r.t)
     except (SimError, raw.RawError) as e:
         print(f"tank: failed: {e}", file=sys.stderr)
         sys.exit(1)
-    # Each figure is printed only from measurements that held (LO floor, halves within 20 kHz);
-    # a figure that is not printed fails its row. The reasons go to the log.
-    for e in errors:
+    cpu = cpu_children() - c0
+    for e in r.errors:
         print(f"tank: not measured: {e}", file=sys.stderr)
     lo = dict(zip(CODES, f))
     fig = {}
@@ -126,8 +160,8 @@ def main():
     if lo[127] is not None:
         fig["fmin_mhz"] = lo[127] / 1e6
     if all(x is not None for x in f):
-        r = tankfit.fit(CODES, np.array(f))
-        u0, w, misfit, fa = r["u0"], r["w"], r["misfit_hz"], r["f_all"]
+        fit = tankfit.fit(CODES, np.array(f))
+        u0, w, misfit, fa = fit["u0"], fit["w"], fit["misfit_hz"], fit["f_all"]
         steps = np.abs(np.diff(fa))
         lsb_u = w.sum() / 127.0
         k2 = (2 * np.pi) ** 2 * L_TANK
@@ -137,7 +171,7 @@ def main():
             "c0_ff": u0 / k2 * 1e15,
             "lsb_ff": lsb_u / k2 * 1e15,
             "fit_misfit_khz": misfit / 1e3,
-            "fit_curvature": r["kappa"] * w.sum(),
+            "fit_curvature": fit["kappa"] * w.sum(),
         })
         for c in CARRIES:
             du = tankfit.bits(c + 1) @ w - tankfit.bits(c) @ w
@@ -147,8 +181,10 @@ def main():
         sign = 1.0 if d_hi > d_lo else -1.0
         fig.update(lo_vtune_lo_mhz=d_lo, lo_vtune_hi_mhz=d_hi, vtune_sign=sign,
                    vtune_shift_min_mhz=min(sign * d_hi, -sign * d_lo))
-    for k, c in enumerate(cpu):
-        fig[f"cpu_run{k}_s"] = c
+    print(f"tank: largest device voltage {vmax:.3f} V, {which}; to the bulk {vmax_b:.3f} V, {which_b}",
+          file=sys.stderr)
+    fig.update(vmax_dev_v=vmax, vmax_bulk_v=vmax_b, sim_ns=r.t * 1e9, first_code_ns=first_ns, hold_extensions=ext, steps=st["steps"],
+               rejected_steps=st["rejected"], cpu_s=cpu)
     for k, val in fig.items():
         print(f"{k} = {val:.6g}")
 

@@ -10,24 +10,20 @@ import sys
 
 import numpy as np
 
+from ramlmv import devices
 from ramlmv import measure as m
 from ramlmv import raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 T_RAMP = 100e-9
 Z0 = 50.0
+FAR = 1e-3   # a code or VTUNE switching time not yet reached is parked here (keeps each PWL monotonic)
 SAVES = ["v(lop)", "v(lon)", "v(outp)", "v(outn)", "v(rfin)", "v(rfs)", "v(vdd)", "v(vsup)",
          "v(xdut.ifp)", "v(xdut.ifn)", "v(vtune)"]
-# terminals (drain, gate, source) of M0-M4 for the largest device voltage (design review R12);
-# lmv's inner nets x, g, g3, g4 are probed by name (labelled nets once the cell is drawn)
-DEVICES = {
-    "m0": ("v(xdut.xlmv.x)", "v(xdut.xlmv.g)", "v(xdut.s0)"),
-    "m1": ("v(lop)", "v(lon)", "v(xdut.ifp)"),
-    "m2": ("v(lon)", "v(lop)", "v(xdut.ifn)"),
-    "m3": ("v(xdut.ifp)", "v(xdut.xlmv.g3)", "v(xdut.xlmv.x)"),
-    "m4": ("v(xdut.ifn)", "v(xdut.xlmv.g4)", "v(xdut.xlmv.x)"),
-}
-DEVICE_NODES = sorted({n for d in DEVICES.values() for n in d} - set(SAVES))
+# every MOS on or coupled to the tank, read from the lmv and bank netlists (ramlmv/devices.py)
+WATCHED = devices.watched()
+WATCH_NODES = devices.probes(WATCHED)                    # every net the watch reads
+DEVICE_NODES = sorted(set(WATCH_NODES) - set(SAVES))     # those not already in SAVES
 
 
 def env(name):
@@ -38,7 +34,7 @@ def env(name):
 
 
 def pwl_text(points):
-    return " ".join(f"{p:.6g}" for p in points)
+    return " ".join(f"{p:.10g}" for p in points)
 
 
 def steps_pwl(levels, times, edge=1e-9):
@@ -96,9 +92,17 @@ def read_raw(path, names=SAVES):
     return p.scale, {n: p[key(n)].real for n in names}
 
 
-def tran(ng, t_stop, t_max):
+# The simulator's largest time step in every oscillator run (design review C8). With the
+# trapezoidal rule (signoff/ramlmv.toml [spice]) an LC oscillator runs slow by about (omega h)^2/12
+# for a step h, whatever the tolerance: at 4 ps that is 1.3e-4, 0.2 MHz at 1571 MHz, and the
+# steps are set by this ceiling, not by the error control, so the error is the same at every
+# corner. The runs against a tighter reference are in the design notes (channel, C8).
+TSTEP_MAX = 4e-12
+
+
+def tran(ng, t_stop):
     ng.cmd(f"stop when time > {t_stop:.6g}")
-    ng.cmd(f"tran {t_max:.3g} 5u 0 {t_max:.3g}")
+    ng.cmd(f"tran {TSTEP_MAX:.3g} 5u 0 {TSTEP_MAX:.3g}")
 
 
 def resume(ng, t_stop):
@@ -113,13 +117,6 @@ def cpu_children():
 
 
 def device_voltages(t, v, t0, t1):
-    """Largest |Vgs|, |Vgd| and |Vds| of M0-M4 between t0 and t1: (volts, 'device vXY')."""
-    k = (t >= t0) & (t <= t1)
-    worst = (0.0, "")
-    for name, (d, g, s) in DEVICES.items():
-        vd, vg, vs = v[d][k], v[g][k], v[s][k]
-        for label, x in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
-            peak = float(np.max(np.abs(x)))
-            if peak > worst[0]:
-                worst = (peak, f"{name} {label}")
-    return worst
+    """Largest |Vgs|, |Vgd|, |Vds| and largest |Vgb|, |Vdb|, |Vsb| of every watched MOS between
+    t0 and t1: ((volts, 'device vXY'), (volts, 'device vXY'))."""
+    return devices.largest(t, v, t0, t1, WATCHED)

@@ -44,6 +44,20 @@ class NgPipe:
                            + "; ".join(m.group(0).strip() for m in ERRORS.finditer(got))[:300])
         return got
 
+    def stats(self):
+        """The simulator's own count of the run so far: accepted and rejected time points and
+        its analysis time (rusage), as ints and seconds; a missing line raises SimError."""
+        got = self.cmd("rusage all")
+        out = {}
+        for key, pat in (("steps", r"Transient timepoints\s*=\s*(\d+)"),
+                         ("rejected", r"Rejected timepoints\s*=\s*(\d+)"),
+                         ("analysis_s", r"Total analysis time \(seconds\)\s*=\s*([\d.]+)")):
+            mt = re.search(pat, got)
+            if not mt:
+                raise SimError(f"rusage printed no '{key}' line")
+            out[key] = float(mt.group(1))
+        return out
+
     def close(self):
         try:
             if self.p.poll() is None:

@@ -14,33 +14,58 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 OSDI = os.path.join(os.path.dirname(MODELS), "osdi")
 CELLS = ["lmv", "bank", "vgamp", "bias", "startup"]
-# name: (process, vdd, temp, res/cap/hbt), as in the locked limits
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ"),
-    "ss_cold": ("ss", 1.14, -20, "wcs"),
-    "ss_hot": ("ss", 1.14, 85, "wcs"),
-    "ff_hot": ("ff", 1.26, 85, "bcs"),
-}
+LIMITS = os.path.join(ROOT, "signoff", "ramlmv.limits.toml")
+
+
+def corners_from_limits(path=LIMITS):
+    """The corners of a configuration (by default the specification's, from the locked limits):
+    name -> dict(process, vdd, temp, res, cap, hbt); passives are typical where a corner names
+    none."""
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    out = {}
+    for c in data.get("corner", []):
+        out[c["name"]] = dict(process=c["process"], vdd=float(c["vdd"]), temp=float(c["temp"]),
+                              res=c.get("res", "typ"), cap=c.get("cap", "typ"), hbt=c.get("hbt", "typ"))
+    if not out:
+        raise SystemExit(f"sim: no [[corner]] in {path}")
+    return out
+
+
+CORNERS = corners_from_limits()
+
+
+def spice_options(path=os.path.join(ROOT, "signoff", "ramlmv.toml")):
+    """The simulator options that sign-off gives every run ([spice] options), so that design
+    runs integrate as sign-off does."""
+    with open(path, "rb") as f:
+        return tomllib.load(f)["spice"]["options"]
+# The crossings that the specification's ranges allow beyond its four corners, for `make
+# crossed` (crossed/ramlmv_crossed.toml, outside sign-off)
+CROSSED = corners_from_limits(os.path.join(ROOT, "crossed", "ramlmv_crossed.toml"))
+ALL_CORNERS = {**CORNERS, **CROSSED}
 
 
 def header(corner, seed=None, temp=None):
-    process, vdd, t, rc = CORNERS[corner]
+    c = ALL_CORNERS[corner]
     mm = "_mismatch" if seed is not None else ""
+    dio = c["process"] if c["process"] in ("tt", "ss", "ff") else "tt"   # the kit has no sf/fs diode corner
     lines = [f"* run at {corner}" + (f", mismatch seed {seed}" if seed is not None else ""),
-             f".lib {MODELS}/cornerMOSlv.lib mos_{process}{mm}",
-             f".lib {MODELS}/cornerMOShv.lib mos_{process}{mm}",
-             f".lib {MODELS}/cornerRES.lib res_{rc}{mm}",
-             f".lib {MODELS}/cornerCAP.lib cap_{rc}{mm}",
-             f".lib {MODELS}/cornerHBT.lib hbt_{rc}{mm}",
-             f".lib {MODELS}/cornerDIO.lib dio_{process}",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}{mm}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}{mm}",
+             f".lib {MODELS}/cornerRES.lib res_{c['res']}{mm}",
+             f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}{mm}",
+             f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}{mm}",
+             f".lib {MODELS}/cornerDIO.lib dio_{dio}",
              f".option seed={seed if seed is not None else 1}",
-             f".temp {t if temp is None else temp}",
-             f".param vdd={vdd}"]
+             f".temp {c['temp'] if temp is None else temp}",
+             f".param vdd={c['vdd']}"]
     return "\n".join(lines) + "\n"
 
 
@@ -55,7 +80,7 @@ def write_spiceinit(rundir):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("deck")
-    ap.add_argument("--corner", default="tt", choices=CORNERS)
+    ap.add_argument("--corner", default="tt", choices=ALL_CORNERS)
     ap.add_argument("--seed", type=int)
     ap.add_argument("--temp", type=float)
     ap.add_argument("--dir")

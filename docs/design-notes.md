@@ -172,6 +172,52 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    and the long run use the same settings, so the written code is consistent with the run that
    measures it.
 
+5. **The simulator read the LO 1.8-2.1 MHz low (design review C8).** Scratch runs of the
+   whole channel at code 58, sample 1, 300 ns from the ramp, LO over 200-300 ns (the lmv cell
+   with its 5 kOhm gate feed; 2026-12-20, build/exp, not committed), against trap at reltol
+   3e-6 as the reference:
+
+   | setting | tt | ss_cold | ss_hot | ff_hot | time points per 300 ns |
+   |---|---|---|---|---|---|
+   | gear, reltol 1e-4, 10 ps ceiling (the first cut's) | -2.09 | | | | 54,299 (11,394 rejected) |
+   | gear, reltol 1e-5 | -0.37 | | | | 99,952 |
+   | trap, reltol 3e-5 | -0.41 | | | | 57,084 |
+   | trap, reltol 1e-5 | -0.14 | -0.16 | | | 76,031 (17,018 rejected) |
+   | trap, reltol 1e-4, 5 ps ceiling | -0.27 | | | | 60,235 |
+   | trap, reltol 1e-4, 4 ps ceiling (taken) | -0.139 | -0.099 | -0.122 | -0.132 | 75,068 (41 rejected) |
+   | reference: trap, reltol 3e-6 (MHz) | 1579.369 | 1594.062 | 1553.540 | 1571.818 | 102,434 |
+
+   Figures in MHz from the reference. Cause: the integration's own phase error; the trapezoidal
+   rule runs an LC oscillator slow by (omega h)^2/12 for a step h, gear by more. Fix: trap with
+   a 4 ps step ceiling (ramlmv/bench.py, TSTEP_MAX; signoff/ramlmv.toml [spice]), where the
+   ceiling, not the error control, sets the steps, so the error is the same at every corner:
+   about 0.1-0.14 MHz from the reference, which itself sits about 0.05 MHz low (its distance
+   from the reltol 1e-5 run scales with the tolerance), so at most about 0.2 MHz from a
+   converged run, within the 0.3 MHz that the architecture allows. It costs about 40% more time
+   points per simulated ns than the first cut's gear; the cost is taken back in the simulated
+   ns (notes 6 and 7). KLU (`.options klu`) changed nothing (101 s against 96 s for the same
+   run): 88% of the run's time is the devices' evaluation (the PSP MOS, about 6 us each per
+   iteration against under 1 us for an rppd and 0.03 us for a MIM), not the matrix.
+6. **The LO still moved 0.7 MHz per 25 ns 150 ns after the ramp at tt, 2 MHz at ss_cold.**
+   Same scratch runs, LO in 25 ns windows: at tt 1611, 1588, 1581, 1579, 1578.3 MHz from 150 to
+   275 ns, settled (within 10 kHz) from about 300 ns; at ss_cold the oscillation starts about
+   60 ns after the ramp and the LO settles from about 350 ns. Cause: M0's gate network (R_b into
+   C_b + Cgs + Cex, 24 ns), which starts from 0.06 V (ss_cold) to 0.32 V (tt) at the ramp's end
+   against 0.55-0.60 V and carries M0's current, the amplitude and with it the LMV cell's
+   capacitance. Not changed: R_b is set by its noise (at least 20x the source impedance seen at
+   the gate) and C_b by the match. Fix in the benches: no fixed start-up wait; each run goes on
+   in 20 ns steps until the LO has settled (channel: halves within 100 kHz over 40 ns, since
+   the tone pulls the LO; tank: the R6 test, 20 kHz), with a bounded count of steps.
+7. **IF windows of 100 ns found no IF** (trim, scratch runs at tt and ss_hot, sample 1). Cause:
+   at code 64 the tt IF (10.1 MHz) had one period in the window and its fit with a settling
+   baseline landed at the search band's edge; a first code 45 MHz above 1571 MHz (code 40) put
+   the ss_hot IF at 34 MHz, above the amplifier's IF pole (Rf Cf), under the LO's leakage; two
+   codes both below 1571 MHz (IFs of 14 and 23 MHz) still failed in 100 ns after a code switch,
+   where the LO and the IF nodes' common mode re-settle for the first 40-100 ns. Fix: back to
+   200 ns windows at code 64 and at the second code (8 MHz below 1571 MHz), which found both
+   IFs at tt and ss_hot; the trim saves its time in the start-up (note 6) and in the holds
+   after each code switch (40 ns, five time constants of the 5 kOhm gate feed, not 60 ns).
+
 ## CPU time of the benches at ss_cold (design review R10)
 
 | bench | CPU | budget | run |
