@@ -67,6 +67,11 @@ the LO amplitude and device voltages (design review R12), and the benches' CPU t
 The design failures met so far and their fixes are in docs/design-notes.md; the review findings
 and what shows each handled are in docs/review.md.
 
+The lmv cell is drawn (layout/lmv.py, `make layout`; doc/lmv_layout.png) and judged alone by
+signoff/lmv.toml: DRC clean, its row c_par_ifp open, and its LVS open until cells/lmv.sp loses
+its cparasitic estimates with the cell's integration into signoff/ramlmv.toml; the channel's
+rows still run its schematic (docs/design-notes.md, lmv layout).
+
 Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
 
 ## Tools this project needs

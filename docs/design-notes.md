@@ -1,7 +1,8 @@
 # ramlmv design notes
 
 Each design failure met while building the circuit: what failed, its cause, its fix. The runs
-named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; none is extracted.
+named are schematic runs (tools/sim.py or `signoff sim`) at the corner given, except where the
+section "lmv layout" names an extracted one.
 
 ## lmv
 
@@ -21,6 +22,41 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
 4. **C_diff at 3.5 gm1, not 5 gm1, not fixed.** 5 pF is 49 mS at 1.571 GHz against gm1 of about
    14-16 mS; 7.2 pF would meet the paper's condition (its equation 1) but moves the amplifier's
    stability load (design review R2). Kept at 5 pF; the channel's gain at tt is 37 dB.
+
+## lmv layout
+
+layout/lmv.py draws cells/lmv.sp with the kit's PCells (`make layout`, build/gds/lmv.gds);
+signoff/lmv.toml judges it alone (DRC, LVS, extraction and the row c_par_ifp). The runs named
+are `signoff extract signoff/lmv.toml lmv` and `signoff run signoff/lmv.toml` in this tree, the
+latter also on a scratch copy with the schematic's cparasitic lines removed (build/nocpar).
+
+1. **LVS: 7 MOS in the layout against 5, and one net too many** (first `signoff extract`). Cause:
+   the right column's TN trunk took the y range of the left column's TP trunk by mirroring, and
+   stopped at 88.0 um, under the TN bar at 88.6-89.6 um; M1b's gate and M2a's drain formed a
+   net of their own. Fix: both tank trunks run to 89.6 um. Then 14 devices and 10 ports match.
+2. **DRC: V1.b1-V4.b1 and V3.a, V3.b.** Cause: the 2.2 um via stacks held 5 x 5 cut arrays, and
+   arrays over 3 x 3 need a wider spacing; where one of M0's X trunks overlaps a quad's X trunk
+   on the X bar, two offset Via3 arrays merged into odd cuts. Fix: at most three rows where both
+   directions hold more than three cuts; M0's trunk gets no Via3 where a quad trunk lands. DRC
+   clean since.
+3. **C_par at IFP is 361 fF at tt, extracted, against 250 fF; not fixed.** benches/lmv_cpar.sp,
+   the cell alone at its balanced point, common-mode AC current into IFP and IFN: 356-365 fF over
+   tt, ss_cold, ss_hot and ff_hot (ideal VB0 = 0.55 V, so M0 runs 0.54-4.5 mA). The schematic
+   gives 315 fF at tt with its 40 fF of plate and wiring estimates, so the devices alone (M1's
+   source, M3's drain, 192 um each) take about 275 fF and the budget is missed before any wire;
+   the extracted wiring on IFP is 112 fF to all nets (x 27.7, TP 27.3, VSS 25.8, IFN 16.1, G3 7.9
+   fF), most of it the Metal1 fingers of M1 and M3 side by side, which no device model holds.
+   Open (signoff/pending, lmv:spec:c_par_ifp): narrower M1-M4 or a budget that names the devices.
+4. **LVS refused by `signoff run`: the schematic holds ideal elements.** Cause: cells/lmv.sp keeps
+   its 14 cparasitic estimates (XPCB ... XWG4) for the schematic runs; `signoff extract` matches
+   around them, the whole run's lvs does not. Fix: they leave cells/lmv.sp with the integration
+   into signoff/ramlmv.toml; on the scratch copy without them drc, lvs and the planted fault pass.
+5. **Extracted loads above the schematic's estimates** (build/extracted/lmv.spice, all
+   capacitors of each net summed; estimate in brackets): TP 67.2 and TN 67.4 fF (27, of which
+   TP-TN 10.1), IFP 111.6 and IFN 111.2 (40), G0 23.2 (30), S0 35.6 (6), g 34.3 (5), X 94.8 (10),
+   G3 38.4 and G4 38.0 fF (5). The two sides agree within 0.4 fF. About 40-50 fF more per tank
+   node moves C0 (1.72-1.75 pF) and needs the bank's fixed MIM re-centred once lmv runs
+   extracted in the channel; g's 29 fF over its estimate is 4% of Cgs + Cex.
 
 ## bank
 
