@@ -13,8 +13,10 @@ view.load_layer_props(lyp)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
+view.set_config("default-text-size", "3")
 view.max_hier()
-keep = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0), (14, 0)}
+keep = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (36, 0), (128, 0), (14, 0),
+        (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)}   # and the port labels
 it = view.begin_layers()
 while not it.at_end():
     node = it.current()

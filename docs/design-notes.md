@@ -55,8 +55,20 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    capacitors of each net summed; estimate in brackets): TP 67.2 and TN 67.4 fF (27, of which
    TP-TN 10.1), IFP 111.6 and IFN 111.2 (40), G0 23.2 (30), S0 35.6 (6), g 34.3 (5), X 94.8 (10),
    G3 38.4 and G4 38.0 fF (5). The two sides agree within 0.4 fF. About 40-50 fF more per tank
-   node moves C0 (1.72-1.75 pF) and needs the bank's fixed MIM re-centred once lmv runs
-   extracted in the channel; g's 29 fF over its estimate is 4% of Cgs + Cex.
+   node, and G3-G4's 33 fF over theirs (seen from the tank through the 1.2 pF coupling MIMs at
+   about 0.7 of its value), move the tank: benches/lmv_block.sp at tt, seed 1, code 64 (tools/sim.py
+   in a scratch copy whose cells/lmv.sp is build/extracted/lmv.spice) gives LO 1535.1 MHz against
+   1564.5 MHz on the schematic, about 80 fF more per side (3.9% of 2.07 pF), and 0.674 V per side
+   against 0.693 V. Fix pending with the integration: the bank's fixed MIM re-centred for C0
+   (1.72-1.75 pF). g's 29 fF over its estimate is 4% of Cgs + Cex, a small shift of the input
+   resonance.
+6. **The extracted cell costs 5.7 times the schematic's CPU time; not fixed.** The same block
+   run (benches/lmv_block.sp, tt, seed 1, 500 ns): 532 CPU-s extracted against 94 CPU-s on the
+   schematic, on a shared machine. Cause: Magic extracts every finger as its own device, 248
+   sg13_lv_nmos instances (20 of them the dummies, every pin on VSS) against 5. Open for the
+   integration: the channel and tank benches would run several times longer (design review
+   C6); a netlist of merged fingers with Magic's capacitors, given to signoff as `extracted`,
+   would keep the device count of the schematic.
 
 ## bank
 
