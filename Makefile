@@ -6,12 +6,18 @@
 #   make bench BENCH=vgstab CORNER=tt   one sign-off bench at one corner
 #   make crossed           each block's shortest bench at the crossed corners (outside sign-off):
 #                          build/crossed/BENCH.log, one bench at a time over JOBS cores
+#   make layout            the drawn cells' GDS in build/gds (layout/NAME.py, KLayout with the kit's PCells)
+#   make layout-png        doc/NAME_layout.png of each drawn cell (committed)
 CORNER ?= tt
 SEED ?= 1
 BENCH ?= vgstab
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
+# drawn cells: layout/NAME.py writes build/gds/NAME.gds
+LAYOUTS := lmv
+KLAYOUT ?= klayout
+KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CROSSED_CORNERS := x_ss_hv_cold x_ff_lv_hot x_ff_lv_cold x_ss_bcs_cold x_ff_wcs_hot x_sf x_fs
 # lmv: the channel (the trim, then the long run); bank: the tank bench; vgamp: vgstab; bias and
@@ -22,7 +28,7 @@ JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: sim trim test pytest signoff gmid bench clean crossed
+.PHONY: sim trim test pytest signoff gmid bench layout layout-png clean crossed
 
 sim:
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
@@ -46,10 +52,20 @@ gmid: build/gmid/vth.txt
 build/gmid/vth.txt: tools/gmid.py
 	$(PYTHON) tools/gmid.py build/gmid
 
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
+
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds layout/png.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -rd gds=$< -rd png=$@ -r layout/png.py
+
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: layout
 	@set -e; for c in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
