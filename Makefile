@@ -8,6 +8,7 @@
 #                          build/crossed/BENCH.log, one bench at a time over JOBS cores
 #   make layout            the drawn cells' GDS in build/gds (layout/NAME.py, KLayout with the kit's PCells)
 #   make layout-png        doc/NAME_layout.png of each drawn cell (committed)
+#   make pex               each drawn cell's extracted netlist with its fingers merged (build/pex)
 CORNER ?= tt
 SEED ?= 1
 BENCH ?= vgstab
@@ -28,7 +29,7 @@ JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: sim trim test pytest signoff gmid bench layout layout-png clean crossed
+.PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed
 
 sim:
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
@@ -57,6 +58,15 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
 
+# Magic's extraction (signoff extract, which also runs the LVS match) with each MOS's fingers
+# merged back into one device (tools/pexmerge.py): the netlist that every sign-off run simulates
+pex: $(LAYOUTS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds cells/%.sp tools/pexmerge.py
+	signoff extract -D pex= --to build/magic signoff/$*.toml $*
+	@mkdir -p build/pex
+	$(PYTHON) tools/pexmerge.py build/magic/$*.spice $@
+
 layout-png: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds layout/png.py
@@ -65,7 +75,7 @@ doc/%_layout.png: build/gds/%.gds layout/png.py
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout pex
 	@set -e; for c in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c; done
 

@@ -12,8 +12,9 @@
 * the kit devices at their operating point (the tables' cgg is the op-point value, about a
 * quarter of the gate capacitance that an AC run of the same device gives; the AC value is used).
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit computes them from w and ng.
-* MIM bottom plates: cap_cmim carries no plate parasitic, so each MIM has a cparasitic of about
-* 1% of its value on its bottom-plate (MINUS) node; wiring inside the cell is cparasitic too.
+* The cell is drawn (layout/lmv.py) and simulated extracted: its MIM plates' and its wiring's
+* capacitance come from the extraction (build/pex/lmv.spice), not from estimates here, so this
+* netlist holds only the devices that LVS matches.
 *
 * Ports: G0 (from lgate) S0 (to lsrc) TP TN (tank nodes) IFP IFN (to the virtual ground)
 *        VB0 (M0 gate bias) VB3 (M3-M4 gate bias) VDD VSS
@@ -26,7 +27,6 @@
 * the gate, bottom plate (MINUS) on the pad side, so that its plate parasitic loads the 50 ohm
 * side and not the gate, and the substrate under it does not couple into M0's gate.
 XCB  g G0 cap_cmim w=44.7u l=44.7u
-XPCB G0 VSS cparasitic c=30f
 * R_b: 6.2 kOhm rppd from VB0 (260 ohm/sq, 23.7 squares plus two 35 ohm heads);
 * tau_G0 = R_b (C_b + Cgs + Cex) = 6.2k x 3.8 pF = 23.6 ns, under the 25 ns budget; 6.2 kOhm is
 * over 20x the source impedance seen at the gate, so its noise stays within 0.2 dB.
@@ -38,7 +38,6 @@ XM0  X g S0 VSS sg13_lv_nmos w=144u l=0.13u ng=36
 * Cex: g to S0, tops Cgs up to Cgs + Cex = 0.8 pF: 0.62 pF = 20.3 um square. With gm 24 mS
 * Re Zin = gm lsrc / (Cgs + Cex) = 50 ohm at lsrc = 1.7 nH. Bottom plate on S0 (low impedance).
 XCEX g S0 cap_cmim w=20.3u l=20.3u
-XPCX S0 VSS cparasitic c=6f
 
 * ---- steering pair M3-M4: sources at X, drains at IFP/IFN, gates AC-coupled from the tank.
 * M3's gate follows TP, so M3 conducts while M1 (gate TN) is off: M3-M4 switch opposite M1-M2.
@@ -51,8 +50,6 @@ XM4  IFN G4 X VSS sg13_lv_nmos w=192u l=0.13u ng=48
 * so the gate sees 84% of the tank swing. Bottom plate on the tank node.
 XCC3 G3 TP cap_cmim w=28.3u l=28.3u
 XCC4 G4 TN cap_cmim w=28.3u l=28.3u
-XPC3 TP VSS cparasitic c=12f
-XPC4 TN VSS cparasitic c=12f
 * gate bias from VB3: 5 kOhm rppd (w 0.5 um, 19 squares plus two 35 ohm heads). Its size is a
 * three-way trade: settling after an amplitude step, tau = 5k x 1.4 pF = 7 ns (20 kOhm gave
 * 28 ns and set the tank bench's holds); its noise, 4kTR of 5 kOhm moves M3-M4's switching
@@ -78,16 +75,5 @@ XM2  TN TP IFN VSS sg13_lv_nmos w=192u l=0.13u ng=48
 * of the 5 gm1 of the budget; 7.2 pF would meet it but moves the virtual ground's load.
 XCD1 IFP IFN cap_cmim w=40.8u l=40.8u
 XCD2 IFN IFP cap_cmim w=40.8u l=40.8u
-XPD1 IFN VSS cparasitic c=25f
-XPD2 IFP VSS cparasitic c=25f
 
-* ---- wiring inside the cell (estimates at about 0.13 fF/um plus via stacks)
-XWTP TP  VSS cparasitic c=15f
-XWTN TN  VSS cparasitic c=15f
-XWIP IFP VSS cparasitic c=15f
-XWIN IFN VSS cparasitic c=15f
-XWX  X   VSS cparasitic c=10f
-XWG  g   VSS cparasitic c=5f
-XWG3 G3  VSS cparasitic c=5f
-XWG4 G4  VSS cparasitic c=5f
 .ends lmv

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Merge the fingers of each MOS in a Magic-extracted netlist back into one multi-finger device.
+
+    python3 tools/pexmerge.py IN.spice OUT.spice
+
+Magic extracts every finger of a multi-finger MOS as a device of its own (the lmv cell: 248
+instances for the schematic's 5), and every instance costs the simulator a full PSP evaluation
+at each iteration: the whole channel would run about four times slower for no change in the
+circuit. This writes the same netlist with the fingers of each device merged: fingers with the
+same model, gate, bulk, length and the same pair of source/drain nets become one instance with
+their widths added, ng their count, and their junction areas and perimeters added on the side
+each diffusion lies on. Fingers with every terminal on one net (dummies tied off) are dropped,
+as LVS drops them. Every other line (resistors, MIMs, the extracted wiring capacitors) is kept
+as it is, so the output holds all of the extraction's capacitance.
+
+It changes no size: the merged device's w, l and ng are the schematic's, and signoff's
+`extracted` check matches the output against the schematic.
+"""
+import re
+import sys
+from collections import OrderedDict
+
+MOS = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:lv|hv)_[np]mos)\s+(.*)$", re.I)
+PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def value(text):
+    """A SPICE number with its scale suffix (4u, 0.76p, 0.9396m)."""
+    mt = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumk])?", text.strip(), re.I)
+    if not mt:
+        raise ValueError(f"not a number: {text!r}")
+    return float(mt.group(1)) * SCALE.get((mt.group(2) or "").lower(), 1.0)
+
+
+def merge(lines):
+    out, groups = [], OrderedDict()
+    for line in lines:
+        mt = MOS.match(line.strip())
+        if not mt:
+            out.append(line.rstrip("\n"))
+            continue
+        _, d, g, s, b, model, rest = mt.groups()
+        p = {k.lower(): v for k, v in PARAM.findall(rest)}
+        if d == g == s == b or (d == s == g):
+            continue                      # a dummy, every terminal on one net
+        extra = {k: v for k, v in p.items() if k not in ("w", "l", "ng", "ad", "as", "pd", "ps", "m")}
+        if value(p.get("m", "1")) != 1:
+            raise ValueError(f"m= is not merged: {line.strip()}")
+        key = (model.lower(), g, b, p["l"], tuple(sorted((d, s))), tuple(sorted(extra.items())))
+        grp = groups.setdefault(key, {"line": len(out), "d": d, "s": s, "w": 0.0, "ng": 0,
+                                      "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        if grp["w"] == 0.0:
+            out.append(None)              # the merged device takes the first finger's place
+        ng = int(value(p.get("ng", "1")))
+        grp["w"] += value(p["w"])
+        grp["ng"] += ng
+        # areas and perimeters on the side each diffusion lies on (the group's own d and s)
+        same = d == grp["d"]
+        for side, a_key, p_key in (("d", "ad", "pd"), ("s", "as", "ps")):
+            src_a, src_p = (a_key, p_key) if same else (("as", "ps") if side == "d" else ("ad", "pd"))
+            grp[a_key] += value(p.get(src_a, "0"))
+            grp[p_key] += value(p.get(src_p, "0"))
+    merged = list(out)
+    for n, (key, grp) in enumerate(groups.items()):
+        model, g, b, l_text, _, extra = key
+        tail = " ".join(f"{k}={v}" for k, v in extra)
+        merged[grp["line"]] = (f"XM{n} {grp['d']} {g} {grp['s']} {b} {model} w={grp['w'] * 1e6:.6g}u l={l_text} "
+                               f"ng={grp['ng']} ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p "
+                               f"pd={grp['pd'] * 1e6:.6g}u ps={grp['ps'] * 1e6:.6g}u {tail}").rstrip()
+    return [x for x in merged if x is not None], len(groups)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__.split("\n\n")[1])
+    src, dst = sys.argv[1:]
+    with open(src) as f:
+        lines = f.readlines()
+    n_in = sum(1 for ln in lines if MOS.match(ln.strip()))
+    if n_in == 0:
+        sys.exit(f"pexmerge: no MOS in {src}")
+    merged, n_out = merge(lines)
+    with open(dst, "w") as f:
+        f.write(f"* {dst}: written by tools/pexmerge.py from {src} ({n_in} MOS fingers into {n_out} devices)\n")
+        f.write("\n".join(merged) + "\n")
+    print(f"pexmerge: {n_in} MOS fingers in {src} into {n_out} devices in {dst}")
+
+
+if __name__ == "__main__":
+    main()
