@@ -70,6 +70,25 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    C6); a netlist of merged fingers with Magic's capacitors, given to signoff as `extracted`,
    would keep the device count of the schematic.
 
+7. **Integrated: the merged netlist runs the LO 80 MHz higher than the schematic, where Magic's
+   netlist ran it 29 MHz lower** (tank bench at tt, two samples, 2026-12-20, build/so/tank_tt_x:
+   code 0 at 1798.6-1805.7 MHz against 1718.6-1724.6 on the schematic; code 127 at
+   1490.2-1494.1 against 1446.9-1450.3; C0 1554-1566 fF against 1703-1715 fF per side). The 14
+   estimates left cells/lmv.sp (LVS matches, the planted fault is caught) and the channel runs
+   build/pex/lmv.spice: Magic's netlist with each MOS's fingers merged back into one device of
+   the schematic's w and ng (tools/pexmerge.py, `make pex`), so that it keeps the schematic's
+   cost (tank run at tt: 437 CPU-s against 441-457 s on the schematic, where Magic's 248
+   instances would cost about four times that). Cause of the difference: the kit's sg13_lv
+   parameters divide the outer fringe capacitance by ng and shorten the overlap for
+   pre_layout=0 (its moslv parameter library: cfrw '.../ng', lov and dlq less (1-pre_layout)
+   x 9 and 20 nm). A device of 48 fingers in one instance (pre_layout=0) has Cgg 171 fF and Cdd
+   95 fF at M1's operating point; Magic's 48 separate fingers 246 and 134 fF (each finger keeps
+   a whole device's fringe); the schematic (pre_layout=1, the kit's own diffusions) 251 and
+   122 fF (scratch runs of one device at tt, Vgs 0.7 V, Vds 0.36 V, 1.571 GHz). The merged netlist
+   is the kit's own reading of a multi-finger device after layout; which of the two is nearer
+   the silicon is not known here (signoff/pending, lmv-finger-model). Fix: the bank's fixed MIM
+   re-centred for the merged netlist (bank notes).
+
 ## bank
 
 1. **LSB 6.09 fF with 7.0 fF units** (bank_ac, tt). Cause: the off node's capacitance
