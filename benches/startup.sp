@@ -1,13 +1,18 @@
-* startup: constant-gm bias and its start-up from a 100 ns and a 100 us supply ramp, with their loads
+* startup: the bias (constant-gm reference plus threshold-referenced branch) and its start-up from a 100 ns and a 100 us supply ramp, with their loads
 *
 * Figures (one run of the deck, two transients through alterparam):
 *   bias_settle_ns   worst over both ramps of the time after the ramp's end at which the bias
-*                    current enters and stays within 5% of its final value; the current is read
-*                    as the voltage on the reference's resistor, V(xbias.rs) / R_S, so that it
-*                    still reads once the cells are extracted
+*                    current enters and stays within 5% of its final value. The bias's output
+*                    line sums the constant-gm reference's current and a threshold-referenced
+*                    current V_A / R_A; each is read as the voltage on its resistor over that
+*                    resistor (V(xbias.rs) / R_S, V(xbias.a) / R_A), so that it still reads once
+*                    the cells are extracted, and the later of the two settling times counts:
+*                    when both parts are within 5%, so is their sum. ref_settle_ns and
+*                    vth_settle_ns are the two parts' own times
 *   vb0_settle_ns    the same for M0's gate, behind the G0 network, within 4 mV (5% of M0's
 *                    current at gm/ID 12); m0_settle_ns for the stand-in M0's current within 5%
-*   i_bias_ua        the reference current at the end of the fast-ramp run
+*   i_bias_ua        the reference current at the end of the fast-ramp run, i_vth_ua the
+*                    threshold-referenced current's
 *   i_supply_ua      the supply current of bias and start-up together, start-up_ua the start-up's
 *   zero_state_ua    a second bias with no start-up on the same ramp: its reference current at
 *                    the end of each run, and nostartup_settle_*_ns its settling time against the
@@ -55,10 +60,13 @@ XBZ vb0z vb3z vbnz pgz ngz vddz 0 bias
 * ---- read-out of R_S at this corner and temperature: the same rppd at a known 10 uA
 IRR 0 rr 10u
 XRR rr 0 0 rppd w=1u l=23.3u
+* and of R_A (1 um x 72 um), the threshold-referenced branch's resistor
+IRA 0 ra 10u
+XRA ra 0 0 rppd w=1u l=72u
 
 .control
 set num_threads=1
-save v(xbias.rs) v(xbz.rs) v(rr) v(vb0) v(vb3) v(vbn) v(xlmv.g) v(xlmv.x) v(ifp) i(vib) i(vis) i(vim0)
+save v(xbias.rs) v(xbias.a) v(ra) v(xbz.rs) v(rr) v(vb0) v(vb3) v(vbn) v(xlmv.g) v(xlmv.x) v(ifp) i(vib) i(vis) i(vim0)
 * each run leaves its results in shell variables, since vectors stay in their own plot
 set nruns = 0
 foreach k 1 2
@@ -89,8 +97,16 @@ foreach k 1 2
   let drift = abs(v_rs_late / rref - ibf) / ibf
   * last time out of the band, less the ramp's end; settled before the end counts as 0
   let bad = abs(ib - ibf) gt 0.05 * ibf
-  let st = vecmax(bad * time) - tend
-  let st = abs((st gt 0) * st * 1e9)
+  let str = vecmax(bad * time) - tend
+  let str = abs((str gt 0) * str * 1e9)
+  let iv = v(xbias.a) / (v(ra)[n-1] / 10e-6)
+  let ivf = iv[n-1]
+  let badv = abs(iv - ivf) gt 0.05 * ivf
+  let stv = vecmax(badv * time) - tend
+  let stv = abs((stv gt 0) * stv * 1e9)
+  let st = (str gt stv) * str + (str le stv) * stv
+  set str_$run = "$&str"
+  set stv_$run = "$&stv"
   let badg = abs(ig - igf) gt 4e-3
   let stg = vecmax(badg * time) - tend
   let stg = abs((stg gt 0) * stg * 1e9)
@@ -103,7 +119,7 @@ foreach k 1 2
   let stz = vecmax(badz * time) - tend
   let stz = abs((stz gt 0) * stz * 1e9)
   set stz_$run = "$&stz"
-  if ibf gt 5e-6
+  if (ibf gt 5e-6) & (ivf gt 2e-6)
     if drift lt 0.01
       let nr = $nruns + 1
       set nruns = "$&nr"
@@ -120,6 +136,8 @@ foreach k 1 2
   if $k = 1
     * the interface, read at the end of the fast-ramp run
     let i_bias_ua = ibf * 1e6
+    let i_vth_ua = ivf * 1e6
+    set f_i_vth_ua = "$&i_vth_ua"
     let isup = i(vib) + i(vis)
     let i_supply_ua = isup[n-1] * 1e6
     let isu = i(vis)
@@ -156,7 +174,15 @@ if $nruns = 2
   let a = $zf_fast
   let b = $zf_slow
   let zero_state_ua = (a gt b) * a + (a le b) * b
+  let a = $str_fast
+  let b = $str_slow
+  let ref_settle_ns = (a gt b) * a + (a le b) * b
+  let a = $stv_fast
+  let b = $stv_slow
+  let vth_settle_ns = (a gt b) * a + (a le b) * b
   echo "bias_settle_ns = $&bias_settle_ns"
+  echo "ref_settle_ns = $&ref_settle_ns"
+  echo "vth_settle_ns = $&vth_settle_ns"
   echo "vb0_settle_ns = $&vb0_settle_ns"
   echo "m0_settle_ns = $&m0_settle_ns"
   echo "bias_settle_fast_ns = $st_fast"
@@ -167,6 +193,7 @@ if $nruns = 2
   echo "nostartup_settle_fast_ns = $stz_fast"
   echo "nostartup_settle_slow_ns = $stz_slow"
   echo "i_bias_ua = $f_i_bias_ua"
+  echo "i_vth_ua = $f_i_vth_ua"
   echo "i_supply_ua = $f_i_supply_ua"
   echo "startup_ua = $f_startup_ua"
   echo "vb0_v = $f_vb0_v"

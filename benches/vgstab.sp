@@ -4,6 +4,12 @@ vgstab: loop gain of the vgamp differential and common-mode loops by Tian's meth
 * probe between its output stage (OA, OB) and everything the loops feed (FBP, FBN), and a whole
 * vgamp for the input impedance.
 *
+* Bias (design review of the first cut, C4): VBN comes from the bias cell with its start-up,
+* fed from the same supply as the amplifiers, so each amplifier runs at this corner's and
+* temperature's real current; the IF-node CM is the bias cell's own V_S replica. Every .op
+* prints the reference's current (V(xbias.rs) over the same rppd at a known 10 uA) and the VBN
+* line's; a reference under 5 uA (the zero-current state) withholds every figure.
+*
 * Loads (architecture, stability budget): C_diff 4.5 / 5.5 pF between INP and INN, C_par 0.1 /
 * 0.5 pF from each input to VSS, the LMV output resistance 300 Ohm / 5 kOhm from each input to a
 * DC source at the IF-node CM; outputs 1 pF each and 10 kOhm between them. All 8 corners of the
@@ -19,29 +25,33 @@ vgstab: loop gain of the vgamp differential and common-mode loops by Tian's meth
 * dm_ugf_mhz (lowest DM crossover), dc_gain_db (lowest loaded open-loop DM gain at 100 Hz,
 * v(OA-OB)/v(INP-INN) in run 1), zin_ohm (per side, 4.42 MHz, differential drive), pair and
 * tail Vds - Vdsat at the balanced point (mV), pair_osc_sat_mv with the IF-node mean 0.2 V up,
-* ocm_err_mv (output CM minus input CM), idd_ma (the amplifier's supply current).
+* ocm_err_mv (output CM minus input CM), idd_ma (the amplifier's supply current), i_bias_ua
+* (the reference's current) and i_vbn_ua (the VBN diode's current).
 * The bias point is checked at both LMV resistance ends (output CM within 50 mV of the input CM,
 * input pair conducting); pair_sat_mv, tail_sat_mv are the least of the two, ocm_err_mv the
 * larger; the oscillating case holds the IF nodes at V_S + 0.2 V (through 1 Ohm). When the bias
 * point is wrong at either end, or a crossing is not found, no figure is printed (the loop
 * figures need all 8 load corners); a wrong bias point also withholds the DC figures.
 
-* supply: each amplifier and the bias stand-ins fed from the supply through 1 Ohm
-VDDA vdda0 0 {vdd}
-RDDA vdda0 vdda 1
-VDDB vddb0 0 {vdd}
-RDDB vddb0 vddb 1
-VDDZ vddz0 0 {vdd}
-RDDZ vddz0 vddz 1
-* VBN: an ideal 20 uA into a diode-connected 2 um / 1 um sg13_lv_nmos (stands for the bias cell)
-IBN vddb vbn 20u
-XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1
-* IF-node CM: V_S = VDD - Vgs1 from a replica of one LMV switching device (48 fingers of 4 um /
-* 0.13 um, gate at VDD, 1.0 mA), buffered; VOFS adds the rise of the IF nodes' mean while the
-* LMV oscillates
-XMR vddb vddb vsr 0 sg13_lv_nmos w=192u l=0.13u ng=48
-IMR vsr 0 1m
-EVS vs0 0 vsr 0 1
+* supply: one source through 1 Ohm feeds the amplifier under test, the bias cell and its
+* start-up, and the impedance amplifier, each through its own 0 V sensor
+VDD0 vdd0 0 {vdd}
+RDD vdd0 vdd 1
+VIA vdd vdda dc 0
+VIB vdd vddb dc 0
+VIZ vdd vddz dc 0
+* VBN from the bias cell, pulled out of its zero-current state by its start-up, at this corner's
+* real current; VB0 and VB3 are left unloaded (their replicas hold them without the LMV cell)
+XBIAS vb0 vb3 vbn pg ng vddb 0 bias
+XSU pg ng vddb 0 startup
+* the reference's current read-out, as in the start-up bench: V(xbias.rs) over the same rppd
+* (1 um x 23.3 um) carrying a known 10 uA at this corner and temperature
+IRR 0 rr 10u
+XRR rr 0 0 rppd w=1u l=23.3u
+* IF-node CM: V_S = VDD - Vgs1 from the bias cell's own replica of one LMV switching finger (gate
+* and drain at VDD, at the bias unit, as M1 at the balanced point), buffered; VOFS adds the rise
+* of the IF nodes' mean while the LMV oscillates
+EVS vs0 0 xbias.vsr 0 1
 VOFS vs vs0 dc 0
 
 * amplifier under test, probe between OA/OB (ap, an) and FBP/FBN (bp, bn)
@@ -85,6 +95,20 @@ foreach rl 300 5k
   alter rlp = $rl
   alter rln = $rl
   op
+  * the bias must run: its reference current from V(RS), and the VBN line's current
+  let ib = v(xbias.rs) / (v(rr) / 10e-6)
+  let ibu = 1e6 * ib
+  let ivbn = 1e6 * @n.xbias.xmnb.nsg13_lv_nmos[ids]
+  echo vgstab: op rl $rl bias reference $&ibu uA, VBN line $&ivbn uA
+  if ib < 5e-6
+    echo vgstab: the bias sits at its zero-current state at rl $rl
+    let tmp = $bad + 1
+    set bad = $&tmp
+  end
+  if $rl = 300
+    set ib_w = $&ibu
+    set ivbn_w = $&ivbn
+  end
   let vds1 = v(xdut.d1) - v(xdut.st)
   let vds2 = v(xdut.d2) - v(xdut.st)
   let m1 = vds1 - @n.xdut.xm1.nsg13_lv_nmos[vdss]
@@ -127,7 +151,7 @@ foreach rl 300 5k
     set tail_w = $&tsat
   end
   if $rl = 300
-    let idd_ma = -1000 * i(vdda)
+    let idd_ma = 1000 * i(via)
     set idd_w = $&idd_ma
   end
   destroy $curplot
@@ -138,6 +162,12 @@ alter rlp = 1
 alter rln = 1
 alter vofs dc = 0.2
 op
+let ib = v(xbias.rs) / (v(rr) / 10e-6)
+if ib < 5e-6
+  echo vgstab: the bias sits at its zero-current state with the IF mean 0.2 V up
+  let tmp = $bad + 1
+  set bad = $&tmp
+end
 let m1 = v(xdut.d1) - v(xdut.st) - @n.xdut.xm1.nsg13_lv_nmos[vdss]
 let tail_osc = 1000 * (v(xdut.st) - @n.xdut.xmt.nsg13_lv_nmos[vdss])
 let pair_osc = 1000 * m1
@@ -298,7 +328,10 @@ if $bad = 0
   let idd_ma = $idd_w
   let pair_osc_sat_mv = $posc_w
   let tail_osc_sat_mv = $tosc_w
+  let i_bias_ua = $ib_w
+  let i_vbn_ua = $ivbn_w
   print zin_ohm pair_sat_mv tail_sat_mv ocm_err_mv idd_ma pair_osc_sat_mv tail_osc_sat_mv
+  print i_bias_ua i_vbn_ua
 end
 .endc
 .end

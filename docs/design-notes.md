@@ -69,6 +69,63 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    row at every corner; the startup bench prints the run without it as zero_state_* and
    nostartup_settle_* figures. Not a fault of the circuit; recorded because a test that
    "the bias alone stays at zero" does not hold here.
+7. **The tank amplitude spread with the constant-gm current (design review of the first cut,
+   C1).** What failed: with M0 on the constant-gm current, M0 ran 1.31 / 1.98 / 2.03 / 3.11 mA
+   at the balanced point (ss_cold / tt / ss_hot / ff_hot, .op) and the channel oscillated at
+   0.554 / 0.656 / 0.664 / 0.822 V per side, M0-M4 up to 1.11 / 1.32 / 1.33 / 1.65 V
+   (benches/lmv_bias.sp, code 64, seed 1, build/lmvb/base_CORNER). Cause: a constant-gm current
+   rises with temperature (mobility) and at the fast corner (its 1/R_S^2 with the bcs resistor),
+   and the amplitude follows M0's current, about 0.19 V per mA at each corner. Fix: the bias
+   sums about 30% (tt) of the constant-gm current and 70% of a threshold-referenced current
+   V_A / R_A (a 10 um / 1 um NMOS in weak inversion, 72 squares of rppd), whose temperature and
+   slow-corner slopes oppose the constant-gm current's, into one output line PO that every
+   replica and VBN mirror; M0's replica feed at 6.75 PMOS units (MP0, 27 fingers, against 9
+   units before). Now M0
+   oscillates at 1.43 / 1.51 / 1.40 / 1.67 mA and the tank at 0.575 / 0.564 / 0.529 / 0.561 V
+   per side, M0-M4 up to 1.15 / 1.13 / 1.06 / 1.13 V (same bench and seed,
+   build/lmvb/f27_ss_cold, f27b_tt, f27c_ss_hot, f27_ff_hot). At code 127 and ss_hot the channel
+   starts and reaches 90% of its amplitude 110 ns after the ramp's end, 0.474 V per side
+   (build/lmvb/c127_ss_hot).
+8. **No weighting of the two currents flattens both slopes.** What was seen: the amplitude at a
+   given current is about 0.05 V higher at ss_cold than at the hot corners, so the ideal current
+   rises about 12% from ss_cold to ss_hot and stays flat from ss_hot to ff_hot; S11 (reactance
+   about +21 ohm at the slow corners, so Re Zin must stay near 50 ohm) and the start margin want
+   the same at ss_hot. The threshold-referenced current is only 1.05x higher at ss_hot than at
+   ff_hot (12.3 against 11.7 uA, .op), against 1.48x the other way for the constant-gm current's
+   1/R_S^2 (23.2 against 34.2 uA), so any weighting that gives ss_hot its 12% leaves ff_hot well
+   above ss_hot. Kept: the weighting that puts
+   the four amplitudes within 0.53-0.58 V; the cost is at ss_hot (below).
+9. **The oscillating current above the balanced point.** What failed: the first summed bias,
+   with M0's replica feed at 7.5 units (MP0, 30 fingers), still gave 0.599 V at ss_cold and
+   0.590 V at ff_hot (build/lmvb/fin_CORNER, seed 1), 0.03 V above the estimate from the
+   balanced-point current. Cause: while the cell oscillates X rises from 0.35-0.57 V to 0.56-0.80
+   V and M0 (L = 0.13 um) draws 7-17% more than at the balanced point, more so the lower X
+   sits (with the first cut's X, 4% at ss_cold). Fix: MP0 at 27 fingers (M0 10% lower).
+10. **M3's headroom fell to 10 mV at ss_hot with the flatter current.** What failed: .op of the
+   whole channel, summed bias with R3 at 26 squares: M3's Vds - Vdsat 28 / 24 / 10 / 19 mV.
+   Cause: R3's drop u R3 no longer follows the reference's overdrive, and the M1/M3 replica
+   branch carried less than u (its sink sized by the old 24/28 VBN ratio). Fix: VBN, the M3
+   replica and the M1/M3 sink each whole PMOS or VBN units of PO, R3 at 32 squares: 75 / 68 /
+   51 / 61 mV (.op), and the headroom row 60.5 mV at ss_cold (the amplifier's tail; M3 76 mV;
+   `signoff sim signoff/ramlmv.toml headroom --corner ss_cold`,
+   build/signoff-mine/headroom_ss_cold).
+11. **What the flatter current costs, not fixed.** The small-signal S11 at the balanced point
+   (an estimate beside the channel's large-signal figure) moves from -10.5 / -17.0 / -11.9 /
+   -29.4 dB to -10.6 / -14.3 / -10.0 / -19.3 dB, and gm1 x R_T per side at ss_hot, code 127 from
+   4.0 to 3.6 (AC at the balanced point: G_T from the tank's differential admittance plus gm1).
+   ss_hot keeps 1 dB on the -9 dB budget in that estimate.
+12. **The bias now starts without its start-up at ss_cold too.** With the flatter reference the
+   second bias of the start-up bench (no start-up) leaves its zero state 22 ns after the fast
+   ramp at ss_cold, -20 C (it stayed at zero there before, note 6). The start-up still holds the
+   row: the reference and the threshold-referenced current are both within 5% by the ramp's end
+   at every corner and both temperatures (bias_settle_ns 0, which now takes the later of the two
+   parts). M0's current settles 69-173 ns after the ramp's end (m0_settle_ns), as before the
+   change (172 ns at ss_cold, -20 C): the G0 network, not the bias, sets it.
+13. **M1-M2's gate and drain to body over 1.6 V, not fixed.** M1-M2 have their gates and drains
+   on the tank nodes and their bodies at VSS, so |Vgb| and |Vdb| reach VDD + A: 1.71-1.90 V in
+   the runs of note 7 (vmax_gb_v; 1.74-2.24 V before), against the kit's VGB_MAX and VDB_MAX of
+   1.6 V for sg13_lv. At ff_hot (1.26 V) any amplitude over 0.34 V per side exceeds it, so the
+   amplitude budget's 0.4 V floor and this bound cannot both hold; a bias cannot mend it.
 
 6. **LSB 4.94 fF at amplitude against 5.57 fF small-signal; code 127 at 1471 MHz** (tank bench,
    tt, sample 1, whole sign-off run of 2026-12-19 20:29 UTC). Cause: the channel, not the bank:
@@ -144,6 +201,35 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    replica, not at the input CM: when the IF nodes' mean rises 0.05-0.2 V while the cell
    oscillates, each Rf carries up to about 0.2 mA of DC. The architecture's "output CM at the
    input CM within 20 mV" holds at the balanced point only.
+10. **The stability bench biased the amplifier from an ideal 20 uA (design review of the first
+   cut, C4).** What failed: the bench never applied the VBN current the bias gives at each
+   corner (with the constant-gm bias 13-31 uA). Fix: benches/vgstab.sp instantiates the bias
+   and its start-up from the amplifiers' supply, takes VBN from it and the IF-node CM from the
+   bias's own V_S replica, prints the reference's and the VBN line's currents at every .op and
+   withholds every figure when the reference sits under 5 uA. With the summed bias (bias note 7)
+   VBN runs 18.2-22.5 uA; DM phase margin 63.3 / 65.7 (ss_cold and ss_hot, -20 / 85 C), 62.8 /
+   64.9 (tt), 61.4 / 63.4 deg (ff_hot), CM 80.0 / 78.0, 75.5 / 73.0, 68.5 / 64.7 deg; the worst,
+   61.4 (DM) and 64.7 deg (CM) at ff_hot, above the 60.0 and 62.6 deg that the ideal source gave
+   in the whole sign-off run behind the README's results (`signoff sim signoff/ramlmv.toml vgstab
+   --corner X`, build/signoff-mine/vgstab_X). The DM loop still misses the 65 deg design aim at
+   its 5 kOhm load everywhere but ss at 85 C (61.4-64.9 deg), as it did before; the margin did not
+   drop, so the amplifier was not changed.
+11. **Input impedance over 30 ohm at 85 C, not fixed.** With the real VBN the 4.42 MHz input
+   impedance is 13.9 (ff), 20.4 (tt) and 30.6 ohm (ss) at -20 C but 23.4, 33.5 and 48.6 ohm
+   at 85 C (same runs): the weak-inversion pair's gm falls as kT/q rises at nearly the same
+   current. The
+   architecture's 30 ohm budget holds at -20 C only; no row holds it.
+12. **Pair in triode with the IF mean 0.2 V up at ff_hot, 85 C** (pair_osc_sat_mv -3 mV, same
+   run). Cause: the bench's IF-node CM now comes from the bias's V_S replica (0.80 V there, not
+   the 1 mA replica's), and the 0.2 V rise is the architecture's worst case; in the block bench
+   the IF mean at ff_hot while oscillating stays at 0.80 V (benches/lmv_bias.sp, seed 1,
+   build/lmvb/f27_ff_hot). Not fixed; no row holds it.
+13. **Planted fault: the Miller zero resistors drawn 0.7 um long**
+   (tests/faults/vgamp_rz_short.patch, the [[fault]] vgamp_rz_short for row vg_phase_margin).
+   Applied with `patch -p1` to a copy of the project outside the work tree and run with `signoff
+   sim signoff/ramlmv.toml vgstab --corner X` there: DM phase margin 49.0 / 53.1 (tt, -20 / 85
+   C), 50.0 / 54.1 (ss_cold and ss_hot), 47.6 / 51.7 deg (ff_hot), every one under the row's 55
+   deg, against 61.4-65.7 deg without the fault.
 
 ## channel
 
