@@ -40,7 +40,7 @@ trim:
 bench:
 	signoff sim signoff/ramlmv.toml $(BENCH) --corner $(CORNER)
 
-crossed:
+crossed: layout pex
 	@mkdir -p build/crossed; for b in $(CROSSED_BENCHES); do \
 	  echo "== crossed: $$b at $(CROSSED_CORNERS)"; \
 	  signoff sim crossed/ramlmv_crossed.toml $$b --corner $(subst $(space),$(comma),$(CROSSED_CORNERS)) \

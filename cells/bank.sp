@@ -45,7 +45,8 @@
 *
 * Scale: the channel sees only 0.80-0.84 of the bank's own capacitance steps (the LMV cell's
 * effective capacitance falls with the LO frequency and rises with the tank's loss), so the
-* unit MIM and every switch are 1.188x the small-signal design: the bank's own LSB is 6.6 fF,
+* unit MIM and every switch are 1.188 x 0.977 = 1.161x the small-signal design (the 0.977 from the
+* re-centring for the extracted lmv cell, below): the bank's own LSB is about 6.4 fF,
 * which the tank bench reads as about 5.5 fF per side at tt.
 *
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit computes them from w and ng.
@@ -55,11 +56,11 @@
 * Varactor: VTUNE up pushes the PMOS channels deeper into inversion, so C rises and LO falls
 * (LO against VTUNE is negative).
 
-* unit MIM of the bit array: 7.63 fF (2.202 um square, 1.5 fF/um2 plus 40 aF/um of edge; to be
+* unit MIM of the bit array: 7.45 fF (2.176 um square, 1.5 fF/um2 plus 40 aF/um of edge; to be
 * snapped to the 5 nm grid in the layout); its bottom plate (MINUS) on the tank side with about
 * 1% of its value as cparasitic, so the plate's parasitic adds to the fixed capacitance, not to Cn
 .subckt bank_cu top bot VSS
-XC bot top cap_cmim w=2.202u l=2.202u
+XC bot top cap_cmim w=2.176u l=2.176u
 XP top VSS cparasitic c=0.07f
 .ends bank_cu
 
@@ -100,110 +101,113 @@ XB top bot VSS bank_c16
 * plate between TP and TN the 2nd harmonic (0.2 V) pulled the LO by a code-dependent amount: the
 * tank bench's 1/f^2 fit missed by 1.5 MHz; single-ended it misses by 0.5 MHz. The cost is area:
 * 0.53 pF per side is 350 um2 per plate against 112 um2 per plate between the nodes.
-* 18.72 um square each: the bank's own small-signal C0 at tt is 721 fF per side.
-XCF1 TP VSS cap_cmim w=18.72u l=18.72u
-XCF2 TN VSS cap_cmim w=18.72u l=18.72u
+* 21.74 um square each (713 fF): re-centred for the extracted lmv cell, whose merged netlist puts
+* about 150 fF less on each tank node than its schematic did (design notes, lmv layout 7): +184 fF
+* with the LSB scaled by 0.977, aiming code 0 at about 1706 MHz and code 127 at about 1441 MHz
+* on the tank bench at tt (from code 0 at 1798.6-1805.7 MHz and code 127 at 1490.2-1494.1 MHz).
+XCF1 TP VSS cap_cmim w=21.74u l=21.74u
+XCF2 TN VSS cap_cmim w=21.74u l=21.74u
 
-* bit 0: 1 unit per side (its trim MIM alone, 2.389 um, 9.0 fF: its bias devices are a large part of its Cn); switch 2 x 1.19 um (Ron 265 ohm)
-XC0AT TP A0 VSS bank_ct w=2.389u
-XC0BT TN B0 VSS bank_ct w=2.389u
-XS0  A0 D0 B0 VSS sg13_lv_nmos w=2.376u l=0.13u ng=2
+* bit 0: 1 unit per side (its trim MIM alone, 2.361 um, 8.8 fF: its bias devices are a large part of its Cn); switch 2 x 1.16 um (Ron 272 ohm)
+XC0AT TP A0 VSS bank_ct w=2.361u
+XC0BT TN B0 VSS bank_ct w=2.361u
+XS0  A0 D0 B0 VSS sg13_lv_nmos w=2.32u l=0.13u ng=2
 * bias of bit 0: PMOS across each MIM 0.15/2.0 um (well on the tank node): about 200 kOhm, tau 1.7 ns; on-state loss at the peaks 1/7 of 0.15/0.3 um; NMOS pull-downs minimum (0.15/0.13 um)
 XPA0 A0 D0 TP TP sg13_lv_pmos w=0.15u l=2.0u ng=1
 XPB0 B0 D0 TN TN sg13_lv_pmos w=0.15u l=2.0u ng=1
 XNA0 A0 D0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB0 B0 D0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 1: 2 units per side (1 standard + 1 trim MIM of 2.403 um); switch 4 x 1.19 um (Ron 133 ohm)
+* bit 1: 2 units per side (1 standard + 1 trim MIM of 2.375 um); switch 4 x 1.16 um (Ron 136 ohm)
 XC1A0 TP A1 VSS bank_cu
-XC1AT TP A1 VSS bank_ct w=2.403u
+XC1AT TP A1 VSS bank_ct w=2.375u
 XC1B0 TN B1 VSS bank_cu
-XC1BT TN B1 VSS bank_ct w=2.403u
-XS1  A1 D1 B1 VSS sg13_lv_nmos w=4.752u l=0.13u ng=4
+XC1BT TN B1 VSS bank_ct w=2.375u
+XS1  A1 D1 B1 VSS sg13_lv_nmos w=4.64u l=0.13u ng=4
 * bias of bit 1: PMOS across each MIM 0.15/1.0 um (well on the tank node), tau 1.4 ns; NMOS pull-downs minimum (0.15/0.13 um)
 XPA1 A1 D1 TP TP sg13_lv_pmos w=0.15u l=1.0u ng=1
 XPB1 B1 D1 TN TN sg13_lv_pmos w=0.15u l=1.0u ng=1
 XNA1 A1 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB1 B1 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 2: 4 units per side (3 standard + 1 trim MIM of 2.354 um); switch 8 x 1.19 um (Ron 66 ohm)
+* bit 2: 4 units per side (3 standard + 1 trim MIM of 2.326 um); switch 8 x 1.16 um (Ron 68 ohm)
 XC2A0 TP A2 VSS bank_cu
 XC2A1 TP A2 VSS bank_c2
-XC2AT TP A2 VSS bank_ct w=2.354u
+XC2AT TP A2 VSS bank_ct w=2.326u
 XC2B0 TN B2 VSS bank_cu
 XC2B1 TN B2 VSS bank_c2
-XC2BT TN B2 VSS bank_ct w=2.354u
-XS2  A2 D2 B2 VSS sg13_lv_nmos w=9.504u l=0.13u ng=8
+XC2BT TN B2 VSS bank_ct w=2.326u
+XS2  A2 D2 B2 VSS sg13_lv_nmos w=9.28u l=0.13u ng=8
 * bias of bit 2: PMOS across each MIM 0.15/0.5 um (well on the tank node), tau 1.3 ns; NMOS pull-downs minimum (0.15/0.13 um)
 XPA2 A2 D2 TP TP sg13_lv_pmos w=0.15u l=0.5u ng=1
 XPB2 B2 D2 TN TN sg13_lv_pmos w=0.15u l=0.5u ng=1
 XNA2 A2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB2 B2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 3: 8 units per side (7 standard + 1 trim MIM of 2.343 um); switch 16 x 1.19 um (Ron 33 ohm)
+* bit 3: 8 units per side (7 standard + 1 trim MIM of 2.315 um); switch 16 x 1.16 um (Ron 34 ohm)
 XC3A0 TP A3 VSS bank_cu
 XC3A1 TP A3 VSS bank_c2
 XC3A2 TP A3 VSS bank_c4
-XC3AT TP A3 VSS bank_ct w=2.343u
+XC3AT TP A3 VSS bank_ct w=2.315u
 XC3B0 TN B3 VSS bank_cu
 XC3B1 TN B3 VSS bank_c2
 XC3B2 TN B3 VSS bank_c4
-XC3BT TN B3 VSS bank_ct w=2.343u
-XS3  A3 D3 B3 VSS sg13_lv_nmos w=19.008u l=0.13u ng=16
+XC3BT TN B3 VSS bank_ct w=2.315u
+XS3  A3 D3 B3 VSS sg13_lv_nmos w=18.56u l=0.13u ng=16
 * bias of bit 3: PMOS across each MIM 0.15/0.5 um (well on the tank node), tau 2.5 ns; NMOS pull-downs minimum (0.15/0.13 um)
 XPA3 A3 D3 TP TP sg13_lv_pmos w=0.15u l=0.5u ng=1
 XPB3 B3 D3 TN TN sg13_lv_pmos w=0.15u l=0.5u ng=1
 XNA3 A3 D3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB3 B3 D3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 4: 16 units per side (15 standard + 1 trim MIM of 2.294 um); switch 32 x 1.19 um (Ron 16.6 ohm)
+* bit 4: 16 units per side (15 standard + 1 trim MIM of 2.267 um); switch 32 x 1.16 um (Ron 17.0 ohm)
 XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
 XC4A3 TP A4 VSS bank_c8
-XC4AT TP A4 VSS bank_ct w=2.294u
+XC4AT TP A4 VSS bank_ct w=2.267u
 XC4B0 TN B4 VSS bank_cu
 XC4B1 TN B4 VSS bank_c2
 XC4B2 TN B4 VSS bank_c4
 XC4B3 TN B4 VSS bank_c8
-XC4BT TN B4 VSS bank_ct w=2.294u
-XS4  A4 D4 B4 VSS sg13_lv_nmos w=38.016u l=0.13u ng=32
+XC4BT TN B4 VSS bank_ct w=2.267u
+XS4  A4 D4 B4 VSS sg13_lv_nmos w=37.12u l=0.13u ng=32
 * bias of bit 4: PMOS across each MIM 0.15/0.26 um (about 26 kOhm, well on the tank node), tau 2.5 ns; NMOS pull-downs minimum (0.15/0.13 um)
 XPA4 A4 D4 TP TP sg13_lv_pmos w=0.15u l=0.26u ng=1
 XPB4 B4 D4 TN TN sg13_lv_pmos w=0.15u l=0.26u ng=1
 XNA4 A4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB4 B4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 5: 32 units per side (31 standard + 1 trim MIM of 2.234 um); switch 64 x 1.19 um (Ron 8.3 ohm)
+* bit 5: 32 units per side (31 standard + 1 trim MIM of 2.208 um); switch 64 x 1.16 um (Ron 8.5 ohm)
 XC5A0 TP A5 VSS bank_cu
 XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
 XC5A3 TP A5 VSS bank_c8
 XC5A4 TP A5 VSS bank_c16
-XC5AT TP A5 VSS bank_ct w=2.234u
+XC5AT TP A5 VSS bank_ct w=2.208u
 XC5B0 TN B5 VSS bank_cu
 XC5B1 TN B5 VSS bank_c2
 XC5B2 TN B5 VSS bank_c4
 XC5B3 TN B5 VSS bank_c8
 XC5B4 TN B5 VSS bank_c16
-XC5BT TN B5 VSS bank_ct w=2.234u
-XS5  A5 D5 B5 VSS sg13_lv_nmos w=76.032u l=0.13u ng=64
+XC5BT TN B5 VSS bank_ct w=2.208u
+XS5  A5 D5 B5 VSS sg13_lv_nmos w=74.24u l=0.13u ng=64
 * bias of bit 5: PMOS across each MIM 0.15/0.13 um (about 12 kOhm, well on the tank node), tau 2.1 ns; NMOS pull-downs minimum (0.15/0.13 um)
 XPA5 A5 D5 TP TP sg13_lv_pmos w=0.15u l=0.13u ng=1
 XPB5 B5 D5 TN TN sg13_lv_pmos w=0.15u l=0.13u ng=1
 XNA5 A5 D5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNB5 B5 D5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 6: 64 units per side (63 standard + 1 trim MIM of 1.704 um, 4.6 fF: 3 fF short of a unit, see the header); switch 128 x 1.19 um (Ron 4.1 ohm)
+* bit 6: 64 units per side (63 standard + 1 trim MIM of 1.684 um, 4.5 fF: 3 fF short of a unit, see the header); switch 128 x 1.16 um (Ron 4.2 ohm)
 XC6A0 TP A6 VSS bank_cu
 XC6A1 TP A6 VSS bank_c2
 XC6A2 TP A6 VSS bank_c4
 XC6A3 TP A6 VSS bank_c8
 XC6A4 TP A6 VSS bank_c16
 XC6A5 TP A6 VSS bank_c32
-XC6AT TP A6 VSS bank_ct w=1.704u
+XC6AT TP A6 VSS bank_ct w=1.684u
 XC6B0 TN B6 VSS bank_cu
 XC6B1 TN B6 VSS bank_c2
 XC6B2 TN B6 VSS bank_c4
 XC6B3 TN B6 VSS bank_c8
 XC6B4 TN B6 VSS bank_c16
 XC6B5 TN B6 VSS bank_c32
-XC6BT TN B6 VSS bank_ct w=1.704u
-XS6  A6 D6 B6 VSS sg13_lv_nmos w=152.064u l=0.13u ng=128
+XC6BT TN B6 VSS bank_ct w=1.684u
+XS6  A6 D6 B6 VSS sg13_lv_nmos w=148.48u l=0.13u ng=128
 * bias of bit 6: PMOS across each MIM 0.3/0.13 um (about 6 kOhm, well on the tank node), tau 3.3 ns at tt; 1/(omega tau) below 0.05, so the bias barely shunts the MSB's MIM at 1.57 GHz; NMOS pull-downs minimum (0.15/0.13 um)
 XPA6 A6 D6 TP TP sg13_lv_pmos w=0.3u l=0.13u ng=1
 XPB6 B6 D6 TN TN sg13_lv_pmos w=0.3u l=0.13u ng=1
