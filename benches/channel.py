@@ -75,14 +75,16 @@ TAIL = [f"{TAIL_DEV}[vds]", f"{TAIL_DEV}[vdss]"]
 
 def if_freq(t, v, t0, t1, f_lo, band=1.5e6):
     """IF of the differential output between t0 and t1, searched within `band` of |RF - LO|
-    (LO from the zero crossings); None if the window holds no period of that IF. A tone found
-    at the edge of the band, i.e. no IF where the LO puts it, raises MeasureError."""
+    (LO from the zero crossings); None if the window holds no period of the band's lowest
+    frequency. A tone found at the edge of the band, i.e. no IF where the LO puts it, raises
+    MeasureError."""
     tu, y = m.window(t, v, t0, t1, 200e-12)
     expect = abs(m.F_RF - f_lo)
-    fmin = max(1.0 / (t1 - t0), expect - band)
-    if expect < 1.0 / (t1 - t0) or fmin >= expect + band:
+    if expect - band < 1.0 / (t1 - t0):
+        # the window holds no period of the band's lower part: a tone near there cannot be told
+        # from the settling baseline (at tt a 5.4 MHz IF in 200 ns fitted to the band's edge)
         return None
-    return m.tone_freq(tu, y, fmin, min(80e6, expect + band))
+    return m.tone_freq(tu, y, expect - band, min(80e6, expect + band))
 
 
 def settle_lo(ng, rawf, t_first):

@@ -1,33 +1,154 @@
-ramlmv design review, second round
-==================================
+ramlmv review table
+==================
 
-Cases found in a second reading of the plan and the specification (nothing was simulated for
-the reading). Each case that held for the plan is entered here with what the design now does
-and what shows it. The first round's findings R1-R12 are in the ramlmv review table.
+Every finding of the reviews of ramlmv, with its failing case, its severity, what the design does
+about it and the test or run that covers it. The findings are those of "ramlmv design review of
+the plan" (R1-R12), of a second reading of the plan (S1-S2) and of "Review of the first cut"
+(C1-C8, in the same document), and the cases found at the crossed corners (X1-X2). Severity:
+*binding* where a row of the specification fails without the fix, *open item* where a part or a
+figure of the project is wrong or missing but no binding row is at stake, *process* where the
+finding is about the sign-off itself.
 
-S1. No bench moved VTUNE
-------------------------
+Unless another run is named, the figures below are from RUN_TO_FILL (STATUS_TO_FILL). The
+design notes (doc/design-notes.md) hold each design failure met on the way, with its own run.
 
-Every bench held VTUNE at vdd/2, so a varactor that was one-sided, or not connected at all,
-passed every row. Trim may leave the LO up to 2 MHz either side of 1571 MHz, so the PLL must be
-able to move the LO at least 2 MHz each way from its mid-rail value, at every corner, although
-the PMOS varactor's steep transition moves with a threshold that spans 0.31-0.51 V.
+Findings of the review of the plan
+----------------------------------
 
-What the design does: the tank bench (benches/tank.py) steps VTUNE from vdd/2 to 0.2 V and to
-1.0 V at code 63 and prints the two shifts, the tuning sign (vtune_sign: LO falls as VTUNE
-rises, as the bank cell states) and vtune_shift_min_mhz, the smaller shift counted in the tuning
-direction, so that a shift the wrong way is negative. The project's own row vtune_range holds it
-to at least 2 MHz at every corner on two mismatch samples. Status: held for the plan; fixed.
+R1. RFIN has no DC block (binding)
+   Failing case: M0's gate tied to the grounded source through lgate: no current, no row met.
+   Fix: C_b (cap_cmim, 3 pF) between G0 and M0's gate, R_b (rppd, 6.2 kOhm) from VB0; benches
+   drive RFIN DC-coupled at 0 V from 50 ohm. C_b's bottom plate is on G0 (C5).
+   Covered by: every channel run (ramlmv/bench.py fixture); the startup bench prints M0's gate
+   and current settling. Status: R1_STATUS
 
-S2. Wiring between cells was in no netlist once lmv and bank are extracted
---------------------------------------------------------------------------
+R2. C_diff left out of the stability load (binding)
+   Failing case: 5 pF across the amplifier's inputs, phase margin 14-44 deg in a bench loaded
+   without it. Fix: Cf across each Rf; vgstab loads the inputs with C_diff 4.5/5.5 pF, C_par
+   0.1/0.5 pF and 300 ohm/5 kOhm. Covered by: vgstab at every corner, -20 and 85 C (rows
+   vg_phase_margin, cmfb_phase_margin). Status: R2_STATUS
 
-An extracted cell carries only its own wiring, and the top cell held only cells, inductors and
-decoupling, so the TP/TN wires between lmv, bank and the inductor pads and the IFP/IFN wires to
-the amplifier would have had no capacitance. About 10 fF more per tank side moves code 0 by
-about 4 MHz, enough to miss the +8% range on the macro while the extracted cell passes.
+R3. No tail headroom for the amplifier's input pair (binding)
+   Fix: NMOS long-channel pair; the headroom deck includes the tail; the channel bench prints
+   the IF-node common mode and the tail's margin over the fit window. Covered by: headroom
+   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: R3_STATUS
 
-What the design does: cells/ramlmv.sp carries cparasitic estimates on TP (LOP), TN (LON), IFP,
-IFN, G0 and S0, which every channel and tank run includes through the top cell and which stay
-after extraction. tests/test_top.py checks that each of these nets keeps its estimate. Status:
-held for the plan; fixed.
+R4. Fits with no DC term and a fixed window (binding)
+   Fix: least-squares fit of DC, drift and cos/sin at LO (refined, with its harmonics), RF and
+   IF over one period of the measured IF; a residual over 10% of the IF fails. Covered by:
+   tests/test_measure.py (IF at 2.5 and 6.3 MHz under a DC 10x the tone plus a ramp, a tone
+   20 dB larger 4.42 MHz away, each within 0.1 dB). Status: handled; the tests pass.
+
+R5. The trim picks the wrong side (binding)
+   Fix: LO by zero crossings; the second code chosen from the first to land 8 MHz below 1571
+   MHz; the side from the IF change, cross-checked; a failure writes no code. Covered by:
+   tests/test_measure.py (straddling codes, IF under 2 MHz, the 1579.84 MHz image, a wrong
+   side); every channel run. Status: R5_STATUS
+
+R6. Tank bench shorter than the bank's settling (binding)
+   Fix: each code held at least 5 tau of the slowest node that moves the LO plus the 40 ns
+   measurement, and held on in 20 ns steps (at most four) until the LO's halves agree within
+   20 kHz; 0.3 V floor. The slowest node was the lmv cell's M3-M4 gate feed (20 kOhm, 28 ns),
+   now 5 kOhm (7 ns). Covered by: benches/tank.py; tests/test_measure.py (halves that disagree
+   fail). Status: R6_STATUS
+
+R7. A dead oscillator must never pass (binding)
+   Fix: every oscillator measurement needs 0.3 V per side. Covered by: tests/test_measure.py
+   (a decaying ring and a flat trace fail). Status: handled; the tests pass.
+
+R8. Bank budget without tolerance (binding)
+   Fix: fixed MIM as the centring knob; C0, LSB and DNL at each carry printed by the tank
+   bench. Covered by: tank bench (c0_ff, lsb_ff, dnl_*; rows tank_top, tank_bottom,
+   tank_step). Status: R8_STATUS
+
+R9. Start-up budget missed the gate network (binding)
+   Fix: bias within 5% by 100 ns; tau of the G0 network 23.6 ns. Covered by: startup bench
+   (bias_settle_ns, vb0_settle_ns, m0_settle_ns); channel's osc_settle_ns. Status: R9_STATUS
+
+R10. CI time did not fit (process)
+   Fix: see C6. Status: see C6.
+
+R11. M0's replica at another Vds (binding)
+   Fix: a stack replica of M0 under a copy of M3 (cells/bias.sp), now fed from the summed
+   constant-gm and threshold-referenced current. Covered by: startup bench (m0_ma, x_v) and
+   benches/lmv_bias.sp. Status: R11_STATUS
+
+R12. Device voltages from the tank swing (open item)
+   Fix: see C1. Status: see C1.
+
+Second reading of the plan
+--------------------------
+
+S1. No bench moved VTUNE (binding for the PLL)
+   Failing case: a one-sided or dead varactor passed every row. Fix: the tank bench steps
+   VTUNE to 0.2 V and 1.0 V at code 63; the project's own row vtune_range holds the smaller
+   shift in the tuning direction to at least 2 MHz. Covered by: tank bench at every corner, two
+   samples. Status: S1_STATUS
+
+S2. Wiring between cells in no netlist once cells are extracted (binding)
+   Fix: cparasitic estimates on LOP, LON, IFP, IFN, G0 and S0 in the top cell, kept after
+   extraction. Covered by: tests/test_top.py. Status: handled; the test passes.
+
+Findings of the review of the first cut
+---------------------------------------
+
+C1. Tank-coupled devices beyond the kit's voltage bounds (open item, the project's rows)
+   Failing case: the tank nodes peak at VDD + A (1.77-2.27 V in the first cut); an off bit's
+   bias PMOS has that across its oxide. Fix: the amplitude's spread mended at its cause (M0's
+   current from the sum of a constant-gm and a threshold-referenced current, cells/bias.sp:
+   0.53-0.58 V per side in the block bench at the four corners, against 0.55-0.82 V); the
+   project's rows device_voltage (channel) and device_voltage_codes (tank) watch every MOS of
+   lmv and bank, read from their netlists (ramlmv/devices.py). The bank's off-bit bias is not
+   mended yet. Covered by: those two rows at every corner, two samples. Status: C1_STATUS
+
+C2. The M3-M4 gate feed's noise left out of the noise plan (binding for noise_figure)
+   Fix: the feed from 20 to 5 kOhm (4x less noise power; 140 uS more tank loss per side;
+   settling 7 ns); the model carries the term when it is built. Covered by: the noise model
+   (not built: signoff/pending, model). Status: circuit changed; the noise estimate is open.
+
+C3. No n-well junction on the bank's tank-node wells (binding for the tank rows)
+   Status: open (signoff/pending, bank-well-junction).
+
+C4. The stability bench biased the amplifier from an ideal 20 uA (binding)
+   Fix: vgstab takes VBN from the bias cell and its start-up, and prints the bias current.
+   Covered by: vgstab at every corner, -20 and 85 C. Status: C4_STATUS
+
+C5. Two MIMs with their bottom plate on the sensitive node (binding)
+   Fix: C_b's and the varactor's coupling MIMs' terminals swapped, bottom plates on G0 and on
+   the tank nodes. Covered by: cells/lmv.sp, cells/bank.sp; the lmv layout matches this
+   netlist (LVS). Status: handled.
+
+C6. Sign-off costs more than a small machine holds (process)
+   Fix: the tank bench in one run with each code switched in once the one before is measured
+   and held 5 x 8 ns plus its window (was 5 x 24 ns, two runs, each from its own start-up);
+   every run goes on until its LO has settled rather than waiting a fixed 350-500 ns; the
+   extracted lmv keeps the schematic's device count (tools/pexmerge.py); each run prints its
+   simulated ns, time points and CPU, and .ci/run its CPU total. Covered by: the CI run's
+   figures. Status: C6_STATUS
+
+C7. The review table misstated three findings (process)
+   Fix: this table, in one documentation folder (doc/), each status from a named run.
+   Status: handled.
+
+C8. The simulator read the LO about 1.8 MHz low (binding for lo_error and the tank rows)
+   Fix: trapezoidal integration with a 4 ps step ceiling: 0.10-0.14 MHz from trap at reltol
+   3e-6 at each corner, which itself lies about 0.05 MHz from its limit (design notes,
+   channel 5). Covered by: scratch runs recorded in the design notes. Status: handled.
+
+Crossed corners
+---------------
+
+Each block's shortest bench at the crossings that the specification's ranges allow beyond its
+four corners (crossed/ramlmv_crossed.toml, `make crossed`), two mismatch samples each, outside
+sign-off. CROSSED_TABLE
+
+X1. The amplifier's differential margin at slow transistors with fast passives, cold
+   Failing case: vgstab at ss, 1.14 V, -20 C, rppd and MIM at bcs: 54.5-55.0 deg against the
+   55 deg row (make crossed, 2026-12-20). Kept as the project's row
+   vg_phase_margin_x_ss_bcs_cold on a corner of its own in signoff/ramlmv.toml. Status: open,
+   not mended (signoff/pending).
+
+X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast corners
+   Seen: vgstab's pair_osc_sat_mv -16.8 to -3.4 mV at ff, 1.14 V, 85 C and -3.0 mV at ff_hot,
+   85 C (the pair enters triode by a few mV in that stand-in case). No row rests on it; the
+   channel bench's tail_margin_mv and gain show the oscillating case. Status: recorded.

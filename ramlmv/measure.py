@@ -93,7 +93,7 @@ def fit_tones(t, y, freqs, refine=None, span=0.02, harmonics=(), curvature=False
 
 def tone_freq(t, y, fmin, fmax):
     """Frequency of the strongest tone between fmin and fmax (after DC, drift and curvature), by
-    fit power.
+    least-squares residual.
 
     The window must hold at least one period of fmin, or there is no period to measure: a lower
     tone raises MeasureError.
@@ -104,8 +104,11 @@ def tone_freq(t, y, fmin, fmax):
         raise MeasureError(f"window {span * 1e9:.0f} ns holds no period of {fmin / 1e6:.2f} MHz")
 
     def power(f):
-        r = fit_tones(t, y, {"x": f}, curvature=True)
-        return -abs(r["phasor"]["x"])
+        # the least-squares residual with the tone at f (its explained energy, net of what the
+        # baseline terms could take): the amplitude alone is biased toward the band's low end in
+        # windows of one or two periods, where the tone correlates with the baseline (12.0 MHz
+        # for a 12.4 MHz tone in 200 ns)
+        return fit_tones(t, y, {"x": f}, curvature=True)["resid_rms"]
 
     fs = np.linspace(fmin, fmax, 200)
     p = [power(f) for f in fs]
