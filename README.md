@@ -94,7 +94,7 @@ CI is .ci/run, which installs what it uses, runs `make test` and prints signoff/
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
-| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp (decks); lmv_block.sp and bank_ac.sp (block benches for design work) |
+| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp (decks); lmv_block.sp, lmv_bias.sp (the channel oscillating on its own bias, no tone) and bank_ac.sp (block benches for design work) |
 | ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit; the bench fixture; ngspice pipe control |
 | tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), readme_table.py (writes the results table above from signoff's run) |
 | signoff/ | ramlmv.toml (kind models), the locked limits ramlmv.limits.toml, the open items pending |

@@ -111,9 +111,16 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    build/signoff-mine/headroom_ss_cold).
 11. **What the flatter current costs, not fixed.** The small-signal S11 at the balanced point
    (an estimate beside the channel's large-signal figure) moves from -10.5 / -17.0 / -11.9 /
-   -29.4 dB to -10.6 / -14.3 / -10.0 / -19.3 dB, and gm1 x R_T per side at ss_hot, code 127 from
-   4.0 to 3.6 (AC at the balanced point: G_T from the tank's differential admittance plus gm1).
-   ss_hot keeps 1 dB on the -9 dB budget in that estimate.
+   -29.4 dB to -10.1 / -13.5 / -9.5 / -17.6 dB (ss_cold / tt / ss_hot / ff_hot), and gm1 x R_T
+   per side at ss_hot, code 127 from 4.0 to 3.4 (AC at the balanced point: G_T from the tank's
+   differential admittance plus gm1; build/scratch in the run folder). The whole channel (`signoff sim
+   signoff/ramlmv.toml channel --corner X --samples 2`, build/signoff-mine/channel_X) measured
+   S11 -13.6 / -14.9 dB at tt (budget -12), -10.9 dB at ss_cold (sample 1; -11.2 dB was the
+   first cut's worst) and -9.8 dB at ss_hot (sample 2): ss_hot keeps 0.8 dB on the -9 dB budget
+   and 1.8 dB on the row. The other rows of those runs: conversion gain 32.8-34.1 dB (tt), 31.6
+   (ss_cold), 33.2 (ss_hot); osc_settle 77-79, 124, 105 ns; lo_error 0.39-0.83, 0.77, 0.82 MHz;
+   power 3.89-3.92 mW at tt; amplitude 0.539-0.556, 0.575, 0.513 V; M0-M4 at most 1.03-1.16 V.
+   ff_hot: note 14.
 12. **The bias now starts without its start-up at ss_cold too.** With the flatter reference the
    second bias of the start-up bench (no start-up) leaves its zero state 22 ns after the fast
    ramp at ss_cold, -20 C (it stayed at zero there before, note 6). The start-up still holds the
@@ -126,6 +133,38 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    the runs of note 7 (vmax_gb_v; 1.74-2.24 V before), against the kit's VGB_MAX and VDB_MAX of
    1.6 V for sg13_lv. At ff_hot (1.26 V) any amplitude over 0.34 V per side exceeds it, so the
    amplitude budget's 0.4 V floor and this bound cannot both hold; a bias cannot mend it.
+14. **The channel's trim failed at ss_cold sample 2 and ss_hot sample 1 with the summed bias.**
+   What failed: `channel: failed: strongest tone at the edge of 5.00-7.52 MHz: none inside`
+   (same runs). Cause: the trim's first IF, at code 64, is searched within 1.5 MHz of |RF - LO|
+   over 250-450 ns. In the two failed runs code 64's LO settled at 1569.35 and 1569.71 MHz, an
+   IF of 5.7-6.1 MHz, one period in the 200 ns window, while the LO itself was still falling from
+   about 1620 MHz at 150-200 ns to within 0.1 MHz of its final value only after about 350 ns (LO
+   over 25 ns windows of trim1.raw), so the window holds no clean tone. With the lower amplitude
+   the slow corners' LO at code 64 moved up near 1570 MHz (about 1533 MHz at ss_hot with the
+   first cut's bias, benches/lmv_bias.sp); the runs whose first IF lay above 13 MHz or under
+   5 MHz (no period, so not searched) passed. Not fixed here: the fix is in benches/channel.py,
+   which this work does not edit (the first code's IF is optional to the trim; an IF that the
+   window cannot resolve should count as absent). Tried on a copy of the project outside the work
+   tree with that one change (the first code's if_freq call in a try, a MeasureError giving
+   if1 = None, so that the sides come from the zero crossings and the second code's IF): both
+   samples passed at ss_cold and ss_hot (`signoff sim ... channel --corner X --samples 2` there):
+   S11 -10.9 / -10.0 dB (ss_cold) and -10.1 / -9.8 dB (ss_hot), gain 31.6-34.0 dB, osc_settle
+   105-124 ns, lo_error 0.39-0.85 MHz, amplitude 0.513-0.575 V, M0-M4 at most 1.03-1.16 V.
+   ff_hot, run on the same copy, measured its first IF (36.5 and 44.9 MHz), so that change does
+   not act there: S11 -20.9 / -18.9 dB, gain 35.2 / 35.0 dB, osc_settle 42 / 40 ns, lo_error
+   0.98 / 0.23 MHz, power 4.72 mW, amplitude 0.544 / 0.530 V, M0-M4 at most 1.09 / 1.07 V.
+15. **The bank's range moved up with the lower amplitude, not fixed.** What failed: at tt the
+   LO at code 127 is 1463.8 MHz with the summed bias against 1444.6 MHz with the first cut's
+   (benches/lmv_bias.sp with .param code=127, seed 1, build/lmvb/c127_tt; the first cut's bias on
+   a copy of the project), over tank_bottom's 1445.32 MHz; code 0 moves from 1717.3 to
+   1751.6 MHz (build/lmvb/c0_tt), still over tank_top's 1696.68 MHz. Cause: the lmv cell's
+   large-signal capacitance falls as the amplitude falls (0.595 to 0.511 V at code 127, 0.723 to
+   0.623 V at code 0). Any bias that brings tt under 0.6 V at code 64 moves it the same way. Fix,
+   not made here (the bank is not this work's): about 60 fF more fixed capacitance per side
+   (1.26% down in LO at code 127 is 2.5% of its 2.36 pF), which puts code 127 near 1444 MHz and
+   code 0 near 1720 MHz; the tank bench was not run. The amplitude at code 0 and tt is 0.623 V,
+   over 0.6 V: the amplitude budget holds at the trimmed codes (60-88 in the channel runs above),
+   not over the whole bank.
 
 6. **LSB 4.94 fF at amplitude against 5.57 fF small-signal; code 127 at 1471 MHz** (tank bench,
    tt, sample 1, whole sign-off run of 2026-12-19 20:29 UTC). Cause: the channel, not the bank:
@@ -206,7 +245,10 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    corner (with the constant-gm bias 13-31 uA). Fix: benches/vgstab.sp instantiates the bias
    and its start-up from the amplifiers' supply, takes VBN from it and the IF-node CM from the
    bias's own V_S replica, prints the reference's and the VBN line's currents at every .op and
-   withholds every figure when the reference sits under 5 uA. With the summed bias (bias note 7)
+   withholds every figure when the reference sits under 5 uA (checked on a scratch copy of the
+   deck with NG held at VSS and no start-up: the three .op lines report the zero state and no
+   figure is printed, ss_cold, -20 C, build/scratch/vg_dead; with the start-up merely removed
+   the reference still started by itself, bias note 6). With the summed bias (bias note 7)
    VBN runs 18.2-22.5 uA; DM phase margin 63.3 / 65.7 (ss_cold and ss_hot, -20 / 85 C), 62.8 /
    64.9 (tt), 61.4 / 63.4 deg (ff_hot), CM 80.0 / 78.0, 75.5 / 73.0, 68.5 / 64.7 deg; the worst,
    61.4 (DM) and 64.7 deg (CM) at ff_hot, above the 60.0 and 62.6 deg that the ideal source gave
