@@ -113,8 +113,9 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    (an estimate beside the channel's large-signal figure) moves from -10.5 / -17.0 / -11.9 /
    -29.4 dB to -10.1 / -13.5 / -9.5 / -17.6 dB (ss_cold / tt / ss_hot / ff_hot), and gm1 x R_T
    per side at ss_hot, code 127 from 4.0 to 3.4 (AC at the balanced point: G_T from the tank's
-   differential admittance plus gm1; build/scratch in the run folder). The whole channel (`signoff sim
-   signoff/ramlmv.toml channel --corner X --samples 2`, build/signoff-mine/channel_X) measured
+   differential admittance plus gm1; scratch decks in build/scratch). The whole channel
+   (`signoff sim signoff/ramlmv.toml channel --corner X --samples 2`,
+   build/signoff-mine/channel_X) measured
    S11 -13.6 / -14.9 dB at tt (budget -12), -10.9 dB at ss_cold (sample 1; -11.2 dB was the
    first cut's worst) and -9.8 dB at ss_hot (sample 2): ss_hot keeps 0.8 dB on the -9 dB budget
    and 1.8 dB on the row. The other rows of those runs: conversion gain 32.8-34.1 dB (tt), 31.6
