@@ -48,9 +48,10 @@ def main():
         sys.exit(f"readme_table: {table_path} is not signoff's table")
     table = with_row_names(table)
     head = (f"Figures from {run or 'the last `signoff run signoff/ramlmv.toml`'}; its verdict: "
-            f"{verdict or 'not recorded'}. Every figure is from the schematic (no cell is drawn yet) "
-            "unless its status says extracted or model; worst over the corners and mismatch "
-            "samples of each row (Where). Open items: signoff/pending.")
+            f"{verdict or 'not recorded'}. Its status says whether a figure rests on an extracted "
+            "cell, the schematic or the model (the whole channel's rows run the extracted lmv cell "
+            "with the other cells' schematics); worst over the corners and mismatch samples of "
+            "each row (Where). Open items: signoff/pending.")
     block = f"{BEGIN}\n{head}\n\n{table}\n{END}"
     readme = open("README.md").read()
     if BEGIN in readme:

@@ -58,19 +58,15 @@ Figures from `.ci/run` on a clean clone of commit f42a803 (`signoff run signoff/
 
 ## Status
 
-First cut of the whole channel in transistors (schematic: no cell is drawn or extracted yet).
-The channel's rows (start-up, trim, gain, S11, power), the amplifier's stability, the bias
-start-up and the headroom are met at every corner they name, on two mismatch samples where the
-row asks for them. Open, each with its reason and best figure in signoff/pending: the tank's step
-at the slow corners, the model and its rows, the layouts, the planted faults, the datasheet,
-the LO amplitude and device voltages (design review R12), and the benches' CPU time (R10).
-The design failures met so far and their fixes are in docs/design-notes.md; the review findings
-and what shows each handled are in docs/review.md.
+The whole channel runs in transistors with the lmv cell drawn and extracted; the bank, the
+amplifier, the bias and the start-up are schematics. STATUS_TO_FILL
+The design failures met so far and their fixes are in doc/design-notes.md; every review finding,
+with what shows it handled or open, is in the review table doc/design_review.rst.
 
-The lmv cell is drawn (layout/lmv.py, `make layout`; doc/lmv_layout.png) and judged alone by
-signoff/lmv.toml: DRC clean, its row c_par_ifp open, and its LVS open until cells/lmv.sp loses
-its cparasitic estimates with the cell's integration into signoff/ramlmv.toml; the channel's
-rows still run its schematic (docs/design-notes.md, lmv layout).
+The lmv cell is drawn by script (layout/lmv.py, `make layout`; doc/lmv_layout.png) and judged
+alone by signoff/lmv.toml (DRC, LVS, extraction and its IF-node capacitance). Every bench of
+signoff/ramlmv.toml simulates its extraction with each MOS's fingers merged back into one device
+(`make pex`, tools/pexmerge.py; doc/design-notes.md, lmv layout 7).
 
 Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
 
@@ -79,20 +75,23 @@ Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
 - `signoff`, the machine's sign-off command (`signoff help`). It is the project's sign-off:
   `make test` runs it on every configuration in signoff/. Only a last line of **SIGNOFF PASS**
   is signed off; SIGNOFF OPEN means that everything that failed is on the open-items list
-  signoff/pending.
-- ngspice (45, with the kit's OSDI models), the IHP SG13G2 kit under $PDK_ROOT, GNU make and
-  Python 3 with numpy, scipy, pytest and matplotlib (requirements.txt).
+  signoff/pending, and is not signed off.
+- ngspice (45, with the kit's OSDI models), the IHP SG13G2 kit under $PDK_ROOT, KLayout (the
+  kit's PCells, for `make layout`), GNU make and Python 3 with numpy, scipy, pytest and
+  matplotlib (requirements.txt).
 
 ## Set-up commands
 
     make sim CORNER=tt      # the whole channel: trim, then the long run; prints its figures
-    make test               # pytest, then signoff run on every configuration in signoff/
+    make test               # pytest, make layout and pex, then signoff run on every configuration
 
 `make sim` prints every figure of both samples and then signoff's judgement of the channel's
 rows; it exits 1 while a row has no figure (model_agreement, until the model lands).
 Also: `make trim CORNER=ss_cold` (the trim alone, writes build/trim/CORNER_s1/code),
-`make bench BENCH=vgstab CORNER=ff_hot` (one sign-off bench), `make gmid` (gm/ID tables).
-CI is .ci/run, which installs what it uses, runs `make test` and prints signoff/pending.
+`make bench BENCH=vgstab CORNER=ff_hot` (one sign-off bench), `make gmid` (gm/ID tables),
+`make layout`, `make pex`, `make layout-png`, and `make crossed` (each block's shortest bench at
+the crossed corners, outside sign-off: crossed/ramlmv_crossed.toml). CI is .ci/run, which
+installs what it uses, runs `make test`, prints signoff/pending and its own CPU total.
 
 ## Layout of the project
 
@@ -100,8 +99,10 @@ CI is .ci/run, which installs what it uses, runs `make test` and prints signoff/
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
 | benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp (decks); lmv_block.sp, lmv_bias.sp (the channel oscillating on its own bias, no tone) and bank_ac.sp (block benches for design work) |
-| ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit; the bench fixture; ngspice pipe control |
-| tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), readme_table.py (writes the results table above from signoff's run) |
-| signoff/ | ramlmv.toml (kind models), the locked limits ramlmv.limits.toml, the open items pending |
-| tests/ | pytest cases; tests/cases/ holds inputs the project writes |
-| docs/ | review table (R1-R12), design notes; doc/design_review.rst, the second review |
+| ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control |
+| tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted fingers), readme_table.py (writes the results table above from signoff's run) |
+| layout/ | lmv.py (the lmv cell's layout, KLayout with the kit's PCells), png.py (layout pictures) |
+| signoff/ | ramlmv.toml (kind models), lmv.toml (kind analog: the drawn lmv cell), the locked limits ramlmv.limits.toml, the open items pending |
+| crossed/ | ramlmv_crossed.toml: the benches at the crossed corners (`make crossed`, outside sign-off) |
+| tests/ | pytest cases; tests/cases/ holds inputs the project writes; tests/faults/ the planted faults' patches |
+| doc/ | design notes, the review table design_review.rst, layout pictures |
