@@ -103,15 +103,21 @@ XM9B OB D2 VDD VDD sg13_lv_pmos w=176u l=0.25u ng=176
 * MS: sinks, the VBN unit x 32: 640 uA; Vds = output CM (0.6-0.9 V) against Vdsat 0.22 V
 XMSA OA VBN VSS VSS sg13_lv_nmos w=64u l=1u ng=32
 XMSB OB VBN VSS VSS sg13_lv_nmos w=64u l=1u ng=32
-* Miller compensation: Cc 0.86 pF (24 um square) with Rz about 0.95 kOhm (rppd 2 um x 7 um).
-* GBW = gm1 / Cc, about 270 MHz, for at least 33 of open-loop gain at 4.42 MHz (input
-* impedance 30 Ohm). Rz well above 1/gm9 = 175 Ohm puts the zero in the left half plane near
-* 1/(2 pi 0.86 pF 0.78 kOhm) = 240 MHz: +9 deg of DM phase margin at the 5 kOhm load, where the
-* DM crossover is highest (55-80 MHz)
-XCCA D1 CZA cap_cmim w=24u l=24u
-XRZA CZA OA VSS rppd w=2u l=7u
-XCCB D2 CZB cap_cmim w=24u l=24u
-XRZB CZB OB VSS rppd w=2u l=7u
+* Miller compensation: Cc 0.85 pF (23.8 um square) with Rz about 1.59 kOhm (rppd 2 um x 12 um,
+* 260 Ohm/sq plus 2 x 17.5 Ohm of heads). GBW = gm1 / Cc, about 270 MHz, for at least 33 of
+* open-loop gain at 4.42 MHz (input impedance 30 Ohm). Rz well above 1/gm9 (126-185 Ohm over the
+* corners, -20 C) puts the zero in the left half plane near 1/(2 pi 0.85 pF 1.44 kOhm) = 130 MHz
+* at tt, 160 MHz with slow devices and fast passives (rppd and MIM low, 1/gm9 high). Its lead
+* at the DM crossover (55-100 MHz at the 5 kOhm load) makes up the lag of the feedback network,
+* largest when its zero 1/(2 pi Rf Cf) is highest (34 MHz with rsil and MIM low, 21 MHz high).
+* Rz at 0.95 kOhm left 54.5-55.0 deg at ss, 1.14 V, -20 C with bcs passives; 1.59 kOhm gives
+* 61.8-62.4 deg there and 69.6-73.7 deg at the locked corners. Cc 1.7% under the former 24 um
+* square keeps the 4.42 MHz input impedance at or under its former value (a larger Rz alone
+* raised it by 0.3%)
+XCCA D1 CZA cap_cmim w=23.8u l=23.8u
+XRZA CZA OA VSS rppd w=2u l=12u
+XCCB D2 CZB cap_cmim w=23.8u l=23.8u
+XRZB CZB OB VSS rppd w=2u l=12u
 * Cc bottom plate (on the Rz side) and output wiring
 XWCA CZA VSS cparasitic c=15f
 XWCB CZB VSS cparasitic c=15f

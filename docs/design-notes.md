@@ -340,6 +340,31 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    sim signoff/ramlmv.toml vgstab --corner X` there: DM phase margin 49.0 / 53.1 (tt, -20 / 85
    C), 50.0 / 54.1 (ss_cold and ss_hot), 47.6 / 51.7 deg (ff_hot), every one under the row's 55
    deg, against 61.4-65.7 deg without the fault.
+   With the Rz of note 14 (12 um, the slip now 1.2 um, about 0.19 kOhm) the patch was regenerated
+   and run the same way (scratch copy build/exp/fault): 50.0 / 53.9 (tt), 50.9 / 54.9 (ss_cold
+   and ss_hot), 48.6 / 52.5 deg (ff_hot), and 45.3 deg at x_ss_bcs_cold; every one under 55 deg.
+14. **DM phase margin 54.5-55.0 deg at slow transistors with fast passives, cold** (`make crossed`:
+   ss, 1.14 V, -20 C, res and cap bcs, two mismatch samples; the row vg_phase_margin_x_ss_bcs_cold).
+   The worst case is the 5 kOhm, 5.5 pF end of the load box. Cause, measured by putting one passive
+   group back at its wcs value in a scratch copy at that corner (vgstab, 2 samples, build/exp): rsil
+   Rf +3.7 deg, MIM Cc +2.9, rppd Rz +2.5, MIM Cf +1.5, CCM/RCM +0.3 (ss_cold with wcs passives
+   gives 63.3 deg). With rsil and MIM both low the feedback network's zero 1/(2 pi Rf Cf) rises from
+   21 to 34 MHz, so its lag at the 57-79 MHz DM crossover grows; the Miller zero 1/(2 pi Cc (Rz -
+   1/gm9)) rises from about 200 to 300 MHz (Rz 0.85 against 1.03 kOhm, Cc 0.78 against 0.95 pF,
+   1/gm9 163 against 185 Ohm) and gives less lead; and the crossover itself rises from 46 to 61 MHz,
+   Cc being low and the constant-gm bias giving the slow devices more current with rppd low (VBN
+   23.7 against 18.8 uA, gm1 1.64 against 1.41 mS; .op on the bench's decks). The slow, cold devices
+   alone cost little (ss_cold 63.3 deg against 62.8 at tt); the fast passives with them cost 8 deg.
+   Fix: Rz at 1.59 kOhm (rppd 2 um x 12 um), zero near 130 MHz at tt and 160 MHz at that corner, and
+   Cc 23.8 um square (0.85 pF, 1.7% less) so that the 4.42 MHz input impedance does not rise (Rz
+   alone, at 1.6 times, raised it by about 0.3%). Runs in the work tree, seed 1: `signoff sim
+   signoff/ramlmv.toml vgstab` (build/so/vgstab) DM 69.6-73.7 deg (was 61.4-65.7), CM 65.0-80.1 deg
+   (was 64.7-80.0), DC gain unchanged (50.68-53.67 dB) and zin_ohm lower at every locked corner
+   (13.87-48.22 against 13.93-48.58 ohm); x_ss_bcs_cold 62.8 deg (was 55.3, build/so/vx); `make
+   crossed`'s vgstab corners, 2 samples (build/crossed/vgstab): DM 61.8-62.4 deg at x_ss_bcs_cold,
+   66.3-78.9 deg at the other six (were 58.4-70.1), CM 62.4-78.7 deg; the headroom row unchanged at
+   60.5 mV (build/so/headroom). Transient and channel benches were not rerun: the change moves no DC
+   point and the loop gain at 4.42 MHz only slightly.
 
 ## channel
 
