@@ -11,7 +11,7 @@ as the one before it has been measured:
 - every later code (the one-hot codes, 127, then 63) is held HOLD = 5 time constants of the
   slowest node that moves the LO after a code step, plus the MEAS window (design review R6 asks
   for at least 20 ns), and its hold is extended by EXTEND, at most EXTENSIONS times, while the
-  measurement does not pass;
+  measurement does not pass (after 127 -> 63 at ff_hot, 4 were not enough: 22.7 kHz);
 - then, at code 63, VTUNE steps from vdd/2 to 0.2 V and to 1.0 V, each held VT_HOLD (5 time
   constants of the varactor's gate feed plus MEAS), extended likewise.
 
@@ -64,7 +64,7 @@ HOLD = 5 * TAU_SLOW + MEAS
 FIRST_MIN = 200e-9
 FIRST_TRIES = 12         # then every EXTEND: up to 220 ns more
 EXTEND = 20e-9
-EXTENSIONS = 4           # a later code's hold is extended at most this many times
+EXTENSIONS = 8           # a later code's hold is extended at most this many times (160 ns more)
 # varactor gate feed (60 kOhm rppd into about 0.25 pF: 15 ns) behind VTUNE's 10 kOhm
 TAU_VT = 15e-9
 VT_HOLD = 5 * TAU_VT + MEAS

@@ -101,12 +101,14 @@ XB top bot VSS bank_c16
 * plate between TP and TN the 2nd harmonic (0.2 V) pulled the LO by a code-dependent amount: the
 * tank bench's 1/f^2 fit missed by 1.5 MHz; single-ended it misses by 0.5 MHz. The cost is area:
 * 0.53 pF per side is 350 um2 per plate against 112 um2 per plate between the nodes.
-* 21.74 um square each (713 fF): re-centred for the extracted lmv cell, whose merged netlist puts
-* about 150 fF less on each tank node than its schematic did (design notes, lmv layout 7): +184 fF
-* with the LSB scaled by 0.977, aiming code 0 at about 1706 MHz and code 127 at about 1441 MHz
-* on the tank bench at tt (from code 0 at 1798.6-1805.7 MHz and code 127 at 1490.2-1494.1 MHz).
-XCF1 TP VSS cap_cmim w=21.74u l=21.74u
-XCF2 TN VSS cap_cmim w=21.74u l=21.74u
+* 22.85 um square each (787 fF), re-centred twice for the whole channel as it now is (tank bench
+* at tt): +184 fF with the LSB scaled by 0.977 for the extracted lmv cell, whose merged netlist puts
+* about 150 fF less on each tank node than its schematic did (design notes, lmv layout 7; code 0
+* had moved to 1798.6-1805.7 MHz); then +74 fF for the lower amplitude of the summed bias (code 0
+* at 1742.3 MHz, code 127 at 1461.8 MHz, sample 1), aiming code 0 at about 1705 MHz and code 127
+* at about 1440 MHz.
+XCF1 TP VSS cap_cmim w=22.85u l=22.85u
+XCF2 TN VSS cap_cmim w=22.85u l=22.85u
 
 * bit 0: 1 unit per side (its trim MIM alone, 2.361 um, 8.8 fF: its bias devices are a large part of its Cn); switch 2 x 1.16 um (Ron 272 ohm)
 XC0AT TP A0 VSS bank_ct w=2.361u
