@@ -24,6 +24,9 @@
 *   vtune_sign                     +1 if LO rises with VTUNE, -1 if it falls
 *   tau_bitK_ns, tau_ns            settling time constant of bit K's nodes (worst of A/B, of
 *                                  turning off and turning on) and the worst of all bits
+*   g_bitK_us                      change of the per-side conductance when bit K alone turns on
+*                                  (negative: the bit is lossier off than on)
+*   idd0_ua, idd127_ua             the bank's DC supply current at codes 0 and 127
 *
 * The steps: between code c and c+1 the capacitance moves by W_K - sum_{j<K} W_j where K is the
 * lowest set bit of c+1, so there are seven distinct steps; each is largest in MHz at its lowest
@@ -32,13 +35,14 @@
 * channel shows them: the tank bench's C at code 0 at tt (1/((2 pi f)^2 5 nH)) less this bank's
 * small-signal c0 at tt, held fixed at every corner.
 * KCH: the share of the bank's own capacitance steps that the oscillating channel shows at tt
-* (tank bench against this bench: 0.80 for the small bits, 0.84 for the MSB and for code 127;
-* the LMV cell's large-signal capacitance falls with the LO frequency and rises with the tank's
-* loss). The c_bit, w_bit, lsb and dnl figures are the bank's own, without KCH: bit 0 is about
-* 0.84 LSB and the MSB 0.35 LSB short at the 63-64 carry on purpose (see cells/bank.sp).
+* (tank bench against this bench, 2026-12-20: LSB 5.61 fF against 6.36 fF, 0.88; the LMV
+* cell's large-signal capacitance falls with the LO frequency). The c_bit, w_bit, lsb and dnl
+* figures are the bank's own, without KCH: its DNL sits at -0.01 to -0.16 LSB on purpose, the
+* offsets that the channel adds back (see cells/bank.sp).
 *
-* Settling: one transient from code 127 (every bit node at 0 V) to code 0 (nodes pulled to VDD)
-* and back. Each node's tail is taken between 30 mV and 3 mV from its final value:
+* Settling: one transient from code 127 (every bit node at 0 V) to code 0 (nodes at their off
+* level) and back. Each node's final value is its value at the end of each half (159 ns and
+* 309 ns); its tail is taken between the last crossings of 30 mV and of 3 mV from that value:
 * tau = (t(3 mV) - t(30 mV)) / ln 10. The tank bench holds each code 5 tau + 20 ns.
 * A figure is printed only if every measurement behind it was found and is sane.
 .options method=gear reltol=1e-4
@@ -66,7 +70,7 @@ XDUT TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD 0 bank
 
 .control
 set num_threads=1
-save i(vtp) i(vtn) v(vdd) v(vtune)
+save i(vtp) i(vtn) v(vdd) v(vtune) i(vdd)
 * values are kept in shell variables: each ac run opens a new plot
 op
 let hi = v(vdd)
@@ -76,6 +80,8 @@ set vmid = "$&vmid"
 let w0 = 2*pi*1.571e9
 set w0 = "$&w0"
 set ok = 1
+let t = -i(vdd)*1e6
+set idd0 = "$&t"
 * code 0
 ac lin 1 1.571e9 1.571e9
 let y = (i(vtn) - i(vtp))/2
@@ -91,6 +97,8 @@ foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let y = (i(vtn) - i(vtp))/2
   let t = imag(y)/$w0*1e15 - $c0
   set cb$k = "$&t"
+  let t = (real(y) - $g0)*1e6
+  set gb$k = "$&t"
   alter $src dc = 0
   let kk = $k + 1
   set k = "$&kk"
@@ -99,6 +107,9 @@ end
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   alter $src dc = $hi
 end
+op
+let t = -i(vdd)*1e6
+set idd127 = "$&t"
 ac lin 1 1.571e9 1.571e9
 let y = (i(vtn) - i(vtp))/2
 let t = imag(y)/$w0*1e15
@@ -130,19 +141,21 @@ foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   alter $src pwl = [ 0 $hi 10n $hi 11n 0 160n 0 161n $hi ]
 end
 tran 20p 310n
-let th1 = $hi - 0.03
-let th2 = $hi - 0.003
-set th1 = "$&th1"
-set th2 = "$&th2"
 let taub = vector(7)
 foreach b 0 1 2 3 4 5 6
   set tb = 0
   foreach n a$b b$b
-    meas tran tu1 when v(xdut.$n)=$th1 rise=1 td=10n > /dev/null
-    meas tran tu2 when v(xdut.$n)=$th2 rise=1 td=10n > /dev/null
-    meas tran td1 when v(xdut.$n)=0.03 fall=1 td=160n > /dev/null
-    meas tran td2 when v(xdut.$n)=0.003 fall=1 td=160n > /dev/null
-    if (tu1 > 10n) & (tu2 > tu1) & (tu2 < 160n) & (td1 > 160n) & (td2 > td1) & (td2 < 310n)
+    meas tran voff find v(xdut.$n) at=159n > /dev/null
+    meas tran von find v(xdut.$n) at=309n > /dev/null
+    let u1 = voff - 0.03
+    let u2 = voff - 0.003
+    let d1 = von + 0.03
+    let d2 = von + 0.003
+    meas tran tu1 when v(xdut.$n)=u1 cross=last from=10n to=159n > /dev/null
+    meas tran tu2 when v(xdut.$n)=u2 cross=last from=10n to=159n > /dev/null
+    meas tran td1 when v(xdut.$n)=d1 cross=last from=160n to=309n > /dev/null
+    meas tran td2 when v(xdut.$n)=d2 cross=last from=160n to=309n > /dev/null
+    if (voff > 0.2) & (von < 0.1) & (tu1 > 10n) & (tu2 > tu1) & (tu2 < 140n) & (td1 > 160n) & (td2 > td1) & (td2 < 290n)
       let tau = (tu2 - tu1)/ln(10)*1e9
       if tau > $tb
         set tb = "$&tau"
@@ -155,7 +168,7 @@ foreach b 0 1 2 3 4 5 6
       echo "bank_ac: node $n did not settle in the window; no tau"
       set ok = 0
     end
-    unlet tu1 tu2 td1 td2
+    unlet tu1 tu2 td1 td2 voff von
   end
   let taub[$b] = $tb
 end
@@ -175,9 +188,9 @@ let wb[4] = $cb4
 let wb[5] = $cb5
 let wb[6] = $cb6
 let lsb = mean(wb)*7/127
-* CADD: code 0 of the tank bench at tt, sample 1 (1708.2 MHz: 1736 fF) less this bank's c0 (721 fF)
-let cadd = 1015
-let kch = 0.83
+* CADD: code 0 of the tank bench at tt, sample 1 (1705.5 MHz: 1742 fF) less this bank's c0 (743 fF)
+let cadd = 999
+let kch = 0.88
 let ctk = 2*pi*sqrt(5e-9*1e-15)
 let rp0 = 1/g0
 let rp127 = 1/g127
@@ -245,6 +258,15 @@ if (c0 > 100) & (c0 < 5000) & (c127 > c0) & (g0 > 0) & (g127 > 0) & (lsb > 0) & 
     echo "tau_bit{$b}_ns = $&tb"
   end
   echo "tau_ns = $&taumax"
+  echo "g_bit0_us = $gb0"
+  echo "g_bit1_us = $gb1"
+  echo "g_bit2_us = $gb2"
+  echo "g_bit3_us = $gb3"
+  echo "g_bit4_us = $gb4"
+  echo "g_bit5_us = $gb5"
+  echo "g_bit6_us = $gb6"
+  echo "idd0_ua = $idd0"
+  echo "idd127_ua = $idd127"
 else
   echo "bank_ac: a measurement failed or the AC runs gave no sane capacitance; no figures"
 end

@@ -5,61 +5,84 @@
 * Each bit is a differential MIM-switch-MIM from TP to TN: MIMs from TP to node Ak and from TN
 * to node Bk, one NMOS switch (one multi-finger device) from Ak to Bk. Switch on: Ak and Bk are
 * a differential virtual ground and each side sees the bit's MIM Cu. Switch off: each side sees
-* Cu in series with the off-node capacitance Cn. Weight per side Cu^2 / (Cu + Cn).
+* Cu in series with the node's capacitance to ground Cn. Weight per side W = s Cu, with
+* s = Cu / (Cu + Cn) the share of the tank's swing that the off node follows.
 *
-* Off-node bias (design review R6): a weak PMOS per bit node, gated by the bit's own code pin,
-* from the tank node to the bit node (TP to Ak, TN to Bk), i.e. across the bit's own MIM. With
-* the pin low it holds Ak and Bk at the tank's DC, VDD: the off switch sees Vgs = -VDD and its
-* junctions stay reverse-biased through the swing. Across the MIM it carries only the small
-* difference between the tank node and the bit node (Cn / (Cu + Cn), about 15%), so its loss
-* is about (Cn / (Cu + Cn))^2 = 1/40 of that of a pull-up to VDD with the same settling time.
-* With the pin high the switch is on (Vgs = VDD) and a minimum NMOS pull-down per node holds
-* Ak and Bk at 0 V. Bias devices are per bit, never per unit.
+* Device voltages (ramlmv architecture, Budgets, "amplitude"; design review C1). The tank nodes
+* run from VDD - 0.8 A to VDD + 1.2 A (fundamental A per side plus 0.2 A of common mode at
+* 2 f_LO), designed for A up to 0.65 V: 0.74-2.04 V at ff_hot. No MOS terminal and no n-well
+* touches a tank node: only MIMs do. Each off node sits at a mid level VM (0.72-0.77 V over
+* the corners) and swings s x (-0.8 A .. +1.2 A) about it, so the off switch (gate at 0 V)
+* sees at most about VM + 0.68 V across its gate and its junctions stay reverse-biased; each
+* on node sits at 0 V (gate at VDD). benches/bank_swing.sp drives the bank at A = 0.65 V and
+* reads every MOS: largest |Vgs|, |Vgd|, |Vds|, |Vgb| 1.37-1.44 V over the four corners and
+* codes 0, 85 and 127 (bound 1.6 V; the first cut: 1.92-2.04 V, on its bias PMOS).
 *
-* At the oscillation's amplitude (the tank bench at tt: 0.76 V fundamental plus 0.2 V of common
-* mode at 2 f_LO, so the tank nodes run from 0.62 V to 2.15 V):
-* - Each bias PMOS has its n-well on its own tank node (TP for the A side, TN for the B side),
-*   not on VDD: with the well on VDD its tank-side p+ was 0.95 V forward-biased at every peak
-*   and its bit-side p+ (the bit node follows the tank at 85%) 0.8 V at the off bit's peaks. On
-*   the tank node the well sees only the MIM's small voltage. The bank's loss at code 0 at the
-*   amplitude fell from 39 kOhm to 53 kOhm per side. The well's own capacitance to the substrate
-*   lands on the tank node, code-independent (one well per side shared by the seven devices).
-* - With the pin high the PMOS's gate is at VDD while its source (the tank node) rises 0.95 V
-*   above it: it conducts at the peaks and loads the tank. This on-state loss is per device,
-*   so the small bits had 5-10x the loss per fF of the MSB, and the channel turns loss into
-*   capacitance (about 0.4 fF per uS at tt, measured on the tank bench): code 63 (six bits on)
-*   was 20 uS lossier than code 64 and sat below it in frequency. The PMOS length now grows as
-*   the bit shrinks (0.13 um at bits 5-6 to 2 um at bit 0), so that each bit's on-state loss is
-*   about proportional to its weight (code 63 and code 64 now within 4 uS), and each node still
-*   settles with tau at most 3.3 ns (benches/bank_ac.sp).
+* Off-node bias: per bit a node Nk, driven to VM (bit off: PMOS from the VM rail, gate on Dk)
+* or to 0 V (bit on: NMOS to VSS, gate on Dk), and one rhigh resistor Rk from Nk to Ak and one
+* to Bk. These devices sit on DC nodes; only the resistors see the swing. Nk is a differential
+* virtual ground, so each off node swings s A across its resistor: the bias loses, per side and
+* referred to the tank node, s^2 / Rk = W / tau with tau = Rk (Cu + Cn) the node's settling
+* time constant. So every bit has the same tau (about 5 ns at tt, 7.4 ns at ss_cold, 3.6 ns at
+* ff_hot; benches/bank_ac.sp), and the off-state loss is proportional to each bit's weight: the
+* channel turns tank loss into capacitance (bank notes 6 and 7), so a loss out of proportion
+* would show as DNL. The on switch's loss omega^2 Cu^2 Ron / 2 is made proportional to weight too
+* (switch widths below). Net loss change per fF of weight when a bit turns on, g_bitK_us over
+* c_bitK_ff in benches/bank_ac.sp: -0.107 to -0.115 uS/fF over the seven bits at tt, -0.267
+* to -0.280 at ff_hot, -0.006 to -0.014 at ss_cold. The cost: at code 0 the bank loses about
+* 211 uS per side at tt (4.7 kOhm), 159 uS at ss_cold and 303 uS at ff_hot, against the tank's
+* own 1.56 mS (the first cut: 23 uS); about 118 uS at code 127 (the on switches), as before.
 *
-* Bit weights: the small bits' bias devices and each switch's end diffusions (the kit gives an
-* even-finger device's source both end strips) do not scale with weight, so each bit is
-* (2^k - 1) standard unit MIMs plus one trim MIM. Bits 1-5's trims are set with the bank alone
-* driven at the oscillation's waveform (tt, 0.72 V plus 0.17 V at 2f), within 0.7% of 2^k
-* units there. Bits 0 and 6 are then set on the tank bench at tt: the channel shows the MSB
-* 0.5 LSB heavier than bits 0-5 together (code 63 to 64 was a 3.1 MHz step), so the MSB's trim
-* MIM is 3 fF short of a standard unit; bit 0 is about 11% light, because the tank bench's
-* weight fit adds the channel's curvature (its 1/f^2 is not linear in the bank's capacitance)
-* to the smallest weights, and its step 0 -> 1 is the largest LO step the fit finds.
+* Resistor material: rhigh (1360 ohm/sq) and not rppd. A poly resistor is an RC line to the
+* substrate (about 95 aF per um at w = 0.5 um, the kit's ca and cp); above omega R C of about
+* 1 it no longer looks like a resistor at 1.57 GHz but like a line of fixed admittance, about
+* 13 uS for rhigh and 30 uS for rppd at w = 0.5 um, however long it is. With tau 5 ns bits 0-3
+* would need 70-450 kOhm: 9-20 uS of loss each, out of all proportion to their weight. rhigh
+* carries 5 times less capacitance per ohm than rppd, so every Rk here is at most 40 kOhm
+* (omega R C at most 0.5, where the kit's lumped model holds); the price is rhigh's spread
+* (+-25% at the res corners, -2300 ppm/K), which sets the tau window above.
+* Bits 0-3: with so small a Cu, 40 kOhm needs a node of about 100 fF, so each of their nodes
+* carries a pad MIM to VSS (bottom plate on VSS) and a larger Cu (s 0.26-0.71 instead of 0.85):
+* same weight, same tau, a resistor short enough to be a resistor. Their switches are sized for
+* an on-state loss in proportion to weight at that Cu (all four at about 24 ohm).
 *
-* Scale: the channel sees only 0.80-0.84 of the bank's own capacitance steps (the LMV cell's
-* effective capacitance falls with the LO frequency and rises with the tank's loss), so the
-* unit MIM and every switch are 1.188x the small-signal design: the bank's own LSB is 6.6 fF,
-* which the tank bench reads as about 5.5 fF per side at tt.
+* VM rail: a flipped voltage follower, VM = VIN + |Vgs(M1)|: M1 senses VM at its source, its
+* drain X (R_B to VSS) drives M2's gate through the level-shifting follower M3, and M2 sources
+* the charge of the bit nodes that turn off (several hundred uA for a step 127 -> 0). VM
+* follows the PMOS threshold, which is what each bit's PMOS from the rail needs to conduct
+* (gate at 0 V, source at VM), and stays in 0.72-0.77 V. About 4 pF of MOS capacitance with 300
+* ohm in series (a zero that steadies the loop) holds VM through the first nanoseconds of a
+* code step. Supply current of the bank 19-59 uA (ss_cold to ff_hot), all of it the rail's and
+* the VG0 divider's; the bit bias draws none.
+*
+* Wells: no n-well sits on a tank node. The varactor's well is on VDD; the rail's PMOS wells on
+* VDD, VM (M1 and the bits' PMOS) and G2 (M3): DC nodes whose junctions to the substrate load
+* only the rail. So no well junction belongs in the tank's capacitance (design review C3); the
+* first cut's bias PMOS wells on TP/TN, seven per side, are gone.
+*
+* Bit weights and scale: the small bits' switch and resistor capacitances do not scale with
+* weight, so each bit's MIMs end in one trim MIM per side. With this bias the channel reads the
+* bank's own weights (the first cut's trims undid what its bias PMOS did at the tank's peaks:
+* bank note 16), so the trims, the unit and the fixed MIM were set on the tank bench at tt:
+* unit MIM 7.39 fF, the bank's own LSB 6.36 fF and C0 743 fF per side (benches/bank_ac.sp at
+* tt), which the tank bench reads as 5.61 fF and 1728-1742 fF; the bank's own DNL at the
+* carries -0.011, -0.032, -0.043, -0.037, -0.075, -0.162 LSB (bit 0 at 1.03 LSB), offsets the
+* channel adds back (tank bench DNL -0.017 to +0.061 below the MSB, -0.09 to +0.07 at 63-64).
+* The channel reads 0.88 of the bank's capacitance steps (the LMV cell's effective capacitance
+* falls with the LO frequency).
 *
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit computes them from w and ng.
-* The switches and bias devices work in triode (switch, resistor), where the saturation gm/ID
-* tables do not apply: switch from an AC run of the kit device at Vgs = 1.2 V (Ron x W = 630 ohm
-* um), bias devices from the settling transient of the bench (benches/bank_ac.sp).
+* The switches and the bits' rail devices work in triode, where the saturation gm/ID tables do
+* not apply: switch from an AC run of the kit device at Vgs = 1.2 V (Ron x W = 630 ohm um),
+* the bits' rail devices from the settling transient of benches/bank_ac.sp.
 * Varactor: VTUNE up pushes the PMOS channels deeper into inversion, so C rises and LO falls
 * (LO against VTUNE is negative).
 
-* unit MIM of the bit array: 7.63 fF (2.202 um square, 1.5 fF/um2 plus 40 aF/um of edge; to be
+* unit MIM of the bit array: 7.39 fF (2.167 um square, 1.5 fF/um2 plus 40 aF/um of edge; to be
 * snapped to the 5 nm grid in the layout); its bottom plate (MINUS) on the tank side with about
 * 1% of its value as cparasitic, so the plate's parasitic adds to the fixed capacitance, not to Cn
 .subckt bank_cu top bot VSS
-XC bot top cap_cmim w=2.202u l=2.202u
+XC bot top cap_cmim w=2.167u l=2.167u
 XP top VSS cparasitic c=0.07f
 .ends bank_cu
 
@@ -91,132 +114,171 @@ XA top bot VSS bank_c16
 XB top bot VSS bank_c16
 .ends bank_c32
 
+
 .subckt bank TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD VSS
 
-* ---- fixed MIM, the centring knob: sets the tank bench's C0 (1.72-1.75 pF per side at tt, code
-* 0 near 1710 MHz). One plate from each tank node to VSS (bottom plate on VSS), not one plate
-* between TP and TN: the tank's common mode at 2 f_LO then sees 0.53 pF more per side, and the
-* common-mode resonance with the 5 nH inductors moves from near 2 f_LO to well below it. With the
-* plate between TP and TN the 2nd harmonic (0.2 V) pulled the LO by a code-dependent amount: the
-* tank bench's 1/f^2 fit missed by 1.5 MHz; single-ended it misses by 0.5 MHz. The cost is area:
-* 0.53 pF per side is 350 um2 per plate against 112 um2 per plate between the nodes.
-* 18.72 um square each: the bank's own small-signal C0 at tt is 721 fF per side.
-XCF1 TP VSS cap_cmim w=18.72u l=18.72u
-XCF2 TN VSS cap_cmim w=18.72u l=18.72u
+* ---- fixed MIM, the centring knob: 18.1 um square, 495 fF, for a bank C0 of 743 fF per side
+* at tt (small-signal), which the tank bench reads as 1728-1742 fF at code 0 (1705-1712 MHz;
+* budget 1.72-1.75 pF). At ff_hot it reads 1767-1781 fF (code 0 at 1687-1693 MHz, under the
+* tank_top row): open, bank notes 16 and 17. One plate from each tank node to VSS (bottom plate on VSS), not one
+* plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
+* common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
+XCF1 TP VSS cap_cmim w=18.104u l=18.104u
+XCF2 TN VSS cap_cmim w=18.104u l=18.104u
 
-* bit 0: 1 unit per side (its trim MIM alone, 2.389 um, 9.0 fF: its bias devices are a large part of its Cn); switch 2 x 1.19 um (Ron 265 ohm)
-XC0AT TP A0 VSS bank_ct w=2.389u
-XC0BT TN B0 VSS bank_ct w=2.389u
-XS0  A0 D0 B0 VSS sg13_lv_nmos w=2.376u l=0.13u ng=2
-* bias of bit 0: PMOS across each MIM 0.15/2.0 um (well on the tank node): about 200 kOhm, tau 1.7 ns; on-state loss at the peaks 1/7 of 0.15/0.3 um; NMOS pull-downs minimum (0.15/0.13 um)
-XPA0 A0 D0 TP TP sg13_lv_pmos w=0.15u l=2.0u ng=1
-XPB0 B0 D0 TN TN sg13_lv_pmos w=0.15u l=2.0u ng=1
-XNA0 A0 D0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB0 B0 D0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 1: 2 units per side (1 standard + 1 trim MIM of 2.403 um); switch 4 x 1.19 um (Ron 133 ohm)
-XC1A0 TP A1 VSS bank_cu
-XC1AT TP A1 VSS bank_ct w=2.403u
-XC1B0 TN B1 VSS bank_cu
-XC1BT TN B1 VSS bank_ct w=2.403u
-XS1  A1 D1 B1 VSS sg13_lv_nmos w=4.752u l=0.13u ng=4
-* bias of bit 1: PMOS across each MIM 0.15/1.0 um (well on the tank node), tau 1.4 ns; NMOS pull-downs minimum (0.15/0.13 um)
-XPA1 A1 D1 TP TP sg13_lv_pmos w=0.15u l=1.0u ng=1
-XPB1 B1 D1 TN TN sg13_lv_pmos w=0.15u l=1.0u ng=1
-XNA1 A1 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB1 B1 D1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 2: 4 units per side (3 standard + 1 trim MIM of 2.354 um); switch 8 x 1.19 um (Ron 66 ohm)
-XC2A0 TP A2 VSS bank_cu
-XC2A1 TP A2 VSS bank_c2
-XC2AT TP A2 VSS bank_ct w=2.354u
-XC2B0 TN B2 VSS bank_cu
-XC2B1 TN B2 VSS bank_c2
-XC2BT TN B2 VSS bank_ct w=2.354u
-XS2  A2 D2 B2 VSS sg13_lv_nmos w=9.504u l=0.13u ng=8
-* bias of bit 2: PMOS across each MIM 0.15/0.5 um (well on the tank node), tau 1.3 ns; NMOS pull-downs minimum (0.15/0.13 um)
-XPA2 A2 D2 TP TP sg13_lv_pmos w=0.15u l=0.5u ng=1
-XPB2 B2 D2 TN TN sg13_lv_pmos w=0.15u l=0.5u ng=1
-XNA2 A2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB2 B2 D2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 3: 8 units per side (7 standard + 1 trim MIM of 2.343 um); switch 16 x 1.19 um (Ron 33 ohm)
-XC3A0 TP A3 VSS bank_cu
-XC3A1 TP A3 VSS bank_c2
-XC3A2 TP A3 VSS bank_c4
-XC3AT TP A3 VSS bank_ct w=2.343u
-XC3B0 TN B3 VSS bank_cu
-XC3B1 TN B3 VSS bank_c2
-XC3B2 TN B3 VSS bank_c4
-XC3BT TN B3 VSS bank_ct w=2.343u
-XS3  A3 D3 B3 VSS sg13_lv_nmos w=19.008u l=0.13u ng=16
-* bias of bit 3: PMOS across each MIM 0.15/0.5 um (well on the tank node), tau 2.5 ns; NMOS pull-downs minimum (0.15/0.13 um)
-XPA3 A3 D3 TP TP sg13_lv_pmos w=0.15u l=0.5u ng=1
-XPB3 B3 D3 TN TN sg13_lv_pmos w=0.15u l=0.5u ng=1
-XNA3 A3 D3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB3 B3 D3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 4: 16 units per side (15 standard + 1 trim MIM of 2.294 um); switch 32 x 1.19 um (Ron 16.6 ohm)
+* ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
+* resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
+XRV1 VDD VIN VSS rhigh w=0.5u l=48.6u
+XRV2 VIN VSS VSS rhigh w=0.5u l=16.2u
+* M1: senses VM at its source; 22/0.5 um at about 18 uA at tt (0.8 uA/um: moderate inversion,
+* gmid tt pmos L=0.5 gm/ID=15 gives 0.9 uA/um). Well on VM (no body effect), so VM = VIN + |Vgs|
+* tracks the PMOS threshold of the bits' rail devices: VM 0.74 V at tt, 0.72-0.77 V over the
+* corners.
+XM1 X VIN VM VM sg13_lv_pmos w=22u l=0.5u ng=4
+* R_B: M1's load, about 24 kOhm; X sits at 0.23-0.68 V, below VM (0.1 V below at ff_hot, where
+* M1 is at the edge of saturation; with M2's gate on X directly, X would sit at VDD - |Vgs(M2)|,
+* at or above VM).
+XRB X VSS VSS rhigh w=0.5u l=8u
+* M3: level shift from X up to M2's gate G2 (PMOS follower, well on its source); 12/1 um, the
+* long channel for its low threshold: G2 falls to 0.55 V at ss_cold in a step 127 -> 0, so M2
+* still sources 340 uA there (525 uA at tt). R_G: M3's bias from VDD, about 90 kOhm.
+XM3 VSS X G2 G2 sg13_lv_pmos w=12u l=1u ng=2
+XRG VDD G2 VSS rhigh w=0.5u l=30u
+* M2: the rail's source, 100/0.13 um (20 fingers): sources the bit nodes' charge when bits turn
+* off (0.13 um: the least gate capacitance for its current, G2 is the loop's inner node).
+XM2 VM G2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
+* decoupling: NMOS capacitor 60/10 um (about 4 pF in inversion at VM) behind 300 ohm of rppd:
+* the series resistor's zero raises the loop's phase margin. The rail's output impedance is
+* 0.4-0.9 kOhm at low frequency over the corners and peaks up to 2x near 35 MHz (tt, every bit
+* on): an open item, though every bit node settles as with an ideal rail (bank note 15).
+XMC VSS VMC VSS VSS sg13_lv_nmos w=60u l=10u ng=12
+XRC VM VMC VSS rppd w=2u l=2.3u
+
+* bit 0: 2 units plus a trim MIM of 2.607 um per side (Cu 25 fF), pad MIM 6.17 um (58 fF) to VSS:
+* node about 100 fF, s = 0.26. Switch 22 x 1.188 um (24 ohm, as bits 1-3). Bias: Rk rhigh
+* 0.5/13.3 um (about 39 kOhm, tau 5.0 ns at tt); PMOS 4/0.13 um from VM (about 1.3 kOhm; both
+* nodes of the bit charge through it), NMOS 1.5/0.13 um to VSS.
+XC0A0 TP A0 VSS bank_c2
+XC0AT TP A0 VSS bank_ct w=2.607u
+XC0AP A0 VSS cap_cmim w=6.17u l=6.17u
+XC0B0 TN B0 VSS bank_c2
+XC0BT TN B0 VSS bank_ct w=2.607u
+XC0BP B0 VSS cap_cmim w=6.17u l=6.17u
+XS0  A0 D0 B0 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
+XR0A N0 A0 VSS rhigh w=0.5u l=13.3u
+XR0B N0 B0 VSS rhigh w=0.5u l=13.3u
+XP0 N0 D0 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
+XN0 N0 D0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* bit 1: 4 units plus a trim MIM of 1.921 um (Cu 35 fF), pad 5.55 um (47 fF): s = 0.36. Rk
+* 0.5/13.1 um (tau 4.9 ns).
+XC1A0 TP A1 VSS bank_c4
+XC1AT TP A1 VSS bank_ct w=1.921u
+XC1AP A1 VSS cap_cmim w=5.55u l=5.55u
+XC1B0 TN B1 VSS bank_c4
+XC1BT TN B1 VSS bank_ct w=1.921u
+XC1BP B1 VSS cap_cmim w=5.55u l=5.55u
+XS1  A1 D1 B1 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
+XR1A N1 A1 VSS rhigh w=0.5u l=13.1u
+XR1B N1 B1 VSS rhigh w=0.5u l=13.1u
+XP1 N1 D1 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
+XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* bit 2: 5 units plus a trim MIM of 2.903 um (Cu 50 fF), pad 4.63 um (33 fF): s = 0.51. Rk
+* 0.5/13.0 um (tau 4.9 ns).
+XC2A0 TP A2 VSS bank_c4
+XC2A1 TP A2 VSS bank_cu
+XC2AT TP A2 VSS bank_ct w=2.903u
+XC2AP A2 VSS cap_cmim w=4.63u l=4.63u
+XC2B0 TN B2 VSS bank_c4
+XC2B1 TN B2 VSS bank_cu
+XC2BT TN B2 VSS bank_ct w=2.903u
+XC2BP B2 VSS cap_cmim w=4.63u l=4.63u
+XS2  A2 D2 B2 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
+XR2A N2 A2 VSS rhigh w=0.5u l=13.0u
+XR2B N2 B2 VSS rhigh w=0.5u l=13.0u
+XP2 N2 D2 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
+XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* bit 3: 8 units plus a trim MIM of 2.857 um (Cu 72 fF), pad 2.95 um (14 fF): s = 0.71. Switch
+* 23 fingers (23 ohm), so that its on-state loss per fF of weight matches bits 4-6. Rk
+* 0.5/12.75 um (tau 4.9 ns).
+XC3A0 TP A3 VSS bank_c8
+XC3AT TP A3 VSS bank_ct w=2.857u
+XC3AP A3 VSS cap_cmim w=2.95u l=2.95u
+XC3B0 TN B3 VSS bank_c8
+XC3BT TN B3 VSS bank_ct w=2.857u
+XC3BP B3 VSS cap_cmim w=2.95u l=2.95u
+XS3  A3 D3 B3 VSS sg13_lv_nmos w=27.324u l=0.13u ng=23
+XR3A N3 A3 VSS rhigh w=0.5u l=12.75u
+XR3B N3 B3 VSS rhigh w=0.5u l=12.75u
+XP3 N3 D3 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
+XN3 N3 D3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
+* bit 4: 15 units plus a trim MIM of 2.443 um (the switch's end diffusions and the resistors do
+* not scale with weight); s = 0.85; switch 32 x 1.188 um (16.6 ohm). Rk rhigh 0.5/9 um (about
+* 27 kOhm, tau 4.9 ns); PMOS 7/0.13 um, NMOS 2.5/0.13 um.
 XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
 XC4A3 TP A4 VSS bank_c8
-XC4AT TP A4 VSS bank_ct w=2.294u
+XC4AT TP A4 VSS bank_ct w=2.443u
 XC4B0 TN B4 VSS bank_cu
 XC4B1 TN B4 VSS bank_c2
 XC4B2 TN B4 VSS bank_c4
 XC4B3 TN B4 VSS bank_c8
-XC4BT TN B4 VSS bank_ct w=2.294u
+XC4BT TN B4 VSS bank_ct w=2.443u
 XS4  A4 D4 B4 VSS sg13_lv_nmos w=38.016u l=0.13u ng=32
-* bias of bit 4: PMOS across each MIM 0.15/0.26 um (about 26 kOhm, well on the tank node), tau 2.5 ns; NMOS pull-downs minimum (0.15/0.13 um)
-XPA4 A4 D4 TP TP sg13_lv_pmos w=0.15u l=0.26u ng=1
-XPB4 B4 D4 TN TN sg13_lv_pmos w=0.15u l=0.26u ng=1
-XNA4 A4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB4 B4 D4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 5: 32 units per side (31 standard + 1 trim MIM of 2.234 um); switch 64 x 1.19 um (Ron 8.3 ohm)
+XR4A N4 A4 VSS rhigh w=0.5u l=9.0u
+XR4B N4 B4 VSS rhigh w=0.5u l=9.0u
+XP4 N4 D4 VM VM sg13_lv_pmos w=7u l=0.13u ng=2
+XN4 N4 D4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
+* bit 5: 31 units plus a trim MIM of 2.559 um; switch 64 x 1.188 um (8.3 ohm). Rk rhigh 0.5/4.5 um
+* (about 14 kOhm, tau 4.9 ns); PMOS 14/0.13 um, NMOS 5/0.13 um.
 XC5A0 TP A5 VSS bank_cu
 XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
 XC5A3 TP A5 VSS bank_c8
 XC5A4 TP A5 VSS bank_c16
-XC5AT TP A5 VSS bank_ct w=2.234u
+XC5AT TP A5 VSS bank_ct w=2.559u
 XC5B0 TN B5 VSS bank_cu
 XC5B1 TN B5 VSS bank_c2
 XC5B2 TN B5 VSS bank_c4
 XC5B3 TN B5 VSS bank_c8
 XC5B4 TN B5 VSS bank_c16
-XC5BT TN B5 VSS bank_ct w=2.234u
+XC5BT TN B5 VSS bank_ct w=2.559u
 XS5  A5 D5 B5 VSS sg13_lv_nmos w=76.032u l=0.13u ng=64
-* bias of bit 5: PMOS across each MIM 0.15/0.13 um (about 12 kOhm, well on the tank node), tau 2.1 ns; NMOS pull-downs minimum (0.15/0.13 um)
-XPA5 A5 D5 TP TP sg13_lv_pmos w=0.15u l=0.13u ng=1
-XPB5 B5 D5 TN TN sg13_lv_pmos w=0.15u l=0.13u ng=1
-XNA5 A5 D5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB5 B5 D5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* bit 6: 64 units per side (63 standard + 1 trim MIM of 1.704 um, 4.6 fF: 3 fF short of a unit, see the header); switch 128 x 1.19 um (Ron 4.1 ohm)
+XR5A N5 A5 VSS rhigh w=0.5u l=4.5u
+XR5B N5 B5 VSS rhigh w=0.5u l=4.5u
+XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
+XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
+* bit 6: 63 units plus a trim MIM of 2.369 um; switch 121 x 1.188 um (4.4 ohm, 3 fingers fewer than
+* the scaled 124 so that its net loss per fF matches the other bits). Rk rhigh 1/4.9 um (about
+* 7 kOhm, tau 4.8 ns); PMOS 26/0.13 um (about 0.2 kOhm), NMOS 9/0.13 um.
 XC6A0 TP A6 VSS bank_cu
 XC6A1 TP A6 VSS bank_c2
 XC6A2 TP A6 VSS bank_c4
 XC6A3 TP A6 VSS bank_c8
 XC6A4 TP A6 VSS bank_c16
 XC6A5 TP A6 VSS bank_c32
-XC6AT TP A6 VSS bank_ct w=1.704u
+XC6AT TP A6 VSS bank_ct w=2.369u
 XC6B0 TN B6 VSS bank_cu
 XC6B1 TN B6 VSS bank_c2
 XC6B2 TN B6 VSS bank_c4
 XC6B3 TN B6 VSS bank_c8
 XC6B4 TN B6 VSS bank_c16
 XC6B5 TN B6 VSS bank_c32
-XC6BT TN B6 VSS bank_ct w=1.704u
-XS6  A6 D6 B6 VSS sg13_lv_nmos w=152.064u l=0.13u ng=128
-* bias of bit 6: PMOS across each MIM 0.3/0.13 um (about 6 kOhm, well on the tank node), tau 3.3 ns at tt; 1/(omega tau) below 0.05, so the bias barely shunts the MSB's MIM at 1.57 GHz; NMOS pull-downs minimum (0.15/0.13 um)
-XPA6 A6 D6 TP TP sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPB6 B6 D6 TN TN sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNA6 A6 D6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XNB6 B6 D6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XC6BT TN B6 VSS bank_ct w=2.369u
+XS6  A6 D6 B6 VSS sg13_lv_nmos w=143.748u l=0.13u ng=121
+XR6A N6 A6 VSS rhigh w=1u l=4.9u
+XR6B N6 B6 VSS rhigh w=1u l=4.9u
+XP6 N6 D6 VM VM sg13_lv_pmos w=26u l=0.13u ng=8
+XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 
 * ---- varactor pair: AC-coupled sg13_lv_pmos in inversion. S/D on VTUNE (the pair's shared
 * node is a differential virtual ground), n-well on VDD (no accumulation: the gate stays below
-* the well), gate AC-coupled from the tank. Vsg = VTUNE - VG0: inversion (high C) sets in near
-* VTUNE = VG0 + |Vth| with the well's reverse bias. With the gates at 0 V the small-signal
-* transition sat at 0.42-0.55 V (ff_hot to ss_cold), below mid-rail; the gates now sit at
-* VG0 = VDD / 10 (0.12 V at tt), which puts it at about 0.55-0.65 V, around VTUNE = vdd/2 at every
-* corner, so the tank's swing on the gates (about 0.45 V) spreads it evenly over 0.2-1.0 V.
+* the well), gate AC-coupled from the tank. The gate swings about 0.9 A around its DC VG0, so
+* |Vgb| reaches VDD - VG0 + 0.72 A at the tank's trough: VG0 is VDD / 5 (it was VDD / 10, where
+* |Vgb| reached about 1.56 V at ff_hot, A = 0.65 V), 1.37-1.44 V in benches/bank_swing.sp.
+* The small-signal transition moves up with VG0 (inversion sets in near VTUNE = VG0 + |Vth|):
+* at tt the small-signal C rises 26 fF from VTUNE 0.2 V to 1.0 V, most of it above 0.6 V; at
+* the oscillation's amplitude the gate's swing spreads it over 0.2-1.0 V.
 * PMOS 8 um x 0.5 um (4 fingers, 4 um2): about 10-35 fF from depletion to inversion; L = 0.5 um
 * keeps the channel resistance low (Q of the varactor well above the tank's 13).
 XMVP VTUNE GVP VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
@@ -232,10 +294,10 @@ XPVN TN VSS cparasitic c=2f
 * = 15 ns; loads each tank node by about 12 uS
 XRVP GVP VG0 VSS rppd w=0.5u l=116u
 XRVN GVN VG0 VSS rppd w=0.5u l=116u
-* VG0 = VDD x 80 / 800 squares from an rppd divider: 21 kOhm + 187 kOhm, 5.8 uA at tt. VG0 is a
+* VG0 = VDD x 160 / 800 squares from an rppd divider: 42 kOhm + 166 kOhm, 5.8 uA at tt. VG0 is a
 * differential virtual ground of the gate pair, so it needs no decoupling.
-XRDB VG0 VSS VSS rppd w=0.5u l=40u
-XRDT VDD VG0 VSS rppd w=0.5u l=360u
+XRDB VG0 VSS VSS rppd w=0.5u l=80u
+XRDT VDD VG0 VSS rppd w=0.5u l=320u
 
 * ---- wiring inside the bank (estimates): tank rails across the array
 XWTP TP VSS cparasitic c=10f

@@ -106,6 +106,72 @@ named are schematic runs (tools/sim.py or `signoff sim`) at the corner given; no
    pull-down of the bank's steps differs by corner (0.80-0.84 at tt, about 15% less at
    ss_cold), so the scale that reaches 1440 MHz at tt gives about 3 MHz per LSB at ss_cold. Open:
    the lmv cell's large-signal capacitance or amplitude.
+13. **Devices on the tank over the kit's 1.6 V bound** (design review C1; benches/bank_swing.sp on
+   the first cut, A = 0.65 V, 2 f_LO common mode 0.2 A, run with the first cut's device list: |Vgs|
+   = |Vgb| 1.92-2.04 V on the off bits' bias PMOS, |Vgd| 1.85-1.94 V on the off switches, |Vds|
+   1.86-2.02 V on the NMOS pull-downs, over the four corners). Cause: the off bits' bias PMOS had
+   source and well on the tank node and gate at 0 V, and the off nodes sat at VDD, following the
+   tank at about 85%: the off switch's gate saw VDD + 0.85 x 1.2 A. The varactor's gate (DC VDD /
+   10, swing about 0.9 A) dipped below 0 V under a well on VDD: |Vgb| 1.47-1.55 V, inside the bound
+   by 50 mV at ff_hot. Fix: every off node at a mid level VM (0.72-0.77 V) through an rhigh resistor
+   from a per-bit node that a PMOS (from a VM rail) or an NMOS (to VSS), gated by the bit's pin,
+   drives; on nodes at 0 V. Only MIMs touch the tank nodes, only resistors, MIMs and the switch
+   touch the bit nodes. The varactor's gate DC at VDD / 5. Largest device voltage 1.37-1.44 V over
+   the four corners and codes 0, 85, 127 (bank_swing, A = 0.65 V).
+14. **rppd bias resistors would have been lines, not resistors.** The bias conductance of a bit
+   node is C_node / tau, so with one tau for all bits (which keeps the bias loss in proportion to
+   weight: loss per side s^2 / R = W / tau) bits 0-3 need 70-450 kOhm. A poly resistor carries
+   about 95 aF/um to the substrate (the kit's ca, cp at w = 0.5 um); past omega R C of about 1 its
+   input at 1.57 GHz is that of an RC line, about 13 uS (rhigh) or 30 uS (rppd) of conductance
+   whatever its length (checked with a 10-segment rhigh line against the formula). That is 9-20 uS
+   of loss per small bit, out of all proportion to its weight. Fix: rhigh (5x less capacitance per
+   ohm), every R at most 40 kOhm (omega R C at most 0.5), and bits 0-3 padded with a MIM to VSS to
+   a node of about 100 fF (larger Cu, s 0.26-0.71, same weight); their switches sized for an
+   on-state loss in proportion to weight (about 24 ohm). The price of rhigh is its spread: tau 5.0
+   ns at tt, 7.4 ns at ss_cold, 6.0 ns at ss_hot, 3.6 ns at ff_hot (bank_ac).
+15. **The VM rail: its output impedance set the nodes' tails** (benches/bank_ac.sp, every bit
+   switched at once, 127 -> 0). A flipped voltage follower with M2's gate on M1's drain had M1 in
+   triode (its drain sits at VDD - |Vgs2|, at or above VM): tau 25 ns at tt. A PMOS follower
+   between them (level shift) fixed tt and ff_hot but left M2 weak at ss_cold (its gate cannot fall
+   below |Vgs| of the follower): tau 13.6 ns. A long-channel, wider follower, a wider M2 and more
+   decoupling brought every corner to the bank's own tau, but the loop rang (output impedance
+   peaking 3x, tau jumping between 6 and 17 ns for small changes). 300 ohm in series with the MOS
+   capacitance steadies it: the bank's tau at every corner equals that with an ideal rail to 0.2
+   ns, except ff_hot (3.6 against 3.1 ns). The decoupling grew from 20 x 10 um to 60 x 10 um of
+   NMOS (about 4 pF). Open: the rail's output impedance is 0.4-0.9 kOhm at low frequency and peaks
+   up to 2x near 35 MHz at tt with every bit on.
+16. **The channel saw the new bank's own weights, not the first cut's** (tank bench at tt, samples
+   1-2, with the bank-alone C0, LSB and weights of the first cut kept: C0 1706-1720 fF, LSB 5.78
+   fF, largest step 3.45-3.61 MHz, DNL 0.17-0.24 at carries 1-2 to 31-32 and -0.14 to -0.23 at
+   63-64). Cause: the first cut's trims (bit 0 11% light, the MSB 3 fF short) undid what its bias
+   PMOS did at the tank's peaks; with resistors alone the channel reads the bank's weights within
+   0.01-0.08 LSB at the carries below the MSB (0.16 at 63-64), and it reads 0.88 of the bank's
+   capacitance steps instead of 0.84. Fix: unit MIM 7.39 fF (2.167 um; LSB 6.36 fF in the bank
+   alone), trims set for the bank's own DNL at -0.011, -0.032, -0.043, -0.037, -0.075, -0.162 (the
+   offsets the channel added), bit 0 at 1.03 LSB, the fixed MIM for a bank C0 of 743 fF (+22 fF).
+   Tank bench at tt after it (samples 1-2): code 0 at 1705.5-1712.4 MHz, code 127 at 1435.0-1438.7
+   MHz, C0 1728-1742 fF, LSB 5.61 fF, largest step 2.77-2.88 MHz, DNL -0.017 to -0.012 (1-2),
+   0.024-0.055 (3-4), 0.015-0.018 (7-8), 0.058-0.061 (15-16), -0.015 to 0.035 (31-32), -0.091 to
+   0.067 (63-64), VTUNE shift 2.86-2.92 MHz. At ff_hot (samples 1-2) the range falls short: code 0
+   at 1686.8-1693.3 MHz (row tank_top at least 1696.68, missed), code 127 at 1442.2-1445.9 MHz (row
+   tank_bottom at most 1445.32, missed by 0.6 MHz on sample 2), C0 1767-1781 fF, LSB 5.16 fF,
+   largest step 2.53 MHz, DNL -0.011 to 0.007, -0.046 to -0.035, -0.074 to -0.066 (budget 0.07),
+   -0.086 to -0.080, -0.183, 0.013 to 0.119, VTUNE shift 3.30-3.34 MHz; the first cut met both rows
+   at ff_hot (CI run of 2026-12-19 23:08 UTC). Probable cause, not separated: the bias's loss at
+   code 0 at ff_hot (303 uS per side, note 17) lowers the amplitude and raises the lmv cell's
+   capacitance there (note 6), which squeezes the range from the top; open with note 17.
+17. **The bias loses more than the first cut's.** Per side at code 0: 4.7 kOhm (211 uS) at tt, 6.3
+   kOhm at ss_cold, 3.3 kOhm (303 uS) at ff_hot, against 44 kOhm at tt before (the tank's own loss
+   is 1.56 mS); code 127 is as before (8.5 kOhm, the on switches). Cause: W / tau per bit with tau
+   about 5 ns at tt, which rhigh's spread and the 8 ns ceiling at ss_cold impose. Not fixed; a
+   longer tau (the tank bench holds each code 5 x 24 ns anyway) or a resistor with a tighter spread
+   would halve it. The net loss per fF of weight (g_bitK_us / c_bitK_ff) is the same for every bit
+   within 0.01 uS/fF at each corner (-0.11 at tt, -0.28 at ff_hot, -0.01 at ss_cold), so it does
+   not show as DNL.
+18. **No well on a tank node** (design review C3). The first cut's fourteen bias PMOS wells on
+   TP/TN are gone with the devices; the varactor's well stays on VDD; the new PMOS wells sit on
+   VDD, VM and the rail's G2, DC nodes. No well-to-substrate junction is on the tank, so none is
+   added to bank.sp; the fixed MIM is re-centred for the bank's other changes (note 16).
 
 ## virtual-ground amplifier
 
