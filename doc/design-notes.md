@@ -212,6 +212,15 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    added to bank.sp; the fixed MIM is re-centred for the bank's other changes (note 16).
 
 
+19. **The range moved up about 45 MHz on the extracted lmv cell and the summed bias** (tank bench,
+   every corner, two samples, the first cut's bank with +184 fF and the LSB scaled 0.977,
+   2026-12-20, build/so/all1): code 0 at 1738.2-1742.3 MHz at tt (1710.9-1763.7 over the
+   corners), code 127 at 1459.6-1461.8 (1422.9-1497.8); largest step 3.11-3.17 MHz at tt,
+   3.27-3.38 at ss_cold and ss_hot, 2.96 at ff_hot; VTUNE shift 3.08-4.23 MHz, now measured at
+   ss_cold too. Cause: the merged extraction's smaller device capacitance (lmv layout 7) and the
+   lower amplitude of the summed bias (bias 15). Fix: the new bank's fixed MIM +220 fF per side,
+   the environment's share of both moves (about -0.22 pF at code 0 and at code 127).
+
 ## bias and startup
 
 1. **VB0 replica with an NMOS follower.** What failed: an NMOS follower from the replica
