@@ -58,10 +58,17 @@ SECOND_BELOW = 8e6
 # at most SETTLE_TRIES times. The -70 dBm tone pulls the LO at the IF rate by tens of kHz
 # (design notes, channel 1), so LO_HALVES is 100 kHz, not the tank bench's 20 kHz.
 FIRST_MIN = 150e-9       # from the ramp's end: the earliest the oscillation has grown (osc_settle)
-LO_WIN = 40e-9
+LO_SUB = 20e-9           # the LO is compared between consecutive windows of LO_SUB
+LO_WIN = 2 * LO_SUB      # the trim's first LO: two windows within LO_HALVES
 LO_HALVES = 100e3
 EXTEND = 20e-9
-SETTLE_TRIES = 15        # up to 280 ns past FIRST_MIN
+SETTLE_TRIES = 20        # up to 380 ns past FIRST_MIN
+# The long run's fit needs the LO still over the whole IF period: four windows (80 ns) within
+# LONG_SPREAD. Two windows within 100 kHz were fooled where the LO paused before its last rise
+# (tt, sample 2: 1571.61 MHz at 250-290 ns, then up to 1572.10 MHz by 450 ns, and the fit's
+# residual reached 11% of the IF).
+LONG_WINDOWS = 4
+LONG_SPREAD = 60e3
 # trim windows: LO and IF at the first two codes over TRIM_WIN (above), the second after a switch held first for 5
 # time constants of the slowest node that moves the LO (the lmv cell's M3-M4 gate feed, 7 ns,
 # and the bank's nodes, at most 8 ns); the solved code's LO over TRIM_CHECK
@@ -87,13 +94,20 @@ def if_freq(t, v, t0, t1, f_lo, band=1.5e6):
     return m.tone_freq(tu, y, expect - band, min(80e6, expect + band))
 
 
-def settle_lo(ng, rawf, t_first):
-    """Run to t_first, then on in steps of EXTEND until the LO's halves over the last LO_WIN agree
-    within LO_HALVES (at most SETTLE_TRIES runs); the time reached. The LO's traces and the
+def lo_spread(t, v, t_end, n, sub=LO_SUB):
+    """Largest minus smallest LO over the n windows of `sub` that end at t_end."""
+    f = [m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t_end - (k + 1) * sub, t_end - k * sub)[0]
+         for k in range(n)]
+    return max(f) - min(f)
+
+
+def settle_lo(ng, rawf, t_first, n=2, tol=LO_HALVES, tries=SETTLE_TRIES):
+    """Run to t_first, then on in steps of EXTEND until the LO in the last n windows of LO_SUB
+    spreads at most `tol` (at most `tries` runs); the time reached. The LO's traces and the
     channel's saved nodes are left in rawf. A dead oscillator, or one not settled by then,
     raises MeasureError."""
     t_end, last = t_first, None
-    for k in range(SETTLE_TRIES):
+    for k in range(tries):
         if k == 0:
             tran(ng, t_end)
         else:
@@ -101,11 +115,13 @@ def settle_lo(ng, rawf, t_first):
         ng.cmd(f"write {rawf} " + " ".join(SAVES))
         t, v = read_raw(rawf)
         try:
-            m.lo_frequency(t, v["v(lop)"], v["v(lon)"], t_end - LO_WIN, t_end, halves_hz=LO_HALVES)
-            return t_end
+            spread = lo_spread(t, v, t_end, n)
+            if spread <= tol:
+                return t_end
+            last = f"the LO spread {spread / 1e3:.0f} kHz over {n} windows of {LO_SUB * 1e9:.0f} ns"
         except m.MeasureError as e:
             last = e
-            t_end += EXTEND
+        t_end += EXTEND
     raise m.MeasureError(f"the LO had not settled {(t_end - EXTEND - T_RAMP) * 1e9:.0f} ns after the ramp: {last}")
 
 
@@ -176,7 +192,7 @@ def long_run(work, vdd, code):
     write_deck(deck, vdd, [code], tone_dbm=TONE_DBM, extra_saves=TAIL)
     rawf = os.path.join(work, "long.raw")
     with NgPipe(deck, work, os.path.join(work, "long.log")) as ng:
-        t_lo = settle_lo(ng, rawf, T_RAMP + FIRST_MIN)
+        t_lo = settle_lo(ng, rawf, T_RAMP + FIRST_MIN, n=LONG_WINDOWS, tol=LONG_SPREAD)
         t, v = read_raw(rawf)
         try:
             ts = m.settle_time(t, v["v(lop)"], v["v(lon)"], T_RAMP, t_lo - LO_WIN)

@@ -1,5 +1,5 @@
 ramlmv review table
-==================
+===================
 
 Every finding of the reviews of ramlmv, with its failing case, its severity, what the design does
 about it and the test or run that covers it. The findings are those of "ramlmv design review of
@@ -98,8 +98,13 @@ C1. Tank-coupled devices beyond the kit's voltage bounds (open item, the project
    current from the sum of a constant-gm and a threshold-referenced current, cells/bias.sp:
    0.53-0.58 V per side in the block bench at the four corners, against 0.55-0.82 V); the
    project's rows device_voltage (channel) and device_voltage_codes (tank) watch every MOS of
-   lmv and bank, read from their netlists (ramlmv/devices.py). The bank's off-bit bias is not
-   mended yet. Covered by: those two rows at every corner, two samples. Status: C1_STATUS
+   lmv and bank, read from their netlists (ramlmv/devices.py); the bank's off bits sit at a mid
+   rail through rhigh resistors, with no MOS or well on a tank node (every MOS of the bank within
+   1.37-1.44 V at 0.65 V per side in benches/bank_swing.sp; design notes, bank 13). Not in the
+   row: M1-M2's gate and drain to body reach VDD + A (1.71-1.90 V), over the kit's VGB_MAX and
+   VDB_MAX of 1.6 V, which no amplitude of 0.4 V or more meets at 1.26 V with the tank's DC at
+   VDD (design notes, bias 13); printed by both benches as vmax_bulk_v. Covered by: those two
+   rows at every corner, two samples. Status: C1_STATUS
 
 C2. The M3-M4 gate feed's noise left out of the noise plan (binding for noise_figure)
    Fix: the feed from 20 to 5 kOhm (4x less noise power; 140 uS more tank loss per side;
@@ -107,7 +112,12 @@ C2. The M3-M4 gate feed's noise left out of the noise plan (binding for noise_fi
    (not built: signoff/pending, model). Status: circuit changed; the noise estimate is open.
 
 C3. No n-well junction on the bank's tank-node wells (binding for the tank rows)
-   Status: open (signoff/pending, bank-well-junction).
+   Failing case: seven bias-PMOS wells per side on the tank nodes with no well-to-substrate
+   junction in any netlist. Fix: the bank no longer has any well on a tank node (its off-bit
+   bias is resistors from a mid rail; the varactor's well is on VDD), so there is no such
+   junction to model; the fixed MIM re-centred. Covered by: cells/bank.sp (design notes, bank
+   18); the bank's extraction when it is drawn (signoff/pending, layout-bank). Status: handled
+   on the schematic.
 
 C4. The stability bench biased the amplifier from an ideal 20 uA (binding)
    Fix: vgstab takes VBN from the bias cell and its start-up, and prints the bias current.
@@ -140,13 +150,36 @@ Crossed corners
 
 Each block's shortest bench at the crossings that the specification's ranges allow beyond its
 four corners (crossed/ramlmv_crossed.toml, `make crossed`), two mismatch samples each, outside
-sign-off. CROSSED_TABLE
+sign-off; the worst figure of each:
+
+======================  ==================  ========================  ===================  =============
+crossing                vgstab DM/CM (deg)  bias_settle_ns (row 150)  headroom mV (row 0)  channel, tank
+======================  ==================  ========================  ===================  =============
+ss, 1.26 V, -20 C       see below           0                         86.3                 not run
+ff, 1.14 V, 85 C        see below           0                         33.6                 not run
+ff, 1.14 V, -20 C       see below           0                         60.3                 not run
+ss, bcs, 1.14 V, -20 C  61.8 / 62.4         0                         41.4                 not run
+ff, wcs, 1.26 V, 85 C   see below           0                         48.0                 not run
+sf, 1.2 V, 27 C         see below           0                         64.0                 not run
+fs, 1.2 V, 27 C         see below           0                         56.1                 not run
+======================  ==================  ========================  ===================  =============
+
+vgstab at the six other crossings after the amplifier's fix: DM 66.3-78.9 deg, CM 62.4-78.7 deg
+(make crossed in the amplifier's worktree, 2026-12-20, two samples). startup and headroom ran
+with the first cut's bank (make crossed, 2026-12-20): the bank does not enter the bias's
+start-up and enters the operating point only through its DC, which the bank change leaves at
+VDD on the tank nodes. The channel and tank benches have not been run at the crossings yet
+(signoff/pending, crossed-channel-tank): the whole-channel runs were spent on closing the locked
+corners.
 
 X1. The amplifier's differential margin at slow transistors with fast passives, cold
    Failing case: vgstab at ss, 1.14 V, -20 C, rppd and MIM at bcs: 54.5-55.0 deg against the
-   55 deg row (make crossed, 2026-12-20). Kept as the project's row
-   vg_phase_margin_x_ss_bcs_cold on a corner of its own in signoff/ramlmv.toml. Status: open,
-   not mended (signoff/pending).
+   55 deg row (make crossed, 2026-12-20). Cause: rsil, rppd and MIM at their low ends move the
+   feedback network's zero (21 to 34 MHz) and the Miller zero (about 200 to 300 MHz) up and the
+   crossover from 46 to 61 MHz. Fix: Rz from 0.95 to 1.59 kOhm and Cc 1.7% smaller (design
+   notes, virtual-ground amplifier 14): 61.8-62.4 deg there (make crossed) and 69.6-73.7 deg at
+   the locked corners. Kept as the project's row vg_phase_margin_x_ss_bcs_cold on a corner of
+   its own in signoff/ramlmv.toml. Status: X1_STATUS
 
 X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast corners
    Seen: vgstab's pair_osc_sat_mv -16.8 to -3.4 mV at ff, 1.14 V, 85 C and -3.0 mV at ff_hot,

@@ -197,7 +197,15 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    -0.086 to -0.080, -0.183, 0.013 to 0.119, VTUNE shift 3.30-3.34 MHz; the first cut met both rows
    at ff_hot (CI run of 2026-12-19 23:08 UTC). Probable cause, not separated: the bias's loss at
    code 0 at ff_hot (303 uS per side, note 17) lowers the amplitude and raises the lmv cell's
-   capacitance there (note 6), which squeezes the range from the top; open with note 17.
+   capacitance there (note 6), which squeezes the range from the top; open with note 17. At ss_hot
+   (samples 1-2) code 0 is at 1682.4-1688.4 MHz, also under tank_top, and code 127 at 1401.9-1405.0
+   MHz; sample 2 printed no steps, DNL or VTUNE figures (a code failed the halves test). So the
+   channel's C0 now moves 40-50 fF up from tt at ss_hot and ff_hot, where the first cut's stayed
+   put (its code 0 was at 1708-1714 MHz at every corner): open. Re-centring cannot mend it
+   (ff_hot's code 127 is already at the tank_bottom row); the range at the slow and fast corners
+   has to grow, or the bias's corner-dependent loss (note 17) shrink. (These runs: the bank's own
+   worktree, lmv schematic, constant-gm bias; the tank rows tank_top and tank_bottom are judged at
+   tt alone.)
 17. **The bias loses more than the first cut's.** Per side at code 0: 4.7 kOhm (211 uS) at tt, 6.3
    kOhm at ss_cold, 3.3 kOhm (303 uS) at ff_hot, against 44 kOhm at tt before (the tank's own loss
    is 1.56 mS); code 127 is as before (8.5 kOhm, the on switches). Cause: W / tau per bit with tau
@@ -513,6 +521,15 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    200 ns windows at code 64 and at the second code (8 MHz below 1571 MHz), which found both
    IFs at tt and ss_hot; the trim saves its time in the start-up (note 6) and in the holds
    after each code switch (40 ns, five time constants of the 5 kOhm gate feed, not 60 ns).
+
+8. **The long run's fit residual at 11% of the IF at two samples** (clean-clone CI run of
+   2026-12-20 06:25 UTC, channel at tt sample 2 and ff_hot sample 2: 0.482 and 0.487 mV rms
+   against 4.20 and 4.62 mV of IF, the run failed by R4's 10% test). Cause: the LO was not
+   settled where the fit began: at tt sample 2 it paused at 1571.61 MHz over 250-290 ns, which
+   passed the two-window test (100 kHz), then rose to 1572.10 MHz by 450 ns; 0.27 MHz of drift
+   within the fit window is 8% of a 3.3 MHz IF. Fix: the long run's start waits until four
+   consecutive 20 ns windows of LO (80 ns) lie within 60 kHz; on the same run's traces that is
+   at 450 ns, with 15 kHz of drift left over the fit window.
 
 ## CPU time of the benches at ss_cold (design review R10)
 
