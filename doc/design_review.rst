@@ -9,7 +9,7 @@ the plan" (R1-R12), of a second reading of the plan (S1-S2) and of "Review of th
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
 finding is about the sign-off itself.
 
-Unless another run is named, the figures below are from RUN_TO_FILL (STATUS_TO_FILL). The
+Unless another run is named, the figures below are from the clean-clone CI run of commit ec6009e, started 2026-12-20 06:57 UTC (`.ci/run`: `signoff run` on signoff/lmv.toml and signoff/ramlmv.toml; lmv extracted, the other cells schematics; two mismatch samples a corner where a row asks for them). The
 design notes (doc/design-notes.md) hold each design failure met on the way, with its own run.
 
 Findings of the review of the plan
@@ -20,18 +20,18 @@ R1. RFIN has no DC block (binding)
    Fix: C_b (cap_cmim, 3 pF) between G0 and M0's gate, R_b (rppd, 6.2 kOhm) from VB0; benches
    drive RFIN DC-coupled at 0 V from 50 ohm. C_b's bottom plate is on G0 (C5).
    Covered by: every channel run (ramlmv/bench.py fixture); the startup bench prints M0's gate
-   and current settling. Status: R1_STATUS
+   and current settling. Status: handled: all eight channel runs (four corners, two samples) convert with the source at 0 V; S11 -12.6 to -20.3 dB; M0's gate and current settle 69-173 ns after the ramp (startup bench, -20 and 85 C, signoff sim of 2026-12-20, build/so/small).
 
 R2. C_diff left out of the stability load (binding)
    Failing case: 5 pF across the amplifier's inputs, phase margin 14-44 deg in a bench loaded
    without it. Fix: Cf across each Rf; vgstab loads the inputs with C_diff 4.5/5.5 pF, C_par
    0.1/0.5 pF and 300 ohm/5 kOhm. Covered by: vgstab at every corner, -20 and 85 C (rows
-   vg_phase_margin, cmfb_phase_margin). Status: R2_STATUS
+   vg_phase_margin, cmfb_phase_margin). Status: handled on the schematic: DM 69.6-73.7 deg and CM 65.0-80.1 deg over the corners at -20 and 85 C.
 
 R3. No tail headroom for the amplifier's input pair (binding)
    Fix: NMOS long-channel pair; the headroom deck includes the tail; the channel bench prints
    the IF-node common mode and the tail's margin over the fit window. Covered by: headroom
-   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: R3_STATUS
+   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: handled on the schematic: headroom row 60.5 mV at ss_cold; the tail keeps 114-349 mV over the fit window while oscillating (channel's tail_margin_mv, IF-node mean 0.64-0.82 V).
 
 R4. Fits with no DC term and a fixed window (binding)
    Fix: least-squares fit of DC, drift and cos/sin at LO (refined, with its harmonics), RF and
@@ -43,14 +43,14 @@ R5. The trim picks the wrong side (binding)
    Fix: LO by zero crossings; the second code chosen from the first to land 8 MHz below 1571
    MHz; the side from the IF change, cross-checked; a failure writes no code. Covered by:
    tests/test_measure.py (straddling codes, IF under 2 MHz, the 1579.84 MHz image, a wrong
-   side); every channel run. Status: R5_STATUS
+   side); every channel run. Status: handled: the trim wrote codes 42-74 with the LO 0.04-1.23 MHz from 1571 MHz in all eight channel runs, after the check at the solved code.
 
 R6. Tank bench shorter than the bank's settling (binding)
    Fix: each code held at least 5 tau of the slowest node that moves the LO plus the 40 ns
    measurement, and held on in 20 ns steps (at most four) until the LO's halves agree within
    20 kHz; 0.3 V floor. The slowest node was the lmv cell's M3-M4 gate feed (20 kOhm, 28 ns),
    now 5 kOhm (7 ns). Covered by: benches/tank.py; tests/test_measure.py (halves that disagree
-   fail). Status: R6_STATUS
+   fail). Status: handled in the bench: every code held 80 ns (5 x 8 ns plus 40 ns) and extended in 20 ns steps until its halves agree within 20 kHz (5-15 extensions of 20 ns per run in this CI run; every code of every corner and sample passed the halves test).
 
 R7. A dead oscillator must never pass (binding)
    Fix: every oscillator measurement needs 0.3 V per side. Covered by: tests/test_measure.py
@@ -59,11 +59,11 @@ R7. A dead oscillator must never pass (binding)
 R8. Bank budget without tolerance (binding)
    Fix: fixed MIM as the centring knob; C0, LSB and DNL at each carry printed by the tank
    bench. Covered by: tank bench (c0_ff, lsb_ff, dnl_*; rows tank_top, tank_bottom,
-   tank_step). Status: R8_STATUS
+   tank_step). Status: partly: tank_top and tank_bottom met at tt (code 0 at 1711.1-1716.0 MHz, code 127 at 1436.7-1439.4 MHz); the step over 3 MHz at ss_hot (signoff/pending, tank_step).
 
 R9. Start-up budget missed the gate network (binding)
    Fix: bias within 5% by 100 ns; tau of the G0 network 23.6 ns. Covered by: startup bench
-   (bias_settle_ns, vb0_settle_ns, m0_settle_ns); channel's osc_settle_ns. Status: R9_STATUS
+   (bias_settle_ns, vb0_settle_ns, m0_settle_ns); channel's osc_settle_ns. Status: handled on the schematic: bias_startup 0 ns at every corner and both temperatures (the bias within 5% by the ramp's end); osc_settle 42-125 ns; M0's gate network itself settles 69-173 ns after the ramp (startup bench, same run), over the plan's 100 ns, and holds the LO for about 200 ns (design notes, channel 6).
 
 R10. CI time did not fit (process)
    Fix: see C6. Status: see C6.
@@ -71,7 +71,7 @@ R10. CI time did not fit (process)
 R11. M0's replica at another Vds (binding)
    Fix: a stack replica of M0 under a copy of M3 (cells/bias.sp), now fed from the summed
    constant-gm and threshold-referenced current. Covered by: startup bench (m0_ma, x_v) and
-   benches/lmv_bias.sp. Status: R11_STATUS
+   benches/lmv_bias.sp. Status: handled: the stack replica is fed from the summed current; M0 at 1.40-1.67 mA while oscillating at the four corners (benches/lmv_bias.sp, design notes, bias 7-11).
 
 R12. Device voltages from the tank swing (open item)
    Fix: see C1. Status: see C1.
@@ -83,7 +83,7 @@ S1. No bench moved VTUNE (binding for the PLL)
    Failing case: a one-sided or dead varactor passed every row. Fix: the tank bench steps
    VTUNE to 0.2 V and 1.0 V at code 63; the project's own row vtune_range holds the smaller
    shift in the tuning direction to at least 2 MHz. Covered by: tank bench at every corner, two
-   samples. Status: S1_STATUS
+   samples. Status: open at ss_cold: 1.85-1.87 MHz at ss_cold against 2 MHz; 2.23 at ss_hot, 2.80-2.81 at tt, 4.02-4.06 MHz at ff_hot (signoff/pending, vtune_range).
 
 S2. Wiring between cells in no netlist once cells are extracted (binding)
    Fix: cparasitic estimates on LOP, LON, IFP, IFN, G0 and S0 in the top cell, kept after
@@ -104,7 +104,7 @@ C1. Tank-coupled devices beyond the kit's voltage bounds (open item, the project
    row: M1-M2's gate and drain to body reach VDD + A (1.71-1.90 V), over the kit's VGB_MAX and
    VDB_MAX of 1.6 V, which no amplitude of 0.4 V or more meets at 1.26 V with the tank's DC at
    VDD (design notes, bias 13); printed by both benches as vmax_bulk_v. Covered by: those two
-   rows at every corner, two samples. Status: C1_STATUS
+   rows at every corner, two samples. Status: met in this run: channel 1.18-1.31 V (the bank's switches and bias NMOS), tank 1.22-1.31 V; to the bulk 1.68-1.86 V (lmv's M1), beyond VGB_MAX and VDB_MAX, not in the row.
 
 C2. The M3-M4 gate feed's noise left out of the noise plan (binding for noise_figure)
    Fix: the feed from 20 to 5 kOhm (4x less noise power; 140 uS more tank loss per side;
@@ -121,7 +121,7 @@ C3. No n-well junction on the bank's tank-node wells (binding for the tank rows)
 
 C4. The stability bench biased the amplifier from an ideal 20 uA (binding)
    Fix: vgstab takes VBN from the bias cell and its start-up, and prints the bias current.
-   Covered by: vgstab at every corner, -20 and 85 C. Status: C4_STATUS
+   Covered by: vgstab at every corner, -20 and 85 C. Status: handled: VBN 18.2-22.5 uA over the corners from the real bias; margins above.
 
 C5. Two MIMs with their bottom plate on the sensitive node (binding)
    Fix: C_b's and the varactor's coupling MIMs' terminals swapped, bottom plates on G0 and on
@@ -134,7 +134,7 @@ C6. Sign-off costs more than a small machine holds (process)
    every run goes on until its LO has settled rather than waiting a fixed 350-500 ns; the
    extracted lmv keeps the schematic's device count (tools/pexmerge.py); each run prints its
    simulated ns, time points and CPU, and .ci/run its CPU total. Covered by: the CI run's
-   figures. Status: C6_STATUS
+   figures. Status: this CI run's `.ci/run` took 190.8 CPU-minutes in all (the first cut's 406), its wall time about 28 minutes on eight cores; each channel run 551-714 CPU-s (trim 361-410 s, long run 190-318 s) and each tank run 654-803 CPU-s, sixteen runs sharing the eight cores; the spec check of signoff/ramlmv.toml 1542 s. Within the 200 CPU-minute bound, over the 150 aimed at; one channel run over its 10 CPU-minutes in seven of the eight runs under this load (signoff/pending, channel-cpu).
 
 C7. The review table misstated three findings (process)
    Fix: this table, in one documentation folder (doc/), each status from a named run.
@@ -179,7 +179,7 @@ X1. The amplifier's differential margin at slow transistors with fast passives, 
    crossover from 46 to 61 MHz. Fix: Rz from 0.95 to 1.59 kOhm and Cc 1.7% smaller (design
    notes, virtual-ground amplifier 14): 61.8-62.4 deg there (make crossed) and 69.6-73.7 deg at
    the locked corners. Kept as the project's row vg_phase_margin_x_ss_bcs_cold on a corner of
-   its own in signoff/ramlmv.toml. Status: X1_STATUS
+   its own in signoff/ramlmv.toml. Status: mended; the row is met in this run at 62.8 deg.
 
 X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast corners
    Seen: vgstab's pair_osc_sat_mv -16.8 to -3.4 mV at ff, 1.14 V, 85 C and -3.0 mV at ff_hot,

@@ -229,6 +229,18 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    lower amplitude of the summed bias (bias 15). Fix: the new bank's fixed MIM +220 fF per side,
    the environment's share of both moves (about -0.22 pF at code 0 and at code 127).
 
+20. **VTUNE range 1.85-1.87 MHz at ss_cold, under the project's 2 MHz row; not fixed** (tank
+   bench, clean-clone CI run of ec6009e, 2026-12-20 06:57 UTC; 2.23 MHz at ss_hot, 2.80-2.81 at
+   tt, 4.02-4.06 at ff_hot; the first cut gave 3.02-3.73 MHz where it was measured). Cause, not
+   separated: the varactor gates' DC moved from VDD/10 to VDD/5 (note 13) moves the C-V
+   transition toward the 0.2 V end where the slow, cold threshold already sits, and the new bank's
+   bias loss lowers the amplitude that spreads the transition. Open (signoff/pending,
+   vtune_range): a gate DC per corner from a threshold replica, or a larger varactor.
+21. **Largest step 3.05-3.08 MHz at ss_hot; not fixed** (same run; 2.87-2.90 at tt, 2.95-2.98 at
+   ss_cold, 2.78-2.84 at ff_hot). The new bank's DNL is within its budgets at tt (note 16); the
+   step at ss_hot is the range's shape there (code 0 at 1690.5-1695.0 MHz, code 127 at
+   1404.8-1407.0 MHz: 288 MHz of range against 275 at tt). Open (signoff/pending, tank_step).
+
 ## bias and startup
 
 1. **VB0 replica with an NMOS follower.** What failed: an NMOS follower from the replica
@@ -531,20 +543,26 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    consecutive 20 ns windows of LO (80 ns) lie within 60 kHz; on the same run's traces that is
    at 450 ns, with 15 kHz of drift left over the fit window.
 
-## CPU time of the benches at ss_cold (design review R10)
+## CPU time of the benches (design review R10, C6)
 
-| bench | CPU | budget | run |
-|---|---|---|---|
-| channel, trim run | 416 s, 421 s | 240 s | whole sign-off run of 2026-12-19 22:07 UTC, ss_cold, samples 1 and 2 (trim_cpu_s) |
-| channel, long run | 237 s, 244 s | 360 s | same runs (long_cpu_s) |
-| vgstab | 7.5 s | - | tools/sim.py benches/vgstab.sp --corner ss_cold (user + system) |
-| startup | 15.3 s | - | tools/sim.py benches/startup.sp --corner ss_cold |
-| headroom | 0.8 s | - | tools/sim.py benches/headroom.sp --corner ss_cold |
-| tank, two runs | TANK_CPU | 360 s each | TANK_RUN |
+From the clean-clone CI run of commit ec6009e (2026-12-20, started 06:57 UTC), sixteen
+channel and tank runs sharing eight cores; each run prints its simulated ns, ngspice time points
+and CPU seconds (user + system of its ngspice runs).
 
-The trim run is over its 4 CPU-min budget: three codes after one start-up over 875 ns of
-simulated time, at 4-7 ps steps (the integration's own step at reltol 1e-4, not the 10 ps
-ceiling). The tank's runs are over their 6 CPU-min each since every code is held 160 ns (the
-lmv cell's gate feed, bank note 10). Neither is reduced yet (signoff/pending, bench-cpu). Eight
-sign-off runs share the machine's eight cores, so each run's CPU time is also about its
-wall time.
+| bench, run | simulated | time points | CPU | budget |
+|---|---|---|---|---|
+| channel, trim | 752-892 ns | 188,022-223,245 | 361-410 s | - |
+| channel, long run | 479-751 ns | 119,788-187,828 | 190-318 s | - |
+| channel, both | | | 551-714 s | 600 s (architecture) |
+| tank, one run | 1350-1670 ns | 342,108-422,995 | 654-803 s | - |
+| whole `.ci/run` | | | 190.8 CPU-min | 200 CPU-min, aim 150 |
+
+The first cut's figures were 416-441 s for the trim alone, 9-15 CPU-min for each of the tank's
+two runs, and 406 CPU-min for the whole CI. What went: the tank's second start-up and its fixed
+160 ns holds (now 80 ns, extended only while the LO's halves disagree), the fixed 350-500 ns
+start-up waits (now until the LO settles), and the extracted lmv's 248 finger devices (merged
+back to 5). What it costs now: 250 time points per simulated ns under the 4 ps ceiling that the
+LO's accuracy needs (channel 5), about 1.9 ms of CPU each with sixteen runs on eight cores
+(1.48 ms on a quieter machine), nearly all of it in the PSP devices' evaluation. The trim is
+the largest part of a channel run: its start-up (the LO holds for about 200 ns, channel 6) and
+its two 200 ns IF windows (channel 7). The vgstab, startup and headroom decks take seconds.
