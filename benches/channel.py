@@ -16,8 +16,9 @@ $SIGNOFF_DIR. Two ngspice runs, each on one thread:
    1571 MHz by more than half a step. A disagreement, a dead oscillator, a miss of more than two
    steps or a code outside 0-127 fails with no code written.
 2. The long run at that code from a 100 ns supply ramp with a -70 dBm tone at 1575.42 MHz from
-   50 ohm: the oscillation's settling (osc_settle_ns) and the LO's (settle_lo, as above), then a
-   least-squares fit, from 100 ns after the oscillation settled and never before the LO did,
+   50 ohm: the oscillation's settling (osc_settle_ns) and the LO's (settle_lo, here until four
+   consecutive 20 ns windows of LO lie within 60 kHz), then a least-squares fit, from 100 ns
+   after the oscillation settled and never before the LO did,
    over one period of the measured IF, of DC, drift and cos/sin at LO (refined), RF and IF (R4):
    of the differential output, and of the voltage and current at RFIN for S11 from incident and
    reflected waves. A residual above 10% of the IF fails the run.
