@@ -59,16 +59,14 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    about 0.7 of its value), move the tank: benches/lmv_block.sp at tt, seed 1, code 64 (tools/sim.py
    in a scratch copy whose cells/lmv.sp is build/extracted/lmv.spice) gives LO 1535.1 MHz against
    1564.5 MHz on the schematic, about 80 fF more per side (3.9% of 2.07 pF), and 0.674 V per side
-   against 0.693 V. Fix pending with the integration: the bank's fixed MIM re-centred for C0
-   (1.72-1.75 pF). g's 29 fF over its estimate is 4% of Cgs + Cex, a small shift of the input
+   against 0.693 V. Fix, at the integration: the bank's fixed MIM re-centred (note 7; bank 19). g's 29 fF over its estimate is 4% of Cgs + Cex, a small shift of the input
    resonance.
-6. **The extracted cell costs 5.7 times the schematic's CPU time; not fixed.** The same block
+6. **The extracted cell costs 5.7 times the schematic's CPU time.** The same block
    run (benches/lmv_block.sp, tt, seed 1, 500 ns): 532 CPU-s extracted against 94 CPU-s on the
    schematic, on a shared machine. Cause: Magic extracts every finger as its own device, 248
-   sg13_lv_nmos instances (20 of them the dummies, every pin on VSS) against 5. Open for the
-   integration: the channel and tank benches would run several times longer (design review
-   C6); a netlist of merged fingers with Magic's capacitors, given to signoff as `extracted`,
-   would keep the device count of the schematic.
+   sg13_lv_nmos instances (20 of them the dummies, every pin on VSS) against 5. Fix, at the
+   integration: a netlist of merged fingers with Magic's capacitors, given to signoff as
+   `extracted` (tools/pexmerge.py, `make pex`), keeps the schematic's device count (note 7).
 
 7. **Integrated: the merged netlist runs the LO 80 MHz higher than the schematic, where Magic's
    netlist ran it 29 MHz lower** (tank bench at tt, two samples, 2026-12-20, build/so/tank_tt_x:
