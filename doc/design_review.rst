@@ -9,7 +9,7 @@ the plan" (R1-R12), of a second reading of the plan (S1-S2) and of "Review of th
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
 finding is about the sign-off itself.
 
-Unless another run is named, the figures below are from the clean-clone CI run of commit ec6009e, started 2026-12-20 06:57 UTC (`.ci/run`: `signoff run` on signoff/lmv.toml and signoff/ramlmv.toml; lmv extracted, the other cells schematics; two mismatch samples a corner where a row asks for them). The
+Unless another run is named, the figures below are from the clean-clone CI run of commit ec6009e, started 2026-12-20 06:57 UTC (a second clean-clone run, of 40df2dc at 07:26 UTC, gave the same figures and 187.0 CPU-minutes) (`.ci/run`: `signoff run` on signoff/lmv.toml and signoff/ramlmv.toml; lmv extracted, the other cells schematics; two mismatch samples a corner where a row asks for them). The
 design notes (doc/design-notes.md) hold each design failure met on the way, with its own run.
 
 Findings of the review of the plan
