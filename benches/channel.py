@@ -37,9 +37,8 @@ sys.path.insert(0, ROOT)
 
 from ramlmv import measure as m          # noqa: E402
 from ramlmv import raw                   # noqa: E402
-from ramlmv.bench import (DEVICE_NODES, FAR, SAVES, T_RAMP, Z0, code_bits, cpu_children,  # noqa: E402
-                          device_voltages, env, pwl_text, read_raw, resume, steps_pwl, tran,
-                          write_deck)
+from ramlmv.bench import (DEVICE_NODES, FAR, SAVES, T_RAMP, Z0, alter_codes, cpu_children,  # noqa: E402
+                          device_voltages, env, read_raw, resume, tran, write_deck)
 from ramlmv.ngpipe import NgPipe, SimError  # noqa: E402
 
 OSC_BUDGET = 300e-9      # osc_settle row
@@ -146,9 +145,7 @@ def trim(work, vdd):
         times.append(t_now + 1e-9)
         levels = codes + [code] * (3 - len(codes))
         park = [FAR + k * 1e-6 for k in range(2 - len(times))]
-        for k in range(7):
-            pts = steps_pwl(code_bits(levels, k, vdd), times + park)
-            ng.cmd(f"alter @vd{k}[pwl] = [ {pwl_text(pts)} ]")
+        alter_codes(ng, levels, times + park, vdd)
         t_end = times[-1] + TRIM_SETTLE + window
         resume(ng, t_end)
         ng.cmd(f"write {work}/{name}.raw " + " ".join(SAVES))

@@ -45,9 +45,9 @@ sys.path.insert(0, ROOT)
 from ramlmv import measure as m          # noqa: E402
 from ramlmv import raw                   # noqa: E402
 from ramlmv import tankfit               # noqa: E402
-from ramlmv.bench import (FAR, T_RAMP, code_bits, cpu_children,  # noqa: E402
+from ramlmv.bench import (FAR, T_RAMP, WATCH_NODES, alter_codes, cpu_children,  # noqa: E402
                           device_voltages, env, pwl_text, read_raw, resume, steps_pwl, tran,
-                          write_deck, WATCH_NODES)
+                          write_deck)
 from ramlmv.ngpipe import NgPipe, SimError  # noqa: E402
 
 L_TANK = 5e-9
@@ -111,9 +111,7 @@ class Run:
     def switch_code(self, ng, i):
         """Switch from CODES[i-1] to CODES[i] 1 ns from now."""
         self.code_times[i - 1] = self.t + 1e-9
-        for k in range(7):
-            pts = steps_pwl(code_bits(CODES, k, self.vdd), self.code_times)
-            ng.cmd(f"alter @vd{k}[pwl] = [ {pwl_text(pts)} ]")
+        alter_codes(ng, CODES, self.code_times, self.vdd)
 
     def switch_vtune(self, ng, j):
         self.vt_times[j] = self.t + 1e-9

@@ -183,5 +183,6 @@ X1. The amplifier's differential margin at slow transistors with fast passives, 
 
 X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast corners
    Seen: vgstab's pair_osc_sat_mv -16.8 to -3.4 mV at ff, 1.14 V, 85 C and -3.0 mV at ff_hot,
-   85 C (the pair enters triode by a few mV in that stand-in case). No row rests on it; the
+   85 C (the pair enters triode by a few mV in that stand-in case; make crossed and signoff sim
+   of vgstab, 2026-12-20, before the amplifier's Rz change). No row rests on it; the
    channel bench's tail_margin_mv and gain show the oscillating case. Status: recorded.

@@ -49,6 +49,13 @@ def code_bits(codes, k, vdd):
     return [vdd * ((c >> k) & 1) for c in codes]
 
 
+def alter_codes(ng, codes, times, vdd):
+    """Rewrite the seven code pins' PWL in a paused run: codes[i] from times[i-1] on (codes[0]
+    from the start), with the deck's 1 ns edges; times not yet reached are parked at FAR."""
+    for k in range(7):
+        ng.cmd(f"alter @vd{k}[pwl] = [ {pwl_text(steps_pwl(code_bits(codes, k, vdd), times))} ]")
+
+
 def write_deck(path, vdd, codes, times=(), vtune=None, vtune_times=(), tone_dbm=None, extra_saves=()):
     """The whole channel; codes[i] applies from times[i-1] (codes[0] from the start)."""
     amp = np.sqrt(8 * Z0 * 10 ** (tone_dbm / 10) * 1e-3) if tone_dbm is not None else 0.0

@@ -45,8 +45,9 @@ class NgPipe:
         return got
 
     def stats(self):
-        """The simulator's own count of the run so far: accepted and rejected time points and
-        its analysis time (rusage), as ints and seconds; a missing line raises SimError."""
+        """The simulator's own count of the run so far (rusage): all time points tried ('steps',
+        the rejected ones included), the rejected ones, and its analysis time in seconds, as
+        floats; a missing line raises SimError."""
         got = self.cmd("rusage all")
         out = {}
         for key, pat in (("steps", r"Transient timepoints\s*=\s*(\d+)"),
