@@ -46,6 +46,8 @@ def spice_options(path=os.path.join(ROOT, "signoff", "ramlmv.toml")):
     runs integrate as sign-off does."""
     with open(path, "rb") as f:
         return tomllib.load(f)["spice"]["options"]
+
+
 # The crossings that the specification's ranges allow beyond its four corners, for `make
 # crossed` (crossed/ramlmv_crossed.toml, outside sign-off)
 CROSSED = corners_from_limits(os.path.join(ROOT, "crossed", "ramlmv_crossed.toml"))

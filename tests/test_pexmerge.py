@@ -1,0 +1,51 @@
+"""tools/pexmerge.py: fingers of one device merge into one instance whose widths, count and
+diffusion areas add up on the side each lies on; dummies go; every other line stays."""
+import importlib.util
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("pexmerge", "tools/pexmerge.py")
+pexmerge = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pexmerge)
+
+
+def merged():
+    lines, n = pexmerge.merge(open("tests/cases/fingers.spice").readlines())
+    return lines, n
+
+
+def params(line):
+    return dict(p.split("=") for p in line.split()[6:])
+
+
+def test_fingers_merge_with_areas_on_their_own_side():
+    lines, n = merged()
+    assert n == 2
+    dev = [ln for ln in lines if ln.startswith("XM")]
+    first = dev[0].split()
+    assert first[1:6] == ["A", "G", "B", "VSS", "sg13_lv_nmos"]
+    p = params(dev[0])
+    assert (p["w"], p["l"], p["ng"]) == ("12u", "0.13u", "3")
+    # A carries 0.5p from each of the three fingers, B 0.4p
+    assert pexmerge.value(p["ad"]) == pytest.approx(1.5e-12)
+    assert pexmerge.value(p["as"]) == pytest.approx(1.2e-12)
+    assert pexmerge.value(p["pd"]) == pytest.approx(9e-6)
+    assert pexmerge.value(p["ps"]) == pytest.approx(6e-6)
+
+
+def test_a_device_of_another_gate_or_length_stays_apart_and_dummies_go():
+    lines, _ = merged()
+    dev = [ln for ln in lines if ln.startswith("XM")]
+    assert len(dev) == 2 and dev[1].split()[1:4] == ["B", "A", "VSS"]
+    assert not any(ln.startswith("X4 ") for ln in lines)
+
+
+def test_other_lines_are_kept():
+    lines, _ = merged()
+    assert any(ln.startswith("X6 A G VSS rppd") for ln in lines)
+    assert "Cw0 A B 1.5e-16" in lines
+
+
+def test_a_netlist_with_m_is_refused():
+    with pytest.raises(ValueError):
+        pexmerge.merge(["X1 A G B VSS sg13_lv_nmos w=4u l=0.13u m=2\n"])
