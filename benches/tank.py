@@ -65,7 +65,7 @@ FIRST_MIN = 200e-9
 FIRST_TRIES = 12         # then every EXTEND: up to 220 ns more
 EXTEND = 20e-9
 EXTENSIONS = 8           # a later code's hold is extended at most this many times (160 ns more)
-# varactor gate feed (60 kOhm rppd into about 0.25 pF: 15 ns) behind VTUNE's 10 kOhm
+# varactor gate feed (50 kOhm rppd into about 0.3 pF: 15 ns) behind VTUNE's 10 kOhm
 TAU_VT = 15e-9
 VT_HOLD = 5 * TAU_VT + MEAS
 CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 63]    # 63 last: VTUNE then steps at mid-code

@@ -281,21 +281,24 @@ XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 * The small-signal transition moves up with VG0 (inversion sets in near VTUNE = VG0 + |Vth|):
 * at tt the small-signal C rises 26 fF from VTUNE 0.2 V to 1.0 V, most of it above 0.6 V; at
 * the oscillation's amplitude the gate's swing spreads it over 0.2-1.0 V.
-* PMOS 8 um x 0.5 um (4 fingers, 4 um2): about 10-35 fF from depletion to inversion; L = 0.5 um
-* keeps the channel resistance low (Q of the varactor well above the tank's 13).
-XMVP VTUNE GVP VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
-XMVN VTUNE GVN VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
-* coupling MIMs 0.2 pF (11.5 um square), about 5x the varactor's largest C; top plate (first
+* PMOS 10 um x 0.5 um (5 fingers of 2 um, 5 um2): about 12-44 fF from depletion to inversion;
+* L = 0.5 um keeps the channel resistance low (Q of the varactor well above the tank's 13). It
+* was 8 um: at ss_cold the mid-rail VTUNE sits at the depleted foot of the C-V curve, and the
+* LO moved only 1.85 MHz toward VTUNE = 0.2 V (design notes, bank); 10 um scales both shifts by
+* 1.25.
+XMVP VTUNE GVP VTUNE VDD sg13_lv_pmos w=10u l=0.5u ng=5
+XMVN VTUNE GVN VTUNE VDD sg13_lv_pmos w=10u l=0.5u ng=5
+* coupling MIMs 0.25 pF (12.9 um square), about 5x the varactor's largest C; top plate (first
 * terminal) on the varactor's gate, bottom plate on the tank node, where its plate parasitic
 * (XPVP, XPVN) is one more fixed capacitance and not a divider loss before the varactor
-XCVP GVP TP cap_cmim w=11.5u l=11.5u
-XCVN GVN TN cap_cmim w=11.5u l=11.5u
+XCVP GVP TP cap_cmim w=12.9u l=12.9u
+XCVN GVN TN cap_cmim w=12.9u l=12.9u
 XPVP TP VSS cparasitic c=2f
 XPVN TN VSS cparasitic c=2f
-* gate DC to VG0 through 60 kOhm rppd (w 0.5 um, l 116 um: 232 squares): tau 60k x 0.25 pF
-* = 15 ns; loads each tank node by about 12 uS
-XRVP GVP VG0 VSS rppd w=0.5u l=116u
-XRVN GVN VG0 VSS rppd w=0.5u l=116u
+* gate DC to VG0 through 50 kOhm rppd (w 0.5 um, l 96.5 um: 193 squares): tau 50k x 0.3 pF
+* = 15 ns, the tank bench's VTUNE hold; loads each tank node by about 14 uS
+XRVP GVP VG0 VSS rppd w=0.5u l=96.5u
+XRVN GVN VG0 VSS rppd w=0.5u l=96.5u
 * VG0 = VDD x 160 / 800 squares from an rppd divider: 42 kOhm + 166 kOhm, 5.8 uA at tt. VG0 is a
 * differential virtual ground of the gate pair, so it needs no decoupling.
 XRDB VG0 VSS VSS rppd w=0.5u l=80u

@@ -238,6 +238,20 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    ss_cold, 2.78-2.84 at ff_hot). The new bank's DNL is within its budgets at tt (note 16); the
    step at ss_hot is the range's shape there (code 0 at 1690.5-1695.0 MHz, code 127 at
    1404.8-1407.0 MHz: 288 MHz of range against 275 at tt). Open (signoff/pending, tank_step).
+22. **VTUNE range at ss_cold, second attempt: met with a larger varactor** (tank bench at ss_cold,
+   two samples, 2026-12-20 10:34 UTC, `signoff sim signoff/ramlmv.toml tank --corner ss_cold
+   --samples 2`, schematic bank with the extracted lmv: 2.34-2.39 MHz against 1.85-1.87). Cause
+   of the miss, from benches/bank_ac.sp at ss_cold: with the gates at VDD/5 the mid-rail VTUNE
+   (0.57 V) sits at the depleted foot of the C-V curve, where 0.2 V moves the small-signal C by
+   only -0.36 fF against +25.7 fF at 1.0 V; the oscillation's swing spreads the transition, and
+   the LO's shift toward 0.2 V is the smaller one. A gate DC nearer VDD/10 would centre it but
+   brings the gate-to-bulk voltage back to the kit's bound at ff_hot (note 13). Fix: the
+   varactor 10 um instead of 8 um (5 fingers of 2 um), which scales both shifts by 1.25, its
+   coupling MIMs 0.25 pF (12.9 um square) to stay about 5x its largest C, and its gate feed
+   50 kOhm so that the gate's time constant stays 15 ns (the tank bench's VTUNE hold). The same
+   run: tank_step 2.94-2.97 MHz at ss_cold (2.95-2.98 before), code 0 at 1677.7-1682.6 MHz; the
+   largest device voltages 1.29-1.31 V; benches/bank_swing.sp at ff_hot, A = 0.65 V: |Vgb| at
+   most 1.44 V, as before.
 
 ## bias and startup
 
