@@ -23,8 +23,8 @@ bank_vm: loop gain, output impedance and step response of the bank's VM rail
 * feeds back to its source, and that return ratio falls to 2.4 dB). The G2 break was checked
 * against Tian's method with a probe in series with M2's gate, in a scratch copy of the cell
 * (tt, code 127): unity gain at 33.4 MHz in both, 57.4 deg here against 55.9 deg by Tian (M2's
-* gate-drain capacitance is counted on the other side of the break); 95.3 against 93.1 deg, and
-* 98.8 against 97.8 at ss_cold, with VIN decoupled (design notes, bank 22).
+* gate-drain capacitance is counted on the other side of the break); with VIN's capacitor, 82.2
+* against 79.7 deg (design notes, bank 22).
 * PM = 180 deg + arg T at |T| = 1, worst over every unity crossing and both codes.
 *
 * Figures:

@@ -50,10 +50,13 @@
 * drain X (R_B to VSS) drives M2's gate through the level-shifting follower M3, and M2 sources
 * the charge of the bit nodes that turn off (several hundred uA for a step 127 -> 0). VM
 * follows the PMOS threshold, which is what each bit's PMOS from the rail needs to conduct
-* (gate at 0 V, source at VM), and stays in 0.72-0.77 V. About 4 pF of MOS capacitance with 300
+* (gate at 0 V, source at VM), and stays in 0.72-0.77 V. About 2.7 pF of MOS capacitance with 300
 * ohm in series (a zero that steadies the loop) holds VM through the first nanoseconds of a
-* code step. Supply current of the bank 19-59 uA (ss_cold to ff_hot), all of it the rail's and
-* the VG0 divider's; the bit bias draws none.
+* code step. 0.2 pF of MIM from VIN to VSS steadies the loop (bank note 22): M1's gate
+* capacitance to VM against the divider's 36 kOhm let M1's gate follow its source near the
+* loop's crossover, and the rail rang (phase margin 57-67 deg over the corners without it, 82-95
+* with it; benches/bank_vm.sp). Supply current of the bank 19-59 uA (ss_cold to ff_hot), all of
+* it the rail's and the VG0 divider's; the bit bias draws none.
 *
 * Wells: no n-well sits on a tank node. The varactor's well is on VDD; the rail's PMOS wells on
 * VDD, VM (M1 and the bits' PMOS) and G2 (M3): DC nodes whose junctions to the substrate load
@@ -132,6 +135,15 @@ XCF2 TN VSS cap_cmim w=21.78u l=21.78u
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
 XRV1 VDD VIN VSS rhigh w=0.5u l=48.6u
 XRV2 VIN VSS VSS rhigh w=0.5u l=16.2u
+* VIN's capacitor: 0.2 pF MIM (11.5 um square), bottom plate on VSS. M1's gate capacitance to
+* VM (its source and well: 64 fF at tt) against the divider's 36 kOhm was a pole near 70 MHz
+* inside the loop (57 deg of margin at tt); with this MIM it is a pole-zero pair at 17 and 22
+* MHz. Not larger: the bit nodes settle as fast as they do because VIN still follows VM for a
+* few ns after a code step and lifts VM back (bank note 22). With the 60 um decoupling, 1 pF gave
+* 95 deg but slowed the bit nodes to 9.5 ns at ss_cold and 6.9 ns at ff_hot, and 50 fF left 71
+* deg at tt. A MIM, not a MOS: VIN at 0.29-0.32 V would hold an NMOS in depletion, and a PMOS to
+* VDD would couple the supply in.
+XCV VIN VSS cap_cmim w=11.5u l=11.5u
 * M1: senses VM at its source; 22/0.5 um at about 18 uA at tt (0.8 uA/um: moderate inversion,
 * gmid tt pmos L=0.5 gm/ID=15 gives 0.9 uA/um). Well on VM (no body effect), so VM = VIN + |Vgs|
 * tracks the PMOS threshold of the bits' rail devices: VM 0.74 V at tt, 0.72-0.77 V over the
@@ -149,11 +161,14 @@ XRG VDD G2 VSS rhigh w=0.5u l=30u
 * M2: the rail's source, 100/0.13 um (20 fingers): sources the bit nodes' charge when bits turn
 * off (0.13 um: the least gate capacitance for its current, G2 is the loop's inner node).
 XM2 VM G2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
-* decoupling: NMOS capacitor 60/10 um (about 4 pF in inversion at VM) behind 300 ohm of rppd:
-* the series resistor's zero raises the loop's phase margin. The rail's output impedance is
-* 0.4-0.9 kOhm at low frequency over the corners and peaks up to 2x near 35 MHz (tt, every bit
-* on): an open item, though every bit node settles as with an ideal rail (bank note 15).
-XMC VSS VMC VSS VSS sg13_lv_nmos w=60u l=10u ng=12
+* decoupling: NMOS capacitor 40/10 um (about 2.7 pF in inversion at VM) behind 300 ohm of rppd:
+* the series resistor's zero raises the loop's phase margin. 40 um and not the 60 um it had
+* before VIN got its capacitor: the loop then lifts VM faster after a code step (bit nodes at
+* ff_hot 3.7 ns, against 4.9 ns with 60 um) and keeps 82 deg at tt (bank note 22). The rail's
+* output impedance is 0.38-0.86 kOhm at low frequency over the corners, rising at most 1.5x near
+* 30 MHz (tt, every bit on: the pole-zero pair's, no ringing); it peaked 2x at 38 MHz and rang
+* before (bank notes 15, 22).
+XMC VSS VMC VSS VSS sg13_lv_nmos w=40u l=10u ng=8
 XRC VM VMC VSS rppd w=2u l=2.3u
 
 * bit 0: 2 units plus a trim MIM of 2.607 um per side (Cu 25 fF), pad MIM 6.17 um (58 fF) to VSS:

@@ -238,44 +238,49 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    ss_cold, 2.78-2.84 at ff_hot). The new bank's DNL is within its budgets at tt (note 16); the
    step at ss_hot is the range's shape there (code 0 at 1690.5-1695.0 MHz, code 127 at
    1404.8-1407.0 MHz: 288 MHz of range against 275 at tt). Open (signoff/pending, tank_step).
-22. **The VM rail rings: phase margin 57-67 deg, under the project's 75 deg row; not fixed**
-   (benches/bank_vm.sp, the rail alone at codes 0 and 127, `signoff sim signoff/ramlmv.toml
-   bank_vm --corner X`, run folders tt_2, ss_cold_2, ss_hot_2, ff_hot_2, 2026-12-20). Worst margin
-   57.4 deg at tt (code 127; 64.2 at code 0), 67.1 at ss_cold, 66.6 at ss_hot, 92.0 at ff_hot;
-   crossover 14-33 MHz; loop gain 16-19 dB; |Z(VM)| 0.38-0.86 kOhm at 1 kHz, peaking 2.04x at
-   38 MHz at tt (1.37x and 1.45x at ss_cold and ss_hot, none at ff_hot); a 2 uA load step
-   overshoots 61% at tt, 31-32% at ss_cold and ss_hot, and rings with a 28 ns period. VM 0.720-0.772
-   V, bank current 18.6-59.2 uA, as before. M1 sits 109 mV inside triode at ff_hot (X 0.676 V, VM
-   0.772 V). Cause: VIN is not a reference at the loop's crossover. M1's gate capacitance to VM
-   (cgs plus cgb, well on VM: 64 fF at tt) against the divider's 36 kOhm makes its gate follow its
-   source by 30-45% at 20-35 MHz, a pole near 70 MHz inside the loop: with VIN held by an ideal 1
-   pF (scratch run) the margin at tt rose from 57 to 95 deg and the impedance peak fell to 1.10x.
-   Tried, each at the four corners with bank_vm and benches/bank_ac.sp (scratch runs), none kept:
-   - VIN decoupled by a 1 pF MIM (25.8 um square) to VSS: 95-104 deg, peak at most 1.10x,
-     overshoot at most 7%, VM and current unchanged; but the bit nodes' tau rose to 5.37 / 9.46 /
-     7.44 / 6.93 ns (tt / ss_cold / ss_hot / ff_hot) from 4.98 / 7.36 / 6.02 / 3.64. 0.5 pF: 14%
-     overshoot at tt.
+22. **The VM rail rang: phase margin 57-67 deg, under the project's 75 deg row** (benches/bank_vm.sp,
+   the rail alone at codes 0 and 127, `signoff sim signoff/ramlmv.toml bank_vm --corner X`, run
+   folders tt_2, ss_cold_2, ss_hot_2, ff_hot_2, 2026-12-20). Worst margin 57.4 deg at tt (code
+   127; 64.2 at code 0), 67.1 at ss_cold, 66.6 at ss_hot, 92.0 at ff_hot; crossover 14-33 MHz;
+   loop gain 16-19 dB; |Z(VM)| 0.38-0.86 kOhm at 1 kHz, peaking 2.04x at 38 MHz at tt (1.37x and
+   1.45x at ss_cold and ss_hot); a 2 uA load step overshot 61% at tt and 31-32% at ss_cold and
+   ss_hot, and rang with a 28 ns period. Cause: VIN was no reference at the loop's crossover. M1's
+   gate capacitance to VM (cgs plus cgb, well on VM: 64 fF at tt) against the divider's 36 kOhm
+   made its gate follow its source by 30-45% at 20-35 MHz, a pole near 70 MHz inside the loop:
+   with VIN held by an ideal 1 pF (scratch run) the margin at tt rose from 57 to 95 deg.
+   Fix: a 0.2 pF MIM (11.5 um square) from VIN to VSS, which turns that pole into a pole-zero
+   pair at 17 and 22 MHz, and the decoupling NMOS from 60/10 to 40/10 um (runs tt_4, ss_cold_4,
+   ss_hot_4, ff_hot_4; benches/bank_ac.sp through tools/sim.py at the four corners). Margin 82.2 /
+   86.1 / 85.0 / 94.5 deg (tt / ss_cold / ss_hot / ff_hot; Tian's method in a scratch copy with a
+   probe at M2's gate: 79.7 deg at tt, code 127), crossover 16-47 MHz; |Z| rises at most 1.48x,
+   broadly, near 30 MHz (1.27x, 1.31x, 1.06x); the 2 uA step now makes one hump, 39% at tt, 22-25%
+   at ss_cold and ss_hot, 7% at ff_hot, with no undershoot at tt, and is within 10% after 22, 29,
+   24 and 10 ns. The bit nodes' tau (bank_ac) is 4.98 / 7.36 / 5.83 / 3.70 ns against 4.98 / 7.36
+   / 6.02 / 3.64 before; VM (0.720-0.772 V), the bank's current (18.6-59.2 uA) and every other
+   bank_ac figure as before (DNL within 0.0003 LSB).
+   Why not more capacitance: with an ideal rail the bit nodes' tau is 4.98 ns at tt and 3.09 ns
+   at ff_hot (scratch); their tails ride on VM's recovery from the charge they draw, and the first
+   cut matched the ideal rail through the same bootstrap that made it ring: in a 127 -> 0 step at
+   tt VM falls to about 0.60 V at 12 ns while VIN is dragged from 0.301 to about 0.21 V, and VIN's
+   own 2 ns recovery lifts VM to 0.750 V at 15 ns. A small capacitor keeps that; a large one makes
+   VM recover on the loop's own time, 20-30 ns. (Probably also why the match holds over the
+   corners: the rail's output impedance has a zero at its forward path's pole, and that pole, rhigh
+   divider against M1's gate, moves with rhigh's spread as the bit nodes' tau does.) Tried, at the
+   four corners with both benches (scratch runs), and dropped:
+   - 1 pF on VIN, 60 um decoupling: 95-104 deg, peak 1.10x, step overshoot 7%; tau 5.37 / 9.46 /
+     7.44 / 6.93 ns. 0.5 pF: 14% overshoot at tt. 0.3 and 0.2 pF: 94 and 90.5 deg, tau at ff_hot 5.42
+     and 4.88 ns. 0.1 pF: 80 deg, 4.18 ns. 50 fF: 71 deg.
    - M1 11/0.25 um (a quarter of its gate area) with the divider re-centred (rhigh 49.9 and 14.9
-     um): VM within 2.6 mV of before, 79-101 deg, overshoot at most 12%; tau 5.33 / 9.24 / 7.37 /
-     6.77 ns. The same with the decoupling at 20/10 um: tau at ff_hot 4.25 ns, margin 42-51 deg at
-     tt, ss_cold and ss_hot.
-   - decoupling doubled (120/10 um): 80-100 deg, 16% overshoot at tt; tau 4.98 / 8.75 / 7.06 /
-     9.66 ns. R_C 455 ohm: 66 deg at tt, still 62% overshoot. R_G shortened (M3 at 7-11 uA): 64-68
-     deg at tt with VM 6-11 mV lower; with M3 widened to keep VM, 60 deg.
-   - twice M1's current (R_B 0.5/4 um, M1 44/0.5 um) with the 1 pF MIM: 100-108 deg, tau 4.98 /
-     8.06 / 6.21 / 3.67 ns, but 5-34 uA more and VM 0.714 V at ss_hot; with M1 22/0.25 um and the
-     divider re-centred in place of the MIM: tau 4.98 / 7.61 / 5.97 / 3.28 ns, 70 deg at tt, peak 1.9x.
-   Why the fixes cost settling: with an ideal rail the bit nodes' tau is 4.98 ns at tt and 3.09 ns
-   at ff_hot (scratch); their tails ride on VM's recovery from the charge they draw. The first
-   cut's rail matches the ideal one because of the same bootstrap that makes it ring: in a 127 ->
-   0 step at tt VM falls to about 0.60 V at 12 ns while VIN is dragged from 0.301 to about 0.21 V,
-   and VIN's own 2 ns recovery lifts VM to 0.750 V at 15 ns; a damped rail instead recovers VM on
-   its loop's time, 20-30 ns. Probably also why the match holds over the corners: the rail's
-   output impedance has a zero at its forward path's pole, and that pole (rhigh divider against
-   M1's gate) moves with rhigh's spread as the bit nodes' tau (rhigh against MIM) does. A rail both damped and fast needs its forward path (M1, X, M3, G2) to keep its
-   gain up to about G0 / C, 94 MHz at tt (G0 2.4 mS, C 4 pF), or a closed-loop bandwidth well
-   above the bit nodes' 21-51 MHz: more current than the rail has, or another rail. Open: the row
-   vm_phase_margin is missed at tt, ss_cold and ss_hot; cells/bank.sp is unchanged.
+     um): VM within 2.6 mV, 79-101 deg; tau 5.33 / 9.24 / 7.37 / 6.77 ns.
+   - decoupling doubled (120/10 um): 80-100 deg; tau 4.98 / 8.75 / 7.06 / 9.66 ns. R_C 455 ohm: 66
+     deg at tt, 62% overshoot. R_G shortened (M3 at 7-11 uA): 64-68 deg at tt, VM 6-11 mV lower.
+   - twice M1's current (R_B 0.5/4 um, M1 44/0.5 um) with 1 pF: 101-108 deg, tau 4.98 / 8.06 /
+     6.21 / 3.67 ns, but 5-34 uA more and VM 0.714 V at ss_hot.
+   - 0.1 pF with the 40 um decoupling: 74 deg at tt, tau at ff_hot 3.12 ns; 0.15 pF: 79 deg, 3.41
+     ns; 0.2 pF (kept): 82 deg, 3.70 ns, the margin's side of the trade.
+   Open: the load step's hump settles within 10% in 22-29 ns at tt and the slow corners, not in a
+   few ns (the pole-zero pair's time, not ringing); M1 sits 109 mV inside triode at ff_hot (X
+   0.676 V, VM 0.772 V), where the loop's gain still holds (18 dB).
 
 ## bias and startup
 
