@@ -79,18 +79,37 @@ def pcell(name, x, y, rot=0, **params):
 PITCH, FW = 0.51, 4.0      # the PCell's finger pitch and our finger width (um)
 
 
+IF_NETS = ("IFP", "IFN")
+
+
 def fingers(x, y, ng, net_s, net_d, net_g, trunks):
     """One multi-finger nmos (PCell origin at x, y): straps and the trunk vias of its nets.
-    trunks: list of (x0, x1, net) Metal3 trunks passing over it."""
+    trunks: list of (x0, x1, net) Metal3 trunks passing over it.
+    A device on an IF node (M1-M4) has that node on the odd strips, the inner (shared) ones, and
+    its other net on the even strips, the two ends included: the IF node gets the smaller
+    junction. Its straps are slim: one Via1 on a 0.29 um Metal1 pad per strip, a 0.5 um Metal2
+    bar low in the fingers for the IF node and one high for the other net, so that each bar
+    crosses the other net's strips over 0.5 um, not 1.11 um, and the IF bar lies away from the
+    gate bar (lmv layout notes). M0 keeps the full straps of 1.11 um (sources even, drains odd)."""
     pcell("nmos", x, y, w=f"{ng * FW:g}u", l="0.13u", ng=str(ng))
     width = ng * PITCH + 0.30
+    if net_s in IF_NETS or net_d in IF_NETS:
+        inner = net_s if net_s in IF_NETS else net_d
+        outer = net_d if inner == net_s else net_s
+        bars = {outer: (2.96, 3.46), inner: (0.35, 0.85)}    # even strips: outer; odd: inner
+        pads = {outer: (3.065, 3.355), inner: (0.455, 0.745)}
+        even, odd = outer, inner
+    else:
+        bars = {net_s: (0.35, 1.46), net_d: (2.35, 3.46)}
+        pads = bars
+        even, odd = net_s, net_d
     for k in range(ng + 1):                       # Via1 on each diffusion strip
         xc = x + 0.15 + k * PITCH
-        y0 = y + (0.35 if k % 2 == 0 else 2.35)   # even strips are sources, odd drains
-        box("Metal1", xc - 0.145, y0, xc + 0.145, y0 + 1.11)
-        cuts("Via1", xc - 0.145, y0, xc + 0.145, y0 + 1.11)
-    box("Metal2", x, y + 0.35, x + width, y + 1.46)          # source bar
-    box("Metal2", x, y + 2.35, x + width, y + 3.46)          # drain bar
+        p0, p1 = pads[odd if k % 2 else even]
+        box("Metal1", xc - 0.145, y + p0, xc + 0.145, y + p1)
+        cuts("Via1", xc - 0.145, y + p0, xc + 0.145, y + p1)
+    for b0, b1 in bars.values():                  # the two strap bars
+        box("Metal2", x, y + b0, x + width, y + b1)
     g0, g1 = x + 0.34, x + 0.34 + (ng - 1) * PITCH + 0.13    # gate bar over the poly ends
     box("GatPoly", g0 - 0.1, y + FW + 0.18, g1 + 0.1, y + FW + 0.66)
     box("Metal1", g0 - 0.1, y + FW + 0.29, g1 + 0.1, y + FW + 0.55)
@@ -102,7 +121,7 @@ def fingers(x, y, ng, net_s, net_d, net_g, trunks):
             xv = xc + PITCH / 2
             box("Via1", xv - 0.095, y + FW + 0.325, xv + 0.095, y + FW + 0.515)
     for t0, t1, net in trunks:
-        for n, b0, b1 in ((net_s, 0.35, 1.46), (net_d, 2.35, 3.46), (net_g, FW + 0.29, FW + 0.55)):
+        for n, (b0, b1) in list(bars.items()) + [(net_g, (FW + 0.29, FW + 0.55))]:
             if n == net and t1 > x and t0 < x + width:
                 cuts("Via2", max(t0, x), y + b0, min(t1, x + width), y + b1)
     return width
@@ -140,9 +159,10 @@ def slot(k, right):
 
 SWAP = {"TP": "TN", "TN": "TP", "IFP": "IFN", "IFN": "IFP", "G3": "G4", "G4": "G3", "X": "X"}
 # the left column's trunks: (slot, net, y0, y1); the right column's are their mirror images
-TRUNKS_L = [(0, "X", 57.0, 71.0), (0, "TP", 75.0, 89.6), (1, "G3", 60.0, 100.2),
-            (2, "IFP", 60.0, 86.0), (3, "IFN", 60.0, 86.0), (4, "G4", 60.0, 92.8),
-            (5, "X", 57.0, 71.0), (5, "TN", 75.0, 89.6)]
+# (the gate trunks outermost, so that each IF trunk has X or a tank trunk beside it, not G3-G4)
+TRUNKS_L = [(0, "G3", 60.0, 100.2), (1, "X", 57.0, 71.0), (1, "TP", 75.0, 89.6),
+            (2, "IFP", 60.0, 86.0), (3, "IFN", 60.0, 86.0), (4, "X", 57.0, 71.0),
+            (4, "TN", 75.0, 89.6), (5, "G4", 60.0, 92.8)]
 TRUNKS = [(*slot(k, False), n, y0, y1) for k, n, y0, y1 in TRUNKS_L] + \
          [(*slot(k, True), SWAP[n], y0, y1) for k, n, y0, y1 in TRUNKS_L]
 for x0, x1, n, y0, y1 in TRUNKS:
@@ -170,7 +190,7 @@ for x0, n in M0_TRUNKS:
     box("Metal3", x0 + 0.1, y0, x0 + 1.1, y1)
 
 # ---- Metal4 bars joining the columns' trunks (each net's pair crosses the axis)
-BARS = {"X": (57.0, 58.0), "IFP": (71.4, 72.4), "IFN": (73.0, 74.0), "TP": (87.0, 88.0),
+BARS = {"X": (57.0, 58.0), "IFP": (72.6, 73.2), "IFN": (73.8, 74.4), "TP": (87.0, 88.0),
         "TN": (88.6, 89.6), "G3": (90.2, 91.2), "G4": (91.8, 92.8)}
 ENDS = {"IFP": (46.3, 110.5), "IFN": (39.5, 103.7), "TP": (45.5, None), "TN": (None, 104.5)}
 for net, (y0, y1) in BARS.items():
@@ -212,15 +232,14 @@ cmim(17.7, 100.6, 28.3)    # CC3: top G3, bottom TP
 cmim(104.0, 100.6, 28.3)   # CC4: top G4, bottom TN
 
 # C_diff: each IF bar goes up to one top plate beside its plate and down-into the other plate
-stack("Metal4", "TopMetal1", 46.3, 69.4, 48.5, 71.6)      # IFP to CD1's top
-box("TopMetal1", 43.0, 69.4, 48.5, 71.6)
-cuts("Via4", 39.7, 73.0, 44.5, 74.0)                      # IFN to CD1's bottom
-stack("Metal4", "TopMetal1", 101.5, 73.8, 103.7, 76.0)    # IFN to CD2's top (above its bar)
-box("TopMetal1", 101.5, 73.8, 107.0, 76.0)
-cuts("Via4", 105.5, 71.4, 110.3, 72.4)                    # IFP to CD2's bottom
-box("Metal4", 46.3, 69.4, 48.5, 72.4)
-label("Metal4", "IFP", 50.0, 71.4, 52.0, 72.4)
-label("Metal4", "IFN", 98.0, 73.0, 100.0, 74.0)
+stack("Metal4", "TopMetal1", 46.3, 70.6, 48.5, 72.8)      # IFP to CD1's top (below its bar)
+box("TopMetal1", 43.0, 70.6, 48.5, 72.8)
+cuts("Via4", 39.7, 73.8, 44.5, 74.4)                      # IFN to CD1's bottom
+stack("Metal4", "TopMetal1", 101.5, 74.2, 103.7, 76.4)    # IFN to CD2's top (above its bar)
+box("TopMetal1", 101.5, 74.2, 107.0, 76.4)
+cuts("Via4", 105.5, 72.6, 110.3, 73.2)                    # IFP to CD2's bottom
+label("Metal4", "IFP", 50.0, 72.6, 52.0, 73.2)
+label("Metal4", "IFN", 98.0, 73.8, 100.0, 74.4)
 
 # tank nodes to the coupling MIMs' bottom plates
 box("Metal4", 45.5, 87.0, 46.5, 104.0)
@@ -232,7 +251,7 @@ label("Metal4", "TN", 103.5, 92.0, 104.5, 94.0)
 
 # M3-M4 gates: trunk to R3/R4's lower head, Metal3 across to a stack, TopMetal1 to the top plate
 for right in (False, True):
-    t0, t1 = slot(1, right)
+    t0, t1 = slot(0, right)
     xr = (t0 + t1) / 2 - 0.25
     pcell("rppd", xr, 100.6, w="0.5u", l="9.5u", b="0")
     stack("Metal1", "Metal3", xr + 0.025, 100.6 - 0.505, xr + 0.475, 100.6 - 0.055)
@@ -243,7 +262,7 @@ for right in (False, True):
     box("TopMetal1", xs, 96.4, xs + 2.2, 114.2)
     box("TopMetal1", 45.0 if not right else 99.8, 112.0, 50.2 if not right else 105.0, 114.2)
     stack("Metal1", "Metal2", xr + 0.025, 110.1 + 0.055, xr + 0.475, 110.1 + 0.505)
-box("Metal2", slot(1, False)[0], 110.155, slot(1, True)[1], 110.605)
+box("Metal2", slot(0, False)[0], 110.155, slot(0, True)[1], 110.605)
 label("Metal2", "VB3", 74.0, 110.155, 76.0, 110.605)
 
 # ---- input: C_b and Cex top plates (g) joined by a TopMetal1 bar that M0's gate trunk reaches

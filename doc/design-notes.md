@@ -87,6 +87,30 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    the silicon is not known here (signoff/pending, lmv-finger-model). Fix: the bank's fixed MIM
    re-centred for the merged netlist (bank notes).
 
+8. **C_par at IFP 271.1-280.1 fF after a second, layout-only attempt; still over 250 fF**
+   (`signoff run signoff/lmv.toml`, 2026-12-20 10:40 UTC: 276.2 at tt, 271.1 at ss_cold, 278.5
+   at ss_hot, 280.1 at ff_hot; IFP and IFN within 0.05 fF, their summed extracted wiring 100.5 and
+   100.2 fF; DRC clean, LVS matched, the planted fault caught). Where the 285.5 fF at tt sat
+   (benches/lmv_cpar.sp on the merged extraction, with capacitors left out one class at a time,
+   and .op of the merged devices): the devices alone give 214.9 fF, M1 about 110 (source
+   junction 36.8, gate overlap 58.1, intrinsic 15.5) and M3 about 92 (drain junction 34.6, gate
+   overlap 57.1) plus the gate network; of the 111.6 fF of extracted wiring on IFP, 70.6 fF is
+   seen: to TP 27.3 (25.7 of it M1's own finger straps; the PCell's Metal1 strips alone, 0.41 fF
+   a pair of strips, give 9.8 fF a 24-finger half), to VSS 25.9 (about 23 of it C_diff's plates:
+   a 40.8 um MIM alone has 17.2 fF from its bottom plate and 5.8 fF from its top plate to the
+   substrate, and IFP carries CD2's bottom and CD1's top), to G3 7.3, to TN 4.1, to G4 1.7; X's
+   27.7 fF is seen as 1.4 fF (X returns the current into IFP through M3) and IFN's 16.1 fF not at
+   all (common mode). Fix, layout only: M1-M2 have the IF node on their inner, shared strips and
+   the tank node on the outer ones (M3-M4 had it already), 2.3 fF less junction; every M1-M4
+   finger has one Via1 on a 0.29 um pad and the Metal2 bars are 0.5 um, the IF bar low in the
+   fingers and away from the gate bar (12.8 to 11.4 fF a half between the bars' nets); the gate
+   trunks G3-G4 moved to the outer slots, so that each IF trunk has X or a tank trunk beside it
+   (IFP to G3 7.9 to 4.3 fF); the IF Metal4 bars 0.6 um wide and off the middle tap row's Metal1.
+   The tank nodes lose 1.2 fF (small-signal, at the balanced point). Cause of the miss: the
+   devices (212.6 fF after the fix), C_diff's plates (about 23 fF, one bottom plate on each IF
+   node as the schematic has it) and M1's PCell strips (19.6 fF) add to about 255 fF before any
+   strap or route, so no drawing of these devices reaches 250 fF. Open: a device change (note 9).
+
 ## bank
 
 1. **LSB 6.09 fF with 7.0 fF units** (bank_ac, tt). Cause: the off node's capacitance
