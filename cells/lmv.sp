@@ -65,9 +65,10 @@ XR4  VB3 G4 VSS rppd w=0.5u l=9.5u
 * ("gmid tt nmos L=0.13 gm/ID=15: 6.4 uA/um"); gm1 is 14 mS at the balanced point at tt
 * (6.0-6.7 mS at ss_cold with 0.5 mA), so gm1 x R_T is about 7 per side at tt (R_T about 560 ohm
 * with the bank's loss), and the gates at VDD put V_S at VDD - Vgs1: 0.66 V at tt, 0.59 V at
-* ss_cold (balanced point). Even ng: the shared (smaller) diffusion is the drain, on the tank.
-XM1  TP TN IFP VSS sg13_lv_nmos w=192u l=0.13u ng=48
-XM2  TN TP IFN VSS sg13_lv_nmos w=192u l=0.13u ng=48
+* ss_cold (balanced point). Even ng: the shared (smaller) diffusion, listed first, is on the IF
+* node, where C_par is budgeted, and the end diffusions on the tank, as the layout draws them.
+XM1  IFP TN TP VSS sg13_lv_nmos w=192u l=0.13u ng=48
+XM2  IFN TP TN VSS sg13_lv_nmos w=192u l=0.13u ng=48
 
 * ---- C_diff: 5 pF between IFP and IFN as two 2.5 pF plates (40.8 um square) laid in opposite
 * directions, so each IF node carries one bottom plate (25 fF) and C_par stays symmetric.
