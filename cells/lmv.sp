@@ -41,29 +41,22 @@ XCEX g S0 cap_cmim w=20.3u l=20.3u
 
 * ---- steering pair M3-M4: sources at X, drains at IFP/IFN, gates AC-coupled from the tank.
 * M3's gate follows TP, so M3 conducts while M1 (gate TN) is off: M3-M4 switch opposite M1-M2.
-* 48 fingers of 2.75 um (shared size): the width is set by C_par at the IF node, which M3's
-* drain junction and gate overlap fill with M1's source (budget 250 fF, the paper's equation 13;
-* 192 um gave 271-280 fF drawn and extracted, 132 um takes about 32 fF off, lmv layout notes 8
-* and 9), and a narrower M3 costs the tank least capacitance for it (small-signal, 0.55 fF per
-* fF taken off IFP, against 1.8 fF for M1-M2). 1.0 mA each at the balanced point is 7.6 uA/um:
-* "gmid tt nmos L=0.13 gm/ID=14.3: 7.6 uA/um, vdsat 0.148 V" (15.9 and 0.141 V at 192 um), so
-* Vdsat3 is about 0.15 V and X, 25 mV lower than with 192 um from the same VB3, keeps room for
-* M0's 0.17 V. Same finger count as M1-M2, so the cross-quads keep their columns.
-XM3  IFP G3 X VSS sg13_lv_nmos w=132u l=0.13u ng=48
-XM4  IFN G4 X VSS sg13_lv_nmos w=132u l=0.13u ng=48
-* coupling MIMs: 1.2 pF (28.3 um square), over 5x M3's gate capacitance (0.23 pF from an AC run
-* at 192 um, about 0.16 pF at 132 um), so the gate sees 84-88% of the tank swing. Bottom plate
-* on the tank node.
+* 48 fingers of 4 um (shared size): 1.0 mA each at the balanced point is 5.2 uA/um, near
+* "gmid tt nmos L=0.13 gm/ID=15: 6.4 uA/um, vdsat 0.144 V", so Vdsat3 is about 0.14 V and X can
+* sit at V_S - Vdsat3 - 50 mV with room left for M0's 0.17 V.
+XM3  IFP G3 X VSS sg13_lv_nmos w=192u l=0.13u ng=48
+XM4  IFN G4 X VSS sg13_lv_nmos w=192u l=0.13u ng=48
+* coupling MIMs: 1.2 pF (28.3 um square), over 5x M3's gate capacitance (0.23 pF from an AC run),
+* so the gate sees 84% of the tank swing. Bottom plate on the tank node.
 XCC3 G3 TP cap_cmim w=28.3u l=28.3u
 XCC4 G4 TN cap_cmim w=28.3u l=28.3u
 * gate bias from VB3: 5 kOhm rppd (w 0.5 um, 19 squares plus two 35 ohm heads). Its size is a
 * three-way trade: settling after an amplitude step, tau = 5k x 1.4 pF = 7 ns (20 kOhm gave
 * 28 ns and set the tank bench's holds); its noise, 4kTR of 5 kOhm moves M3-M4's switching
-* instants 4x less in power than 20 kOhm did (design review C2); its loss, the gate swings 0.88
-* of the tank, so each side is loaded by 0.88^2/5k = 155 uS against the tank's own 1.56 mS,
+* instants 4x less in power than 20 kOhm did (design review C2); its loss, the gate swings 0.84
+* of the tank, so each side is loaded by 0.84^2/5k = 140 uS against the tank's own 1.56 mS,
 * which also trims the amplitude that the constant-gm bias spreads over the corners.
-* At the balanced point (tt, extracted) VB3 = 1.0 V puts X at 0.426 V (0.452 V at 192 um):
-* M3's Vds - Vdsat is 83 mV (64 mV at 192 um) and M0's 258 mV.
+* At the balanced point (tt) VB3 = 1.0 V puts X at 0.454 V: M3's Vds - Vdsat is 60 mV.
 XR3  VB3 G3 VSS rppd w=0.5u l=9.5u
 XR4  VB3 G4 VSS rppd w=0.5u l=9.5u
 

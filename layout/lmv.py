@@ -8,15 +8,15 @@
 #   top:    CC3 (left), R3 R4 and VB3 (centre), CC4 (right)
 #   middle: CD1 (left) | M1-M2 cross-quad over the M3-M4 cross-quad | CD2 (right)
 #   bottom: C_b (left), R_b, M0 under the quads, Cex (right)
-# Each matched device is two halves of 24 fingers (M1-M2 4 um, M3-M4 2.75 um, x 0.13 um) on the
-# diagonals of a 2 x 2 quad; every row ends in a 2-finger dummy tied to VSS. One ptap ring with
-# tap rows between the quads and M0 holds the substrate (VSS). Per half device: Metal1 fingers
-# from the PCell, a Metal2 bar low in the fingers for the IF node (on the inner strips) and one
-# high for the other net (M0: sources low, drains high), a poly gate bar with contacts and a
-# Metal2 gate bar above the fingers. Vertical Metal3 trunks over each column meet the bars of
-# their net through Via2; Metal4 bars join the trunks of the two columns. The IF node's
-# capacitance to ground is a row (c_par_ifp): the IF straps, trunks and bars keep away from VSS,
-# the tank nodes and G3-G4 where they can (lmv layout notes 8 and 9).
+# Each matched device is two halves of 24 fingers (4 um x 0.13 um) on the diagonals of a 2 x 2
+# quad; every row ends in a 2-finger dummy tied to VSS. One ptap ring with tap rows between the
+# quads and M0 holds the substrate (VSS). Per half device: Metal1 fingers from the PCell, a Metal2
+# bar low in the fingers for the IF node (on the inner strips) and one high for the other net
+# (M0: sources low, drains high), a poly gate bar with contacts and a Metal2 gate bar above the
+# fingers. Vertical Metal3 trunks over each column meet the bars of their net through Via2; Metal4
+# bars join the trunks of the two columns. The IF node's capacitance to ground is a row
+# (c_par_ifp): its straps, trunks and bars keep away from VSS, the tank nodes and G3-G4 where they
+# can (lmv layout note 8).
 import os
 import pya
 
@@ -83,12 +83,6 @@ PITCH, FW = 0.51, 4.0      # the PCell's finger pitch and our finger width (um)
 
 
 IF_NETS = ("IFP", "IFN")
-FW3 = 2.75                 # M3-M4's finger width (cells/lmv.sp: 48 x 2.75 um)
-
-
-def finger_width(net_s, net_d):
-    """M3-M4 (between X and an IF node) have 2.75 um fingers; M0-M2 have 4 um."""
-    return FW3 if "X" in (net_s, net_d) and (net_s in IF_NETS or net_d in IF_NETS) else FW
 
 
 def fingers(x, y, ng, net_s, net_d, net_g, trunks):
@@ -100,14 +94,13 @@ def fingers(x, y, ng, net_s, net_d, net_g, trunks):
     bar low in the fingers for the IF node and one high for the other net, so that each bar
     crosses the other net's strips over 0.5 um, not 1.11 um, and the IF bar lies away from the
     gate bar (lmv layout notes). M0 keeps the full straps of 1.11 um (sources even, drains odd)."""
-    fw = finger_width(net_s, net_d)
-    pcell("nmos", x, y, w=f"{ng * fw:g}u", l="0.13u", ng=str(ng))
+    pcell("nmos", x, y, w=f"{ng * FW:g}u", l="0.13u", ng=str(ng))
     width = ng * PITCH + 0.30
     if net_s in IF_NETS or net_d in IF_NETS:
         inner = net_s if net_s in IF_NETS else net_d
         outer = net_d if inner == net_s else net_s
-        bars = {outer: (fw - 1.04, fw - 0.54), inner: (0.35, 0.85)}    # even strips: outer; odd: inner
-        pads = {outer: (fw - 0.935, fw - 0.645), inner: (0.455, 0.745)}
+        bars = {outer: (2.96, 3.46), inner: (0.35, 0.85)}    # even strips: outer; odd: inner
+        pads = {outer: (3.065, 3.355), inner: (0.455, 0.745)}
         even, odd = outer, inner
     else:
         bars = {net_s: (0.35, 1.46), net_d: (2.35, 3.46)}
@@ -121,35 +114,35 @@ def fingers(x, y, ng, net_s, net_d, net_g, trunks):
     for b0, b1 in bars.values():                  # the two strap bars
         box("Metal2", x, y + b0, x + width, y + b1)
     g0, g1 = x + 0.34, x + 0.34 + (ng - 1) * PITCH + 0.13    # gate bar over the poly ends
-    box("GatPoly", g0 - 0.1, y + fw + 0.18, g1 + 0.1, y + fw + 0.66)
-    box("Metal1", g0 - 0.1, y + fw + 0.29, g1 + 0.1, y + fw + 0.55)
-    box("Metal2", g0 - 0.1, y + fw + 0.29, g1 + 0.1, y + fw + 0.55)
+    box("GatPoly", g0 - 0.1, y + FW + 0.18, g1 + 0.1, y + FW + 0.66)
+    box("Metal1", g0 - 0.1, y + FW + 0.29, g1 + 0.1, y + FW + 0.55)
+    box("Metal2", g0 - 0.1, y + FW + 0.29, g1 + 0.1, y + FW + 0.55)
     for k in range(ng):
         xc = x + 0.405 + k * PITCH
-        box("Cont", xc - 0.08, y + fw + 0.34, xc + 0.08, y + fw + 0.50)
+        box("Cont", xc - 0.08, y + FW + 0.34, xc + 0.08, y + FW + 0.50)
         if k % 2 == 0 and k < ng - 1:
             xv = xc + PITCH / 2
-            box("Via1", xv - 0.095, y + fw + 0.325, xv + 0.095, y + fw + 0.515)
+            box("Via1", xv - 0.095, y + FW + 0.325, xv + 0.095, y + FW + 0.515)
     for t0, t1, net in trunks:
-        for n, (b0, b1) in list(bars.items()) + [(net_g, (fw + 0.29, fw + 0.55))]:
+        for n, (b0, b1) in list(bars.items()) + [(net_g, (FW + 0.29, FW + 0.55))]:
             if n == net and t1 > x and t0 < x + width:
                 cuts("Via2", max(t0, x), y + b0, min(t1, x + width), y + b1)
     return width
 
 
-def dummy(x, y, side, ring_x, fw=FW):
+def dummy(x, y, side, ring_x):
     """A 2-finger nmos with every terminal on VSS, at a row's end; side -1 left, +1 right."""
-    pcell("nmos", x, y, w=f"{2 * fw:g}u", l="0.13u", ng="2")
-    box("GatPoly", x + 0.24, y + fw + 0.18, x + 1.08, y + fw + 0.66)
+    pcell("nmos", x, y, w=f"{2 * FW:g}u", l="0.13u", ng="2")
+    box("GatPoly", x + 0.24, y + FW + 0.18, x + 1.08, y + FW + 0.66)
     for xc in (x + 0.405, x + 0.915):
-        box("Cont", xc - 0.08, y + fw + 0.34, xc + 0.08, y + fw + 0.50)
+        box("Cont", xc - 0.08, y + FW + 0.34, xc + 0.08, y + FW + 0.50)
     xo = x - 0.6 if side < 0 else x + 1.62                   # outer Metal1 strap
-    box("Metal1", min(xo, x + 0.24), y + fw + 0.29, max(xo + 0.3, x + 1.08), y + fw + 0.55)
+    box("Metal1", min(xo, x + 0.24), y + FW + 0.29, max(xo + 0.3, x + 1.08), y + FW + 0.55)
     for k in range(3):
         xc = x + 0.15 + k * PITCH
         box("Metal1", xc - 0.08, y - 0.8, xc + 0.08, y)
     box("Metal1", min(xo, x), y - 0.8, max(xo + 0.3, x + 1.32), y - 0.4)
-    box("Metal1", xo, y - 0.8, xo + 0.3, y + fw + 0.55)
+    box("Metal1", xo, y - 0.8, xo + 0.3, y + FW + 0.55)
     box("Metal1", ring_x, y - 0.8, xo, y - 0.4)             # to the ring
 
 
@@ -186,8 +179,8 @@ ROWS = [(60.0, ("IFN", "X", "G4"), ("IFP", "X", "G3")),     # M4b | M3b
 for y, left, right in ROWS:
     for x, (d, s, g) in ((XL, left), (XR, right)):
         fingers(x, y, 24, s, d, g, [(t0, t1, n) for t0, t1, n, t_y0, t_y1 in TRUNKS if t_y0 <= y and t_y1 >= y + FW])
-    dummy(XL - 0.4 - 1.32, y, -1, RING_M1[0], finger_width(left[1], left[0]))
-    dummy(XR + HALF + 0.4, y, +1, RING_M1[1], finger_width(right[1], right[0]))
+    dummy(XL - 0.4 - 1.32, y, -1, RING_M1[0])
+    dummy(XR + HALF + 0.4, y, +1, RING_M1[1])
 
 # M0 under the quads: 36 fingers, its own trunks (S0 down, X up, g down)
 XM0 = CX - (36 * PITCH + 0.30) / 2

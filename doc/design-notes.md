@@ -111,6 +111,35 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    node as the schematic has it) and M1's PCell strips (19.6 fF) add to about 255 fF before any
    strap or route, so no drawing of these devices reaches 250 fF. Open: a device change (note 9).
 
+9. **C_par at IFP 238.6-247.7 fF with M3-M4 at 132 um, but the channel moves: LO 14 MHz higher
+   at code 64; held back for the bank** (third attempt, a device change). M3-M4 from 48 fingers
+   of 4 um to 48 of 2.75 um (192 to 132 um, cells/lmv.sp), drawn in the same rows, columns and
+   trunks with shorter fingers; DRC clean, LVS matched (`signoff run signoff/lmv.toml --only
+   drc,lvs,pex`). benches/lmv_cpar.sp on the merged extraction: 243.6 fF at tt, 238.6 at ss_cold,
+   244.3 at ss_hot, 247.7 at ff_hot, IFP and IFN within 0.04 fF. Why M3-M4 and not M1-M2 (AC of
+   the merged netlist at the balanced point, widths scaled): a quarter off M3-M4 takes 25.2 fF off
+   IFP and 13.5 fF off each tank node, a quarter off M1-M2 23.9 and 43 fF. At tt with VB3 = 1.0 V
+   X falls from 0.452 to 0.426 V; M3's Vds - Vdsat rises from 64 to 83 mV. The whole channel
+   (`signoff sim signoff/ramlmv.toml channel --samples 2`, two samples each) meets its rows: at tt
+   lo_error 0.30-1.00 MHz, conv_gain 32.36-32.98 dB, osc_settle 78.7-84.5 ns, s11 -19.2 and -17.1
+   dB, power 3.77-4.14 mW, largest device voltage 1.23-1.25 V (the second attempt's cell in the
+   same bench: 0.54-0.93, 32.69-32.86, 78.3-83.8, -20.1 and -17.8, 3.79-4.16, 1.23-1.25); at
+   ss_hot 0.67-0.94 MHz, 31.60-31.63 dB, 106.8-108.7 ns, -12.7 and -11.9 dB, 3.24-3.56 mW,
+   1.16-1.20 V. The startup bench at tt and ss_hot meets its row (bias_settle 0 ns; VB0 within
+   4 mV after 109-173 ns; X at the end 0.416-0.469 V at tt, 0.333-0.382 V at ss_hot). What
+   failed: the trim wrote codes 62 and 68 against 56 and 61, and LO at code 64 (the trim's first
+   read) is 1567.0 and 1578.5 MHz against 1553.0 and 1564.6 MHz: 14 MHz up, about 37 fF less tank
+   capacitance per side at amplitude, twice the 18 fF of the small-signal AC. Cause: M3-M4's
+   gates take 0.84-0.88 of the tank swing through CC3-CC4 and sit in strong inversion for half of
+   each cycle, where their gate capacitance is largest. The tank bench at tt (two samples,
+   2026-12-20 11:31 UTC) confirms it: code 0 at 1727.0-1743.2 MHz and code 127 at 1445.5-1454.8
+   MHz, against 1711.1-1716.0 and 1436.7-1439.4 MHz in the last clean-clone CI run, so tank_bottom
+   (at most 1445.32 MHz) is missed on both samples and the largest step is 2.96-3.06 MHz (at most
+   3). Not fixed here: the bank's fixed MIM has to take about 37 fF more per side, a re-centring
+   that belongs to the bank now being drawn. The device change is kept in the history (the commit
+   "lmv, third attempt at C_par") and reverted at once, so the cell stays at the second attempt
+   (192 um, 271.1-280.1 fF) and the row stays open until both land together.
+
 ## bank
 
 1. **LSB 6.09 fF with 7.0 fF units** (bank_ac, tt). Cause: the off node's capacitance
