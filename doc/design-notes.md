@@ -125,15 +125,18 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    dB, power 3.77-4.14 mW, largest device voltage 1.23-1.25 V (the second attempt's cell in the
    same bench: 0.54-0.93, 32.69-32.86, 78.3-83.8, -20.1 and -17.8, 3.79-4.16, 1.23-1.25); at
    ss_hot 0.67-0.94 MHz, 31.60-31.63 dB, 106.8-108.7 ns, -12.7 and -11.9 dB, 3.24-3.56 mW,
-   1.16-1.20 V. The startup bench at tt and ss_hot meets its row (bias_settle 0 ns; VB0 within
-   4 mV after 109-173 ns; X at the end 0.416-0.469 V at tt, 0.333-0.382 V at ss_hot). What
+   1.16-1.20 V. The startup bench at tt and ss_hot (its -20 and 85 C runs) meets its row
+   (bias_settle 0 ns; VB0 within 4 mV after 109-173 ns; X at the end 0.416-0.469 V at tt,
+   0.333-0.382 V at ss_hot). What
    failed: the trim wrote codes 62 and 68 against 56 and 61, and LO at code 64 (the trim's first
    read) is 1567.0 and 1578.5 MHz against 1553.0 and 1564.6 MHz: 14 MHz up, about 37 fF less tank
-   capacitance per side at amplitude, twice the 18 fF of the small-signal AC. Cause: M3-M4's
-   gates take 0.84-0.88 of the tank swing through CC3-CC4 and sit in strong inversion for half of
-   each cycle, where their gate capacitance is largest. The tank bench at tt (two samples,
+   capacitance per side at amplitude (2 x 14 / 1571 of about 2.07 pF), twice the 18 fF of the
+   small-signal AC. Probable cause, not separated: M3-M4's gates take 0.84-0.88 of the tank swing
+   through CC3-CC4 and are in strong inversion for part of each cycle, where their gate
+   capacitance is largest, which the balanced point does not show. The tank bench at tt (two samples,
    2026-12-20 11:31 UTC) confirms it: code 0 at 1727.0-1743.2 MHz and code 127 at 1445.5-1454.8
-   MHz, against 1711.1-1716.0 and 1436.7-1439.4 MHz in the last clean-clone CI run, so tank_bottom
+   MHz, against 1711.1-1716.0 and 1436.7-1439.4 MHz in the last clean-clone CI run (first drawing,
+   1.2 fF more per tank node than the second attempt's), so tank_bottom
    (at most 1445.32 MHz) is missed on both samples and the largest step is 2.96-3.06 MHz (at most
    3). Not fixed here: the bank's fixed MIM has to take about 37 fF more per side, a re-centring
    that belongs to the bank now being drawn. The device change is kept in the history (the commit
