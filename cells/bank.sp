@@ -120,7 +120,7 @@ XB top bot VSS bank_c16
 
 .subckt bank TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD VSS
 
-* ---- fixed MIM, the centring knob: 21.78 um square, 715 fF. Set first at 18.1 um (495 fF) on
+* ---- fixed MIM, the centring knob: 22.15 um square, 740 fF. Set first at 18.1 um (495 fF) on
 * the tank bench at tt with the lmv schematic and the constant-gm bias: code 0 at 1705-1712 MHz,
 * C0 1728-1742 fF (budget 1.72-1.75 pF); at ff_hot code 0 at 1687-1693 MHz (bank notes 16, 17).
 * The extracted lmv cell and the summed bias take about 220 fF from each tank node (the first
@@ -128,8 +128,11 @@ XB top bot VSS bank_c16
 * 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
 * plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
 * common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
-XCF1 TP VSS cap_cmim w=21.78u l=21.78u
-XCF2 TN VSS cap_cmim w=21.78u l=21.78u
+* 22.15 um (about 24 fF more than 21.78 um): the LO's mismatch spread at tt is about 12 MHz at
+* code 0 and 7 MHz at code 127 between the two samples, and the sample that draws the smallest
+* capacitance put code 127 at 1446.3 MHz, over tank_bottom's 1445.32 (bank note 24).
+XCF1 TP VSS cap_cmim w=22.15u l=22.15u
+XCF2 TN VSS cap_cmim w=22.15u l=22.15u
 
 * ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).

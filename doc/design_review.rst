@@ -4,7 +4,7 @@ ramlmv review table
 Every finding of the reviews of ramlmv, with its failing case, its severity, what the design does
 about it and the test or run that covers it. The findings are those of "ramlmv design review of
 the plan" (R1-R12), of a second reading of the plan (S1-S2) and of "Review of the first cut"
-(C1-C8, in the same document), and the cases found at the crossed corners (X1-X2). Severity:
+(C1-C8, in the same document), and the cases found at the crossed corners (X1-X4). Severity:
 *binding* where a row of the specification fails without the fix, *open item* where a part or a
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
 finding is about the sign-off itself.
@@ -152,25 +152,31 @@ Each block's shortest bench at the crossings that the specification's ranges all
 four corners (crossed/ramlmv_crossed.toml, `make crossed`), two mismatch samples each, outside
 sign-off; the worst figure of each:
 
-======================  ==================  ========================  ===================  =============
-crossing                vgstab DM/CM (deg)  bias_settle_ns (row 150)  headroom mV (row 0)  channel, tank
-======================  ==================  ========================  ===================  =============
-ss, 1.26 V, -20 C       see below           0                         86.3                 not run
-ff, 1.14 V, 85 C        see below           0                         33.6                 not run
-ff, 1.14 V, -20 C       see below           0                         60.3                 not run
-ss, bcs, 1.14 V, -20 C  61.8 / 62.4         0                         41.4                 not run
-ff, wcs, 1.26 V, 85 C   see below           0                         48.0                 not run
-sf, 1.2 V, 27 C         see below           0                         64.0                 not run
-fs, 1.2 V, 27 C         see below           0                         56.1                 not run
-======================  ==================  ========================  ===================  =============
+======================  ==================  ========================  ===================  ======================================  =========================
+crossing                vgstab DM/CM (deg)  bias_settle_ns (row 150)  headroom mV (row 0)  channel: lo_error MHz, gain dB, s11 dB  tank: step MHz (row 3)
+======================  ==================  ========================  ===================  ======================================  =========================
+ss, 1.26 V, -20 C       see below           0                         86.3                 0.89, 31.9, -13.7                       2.99
+ff, 1.14 V, 85 C        see below           0                         33.6                 0.79, 33.0, -19.1                       2.81
+ff, 1.14 V, -20 C       see below           0                         60.3                 0.81, 32.0, -22.8                       2.73
+ss, bcs, 1.14 V, -20 C  61.8 / 62.4         0                         41.4                 0.81, 32.2, -24.2                       2.77
+ff, wcs, 1.26 V, 85 C   see below           0                         48.0                 0.69, 32.3, -11.7                       3.04 (missed, X3)
+sf, 1.2 V, 27 C         see below           0                         64.0                 0.51, 32.9, -20.4                       2.89
+fs, 1.2 V, 27 C         see below           0                         56.1                 0.24, 32.6, -17.8                       2.94
+======================  ==================  ========================  ===================  ======================================  =========================
 
 vgstab at the six other crossings after the amplifier's fix: DM 66.3-78.9 deg, CM 62.4-78.7 deg
 (make crossed in the amplifier's worktree, 2026-12-20, two samples). startup and headroom ran
 with the first cut's bank (make crossed, 2026-12-20): the bank does not enter the bias's
 start-up and enters the operating point only through its DC, which the bank change leaves at
-VDD on the tank nodes. The channel and tank benches have not been run at the crossings yet
-(signoff/pending, crossed-channel-tank): the whole-channel runs were spent on closing the locked
-corners.
+VDD on the tank nodes. The channel (trim and long run) and the tank bench ran at the seven
+crossings on two samples each (`make crossed CROSSED_BENCHES="tank channel" JOBS=4` on a clean
+clone of 9b387eb, 2026-12-20 10:34-12:30 UTC, lmv extracted, the bank's schematic with the 8 um
+varactor and the first VM rail): every channel row is met at every crossing (lo_error at most
+0.89 MHz, conv_gain at least 31.9 dB, s11 at most -11.7 dB, osc_settle at most 116 ns, power at
+most 4.36 mW, largest device voltage at most 1.35 V), the worst of the two samples in the table;
+the tank rows judged at every corner are met except tank_step at ff, wcs, 1.26 V, 85 C (X3);
+vtune_range 2.19-3.73 MHz, device voltage over the codes at most 1.37 V. Not rerun after the
+varactor and VM rail changes that followed (design notes, bank 22 and 23).
 
 X1. The amplifier's differential margin at slow transistors with fast passives, cold
    Failing case: vgstab at ss, 1.14 V, -20 C, rppd and MIM at bcs: 54.5-55.0 deg against the
@@ -186,3 +192,16 @@ X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast
    85 C (the pair enters triode by a few mV in that stand-in case; make crossed and signoff sim
    of vgstab, 2026-12-20, before the amplifier's Rz change). No row rests on it; the
    channel bench's tail_margin_mv and gain show the oscillating case. Status: recorded.
+
+X3. The largest LO step with slow MIMs at the hot, fast, high-supply crossing
+   Failing case: tank bench at ff, wcs passives, 1.26 V, 85 C: tank_step 3.00-3.04 MHz against
+   3 MHz (make crossed, 2026-12-20, two samples). Cause, as at ss_hot (design notes, bank 21):
+   at wcs the bank's MIM LSB reads 10% larger (6.21-6.23 fF against 5.68 at tt) while C0 grows
+   only 4% (the lmv cell's share does not follow the MIM corner), so the step at the top of the
+   range is 4-6% over tt's 2.91-2.96 MHz. Status: listed with the row tank_step in
+   signoff/pending (three attempts recorded there), not mended.
+
+X4. Amplitude over the architecture's 0.6 V at slow transistors with fast passives, cold
+   Seen: the channel's long run at ss, bcs, 1.14 V, -20 C: 0.64-0.65 V per side (make crossed,
+   2026-12-20); the largest device voltage there is 1.34-1.35 V, under the 1.6 V row, and every
+   channel row is met. Status: recorded; no row rests on the amplitude budget itself.

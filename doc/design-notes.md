@@ -352,6 +352,25 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    few ns (the pole-zero pair's time, not ringing); M1 sits 109 mV inside triode at ff_hot (X
    0.676 V, VM 0.772 V), where the loop's gain still holds (18 dB).
 
+24. **tank_bottom missed at tt on sample 2 after the varactor, VM rail and lmv layout changes**
+   (tank bench at tt, ss_hot and ff_hot, two samples, 2026-12-20 12:11 UTC: code 127 at
+   1439.0 and 1446.3 MHz at tt, against 1436.7-1439.4 MHz in the clean-clone CI run of 9b387eb;
+   code 0 at 1716.0 and 1728.3 MHz). Sample 1 stayed where it was; sample 2 moved 12 MHz up at
+   code 0 and 7 MHz at code 127, so the two samples now spread as far apart as the channel's
+   trim shows at code 64 (1553.0 against 1564.6 MHz in the lmv layout's second attempt, lmv
+   layout 9). Probable cause, not separated: the mismatch draws fall on other devices once the
+   netlist's devices change (the varactor's fingers, the rail's new MIM and decoupling, the lmv
+   extraction's device order), and the LO depends on the oscillation's amplitude (lmv notes;
+   bias and startup 15), which mismatch in the bias and M0 moves by about 10% between samples.
+   So the range must hold about 12 MHz of mismatch at code 0 and 7 MHz at code 127. Fix: the
+   fixed MIMs from 21.78 to 22.15 um (about 24 fF more per side). Tank bench at tt, two
+   samples, 2026-12-20 12:48 UTC: code 0 at 1704.9-1717.1 MHz (row at least 1696.68), code 127
+   at 1432.4-1439.7 MHz (at most 1445.32), largest step 2.85-2.91 MHz, VTUNE range 3.48-3.50 MHz;
+   22.0 um (12:32 UTC) left code 127 at 1442.4 MHz, 3 MHz from the row. The channel at tt on the
+   same tree (two samples, 12:48 UTC): lo_error 0.59-0.65 MHz, conv_gain 32.4-32.8 dB, s11
+   -18.8 and -17.2 dB, osc_settle 78.5-80.1 ns, power 3.85-3.96 mW, largest device voltage
+   1.23-1.24 V.
+
 ## bias and startup
 
 1. **VB0 replica with an NMOS follower.** What failed: an NMOS follower from the replica
