@@ -3,7 +3,7 @@ ramlmv review table
 
 Every finding of the reviews of ramlmv, with its failing case, its severity, what the design does
 about it and the test or run that covers it. The findings are those of "ramlmv design review of
-the plan" (R1-R12), of a second reading of the plan (S1-S2) and of "Review of the first cut"
+the plan" (R1-R12), of a second reading of the plan (S1-S3) and of "Review of the first cut"
 (C1-C8, in the same document), and the cases found at the crossed corners (X1-X4). Severity:
 *binding* where a row of the specification fails without the fix, *open item* where a part or a
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
@@ -83,11 +83,22 @@ S1. No bench moved VTUNE (binding for the PLL)
    Failing case: a one-sided or dead varactor passed every row. Fix: the tank bench steps
    VTUNE to 0.2 V and 1.0 V at code 63; the project's own row vtune_range holds the smaller
    shift in the tuning direction to at least 2 MHz. Covered by: tank bench at every corner, two
-   samples. Status: open at ss_cold: 1.85-1.87 MHz at ss_cold against 2 MHz; 2.23 at ss_hot, 2.80-2.81 at tt, 4.02-4.06 MHz at ff_hot (signoff/pending, vtune_range).
+   samples. Status: mended (design notes, bank 20 and 22): it missed at ss_cold at 1.85-1.87
+   MHz with the 8 um varactor; with 10 um the tank bench gives 2.34-2.39 MHz at ss_cold, 2.77-2.82
+   at ss_hot, 3.48-3.50 at tt and 5.14-5.25 at ff_hot (runs of 2026-12-20 at 10:34, 12:11 and
+   12:48 UTC); the clean-clone CI run in the README's table judges it at every corner.
 
 S2. Wiring between cells in no netlist once cells are extracted (binding)
    Fix: cparasitic estimates on LOP, LON, IFP, IFN, G0 and S0 in the top cell, kept after
    extraction. Covered by: tests/test_top.py. Status: handled; the test passes.
+
+S3. No bench showed the bank's mid rail VM stable (a feedback regulator on every off bit)
+   Failing case: benches/bank_vm.sp (loop gain broken at M2's gate, output impedance, a 2 uA
+   load step at codes 0 and 127) gave 57.4 deg at tt, 67.1 at ss_cold, 66.6 at ss_hot, and a
+   load step that overshot 61% and rang at tt. Fix: 0.2 pF on VIN and the decoupling 40/10 um
+   (design notes, bank 23): 82.2 / 86.1 / 85.0 / 94.5 deg. Covered by: the project's row
+   vm_phase_margin (at least 75 deg, every corner) in signoff/ramlmv.toml. Status: mended; the
+   row is met in the runs of 2026-12-20 12:48 UTC at the four corners (82.2-94.5 deg).
 
 Findings of the review of the first cut
 ---------------------------------------
