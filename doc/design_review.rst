@@ -3,8 +3,8 @@ ramlmv review table
 
 Every finding of the reviews of ramlmv, with its failing case, its severity, what the design does
 about it and the test or run that covers it. The findings are those of "ramlmv design review of
-the plan" (R1-R12), of a second reading of the plan (S1-S3) and of "Review of the first cut"
-(C1-C8, in the same document), and the cases found at the crossed corners (X1-X4). Severity:
+the plan" (R1-R12), of a second reading of the plan (S1-S2; S3 is a case found while building the bank) and of
+"Review of the first cut" (C1-C8, in the same document), and the cases found at the crossed corners (X1-X4). Severity:
 *binding* where a row of the specification fails without the fix, *open item* where a part or a
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
 finding is about the sign-off itself.
