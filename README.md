@@ -108,7 +108,7 @@ installs what it uses, runs `make test`, prints signoff/pending and its own CPU 
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
-| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp (decks); lmv_block.sp, lmv_bias.sp (the channel oscillating on its own bias, no tone) and bank_ac.sp (block benches for design work) |
+| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); lmv_block.sp, lmv_bias.sp (the channel oscillating on its own bias, no tone) and bank_ac.sp (block benches for design work) |
 | ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control |
 | tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted fingers), readme_table.py (writes the results table above from signoff's run) |
 | layout/ | lmv.py (the lmv cell's layout, KLayout with the kit's PCells), png.py (layout pictures) |
