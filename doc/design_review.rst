@@ -84,9 +84,9 @@ S1. No bench moved VTUNE (binding for the PLL)
    VTUNE to 0.2 V and 1.0 V at code 63; the project's own row vtune_range holds the smaller
    shift in the tuning direction to at least 2 MHz. Covered by: tank bench at every corner, two
    samples. Status: mended (design notes, bank 20 and 22): it missed at ss_cold at 1.85-1.87
-   MHz with the 8 um varactor; with 10 um the tank bench gives 2.34-2.39 MHz at ss_cold, 2.77-2.82
-   at ss_hot, 3.48-3.50 at tt and 5.14-5.25 at ff_hot (runs of 2026-12-20 at 10:34, 12:11 and
-   12:48 UTC); the clean-clone CI run in the README's table judges it at every corner.
+   MHz with the 8 um varactor; with 10 um the clean-clone CI run of a7fdb65 (2026-12-20 13:19
+   UTC) gives 2.20-2.30 MHz at ss_cold, 2.71-2.76 at ss_hot, 3.48-3.50 at tt and 5.07-5.19 at
+   ff_hot (a tank run at ss_cold before the VM rail and lmv layout changes gave 2.34-2.39).
 
 S2. Wiring between cells in no netlist once cells are extracted (binding)
    Fix: cparasitic estimates on LOP, LON, IFP, IFN, G0 and S0 in the top cell, kept after
@@ -98,7 +98,7 @@ S3. No bench showed the bank's mid rail VM stable (a feedback regulator on every
    load step that overshot 61% and rang at tt. Fix: 0.2 pF on VIN and the decoupling 40/10 um
    (design notes, bank 23): 82.2 / 86.1 / 85.0 / 94.5 deg. Covered by: the project's row
    vm_phase_margin (at least 75 deg, every corner) in signoff/ramlmv.toml. Status: mended; the
-   row is met in the runs of 2026-12-20 12:48 UTC at the four corners (82.2-94.5 deg).
+   row is met at the four corners in the clean-clone CI run of a7fdb65 (82.2-94.5 deg).
 
 Findings of the review of the first cut
 ---------------------------------------
@@ -209,7 +209,7 @@ X3. The largest LO step with slow MIMs at the hot, fast, high-supply crossing
    3 MHz (make crossed, 2026-12-20, two samples). Cause, as at ss_hot (design notes, bank 21):
    at wcs the bank's MIM LSB reads 10% larger (6.21-6.23 fF against 5.68 at tt) while C0 grows
    only 4% (the lmv cell's share does not follow the MIM corner), so the step at the top of the
-   range is 4-6% over tt's 2.91-2.96 MHz. Status: listed with the row tank_step in
+   range is 4-6% over tt's 2.85-2.91 MHz (clean-clone CI run of a7fdb65). Status: listed with the row tank_step in
    signoff/pending (three attempts recorded there), not mended.
 
 X4. Amplitude over the architecture's 0.6 V at slow transistors with fast passives, cold

@@ -371,6 +371,53 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    -18.8 and -17.2 dB, osc_settle 78.5-80.1 ns, power 3.85-3.96 mW, largest device voltage
    1.23-1.24 V.
 
+## bank layout (first drawing, not in this tree)
+
+A first drawing of the bank (a KLayout script with the kit's PCells: two mirrored unit arrays of
+8 x 18 units with dummy rings, one multi-finger switch a bit, each bit's bus shielded, the rail,
+the varactor and the fixed MIMs beside them; a configuration of kind analog with the row
+bank_dnl_msb, the bank alone's DNL at 63-64 within the architecture's 0.37 LSB) was made and
+judged on 2026-12-20 between 10:40 and 13:40 UTC, and is not in this tree: on its extraction
+the tank reads steps twice the row, and its tank runs cost too much for the sign-off budget.
+What it showed:
+
+1. **DRC clean and LVS matched (332 devices, 12 ports) after three kinds of fault**: MOS PCells
+   whose repeated strip shapes put straps on the wrong strips (every PMOS shorted to its well);
+   no gate contact at L = 0.13 um; rule faults at gate-bar ends, well spacings and via arrays.
+2. **Extraction adds about 285 fF to each tank node** (TopMetal1 sheets over the arrays, the
+   buses, the fixed MIMs' surroundings): the fixed MIMs went from 22.15 to 17.38 um square to
+   keep the range centred at tt (tank bench at tt, two samples, 13:01-13:40 UTC: code 0 at
+   1702.8-1710.8 MHz, code 127 at 1439.7-1445.2 MHz).
+3. **Unequal settling and loss per fF on the bit nodes** (benches/bank_ac.sp on the extracted
+   bank at tt): the wiring on each bit node raised tau from 4.8-5.0 ns to 5.4-8.1 ns and turned
+   the loss change per fF of weight from -0.11 uS/fF on every bit into +0.022 to +0.112. Fixed in
+   a second cut (each bus only as long as its taps, pads on bits 4-5, trims, switch widths and
+   the bias resistors re-set on the extraction): tau 4.94-4.99 ns, -0.029 to -0.036 uS/fF, the
+   bank alone's DNL at 63-64 -0.32 to +0.30 LSB over the four corners (-0.63 to +0.33 before).
+4. **The oscillating tank still reads a DNL that grows with the bit: the largest step 5.6-6.2
+   MHz at tt against 3 MHz** (tank bench at tt: -0.01, 0.17, 0.44, 0.60, 1.01, 1.74 LSB at the
+   carries on sample 1 of the second cut, 5.56 MHz; the first cut 6.18-6.24 MHz; on sample 2 code
+   63 did not settle within 20 kHz in either run). Cause: the bits interact. Two bit nodes j, k
+   coupled by C on the same side give, per side, 2 C s_j s_k less capacitance with both on than
+   the sum of each alone, so each carry 2^k - 1 -> 2^k loses every such pair below k; the
+   extracted couplings between neighbouring bits (A5-A6 6.9 fF, A4-A5 6.2, A3-A4 4.6, A2-A3 3.4,
+   A1-A2 3.1) predict +0.00 to +1.97 LSB at the carries, which with the bank's own DNL matches
+   both tank runs. benches/bank_ac.sp reads one bit at a time and cannot see it. Fix, not made:
+   each neighbouring pair's same-side coupling under about 1.5 fF (rows of different bits 2.4 um
+   apart took A5-A6 from 6.9 to 5.2 fF in a trial extraction; the rest sits in the buses beside
+   their shields and the switch feeds), checked first on the bank alone at the codes 2^k - 1 and
+   2^k, in seconds, before the tank bench.
+5. **A tank run on the extracted bank cost 1570-1978 CPU-s at tt against 650-690 s on the
+   schematic** (two runs at once on a shared machine); eight such runs in CI would take the
+   whole `.ci/run` past its 200 CPU-minutes. Not separated: the netlist's size against the
+   codes that settle slowly (hold extensions).
+6. **Area 150 x 153.7 um against the architecture's 150 x 100 um**: the two arrays (81 um), 632
+   um of rppd in the varactor feed and the VG0 divider, and the rail's decoupling.
+7. **Wiring resistance is not simulated** (the extraction is capacitance only): estimated from
+   the geometry at 0.2-0.35 of half the switch resistance for bits 0-3 and 0.5-0.8 for bits 4-6,
+   which would spread the loss per fF in silicon by about 0.1 uS/fF; an RC extraction of the
+   bank is needed to see it.
+
 ## bias and startup
 
 1. **VB0 replica with an NMOS follower.** What failed: an NMOS follower from the replica
