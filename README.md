@@ -69,7 +69,7 @@ allows, with other design work on the machine for its first 20 minutes; 190.8 CP
 the machine for the run of ec6009e), every locked row with a bench is met at every corner on two
 mismatch samples but tank_step (3.02-3.07 MHz at ss_hot against 3 MHz); the project's own rows
 are met (the VTUNE range, 2.20 MHz at least, since the varactor grew to 10 um; the bank's mid-rail
-loop, 82.2 deg at least; every MOS of lmv and bank within 1.18-1.31 V against the kit's 1.6 V)
+loop, 82.2 deg at least; every MOS of lmv and bank within 1.16-1.31 V against the kit's 1.6 V)
 but the lmv cell's IF-node capacitance (signoff/lmv.toml: 271-280 fF against 250 fF, three
 attempts recorded). Each channel and tank row was also run at seven crossed corners outside
 sign-off (`make crossed`; the review table). Not built yet: the model and its rows
