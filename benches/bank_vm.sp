@@ -24,7 +24,7 @@ bank_vm: loop gain, output impedance and step response of the bank's VM rail
 * against Tian's method with a probe in series with M2's gate, in a scratch copy of the cell
 * (tt, code 127): unity gain at 33.4 MHz in both, 57.4 deg here against 55.9 deg by Tian (M2's
 * gate-drain capacitance is counted on the other side of the break); with VIN's capacitor, 82.2
-* against 79.7 deg (design notes, bank 22).
+* against 79.7 deg (design notes, bank 23).
 * PM = 180 deg + arg T at |T| = 1, worst over every unity crossing and both codes.
 *
 * Figures:

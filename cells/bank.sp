@@ -52,7 +52,7 @@
 * follows the PMOS threshold, which is what each bit's PMOS from the rail needs to conduct
 * (gate at 0 V, source at VM), and stays in 0.72-0.77 V. About 2.7 pF of MOS capacitance with 300
 * ohm in series (a zero that steadies the loop) holds VM through the first nanoseconds of a
-* code step. 0.2 pF of MIM from VIN to VSS steadies the loop (bank note 22): M1's gate
+* code step. 0.2 pF of MIM from VIN to VSS steadies the loop (bank note 23): M1's gate
 * capacitance to VM against the divider's 36 kOhm let M1's gate follow its source near the
 * loop's crossover, and the rail rang (phase margin 57-67 deg over the corners without it, 82-95
 * with it; benches/bank_vm.sp). Supply current of the bank 19-59 uA (ss_cold to ff_hot), all of
@@ -142,7 +142,7 @@ XRV2 VIN VSS VSS rhigh w=0.5u l=16.2u
 * VM (its source and well: 64 fF at tt) against the divider's 36 kOhm was a pole near 70 MHz
 * inside the loop (57 deg of margin at tt); with this MIM it is a pole-zero pair at 17 and 22
 * MHz. Not larger: the bit nodes settle as fast as they do because VIN still follows VM for a
-* few ns after a code step and lifts VM back (bank note 22). With the 60 um decoupling, 1 pF gave
+* few ns after a code step and lifts VM back (bank note 23). With the 60 um decoupling, 1 pF gave
 * 95 deg but slowed the bit nodes to 9.5 ns at ss_cold and 6.9 ns at ff_hot, and 50 fF left 71
 * deg at tt. A MIM, not a MOS: VIN at 0.29-0.32 V would hold an NMOS in depletion, and a PMOS to
 * VDD would couple the supply in.
@@ -167,10 +167,10 @@ XM2 VM G2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 * decoupling: NMOS capacitor 40/10 um (about 2.7 pF in inversion at VM) behind 300 ohm of rppd:
 * the series resistor's zero raises the loop's phase margin. 40 um and not the 60 um it had
 * before VIN got its capacitor: the loop then lifts VM faster after a code step (bit nodes at
-* ff_hot 3.7 ns, against 4.9 ns with 60 um) and keeps 82 deg at tt (bank note 22). The rail's
+* ff_hot 3.7 ns, against 4.9 ns with 60 um) and keeps 82 deg at tt (bank note 23). The rail's
 * output impedance is 0.38-0.86 kOhm at low frequency over the corners, rising at most 1.5x near
 * 30 MHz (tt, every bit on: the pole-zero pair's, no ringing); it peaked 2x at 38 MHz and rang
-* before (bank notes 15, 22).
+* before (bank notes 15, 23).
 XMC VSS VMC VSS VSS sg13_lv_nmos w=40u l=10u ng=8
 XRC VM VMC VSS rppd w=2u l=2.3u
 
@@ -302,7 +302,7 @@ XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 * PMOS 10 um x 0.5 um (5 fingers of 2 um, 5 um2): about 12-44 fF from depletion to inversion;
 * L = 0.5 um keeps the channel resistance low (Q of the varactor well above the tank's 13). It
 * was 8 um: at ss_cold the mid-rail VTUNE sits at the depleted foot of the C-V curve, and the
-* LO moved only 1.85 MHz toward VTUNE = 0.2 V (design notes, bank); 10 um scales both shifts by
+* LO moved only 1.85 MHz toward VTUNE = 0.2 V (bank notes 20, 22); 10 um scales both shifts by
 * 1.25.
 XMVP VTUNE GVP VTUNE VDD sg13_lv_pmos w=10u l=0.5u ng=5
 XMVN VTUNE GVN VTUNE VDD sg13_lv_pmos w=10u l=0.5u ng=5
