@@ -64,9 +64,9 @@ Figures from `.ci/run` on a clean clone of commit a7fdb65 (`signoff run signoff/
 
 The whole channel runs in transistors with the lmv cell drawn and extracted; the bank, the
 amplifier, the bias and the start-up are schematics. On the CI run above (sign-off verdict
-OPEN, 223.1 CPU-minutes for the whole `.ci/run`, over the 200 CPU-minutes that the architecture
-allows, with other design work on the machine for its first 20 minutes; 190.8 CPU-minutes alone on
-the machine for the run of ec6009e), every locked row with a bench is met at every corner on two
+OPEN, 223.1 CPU-minutes for the whole `.ci/run`; a second clean-clone run, of ff67a74 with
+nothing else on the machine, gave the same figures in 230.2 CPU-minutes and 32 minutes on eight
+cores), over the 200 CPU-minutes that the architecture allows (signoff/pending, ci-cpu), every locked row with a bench is met at every corner on two
 mismatch samples but tank_step (3.02-3.07 MHz at ss_hot against 3 MHz); the project's own rows
 are met (the VTUNE range, 2.20 MHz at least, since the varactor grew to 10 um; the bank's mid-rail
 loop, 82.2 deg at least; every MOS of lmv and bank within 1.16-1.31 V against the kit's 1.6 V)
