@@ -145,7 +145,7 @@ C6. Sign-off costs more than a small machine holds (process)
    every run goes on until its LO has settled rather than waiting a fixed 350-500 ns; the
    extracted lmv keeps the schematic's device count (tools/pexmerge.py); each run prints its
    simulated ns, time points and CPU, and .ci/run its CPU total. Covered by: the CI run's
-   figures. Status: this CI run's `.ci/run` took 190.8 CPU-minutes in all (the first cut's 406), its wall time about 28 minutes on eight cores; each channel run 551-714 CPU-s (trim 361-410 s, long run 190-318 s) and each tank run 654-803 CPU-s, sixteen runs sharing the eight cores; the spec check of signoff/ramlmv.toml 1542 s. Within the 200 CPU-minute bound, over the 150 aimed at; one channel run over its 10 CPU-minutes in seven of the eight runs under this load (signoff/pending, channel-cpu). The clean-clone CI run of ff67a74 (2026-12-20 13:58 UTC, nothing else on the machine, the same sign-off figures as the README's run) took 230.2 CPU-minutes and 32 minutes: each tank run 818-927 CPU-s, each channel run 710-903 CPU-s, 2.2-2.4 ms of CPU a time point against about 1.9-2.0 before; over the 200 CPU-minute bound again (signoff/pending, ci-cpu). Status: open.
+   figures. Status: this CI run's `.ci/run` took 190.8 CPU-minutes in all (the first cut's 406), its wall time about 28 minutes on eight cores; each channel run 551-714 CPU-s (trim 361-410 s, long run 190-318 s) and each tank run 654-803 CPU-s, sixteen runs sharing the eight cores; the spec check of signoff/ramlmv.toml 1542 s. Within the 200 CPU-minute bound, over the 150 aimed at; one channel run over its 10 CPU-minutes in seven of the eight runs under this load (signoff/pending, channel-cpu). The clean-clone CI run of ff67a74 (2026-12-20 13:58 UTC, nothing else on the machine, the same sign-off figures as the README's run) took 230.2 CPU-minutes and 32 minutes: each tank run 818-927 CPU-s, each channel run 710-903 CPU-s, 2.2-2.4 ms of CPU a time point; over the 200 CPU-minute bound again (signoff/pending, ci-cpu). Status: open.
 
 C7. The review table misstated three findings (process)
    Fix: this table, in one documentation folder (doc/), each status from a named run.
