@@ -8,12 +8,15 @@ as the one before it has been measured:
 
 - the first code (0) is measured once the start-up has settled: from FIRST_MIN after the ramp,
   every EXTEND until its LO passes the measurement below, at most FIRST_TRIES times;
-- every later code (the one-hot codes, 127, then 63) is held HOLD = 5 time constants of the
-  slowest node that moves the LO after a code step, plus the MEAS window (design review R6 asks
-  for at least 20 ns), and its hold is extended by EXTEND, at most EXTENSIONS times, while the
-  measurement does not pass (after 127 -> 63 at ff_hot, 4 were not enough: 22.7 kHz);
-- then, at code 63, VTUNE steps from vdd/2 to 0.2 V and to 1.0 V, each held VT_HOLD (5 time
-  constants of the varactor's gate feed plus MEAS), extended likewise.
+- every later code (the one-hot codes, 127, then 63) is first measured HOLD after its step (the
+  switch's edge and two time constants of the bank's bit nodes, then the MEAS window; design
+  review R6 asks for at least 20 ns), and its hold is extended by EXTEND, at most EXTENSIONS
+  times, while the measurement does not pass. The halves test is the settling criterion: for
+  a settling time constant tau it passes only once what is left of the step is under about
+  20 kHz x exp(-MEAS/2/tau) / (1 - exp(-MEAS/2/tau)) (1 kHz for the 7 ns of the lmv cell's
+  gate feed, 26 kHz for the 35 ns tails below, 0.01 LSB);
+- then, at code 63, VTUNE steps from vdd/2 to 0.2 V and to 1.0 V, each first measured VT_HOLD
+  after its step, extended likewise.
 
 The measurement: LO by zero crossings of LOP-LON over the last MEAS of the hold, its two halves
 agreeing within 20 kHz (R6), at least 0.3 V per side (R7). A code that never passes leaves its
@@ -53,21 +56,27 @@ from ramlmv.ngpipe import NgPipe, SimError  # noqa: E402
 L_TANK = 5e-9
 MEAS = 40e-9             # LO window at the end of each hold: halves of 20 ns keep the numerical
                          # timing noise of the zero crossings (about 0.1 ps) under 20 kHz
-# The slowest nodes that move the LO after a code step: the lmv cell's M3-M4 gate feed (5 kOhm
-# into 1.4 pF, 7 ns), which re-settles when a step changes the amplitude, and the bank's bit
-# nodes (tau at most 8 ns by design, benches/bank_ac.sp). Every code is held 5 x 8 ns plus MEAS.
-TAU_SLOW = 8e-9
-HOLD = 5 * TAU_SLOW + MEAS
+# What moves the LO after a code step (LO in 10 ns windows along the clean-clone CI run of
+# 4b9a48c, tt, sample 1; design notes, CPU time): the bank's bit nodes (tau about 5 ns at tt, at
+# most 7.4 ns at ss_cold, benches/bank_ac.sp) and the lmv cell's M3-M4 gate feed (5 kOhm into
+# 1.4 pF, 7 ns) bring the one-hot codes within 5 kHz in 20-30 ns; where many bits switch (64 ->
+# 127, 127 -> 63) a tail of about 35 ns and 0.3-0.7 MHz follows, the IF nodes' common mode
+# re-settling through the amplifier's common-mode loop. So the first measurement comes after the
+# edge (1 ns) and two bit-node time constants (2 x 5 ns), and the halves test decides the rest;
+# the fixed 5 x 8 ns wait that it replaces held every code 80 ns, the tails 120-160 ns.
+HOLD = 1e-9 + 2 * 5e-9 + MEAS
 # The first code waits out the start-up: the supply ramp, the oscillation's growth and M0's gate
 # network (R_b into C_b + Cgs + Cex, 24 ns), which carries M0's current, the amplitude and so the
 # LO for about 200 ns after the ramp. It is first measured FIRST_MIN after the ramp's end.
 FIRST_MIN = 200e-9
-FIRST_TRIES = 12         # then every EXTEND: up to 220 ns more
-EXTEND = 20e-9
-EXTENSIONS = 8           # a later code's hold is extended at most this many times (160 ns more)
-# varactor gate feed (50 kOhm rppd into about 0.3 pF: 15 ns) behind VTUNE's 10 kOhm
-TAU_VT = 15e-9
-VT_HOLD = 5 * TAU_VT + MEAS
+FIRST_TRIES = 23         # then every EXTEND: up to 220 ns more
+EXTEND = 10e-9           # half a MEAS half: a hold ends at most 10 ns after it would pass
+EXTENSIONS = 16          # a later code's hold is extended at most this many times (160 ns more)
+# varactor gate feed: 50 kOhm rppd into the gate node's coupling MIM and varactor (0.25 pF plus
+# the varactor): the gate nodes settle with about 35 ns after a VTUNE step (same run), not the
+# 15 ns that 0.3 pF alone gives. First measured after 2 x 35 ns plus MEAS, extended as above.
+TAU_VT = 35e-9
+VT_HOLD = 2 * TAU_VT + MEAS
 CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127, 63]    # 63 last: VTUNE then steps at mid-code
 CARRIES = [1, 3, 7, 15, 31, 63]   # code before each carry
 
