@@ -743,3 +743,25 @@ LO's accuracy needs (channel 5), about 1.9 ms of CPU each with sixteen runs on e
 (1.48 ms on a quieter machine), nearly all of it in the PSP devices' evaluation. The trim is
 the largest part of a channel run: its start-up (the LO holds for about 200 ns, channel 6) and
 its two 200 ns IF windows (channel 7). The vgstab, startup and headroom decks take seconds.
+
+1. **The tank's fixed holds waited out settling that the halves test already judges.** What was
+   seen: the LO in 10 ns windows along the tank run of the clean-clone CI run of 4b9a48c (tt,
+   sample 1, 2026-12-20 14:35 UTC, read from its raw file): the one-hot codes come within 5 kHz
+   20-30 ns after their step (the bank's bit nodes, about 5 ns, and the M3-M4 gate feed, 7 ns),
+   yet each was held 80 ns (5 x 8 ns, then the 40 ns window); where many bits switch (64 -> 127,
+   127 -> 63) a tail of about 35 ns and 0.3-0.7 MHz follows, with the IF nodes' common mode
+   re-settling through the amplifier's common-mode loop (the only node whose period average still
+   moved: 0.7353 to 0.7362 V), and after each VTUNE step the varactor's gate nodes settle with
+   about 35 ns (50 kOhm into the gate's 0.25 pF coupling MIM and the varactor), not the 15 ns that
+   the hold assumed; seven to sixteen 20 ns extensions a run covered both. Cause: a fixed wait
+   sized for the slowest node where the halves test (two 20 ns halves within 20 kHz) already
+   bounds what is left of a step by itself: for a time constant tau, about
+   20 kHz x exp(-20 ns/tau) / (1 - exp(-20 ns/tau)), 1 kHz at 7 ns and 26 kHz (0.01 LSB) at 35 ns.
+   Fix: each code is first measured 51 ns after its step (the edge, two bit-node time constants,
+   the window), each VTUNE level 110 ns after its step (two of the gate's 35 ns, the window),
+   extensions of 10 ns. Runs (signoff sim of the tank bench, two samples, 2026-12-20): at tt
+   1279-1339 simulated ns against 1430-1470 in that CI run, every figure within 18 kHz of it
+   (tank_step 2.8566 / 2.9241 MHz against 2.8541 / 2.9061: the largest step moved by 18 kHz on
+   sample 2, under the fit's own misfit of 87 kHz there), 572-608 CPU-s with two runs on the
+   machine; at ss_cold 1399-1419 ns against 1510-1530, tank_step 2.9287 / 2.9763 against
+   2.9306 / 2.9776 MHz, vtune_range 2.2014 / 2.2936 against 2.1957 / 2.2954 MHz.
