@@ -766,10 +766,10 @@ its two 200 ns IF windows (channel 7). The vgstab, startup and headroom decks ta
    machine; at ss_cold 1399-1419 ns against 1510-1530, tank_step 2.9287 / 2.9763 against
    2.9306 / 2.9776 MHz, vtune_range 2.2014 / 2.2936 against 2.1957 / 2.2954 MHz.
 2. **What holds the start-up, which every channel and tank run pays once (not mended).** The long
-   run at tt, sample 1 (signoff sim of the channel, 2026-12-20 15:51 UTC, /work-local run read
-   in 20 ns windows of whole LO periods): the LO reads 1575.71 MHz 100 ns after the ramp's end,
+   run at tt, sample 1 (signoff sim of the channel at tt, two samples, 2026-12-20 15:51 UTC, outside
+   CI; its raw file read in 20 ns windows of whole LO periods, times from the ramp's end): the LO reads 1575.71 MHz 100 ns after the ramp's end,
    1571.64 at 200 ns and 1571.63-1571.66 from 220 ns on, the last 30 kHz over 220-400 ns. What
-   still moves then: M0's gate (0.516 V at 200 ns, 0.522 V from 300 ns: R_b into C_b + Cgs + Cex,
+   still moves then: M0's gate (0.516 V at 100 ns, 0.522 V from 200 ns: R_b into C_b + Cgs + Cex,
    24 ns), the varactor's gate nodes (0.331 V at 20 ns, 0.252 V at 100 ns, 0.2404 V from 280 ns:
    about 40 ns, the 50 kOhm feed from VG0), M3-M4's gates with VB3 (1.0086 V at 100 ns, 1.0025 V
    from 280 ns) and the IF nodes' common mode (0.7408 V at 100 ns, 0.7331 V from 200 ns). No one
