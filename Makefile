@@ -16,7 +16,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 # drawn cells: layout/NAME.py writes build/gds/NAME.gds
-LAYOUTS := lmv
+LAYOUTS := lmv bank
 KLAYOUT ?= klayout
 KLAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -78,18 +78,20 @@
 * Varactor: VTUNE up pushes the PMOS channels deeper into inversion, so C rises and LO falls
 * (LO against VTUNE is negative).
 
-* unit MIM of the bit array: 7.39 fF (2.167 um square, 1.5 fF/um2 plus 40 aF/um of edge; to be
-* snapped to the 5 nm grid in the layout); its bottom plate (MINUS) on the tank side with about
-* 1% of its value as cparasitic, so the plate's parasitic adds to the fixed capacitance, not to Cn
+* unit MIM of the bit array: 7.39 fF (2.167 um square, 1.5 fF/um2 plus 40 aF/um of edge; drawn
+* 2.165 um on the 5 nm grid, layout/bank.py). Top plate (PLUS, TopMetal1) on the tank node, bottom
+* plate (MINUS, Metal5) on the bit node: in the layout one TopMetal1 sheet per tank node covers its
+* whole half-array and the bit nodes run on Metal5 and Metal4 under it (the schematic first had
+* the bottom plate on the tank side, which needs each unit's top plate routed out on TopMetal1,
+* 1.64 um wide and spaced). The bottom plate's parasitic (about 1% of Cu) now adds to Cn, and
+* comes from extraction, as do the plates' and wires' other parasitics.
 .subckt bank_cu top bot VSS
-XC bot top cap_cmim w=2.167u l=2.167u
-XP top VSS cparasitic c=0.07f
+XC top bot cap_cmim w=2.167u l=2.167u
 .ends bank_cu
 
-* trim MIM: one per bit and side, square of side w (see the bits below)
+* trim MIM: one per bit and side, square of side w (see the bits below); drawn as the unit is
 .subckt bank_ct top bot VSS w=2.02u
-XC bot top cap_cmim w={w} l={w}
-XP top VSS cparasitic c=0.07f
+XC top bot cap_cmim w={w} l={w}
 .ends bank_ct
 
 * 2^j unit MIMs as two groups of 2^(j-1) (each unit a separate instance, as drawn)
@@ -286,12 +288,10 @@ XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 XMVP VTUNE GVP VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
 XMVN VTUNE GVN VTUNE VDD sg13_lv_pmos w=8u l=0.5u ng=4
 * coupling MIMs 0.2 pF (11.5 um square), about 5x the varactor's largest C; top plate (first
-* terminal) on the varactor's gate, bottom plate on the tank node, where its plate parasitic
-* (XPVP, XPVN) is one more fixed capacitance and not a divider loss before the varactor
+* terminal) on the varactor's gate, bottom plate on the tank node, where its plate parasitic is
+* one more fixed capacitance and not a divider loss before the varactor (from extraction)
 XCVP GVP TP cap_cmim w=11.5u l=11.5u
 XCVN GVN TN cap_cmim w=11.5u l=11.5u
-XPVP TP VSS cparasitic c=2f
-XPVN TN VSS cparasitic c=2f
 * gate DC to VG0 through 60 kOhm rppd (w 0.5 um, l 116 um: 232 squares): tau 60k x 0.25 pF
 * = 15 ns; loads each tank node by about 12 uS
 XRVP GVP VG0 VSS rppd w=0.5u l=116u
@@ -301,7 +301,7 @@ XRVN GVN VG0 VSS rppd w=0.5u l=116u
 XRDB VG0 VSS VSS rppd w=0.5u l=80u
 XRDT VDD VG0 VSS rppd w=0.5u l=320u
 
-* ---- wiring inside the bank (estimates): tank rails across the array
-XWTP TP VSS cparasitic c=10f
-XWTN TN VSS cparasitic c=10f
+* The wiring's capacitance (tank sheets, bit buses, plates) comes from extraction of the drawn
+* bank (layout/bank.py); the schematic's estimates (10 fF per tank node, 2 fF per coupling plate,
+* 70 aF per unit plate) left with the layout.
 .ends bank

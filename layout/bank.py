@@ -1,0 +1,630 @@
+# bank layout: the LO tank's 7-bit capacitor bank of cells/bank.sp drawn with the kit's PCells
+# (library SG13_dev) and plain wires. Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/bank.py
+# It writes build/gds/bank.gds (cell bank, origin at the lower left corner).
+#
+# Every device size is read from cells/bank.sp (SIZES below), so a changed size in the netlist is
+# drawn by running this again; the mid rail, the varactor pair and the fixed MIMs are drawn last.
+#
+# Floor plan (um). Mirror-symmetric about x = 75: TP's half (left) and TN's half (right) swap
+# with A0..A6 <-> B0..B6, so every tank-side route has its mirror image.
+#   middle (y 42-106): two unit arrays, 8 columns x 16 rows of unit MIMs each, in a ring of dummy
+#     units (both plates on the tank node: shorted, dropped by LVS); a TopMetal1 sheet on the
+#     tank node covers each array (the units' top plates), each unit's Metal5 bottom plate is its
+#     bit node. Rows are interleaved about the array's centre row (MSB rows 0 2 4 6 9 11 13 15,
+#     bit 5 rows 1 5 10 14, bit 4 rows 3 12, bits 0-3 in the two centre rows and at three row
+#     ends). Each row leaves toward the axis on Metal4 under its own units to its bit's Metal3
+#     bus; between the buses the switch rows (centred on the axis, A fed from the left, B from
+#     the right), under them each bit's two rhigh resistors.
+#   below (y 0-40): the fixed MIMs (under each array), the trim and pad MIMs, and in the centre
+#     the bit bias devices (one n-well on VM with M1), the mid rail (M2, M3, resistors).
+#   above (y 107-123): the varactor's coupling MIMs (bottom plate on the tank node's dummy ring),
+#     the varactor pair, its gate feed and the VG0 divider.
+import os
+import re
+import pya
+
+# ---- sizes from the netlist ------------------------------------------------------------------
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def num(text):
+    m = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk])?", text)
+    return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)
+
+
+def read_sizes(path="cells/bank.sp"):
+    sizes, sub = {}, None
+    for line in open(path):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() == ".subckt":
+            sub = tok[1]
+            continue
+        if tok[0].lower() == ".ends":
+            sub = None
+            continue
+        if tok[0][0] in "Xx":
+            params = {k: num(v) * 1e6 for k, v in re.findall(r"(\w+)=([-+0-9.eE]+[fpnumk]?)", line) if k in ("w", "l")}
+            params.update({k: int(v) for k, v in re.findall(r"(ng)=(\d+)", line)})
+            nodes = [t for t in tok[1:] if "=" not in t]
+            sizes[(sub, tok[0].upper())] = dict(params, nodes=nodes[:-1], model=nodes[-1])
+    return sizes
+
+
+SZ = read_sizes()
+
+
+def dev(name):
+    return SZ[("bank", name)]
+
+
+def g5(v):
+    """Snap to the 5 nm grid."""
+    return round(v / 0.005) * 0.005
+
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("bank")
+LD = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+      "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+      "pSD": (14, 0), "MIM": (36, 0)}
+L = {n: ly.layer(*ld) for n, ld in LD.items()}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2), "Metal5": (67, 2),
+       "TopMetal1": (126, 2)}
+TEXT = {m: (ld[0], 25) for m, ld in PIN.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+CUT = {"Via1": (0.19, 0.22, 0.05), "Via2": (0.19, 0.22, 0.05), "Via3": (0.19, 0.22, 0.05),
+       "Via4": (0.19, 0.22, 0.05), "TopVia1": (0.42, 0.42, 0.42), "Cont": (0.16, 0.18, 0.07)}
+W = 150.0          # cell width; the mirror axis is x = W / 2
+
+
+def mx(x):
+    return W - x
+
+
+def box(layer, x0, y0, x1, y1, mirror=False):
+    if mirror:
+        x0, x1 = mx(x0), mx(x1)
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    xs, ys = g5(x0), g5(y0)                       # on the 5 nm grid, each box keeps its size
+    top.shapes(L[layer]).insert(pya.DBox(xs, ys, xs + g5(x1 - x0), ys + g5(y1 - y0)))
+
+
+def cuts(layer, x0, y0, x1, y1, mirror=False):
+    """An array of cuts centred in the box, with the layer's enclosure inside the box."""
+    if mirror:
+        x0, x1 = sorted((mx(x0), mx(x1)))
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    size, space, enc = CUT[layer]
+    if layer == "TopVia1":
+        enc = 0.1
+    nx = max(1, int((x1 - x0 - 2 * enc + space + 1e-6) // (size + space)))
+    ny = max(1, int((y1 - y0 - 2 * enc + space + 1e-6) // (size + space)))
+    if layer != "Cont" and nx > 3 and ny > 3:   # V*.b1: larger spacing in arrays over 3 x 3
+        ny = 3
+    sx = g5((x0 + x1 - nx * size - (nx - 1) * space) / 2)
+    sy = g5((y0 + y1 - ny * size - (ny - 1) * space) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            x, y = sx + i * (size + space), sy + j * (size + space)
+            box(layer, x, y, x + size, y + size)
+
+
+def stack(lo, hi, x0, y0, x1, y1, mirror=False):
+    """Metals lo..hi over the box, joined by cut arrays."""
+    a, b = METALS.index(lo), METALS.index(hi)
+    for m in METALS[a:b + 1]:
+        box(m, x0, y0, x1, y1, mirror)
+    for c in CUTS[a:b]:
+        cuts(c, x0, y0, x1, y1, mirror)
+
+
+def label(metal, name, x0, y0, x1, y1, mirror=False):
+    if mirror:
+        x0, x1 = sorted((mx(x0), mx(x1)))
+    top.shapes(ly.layer(*PIN[metal])).insert(pya.DBox(x0, y0, x1, y1))
+    top.shapes(ly.layer(*TEXT[metal])).insert(pya.DText(name, pya.DTrans((x0 + x1) / 2, (y0 + y1) / 2)))
+
+
+CELLS = {}
+
+
+def pcell(name, x, y, rot=0, mirror=False, **params):
+    """One kit PCell with its own origin at (x, y); mirror: the mirror image about the axis."""
+    key = (name, tuple(sorted(params.items())))
+    if key not in CELLS:
+        CELLS[key] = ly.create_cell(name, "SG13_dev", dict(params))
+    cell = CELLS[key]
+    if mirror:
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans((2 - rot) % 4, True, mx(x), y)))
+    else:
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rot, False, x, y)))
+    return cell
+
+
+def shapes_of(cell, layer):
+    return [s.dbbox() for s in cell.shapes(L[layer]).each()]
+
+
+# ---- devices ----------------------------------------------------------------------------------
+def mos(kind, x, y, w, l, ng, mirror=False, bar=None):
+    """A multi-finger MOS PCell at (x, y) (diffusion's lower left corner), its gate joined by a
+    poly bar with contacts and a Metal1 bar above the fingers, its even diffusion strips on a
+    Metal2 bar in the lower part of the fingers and its odd strips on one in the upper part.
+    Returns the terminals: {"even": box, "odd": box, "gate": box} (Metal2, Metal2, Metal1)."""
+    wf = g5(w / ng)
+    cell = pcell(kind, x, y, mirror=mirror, w=f"{wf * ng:.3f}u", l=f"{l:g}u", ng=str(ng))
+    act = [b for b in shapes_of(cell, "Activ")]
+    x1a = max(b.right for b in act)
+    # the PCell repeats some shapes: one box per finger and strip
+    gates = sorted({(round(b.left, 3), round(b.right, 3)): b for b in shapes_of(cell, "GatPoly")}.values(), key=lambda b: b.left)
+    strips = sorted({(round(b.left, 3), round(b.right, 3)): b for b in shapes_of(cell, "Metal1") if b.height() > 0.2}.values(), key=lambda b: b.left)
+    g0, g1 = min(b.left for b in gates), max(b.right for b in gates)
+    yt = y + wf
+    g0, g1 = g0 - 0.15, g1 + 0.15
+    box("GatPoly", x + g0, yt + 0.18, x + g1, yt + 0.66, mirror)
+    box("Metal1", x + g0, yt + 0.29, x + g1, yt + 0.55, mirror)
+    for b in gates:
+        xc = x + (b.left + b.right) / 2
+        box("Cont", xc - 0.08, yt + 0.34, xc + 0.08, yt + 0.50, mirror)
+    hb = g5(min(0.5, (wf - 0.14 - 0.29) / 2))
+    zones = [(y + 0.07, y + 0.07 + hb), (yt - 0.07 - hb, yt - 0.07)]
+    xs = [x + (b.left + b.right) / 2 for b in strips]
+    for k, xc in enumerate(xs):
+        z0, z1 = zones[k % 2]
+        zc = (z0 + z1) / 2
+        box("Metal1", xc - 0.145, zc - 0.145, xc + 0.145, zc + 0.145, mirror)
+        box("Via1", xc - 0.095, zc - 0.095, xc + 0.095, zc + 0.095, mirror)
+    ext = bar if bar is not None else 0.0
+    out = {}
+    for k, name in ((0, "even"), (1, "odd")):
+        z0, z1 = zones[k]
+        bx = (xs[0] - 0.145 - ext, z0, xs[-1] + 0.145 + ext, z1)
+        box("Metal2", *bx, mirror)
+        out[name] = bx
+    out["gate"] = (x + g0, yt + 0.29, x + g1, yt + 0.55)
+    out["width"] = x1a
+    out["top"] = yt + 0.66
+    return out
+
+
+def res(kind, x, y, w, l, rot=0, mirror=False):
+    """A straight poly resistor PCell at (x, y); rot 0: vertical (body from y to y + l),
+    rot 1: horizontal (body from x to x + l). Returns its two heads (Metal1 boxes)."""
+    cell = pcell(kind, x if rot == 0 else x + l, y, rot=rot, mirror=mirror, w=f"{w:g}u", l=f"{l:g}u", b="0")
+    heads = sorted(shapes_of(cell, "Metal1"), key=lambda b: b.bottom)
+    out = []
+    for b in heads:
+        if rot == 0:
+            out.append((x + b.left, y + b.bottom, x + b.right, y + b.top))
+        else:   # R90: (u, v) -> (-v, u) about the origin, placed at (x + l, y)
+            out.append((x + l - b.top, y + b.left, x + l - b.bottom, y + b.right))
+    return out
+
+
+def res_chain(kind, x, y, w, l_total, n, mirror=False, pitch=1.4):
+    """A resistor of n equal vertical segments in series (LVS merges them), joined by Metal1
+    at alternate ends. Returns (first head, last head) and the right edge."""
+    ls = g5(l_total / n)
+    heads = []
+    for k in range(n):
+        heads.append(res(kind, x + k * pitch, y, w, ls, mirror=mirror))
+    for k in range(n - 1):
+        a, b = heads[k], heads[k + 1]
+        end = 1 if k % 2 == 0 else 0
+        ha, hb = a[end], b[end]
+        box("Metal1", ha[0], ha[1], hb[2], ha[3], mirror)
+    first = heads[0][0]
+    last = heads[-1][1 if (n - 1) % 2 == 0 else 0]
+    return first, last, x + (n - 1) * pitch + w
+
+
+def cmim(x, y, side, mirror=False):
+    """A MIM PCell, MIM from (x, y); Metal5 0.6 um around it, TopMetal1 inside."""
+    s = g5(side)
+    pcell("cmim", x, y, mirror=mirror, w=f"{s:.3f}u", l=f"{s:.3f}u")
+    return s
+
+
+def pin_via(lo, hi, xc, yc, half=0.25, mirror=False):
+    stack(lo, hi, xc - half, yc - half, xc + half, yc + half, mirror)
+
+
+print("bank layout: sizes read from cells/bank.sp")
+
+
+# ---- routing helpers ----------------------------------------------------------------------------
+def pin_up(layer, x, y, y_to, jog=0.0, mirror=False):
+    """From a pin at (x, y) on Metal1 or Metal2, up (or down) on a Metal3 line to y_to, where a
+    Via3 lands it on a Metal4 track. jog: a Metal2 step sideways first."""
+    if layer == "Metal1":
+        box("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095, mirror)
+        box("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25, mirror)
+    if jog:
+        box("Metal2", min(x, x + jog) - 0.15, y - 0.2, max(x, x + jog) + 0.15, y + 0.2, mirror)
+        x += jog
+    if layer != "Metal3":
+        box("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095, mirror)
+    box("Metal3", x - 0.15, min(y, y_to) - 0.2, x + 0.15, max(y, y_to) + 0.2, mirror)
+    box("Via3", x - 0.095, y_to - 0.095, x + 0.095, y_to + 0.095, mirror)
+    return x
+
+
+TRACK_W = 0.25
+
+
+def channel(pins, y0, nets, spines, mirror=False, step=0.55, reach=None):
+    """A routing channel of horizontal Metal4 tracks, one per net (in the order given) from y0
+    up. pins: (net, layer, x, y[, jog]); spines: net -> x of a Metal5 line that the track
+    reaches with a Via4. reach: net -> extra x the track has to reach. Returns net -> track y."""
+    ys = {n: round(y0 + k * step, 3) for k, n in enumerate(nets)}
+    xs = {n: [] for n in nets}
+    for p in pins:
+        net, layer, x, y = p[:4]
+        jog = p[4] if len(p) > 4 else 0.0
+        xs[net].append(pin_up(layer, x, y, ys[net], jog, mirror))
+    for n, x in spines.items():
+        if n in ys:
+            xs[n].append(x)
+            box("Via4", x - 0.095, ys[n] - 0.095, x + 0.095, ys[n] + 0.095, mirror)
+    for n, x in (reach or {}).items():
+        xs[n].append(x)
+    for n in nets:
+        if xs[n]:
+            box("Metal4", min(xs[n]) - 0.2, ys[n] - TRACK_W / 2, max(xs[n]) + 0.2, ys[n] + TRACK_W / 2, mirror)
+    return ys
+
+
+def bars(t):
+    """Pin points of a MOS from mos(): even bar's left end, odd bar's right end, gate's middle."""
+    e, o, g = t["even"], t["odd"], t["gate"]
+    return ((e[0] + 0.2, (e[1] + e[3]) / 2), (o[2] - 0.2, (o[1] + o[3]) / 2), ((g[0] + g[2]) / 2, (g[1] + g[3]) / 2))
+
+
+def well(x0, y0, x1, y1, mirror=False):
+    """An n-well over the box with an ntap strip (1 um) along its bottom; returns the ntap's
+    Metal1 centre line (x0, x1, y)."""
+    box("NWell", x0, y0, x1, y1, mirror)
+    pcell("ntap1", x0 + 0.5, y0 + 0.5, mirror=mirror, w=f"{x1 - x0 - 1.0:.2f}u", l="1.0u")
+    return (x0 + 0.7, x1 - 0.7, y0 + 1.0)
+
+
+# ==== the unit arrays ============================================================================
+U = g5(SZ[("bank_cu", "XC")]["w"])         # unit MIM side (2.167 um in the netlist)
+P = 3.61                                    # unit pitch: 3.365 um of Metal5 plate + 0.245 um
+X0, Y0 = 1.6, 42.0                          # MIM of column 0, row 0 (dummies)
+NC, NR = 8, 16                              # active columns and rows per side
+ROWS = {r: [b] * NC for r, b in enumerate([6, 5, 6, 4, 6, 5, 6, None, None, 6, 5, 6, 4, 6, 5, 6])}
+ROWS[3] = [4] * 7 + [2]                     # one unit of bit 4, 5 and 6 each goes to a small bit
+ROWS[6] = [6] * 7 + [0]
+ROWS[10] = [5] * 7 + [0]
+ROWS[7] = [3] * 4 + [2] * 2 + [1] * 2
+ROWS[8] = [3] * 4 + [2] * 2 + [1] * 2
+COUNT = {b: sum(r.count(b) for r in ROWS.values()) for b in range(7)}
+NEED = {0: 2, 1: 4, 2: 5, 3: 8, 4: 15, 5: 31, 6: 63}
+assert COUNT == NEED, COUNT
+# each bit's Metal3 bus on the A side: x range (the B side mirrors it); MSB nearest the array
+BUS = {6: (38.0, 40.0), 5: (40.5, 41.7), 4: (42.2, 43.0), 3: (43.5, 44.1), 2: (44.6, 45.1),
+       1: (45.6, 46.1), 0: (46.6, 47.1)}
+BUS_Y = (2.0, 106.0)
+SLOTS = {1: [(0.2, 1.965)], 2: [(-0.45, 1.1), (1.45, 2.6)], 3: [(-0.45, 0.35), (0.75, 1.35), (1.75, 2.6)]}
+XA1 = X0 + 9 * P + U + 0.6                  # the array's right edge (Metal5, TopMetal1)
+YA1 = Y0 + 17 * P + U + 0.6
+
+
+def segments(row):
+    out = []
+    for i, b in enumerate(row):
+        if out and out[-1][0] == b:
+            out[-1][1].append(i)
+        else:
+            out.append((b, [i]))
+    return out
+
+
+for side, mir in (("A", False), ("B", True)):
+    for j in range(NR + 2):
+        for i in range(NC + 2):
+            cmim(X0 + i * P, Y0 + j * P, U, mir)
+    # dummy ring: Metal5 joined all round; tied to the tank node's sheet through TopVia1
+    for j in range(NR + 1):
+        for i in (0, NC + 1):
+            box("Metal5", X0 + i * P - 0.6, Y0 + j * P + U, X0 + i * P + U + 0.6, Y0 + (j + 1) * P, mir)
+            cuts("TopVia1", X0 + i * P + U / 2 - 0.31, Y0 + j * P + U + 0.21, X0 + i * P + U / 2 + 0.31,
+                 Y0 + (j + 1) * P - 0.21, mir)
+    for j in (0, NR + 1):
+        for i in range(NC + 1):
+            box("Metal5", X0 + i * P + U, Y0 + j * P - 0.6, X0 + (i + 1) * P, Y0 + j * P + U + 0.6, mir)
+    box("TopMetal1", X0 - 0.6, Y0 - 0.6, XA1, YA1, mir)
+    # rows: units of one bit joined on Metal5; each segment's Metal4 strip under its units to the bus
+    for r, row in ROWS.items():
+        j, y = r + 1, Y0 + (r + 1) * P
+        segs = segments(row)
+        for k, (b, cols) in enumerate(segs):
+            s0, s1 = SLOTS[len(segs)][k]
+            for i0, i1 in zip(cols, cols[1:]):
+                box("Metal5", X0 + (i0 + 1) * P + U + 0.5, y - 0.6, X0 + (i1 + 1) * P - 0.5, y + U + 0.6, mir)
+            xb0, xb1 = BUS[b]
+            box("Metal4", X0 + (cols[0] + 1) * P - 0.3, y + s0, xb1, y + s1, mir)
+            for i in cols:
+                x = X0 + (i + 1) * P
+                cuts("Via4", x + 0.1, y + s0 + 0.02, x + U - 0.1, y + s1 - 0.02, mir)
+            cuts("Via3", xb0, y + s0, xb1, y + s1, mir)
+    for b, (x0, x1) in BUS.items():
+        box("Metal3", x0, BUS_Y[0], x1, BUS_Y[1], mir)
+label("TopMetal1", "TP", 10.0, 70.0, 12.0, 72.0)
+label("TopMetal1", "TN", 10.0, 70.0, 12.0, 72.0, True)
+
+# ==== below the arrays: fixed MIMs' neighbours (trims, pads), VSS band ==========================
+BUNDLE = ["VSS", "VDD"] + [f"N{k}" for k in range(6, -1, -1)] + [f"D{k}" for k in range(7)] + ["VMC"]
+BX = {n: round(75 + (m - (len(BUNDLE) - 1) / 2) * 0.6, 3) for m, n in enumerate(BUNDLE)}
+PTAP_X = 48.0                                     # the vertical substrate strips (and their mirror)
+
+box("Metal5", 1.0, 0.2, W - 1.0, 1.0)             # VSS band along the bottom
+pcell("ptap1", 1.0, 0.2, w=f"{W - 2.0:.2f}u", l="0.78u")
+for x in (3.0, 30.0, 60.0, 88.0, 115.0, 145.0):
+    stack("Metal1", "Metal5", x, 0.36, x + 1.5, 0.62)
+for mir in (False, True):
+    pcell("ptap1", PTAP_X, 1.4, mirror=mir, w="0.78u", l="105.1u")
+    box("Metal1", PTAP_X + 0.14, 0.36, PTAP_X + 0.64, 1.6, mir)
+label("Metal1", "VSS", PTAP_X + 0.14, 50.0, PTAP_X + 0.64, 52.0)
+
+for side, mir in (("A", False), ("B", True)):
+    # trims: top plate on the tank node (TopMetal1 strip up to the array's sheet), bottom plate
+    # (Metal5) on the bit node, joined by a Metal4 line to the bit's bus
+    for k in range(7):
+        t = g5(dev(f"XC{k}AT")["w"])
+        y = 1.9 + k * 4.55
+        cmim(25.4, y, t, mir)
+        yc = g5(y + t / 2)
+        box("Metal4", 24.9, yc - 0.3, BUS[k][1], yc + 0.3, mir)
+        cuts("Via4", 25.5, yc - 0.3, 25.4 + t - 0.1, yc + 0.3, mir)
+        cuts("Via3", BUS[k][0], yc - 0.3, BUS[k][1], yc + 0.3, mir)
+    box("TopMetal1", 25.5, 1.9, 27.3, Y0 - 0.5, mir)
+    # pads (bits 0-3): bottom plates on VSS (one Metal5 plate down to the VSS band), top plates
+    # (TopMetal1) out to a Metal5 island, then Metal4 to the bit's bus
+    pads = [(0, 2.1, 5.45), (1, 10.3, 14.6), (2, 17.9, 19.15), (3, 26.8, 28.25)]
+    top5 = 0
+    for k, y, yl in pads:
+        p = g5(dev(f"XC{k}AP")["w"])
+        cmim(30.1, y, p, mir)
+        top5 = y + p + 0.6
+        box("TopMetal1", 30.1 + p - 1.5, yl - 0.85, 39.1, yl + 0.85, mir)
+        box("Metal5", 37.4, yl - 0.85, 39.0, yl + 0.85, mir)
+        cuts("TopVia1", 37.99, yl - 0.21, 38.41, yl + 0.21, mir)
+        box("Metal4", 37.4, yl - 0.3, BUS[k][1], yl + 0.3, mir)
+        cuts("Via4", 37.5, yl - 0.3, 38.9, yl + 0.3, mir)
+        cuts("Via3", BUS[k][0], yl - 0.3, BUS[k][1], yl + 0.3, mir)
+    box("Metal5", 29.5, 0.2, 36.87, top5, mir)
+    # the fixed MIM (top plate on the tank node, bottom plate on VSS), under the array
+    cf = cmim(1.6, 1.9, dev("XCF1")["w"], mir)
+    box("Metal5", 1.0, 0.2, 1.6 + cf + 0.6, 1.9, mir)
+    box("TopMetal1", 4.0, 10.0, 20.0, Y0 - 0.5, mir)
+
+# ==== bit slices between the buses: rhigh resistors, then the switch rows ======================
+y = 42.8
+SLICE = {}
+def tie_row(yt):
+    """A horizontal substrate strip between the vertical ones, joined to them on Metal1."""
+    pcell("ptap1", PTAP_X + 1.2, yt, w=f"{mx(PTAP_X + 1.2) - PTAP_X - 1.2:.2f}u", l="0.78u")
+    for mir in (False, True):
+        box("Metal1", PTAP_X + 0.14, yt + 0.16, PTAP_X + 1.5, yt + 0.62, mir)
+
+
+for k in (6, 5, 4, 3, 2, 1, 0):
+    tie_row(y - 0.3)
+    y += 1.1
+    ra = dev(f"XR{k}A")
+    wr, lr = ra["w"], g5(ra["l"])
+    xb = 50.0
+    heads = res("rhigh", xb, y, wr, lr, rot=1)
+    res("rhigh", xb, y, wr, lr, rot=1, mirror=True)
+    hn, ha = heads[0], heads[1]
+    hy = y + wr / 2
+    for mir in (False, True):
+        xa = (ha[0] + ha[2]) / 2
+        box("Via1", xa - 0.095, hy - 0.095, xa + 0.095, hy + 0.095, mir)
+        box("Metal2", BUS[k][0], hy - 0.2, xa + 0.15, hy + 0.2, mir)
+        cuts("Via2", BUS[k][0], hy - 0.2, BUS[k][1], hy + 0.2, mir)
+        xn = (hn[0] + hn[2]) / 2
+        box("Via1", xn - 0.095, hy - 0.095, xn + 0.095, hy + 0.095, mir)
+    xn = (hn[0] + hn[2]) / 2
+    box("Metal2", xn - 0.15, hy - 0.2, mx(xn) + 0.15, hy + 0.2)
+    pin_via("Metal2", "Metal5", BX[f"N{k}"], hy, 0.22)
+    SLICE[f"N{k}"] = hy
+    s = dev(f"XS{k}")
+    ng, wf, ls = s["ng"], g5(s["w"] / s["ng"]), s["l"]
+    nrows = -(-ng // 64)
+    per = [ng // nrows + (1 if m < ng % nrows else 0) for m in range(nrows)]
+    ys = y + max(wr, 0.5) + 1.1
+    for f in per:
+        width = f * 0.51 + 0.3
+        x0 = g5(75 - width / 2)
+        t = mos("nmos", x0, ys, wf * f, ls, f)
+        e, o = t["even"], t["odd"]
+        for b in (e, o):                          # Metal3 over each bar
+            box("Metal3", *b)
+            cuts("Via2", b[0], b[1], b[2], b[3])
+        box("Metal2", BUS[k][0], e[1], e[0], e[3])                # A from the left
+        cuts("Via2", BUS[k][0], e[1], BUS[k][1], e[3])
+        box("Metal2", o[2], o[1], mx(BUS[k][0]), o[3])            # B to the right
+        cuts("Via2", mx(BUS[k][1]), o[1], mx(BUS[k][0]), o[3])
+        gy = (t["gate"][1] + t["gate"][3]) / 2
+        xd = BX[f"D{k}"]
+        box("Via1", xd - 0.095, gy - 0.095, xd + 0.095, gy + 0.095)
+        pin_via("Metal2", "Metal5", xd, gy, 0.22)
+        SLICE[f"D{k}"] = gy
+        ys += wf + 1.25
+    y = ys + 0.3
+tie_row(y - 0.3)
+y += 1.1
+
+# ---- the rail's decoupling (XMC) above the slices, S/D on the substrate strips, gate on VMC
+mc = dev("XMC")
+nrow = -(-mc["ng"] // 4)
+wf = g5(mc["w"] / mc["ng"])
+ymc = y + 0.5
+for m in range(nrow):
+    f = mc["ng"] // nrow
+    width = f * (mc["l"] + 0.38) + 0.3
+    x0 = g5(75 - width / 2)
+    t = mos("nmos", x0, ymc, wf * f, mc["l"], f)
+    for b in (t["even"], t["odd"]):
+        box("Metal2", PTAP_X + 0.14, b[1], mx(PTAP_X + 0.14), b[3])
+        yb = (b[1] + b[3]) / 2
+        for mir in (False, True):
+            box("Via1", PTAP_X + 0.295, yb - 0.095, PTAP_X + 0.485, yb + 0.095, mir)
+    gy = (t["gate"][1] + t["gate"][3]) / 2
+    box("Via1", BX["VMC"] - 0.095, gy - 0.095, BX["VMC"] + 0.095, gy + 0.095)
+    pin_via("Metal2", "Metal5", BX["VMC"], gy, 0.22)
+    SLICE["VMC"] = gy
+    ymc += wf + 1.3
+assert ymc < YA1, ymc
+print(f"slices to y = {y:.2f}, decoupling to y = {ymc:.2f}")
+
+# ==== below the slices: the bits' bias devices and the mid rail ==================================
+SPINE = {"X": 99.0, "VIN": 99.6, "VM": 100.2}
+# row L1: one n-well on VM with M1 and the bits' PMOS, then the bits' NMOS to VSS
+y0 = 4.0
+pins = []
+x = 51.0
+tops = []
+group = [("XM1", "VM", "X", "VIN")] + [(f"XP{k}", "VM", f"N{k}", f"D{k}") for k in range(6, -1, -1)]
+xw0 = x - 1.2
+for name, ne, no, ngate in group:
+    d = dev(name)
+    t = mos("pmos", x, y0, d["w"], d["l"], d["ng"], bar=0.3)
+    (xe, ye), (xo, yo), (xg, yg) = bars(t)
+    pins += [(ne, "Metal2", xe, ye), (no, "Metal2", xo, yo), (ngate, "Metal1", xg, yg)]
+    print(name, x, t["width"])
+    tops.append(t["top"])
+    x += t["width"] + 1.0
+xw1 = x - 0.2
+ntap = well(xw0, y0 - 2.6, xw1, max(tops) + 0.3)
+pins.append(("VM", "Metal1", pins[0][2], ntap[2]))        # on M1's source pin's line
+x = xw1 + 1.6
+for k in range(6, -1, -1):
+    d = dev(f"XN{k}")
+    t = mos("nmos", x, y0, d["w"], d["l"], d["ng"], bar=0.55)
+    (xe, ye), (xo, yo), (xg, yg) = bars(t)
+    gx0, gx1 = t["gate"][0], t["gate"][2]
+    box("Metal1", min(gx0, xg - 0.2), t["gate"][1], max(gx1, xg + 0.2), t["gate"][3])
+    pins += [("VSS", "Metal2", xe, ye), (f"N{k}", "Metal2", xo, yo), (f"D{k}", "Metal1", xg, yg)]
+    x += t["width"] + 1.5
+    print(name if False else f"XN{k}", x)
+assert x < 100.5, x
+C1 = ["VM", "X", "VIN", "VSS"] + [f"N{k}" for k in range(7)] + [f"D{k}" for k in range(7)]
+y1 = max(tops) + 1.5
+tr1 = channel(pins, y1, C1, {**{n: BX[n] for n in C1 if n in BX}, **SPINE})
+
+# row L2: M2 (well on VDD), M3 (well on G2), the rail's resistors
+y0 = tr1[C1[-1]] + 3.4
+pins = []
+x = 50.0
+for name, n0, n1, lt in (("XRV1", "VDD", "VIN", 6), ("XRV2", "VIN", "VSS", 2), ("XRB", "X", "VSS", 2),
+                         ("XRG", "VDD", "G2", 4)):
+    d = dev(name)
+    first, last, xr = res_chain("rhigh", x, y0, d["w"], d["l"], lt)
+    pins += [(n0, "Metal1", (first[0] + first[2]) / 2, (first[1] + first[3]) / 2),
+             (n1, "Metal1", (last[0] + last[2]) / 2, (last[1] + last[3]) / 2)]
+    x = xr + 1.2
+tops = [y0 + 9.0]
+for name, ne, no, ngate, wnet in (("XM3", "G2", "VSS", "X", "G2"), ("XM2", "VDD", "VM", "G2", "VDD")):
+    d = dev(name)
+    xw = x + 1.0
+    t = mos("pmos", xw + 2.0, y0, d["w"], d["l"], d["ng"], bar=0.3)
+    (xe, ye), (xo, yo), (xg, yg) = bars(t)
+    pins += [(ne, "Metal2", xe, ye), (no, "Metal2", xo, yo), (ngate, "Metal1", xg, yg)]
+    ntap = well(xw, y0 - 2.6, xw + t["width"] + 3.2, t["top"] + 0.3)
+    pins.append((wnet, "Metal1", ntap[0] + 0.2, ntap[2]))
+    tops.append(t["top"])
+    x = xw + t["width"] + 3.2 + 1.0
+d = dev("XRC")
+first, last, xr = res_chain("rppd", x + 0.5, y0, d["w"], d["l"], 2, pitch=d["w"] + 0.9)
+pins += [("VM", "Metal1", (first[0] + first[2]) / 2, (first[1] + first[3]) / 2, 0.0),
+         ("VMC", "Metal1", (last[0] + last[2]) / 2, (last[1] + last[3]) / 2)]
+assert xr < 100.5, xr
+C2 = ["VM", "G2", "VDD", "X", "VSS", "VIN", "VMC"]
+y2 = max(tops) + 1.2
+tr2 = channel(pins, y2, C2, {**{n: BX[n] for n in C2 if n in BX}, **SPINE})
+assert tr2[C2[-1]] < Y0 - 1.0, tr2
+for n, xs in SPINE.items():
+    box("Metal5", xs - 0.15, tr1[n] - 0.2, xs + 0.15, tr2[n] + 0.2)
+
+# ==== above the arrays: the varactor pair, its coupling MIMs and gate feed, the VG0 divider =====
+cv = g5(dev("XCVP")["w"])
+y0 = YA1 + 4.0
+pins = []
+for mir in (False, True):
+    # coupling MIM: bottom plate (Metal5) joined to the dummy ring (the tank node), top plate out
+    # on TopMetal1 to a Metal5 island beside it
+    cmim(22.6, YA1 + 1.9, cv, mir)
+    for xn in (23.0, 22.6 + cv - 2.4):
+        box("Metal5", xn, YA1 - 0.3, xn + 2.0, YA1 + 1.9, mir)
+    yi = YA1 + 1.9 + cv / 2
+    xi = 22.6 + cv + 1.5
+    box("TopMetal1", 22.6 + cv - 2.0, yi - 0.85, xi + 1.6, yi + 0.85, mir)
+    box("Metal5", xi, yi - 0.85, xi + 1.4, yi + 0.85, mir)
+    cuts("TopVia1", xi + 0.49, yi - 0.21, xi + 0.91, yi + 0.21, mir)
+    stack("Metal3", "Metal5", xi + 0.2, yi - 0.5, xi + 1.2, yi + 0.5, mir)
+    xc = xi + 0.7
+    pins.append(("GVN" if mir else "GVP", "Metal3", mx(xc) if mir else xc, yi))
+y0 = YA1 + 5.0
+x = 39.0
+d = dev("XMVP")
+tv = []
+for mir, gnet in ((False, "GVP"), (True, "GVN")):
+    t = mos("pmos", x + 2.0, y0, d["w"], d["l"], d["ng"], mirror=mir, bar=0.3)
+    (xe, ye), (xo, yo), (xg, yg) = bars(t)
+    f = mx if mir else (lambda v: v)
+    pins += [("VTUNE", "Metal2", f(xe), ye), ("VTUNE", "Metal2", f(xo), yo), (gnet, "Metal1", f(xg), yg)]
+    ntap = well(x, y0 - 2.6, x + t["width"] + 3.2, t["top"] + 0.3, mirror=mir)
+    pins.append(("VDD", "Metal1", f(ntap[0] + 0.2), ntap[2]))
+    tv.append(t["top"])
+xw = x + t["width"] + 3.2
+LSEG = 20.0
+chains = []
+x = xw + 1.5
+for name, n0, n1, mir in (("XRVP", "GVP", "VG0", False), ("XRVN", "GVN", "VG0", True)):
+    d = dev(name)
+    n = max(1, round(d["l"] / LSEG))
+    first, last, xr = res_chain("rppd", x, y0, d["w"], d["l"], n, mirror=mir)
+    f = mx if mir else (lambda v: v)
+    pins += [(n0, "Metal1", f((first[0] + first[2]) / 2), (first[1] + first[3]) / 2),
+             (n1, "Metal1", f((last[0] + last[2]) / 2), (last[1] + last[3]) / 2)]
+    xrv = xr
+x = xrv + 1.5
+for name, n0, n1 in (("XRDB", "VSS", "VG0"), ("XRDT", "VDD", "VG0")):
+    d = dev(name)
+    n = max(1, round(d["l"] / LSEG))
+    first, last, xr = res_chain("rppd", x, y0, d["w"], d["l"], n)
+    pins += [(n0, "Metal1", (first[0] + first[2]) / 2, (first[1] + first[3]) / 2),
+             (n1, "Metal1", (last[0] + last[2]) / 2, (last[1] + last[3]) / 2)]
+    x = xr + 1.3
+assert x < mx(xrv) - 1.0, (x, mx(xrv))
+CT = ["VTUNE", "GVP", "GVN", "VG0", "VDD", "VSS"]
+yt = y0 + LSEG + 2.0
+trt = channel(pins, yt, CT, {n: BX[n] for n in CT if n in BX})
+label("Metal4", "VTUNE", 74.0, trt["VTUNE"] - 0.1, 76.0, trt["VTUNE"] + 0.1)
+YTOP = trt[CT[-1]] + 1.0
+
+# ==== the bundle: Metal5 lines up the axis (bits' N and D, VDD, VSS, VMC) =====================
+ends = {"VSS": (0.2, trt["VSS"]), "VDD": (tr2["VDD"], trt["VDD"]), "VMC": (tr2["VMC"], SLICE["VMC"])}
+for k in range(7):
+    ends[f"N{k}"] = (tr1[f"N{k}"], SLICE[f"N{k}"])
+    ends[f"D{k}"] = (tr1[f"D{k}"], SLICE[f"D{k}"])
+for n, (ya, yb) in ends.items():
+    box("Metal5", BX[n] - 0.15, ya - 0.2, BX[n] + 0.15, yb + 0.2)
+for k in range(7):
+    label("Metal5", f"D{k}", BX[f"D{k}"] - 0.15, tr1[f"D{k}"] + 1.0, BX[f"D{k}"] + 0.15, tr1[f"D{k}"] + 2.0)
+label("Metal5", "VDD", BX["VDD"] - 0.15, tr2["VDD"] + 1.0, BX["VDD"] + 0.15, tr2["VDD"] + 2.0)
+
+os.makedirs("build/gds", exist_ok=True)
+ly.write("build/gds/bank.gds")
+print(f"wrote build/gds/bank.gds ({W:.1f} x {YTOP:.1f} um)")
