@@ -70,6 +70,13 @@
 * channel adds back (tank bench DNL -0.017 to +0.061 below the MSB, -0.09 to +0.07 at 63-64).
 * The channel reads 0.88 of the bank's capacitance steps (the LMV cell's effective capacitance
 * falls with the LO frequency).
+* Drawn (layout/bank.py): the extracted bank adds to every bit node about 50 fF to VSS (mostly
+* the VSS shields between the bit buses), 7-40 fF across each switch (its interleaved wiring) and
+* 6-54 fF to its tank node (the TopMetal1 sheet over the plates), and about 230 fF per side at
+* code 0. The unit, the trims and the fixed MIM were re-set so that the extracted bank alone
+* gives the schematic bank's own figures (benches/bank_ac.sp at tt: C0 963.4 against 963.5 fF,
+* LSB 6.365 against 6.364 fF, DNL -0.014, -0.031, -0.042, -0.035, -0.061, -0.180 LSB against
+* -0.011, -0.032, -0.043, -0.037, -0.075, -0.161; design notes, bank layout 5).
 *
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit computes them from w and ng.
 * The switches and the bits' rail devices work in triode, where the saturation gm/ID tables do
@@ -78,18 +85,22 @@
 * Varactor: VTUNE up pushes the PMOS channels deeper into inversion, so C rises and LO falls
 * (LO against VTUNE is negative).
 
-* unit MIM of the bit array: 7.39 fF (2.167 um square, 1.5 fF/um2 plus 40 aF/um of edge; drawn
-* 2.165 um on the 5 nm grid, layout/bank.py). Top plate (PLUS, TopMetal1) on the tank node, bottom
+* unit MIM of the bit array: 7.71 fF (2.215 um square, 1.5 fF/um2 plus 40 aF/um of edge). It
+* was 2.167 um (7.39 fF) on the schematic with estimated parasitics; 2.215 um gives back the MSB's
+* weight on the extracted bank, where each bit node carries about 50 fF more (see the header).
+* Top plate (PLUS, TopMetal1) on the tank node, bottom
 * plate (MINUS, Metal5) on the bit node: in the layout one TopMetal1 sheet per tank node covers its
 * whole half-array and the bit nodes run on Metal5 and Metal4 under it (the schematic first had
 * the bottom plate on the tank side, which needs each unit's top plate routed out on TopMetal1,
 * 1.64 um wide and spaced). The bottom plate's parasitic (about 1% of Cu) now adds to Cn, and
 * comes from extraction, as do the plates' and wires' other parasitics.
 .subckt bank_cu top bot VSS
-XC top bot cap_cmim w=2.167u l=2.167u
+XC top bot cap_cmim w=2.215u l=2.215u
 .ends bank_cu
 
-* trim MIM: one per bit and side, square of side w (see the bits below); drawn as the unit is
+* trim MIM: one per bit and side, square of side w (see the bits below); drawn as the unit is.
+* The trims were re-set on the extracted bank (bits 2-5 larger: each bit node's added
+* capacitance to VSS weighs more on the smaller bits), for the schematic bank's own weights
 .subckt bank_ct top bot VSS w=2.02u
 XC top bot cap_cmim w={w} l={w}
 .ends bank_ct
@@ -119,7 +130,10 @@ XB top bot VSS bank_c16
 
 .subckt bank TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD VSS
 
-* ---- fixed MIM, the centring knob: 21.78 um square, 715 fF. Set first at 18.1 um (495 fF) on
+* ---- fixed MIM, the centring knob: 17.565 um square, 466 fF: 21.78 um (715 fF) on the schematic,
+* less the 250 fF per side that the drawn bank's wiring and plates add at code 0 (extracted bank
+* alone, benches/bank_ac.sp at tt: C0 963.4 fF as the schematic's 963.5). Set first at 18.1 um
+* (495 fF) on
 * the tank bench at tt with the lmv schematic and the constant-gm bias: code 0 at 1705-1712 MHz,
 * C0 1728-1742 fF (budget 1.72-1.75 pF); at ff_hot code 0 at 1687-1693 MHz (bank notes 16, 17).
 * The extracted lmv cell and the summed bias take about 220 fF from each tank node (the first
@@ -127,8 +141,8 @@ XB top bot VSS bank_c16
 * 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
 * plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
 * common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
-XCF1 TP VSS cap_cmim w=21.78u l=21.78u
-XCF2 TN VSS cap_cmim w=21.78u l=21.78u
+XCF1 TP VSS cap_cmim w=17.565u l=17.565u
+XCF2 TN VSS cap_cmim w=17.565u l=17.565u
 
 * ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
@@ -158,101 +172,108 @@ XM2 VM G2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 XMC VSS VMC VSS VSS sg13_lv_nmos w=60u l=10u ng=12
 XRC VM VMC VSS rppd w=2u l=2.3u
 
-* bit 0: 2 units plus a trim MIM of 2.607 um per side (Cu 25 fF), pad MIM 6.17 um (58 fF) to VSS:
+* bit 0: 2 units plus a trim MIM of 2.085 um per side (2.607 um before the layout; Cu 25 fF), pad
+* MIM 6.17 um (58 fF) to VSS:
 * node about 100 fF, s = 0.26. Switch 22 x 1.188 um (24 ohm, as bits 1-3). Bias: Rk rhigh
 * 0.5/13.3 um (about 39 kOhm, tau 5.0 ns at tt); PMOS 4/0.13 um from VM (about 1.3 kOhm; both
 * nodes of the bit charge through it), NMOS 1.5/0.13 um to VSS.
 XC0A0 TP A0 VSS bank_c2
-XC0AT TP A0 VSS bank_ct w=2.607u
+XC0AT TP A0 VSS bank_ct w=2.085u
 XC0AP A0 VSS cap_cmim w=6.17u l=6.17u
 XC0B0 TN B0 VSS bank_c2
-XC0BT TN B0 VSS bank_ct w=2.607u
+XC0BT TN B0 VSS bank_ct w=2.085u
 XC0BP B0 VSS cap_cmim w=6.17u l=6.17u
 XS0  A0 D0 B0 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
 XR0A N0 A0 VSS rhigh w=0.5u l=13.3u
 XR0B N0 B0 VSS rhigh w=0.5u l=13.3u
 XP0 N0 D0 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN0 N0 D0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 1: 4 units plus a trim MIM of 1.921 um (Cu 35 fF), pad 5.55 um (47 fF): s = 0.36. Rk
+* bit 1: 4 units plus a trim MIM of 2.175 um (1.921 um before the layout; Cu 35 fF), pad 5.55 um
+* (47 fF): s = 0.36. Rk
 * 0.5/13.1 um (tau 4.9 ns).
 XC1A0 TP A1 VSS bank_c4
-XC1AT TP A1 VSS bank_ct w=1.921u
+XC1AT TP A1 VSS bank_ct w=2.175u
 XC1AP A1 VSS cap_cmim w=5.55u l=5.55u
 XC1B0 TN B1 VSS bank_c4
-XC1BT TN B1 VSS bank_ct w=1.921u
+XC1BT TN B1 VSS bank_ct w=2.175u
 XC1BP B1 VSS cap_cmim w=5.55u l=5.55u
 XS1  A1 D1 B1 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
 XR1A N1 A1 VSS rhigh w=0.5u l=13.1u
 XR1B N1 B1 VSS rhigh w=0.5u l=13.1u
 XP1 N1 D1 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 2: 5 units plus a trim MIM of 2.903 um (Cu 50 fF), pad 4.63 um (33 fF): s = 0.51. Rk
+* bit 2: 5 units plus a trim MIM of 3.64 um (2.903 um before the layout; Cu 50 fF), pad 4.63 um
+* (33 fF): s = 0.51. Rk
 * 0.5/13.0 um (tau 4.9 ns).
 XC2A0 TP A2 VSS bank_c4
 XC2A1 TP A2 VSS bank_cu
-XC2AT TP A2 VSS bank_ct w=2.903u
+XC2AT TP A2 VSS bank_ct w=3.640u
 XC2AP A2 VSS cap_cmim w=4.63u l=4.63u
 XC2B0 TN B2 VSS bank_c4
 XC2B1 TN B2 VSS bank_cu
-XC2BT TN B2 VSS bank_ct w=2.903u
+XC2BT TN B2 VSS bank_ct w=3.640u
 XC2BP B2 VSS cap_cmim w=4.63u l=4.63u
 XS2  A2 D2 B2 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
 XR2A N2 A2 VSS rhigh w=0.5u l=13.0u
 XR2B N2 B2 VSS rhigh w=0.5u l=13.0u
 XP2 N2 D2 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 3: 8 units plus a trim MIM of 2.857 um (Cu 72 fF), pad 2.95 um (14 fF): s = 0.71. Switch
+* bit 3: 8 units plus a trim MIM of 4.225 um (2.857 um before the layout; Cu 72 fF), pad 2.95 um
+* (14 fF): s = 0.71. Switch
 * 23 fingers (23 ohm), so that its on-state loss per fF of weight matches bits 4-6. Rk
 * 0.5/12.75 um (tau 4.9 ns).
 XC3A0 TP A3 VSS bank_c8
-XC3AT TP A3 VSS bank_ct w=2.857u
+XC3AT TP A3 VSS bank_ct w=4.225u
 XC3AP A3 VSS cap_cmim w=2.95u l=2.95u
 XC3B0 TN B3 VSS bank_c8
-XC3BT TN B3 VSS bank_ct w=2.857u
+XC3BT TN B3 VSS bank_ct w=4.225u
 XC3BP B3 VSS cap_cmim w=2.95u l=2.95u
 XS3  A3 D3 B3 VSS sg13_lv_nmos w=27.324u l=0.13u ng=23
 XR3A N3 A3 VSS rhigh w=0.5u l=12.75u
 XR3B N3 B3 VSS rhigh w=0.5u l=12.75u
 XP3 N3 D3 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN3 N3 D3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 4: 15 units plus a trim MIM of 2.443 um (the switch's end diffusions and the resistors do
+* bit 4: 15 units plus a trim MIM of 4.18 um (2.443 um before the layout; the switch's end
+* diffusions and the resistors do
 * not scale with weight); s = 0.85; switch 32 x 1.188 um (16.6 ohm). Rk rhigh 0.5/9 um (about
 * 27 kOhm, tau 4.9 ns); PMOS 7/0.13 um, NMOS 2.5/0.13 um.
 XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
 XC4A3 TP A4 VSS bank_c8
-XC4AT TP A4 VSS bank_ct w=2.443u
+XC4AT TP A4 VSS bank_ct w=4.180u
 XC4B0 TN B4 VSS bank_cu
 XC4B1 TN B4 VSS bank_c2
 XC4B2 TN B4 VSS bank_c4
 XC4B3 TN B4 VSS bank_c8
-XC4BT TN B4 VSS bank_ct w=2.443u
+XC4BT TN B4 VSS bank_ct w=4.180u
 XS4  A4 D4 B4 VSS sg13_lv_nmos w=38.016u l=0.13u ng=32
 XR4A N4 A4 VSS rhigh w=0.5u l=9.0u
 XR4B N4 B4 VSS rhigh w=0.5u l=9.0u
 XP4 N4 D4 VM VM sg13_lv_pmos w=7u l=0.13u ng=2
 XN4 N4 D4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-* bit 5: 31 units plus a trim MIM of 2.559 um; switch 64 x 1.188 um (8.3 ohm). Rk rhigh 0.5/4.5 um
+* bit 5: 31 units plus a trim MIM of 4.17 um (2.559 um before the layout); switch 64 x 1.188 um
+* (8.3 ohm). Rk rhigh 0.5/4.5 um
 * (about 14 kOhm, tau 4.9 ns); PMOS 14/0.13 um, NMOS 5/0.13 um.
 XC5A0 TP A5 VSS bank_cu
 XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
 XC5A3 TP A5 VSS bank_c8
 XC5A4 TP A5 VSS bank_c16
-XC5AT TP A5 VSS bank_ct w=2.559u
+XC5AT TP A5 VSS bank_ct w=4.170u
 XC5B0 TN B5 VSS bank_cu
 XC5B1 TN B5 VSS bank_c2
 XC5B2 TN B5 VSS bank_c4
 XC5B3 TN B5 VSS bank_c8
 XC5B4 TN B5 VSS bank_c16
-XC5BT TN B5 VSS bank_ct w=2.559u
+XC5BT TN B5 VSS bank_ct w=4.170u
 XS5  A5 D5 B5 VSS sg13_lv_nmos w=76.032u l=0.13u ng=64
 XR5A N5 A5 VSS rhigh w=0.5u l=4.5u
 XR5B N5 B5 VSS rhigh w=0.5u l=4.5u
 XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
 XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
-* bit 6: 63 units plus a trim MIM of 2.369 um; switch 121 x 1.188 um (4.4 ohm, 3 fingers fewer than
+* bit 6: 63 units plus a trim MIM of 2.33 um (2.369 um before the layout); switch 121 x 1.188 um
+* (4.4 ohm, 3 fingers fewer than
 * the scaled 124 so that its net loss per fF matches the other bits). Rk rhigh 1/4.9 um (about
 * 7 kOhm, tau 4.8 ns); PMOS 26/0.13 um (about 0.2 kOhm), NMOS 9/0.13 um.
 XC6A0 TP A6 VSS bank_cu
@@ -261,14 +282,14 @@ XC6A2 TP A6 VSS bank_c4
 XC6A3 TP A6 VSS bank_c8
 XC6A4 TP A6 VSS bank_c16
 XC6A5 TP A6 VSS bank_c32
-XC6AT TP A6 VSS bank_ct w=2.369u
+XC6AT TP A6 VSS bank_ct w=2.330u
 XC6B0 TN B6 VSS bank_cu
 XC6B1 TN B6 VSS bank_c2
 XC6B2 TN B6 VSS bank_c4
 XC6B3 TN B6 VSS bank_c8
 XC6B4 TN B6 VSS bank_c16
 XC6B5 TN B6 VSS bank_c32
-XC6BT TN B6 VSS bank_ct w=2.369u
+XC6BT TN B6 VSS bank_ct w=2.330u
 XS6  A6 D6 B6 VSS sg13_lv_nmos w=143.748u l=0.13u ng=121
 XR6A N6 A6 VSS rhigh w=1u l=4.9u
 XR6B N6 B6 VSS rhigh w=1u l=4.9u

@@ -297,67 +297,88 @@ def well(x0, y0, x1, y1, mirror=False):
 
 # ==== the unit arrays ============================================================================
 U = g5(SZ[("bank_cu", "XC")]["w"])         # unit MIM side (2.167 um in the netlist)
-P = 3.61                                    # unit pitch: 3.365 um of Metal5 plate + 0.245 um
+P = g5(U + 1.2 + 0.245)                      # unit pitch: the unit's Metal5 plate + 0.245 um
 X0, Y0 = 1.6, 42.0                          # MIM of column 0, row 0 (dummies)
-NC, NR = 8, 16                              # active columns and rows per side
-ROWS = {r: [b] * NC for r, b in enumerate([6, 5, 6, 4, 6, 5, 6, None, None, 6, 5, 6, 4, 6, 5, 6])}
-ROWS[3] = [4] * 7 + [2]                     # one unit of bit 4, 5 and 6 each goes to a small bit
-ROWS[6] = [6] * 7 + [0]
-ROWS[10] = [5] * 7 + [0]
-ROWS[7] = [3] * 4 + [2] * 2 + [1] * 2
-ROWS[8] = [3] * 4 + [2] * 2 + [1] * 2
-COUNT = {b: sum(r.count(b) for r in ROWS.values()) for b in range(7)}
+NC = 8                                      # active columns per side
+D_ = None                                   # a dummy unit inside a row
+# rows from the bottom: each row holds one bit (and dummies), the bits grouped and mirrored about
+# the array's centre (MSB 4 + 4 rows at the ends, bit 5 2 + 2, bit 4 1 + 1, bits 3..0 one row
+# each in the middle, their units centred in the row); one unit short of 8 per row is a dummy
+ROWS = [[6] * 8, [6] * 8, [6] * 8, [6] * 7 + [D_], [5] * 8, [5] * 7 + [D_], [4] * 8,
+        [3] * 8, [D_, D_] + [2] * 5 + [D_], [D_, D_] + [1] * 4 + [D_, D_], [D_] * 3 + [0] * 2 + [D_] * 3,
+        [4] * 7 + [D_], [5] * 8, [5] * 8, [6] * 8, [6] * 8, [6] * 8, [6] * 8]
+NR = len(ROWS)
+COUNT = {b: sum(r.count(b) for r in ROWS) for b in range(7)}
 NEED = {0: 2, 1: 4, 2: 5, 3: 8, 4: 15, 5: 31, 6: 63}
 assert COUNT == NEED, COUNT
-# each bit's Metal3 bus on the A side: x range (the B side mirrors it); MSB nearest the array
-BUS = {6: (38.0, 40.0), 5: (40.5, 41.7), 4: (42.2, 43.0), 3: (43.5, 44.1), 2: (44.6, 45.1),
-       1: (45.6, 46.1), 0: (46.6, 47.1)}
-BUS_Y = (2.0, 106.0)
-SLOTS = {1: [(0.2, 1.965)], 2: [(-0.45, 1.1), (1.45, 2.6)], 3: [(-0.45, 0.35), (0.75, 1.35), (1.75, 2.6)]}
+
+
+def main_bit(row):
+    return next(b for b in row if b is not None)
+
+
+GAP = 1.2                                   # Metal5 space between rows of different bits
+RY = [Y0]                                   # MIM y of each row: the dummy row, the rows, the dummy row
+for r, row in enumerate(ROWS):
+    extra = GAP - 0.245 if r > 0 and main_bit(row) != main_bit(ROWS[r - 1]) else 0.0
+    RY.append(round(RY[-1] + P + extra, 3))
+RY.append(round(RY[-1] + P, 3))
+# each bit's Metal3 bus on the A side (the B side mirrors it), the small bits nearest the array,
+# with a VSS shield (Metal3) between neighbours: no bus sees another bit's bus
+BUS, SHIELD = {}, []
+xb = 38.0
+for k, wb in ((0, 0.4), (1, 0.4), (2, 0.4), (3, 0.5), (4, 0.6), (5, 0.9), (6, 1.6)):
+    BUS[k] = (round(xb, 3), round(xb + wb, 3))
+    xb += wb + 0.25
+    if k < 6:
+        SHIELD.append((round(xb, 3), round(xb + 0.3, 3)))
+        xb += 0.3 + 0.25
+assert xb - 0.25 < 47.8, xb
+BUS_Y = (2.0, RY[-1])
 XA1 = X0 + 9 * P + U + 0.6                  # the array's right edge (Metal5, TopMetal1)
-YA1 = Y0 + 17 * P + U + 0.6
-
-
-def segments(row):
-    out = []
-    for i, b in enumerate(row):
-        if out and out[-1][0] == b:
-            out[-1][1].append(i)
-        else:
-            out.append((b, [i]))
-    return out
+YA1 = RY[-1] + U + 0.6
 
 
 for side, mir in (("A", False), ("B", True)):
-    for j in range(NR + 2):
+    for j, y in enumerate(RY):
         for i in range(NC + 2):
-            cmim(X0 + i * P, Y0 + j * P, U, mir)
+            cmim(X0 + i * P, y, U, mir)
     # dummy ring: Metal5 joined all round; tied to the tank node's sheet through TopVia1
-    for j in range(NR + 1):
+    for j in range(len(RY) - 1):
         for i in (0, NC + 1):
-            box("Metal5", X0 + i * P - 0.6, Y0 + j * P + U, X0 + i * P + U + 0.6, Y0 + (j + 1) * P, mir)
-            cuts("TopVia1", X0 + i * P + U / 2 - 0.31, Y0 + j * P + U + 0.21, X0 + i * P + U / 2 + 0.31,
-                 Y0 + (j + 1) * P - 0.21, mir)
-    for j in (0, NR + 1):
+            box("Metal5", X0 + i * P - 0.6, RY[j] + U, X0 + i * P + U + 0.6, RY[j + 1], mir)
+            cuts("TopVia1", X0 + i * P + U / 2 - 0.31, RY[j] + U + 0.21, X0 + i * P + U / 2 + 0.31,
+                 RY[j + 1] - 0.21, mir)
+    for j in (0, len(RY) - 1):
         for i in range(NC + 1):
-            box("Metal5", X0 + i * P + U, Y0 + j * P - 0.6, X0 + (i + 1) * P, Y0 + j * P + U + 0.6, mir)
+            box("Metal5", X0 + i * P + U, RY[j] - 0.6, X0 + (i + 1) * P, RY[j] + U + 0.6, mir)
     box("TopMetal1", X0 - 0.6, Y0 - 0.6, XA1, YA1, mir)
-    # rows: units of one bit joined on Metal5; each segment's Metal4 strip under its units to the bus
-    for r, row in ROWS.items():
-        j, y = r + 1, Y0 + (r + 1) * P
-        segs = segments(row)
-        for k, (b, cols) in enumerate(segs):
-            s0, s1 = SLOTS[len(segs)][k]
-            for i0, i1 in zip(cols, cols[1:]):
-                box("Metal5", X0 + (i0 + 1) * P + U + 0.5, y - 0.6, X0 + (i1 + 1) * P - 0.5, y + U + 0.6, mir)
-            xb0, xb1 = BUS[b]
-            box("Metal4", X0 + (cols[0] + 1) * P - 0.3, y + s0, xb1, y + s1, mir)
-            for i in cols:
+    # rows: units of one bit joined on Metal5, dummies joined to the ring; one Metal4 strip under
+    # the bit's units out to its bus (narrow beyond the array)
+    for r, row in enumerate(ROWS):
+        y = RY[r + 1]
+        b = main_bit(row)
+        cols = [i for i, v in enumerate(row) if v == b]
+        for i0, i1 in zip(cols, cols[1:]):
+            box("Metal5", X0 + (i0 + 1) * P + U + 0.5, y - 0.6, X0 + (i1 + 1) * P - 0.5, y + U + 0.6, mir)
+        for i, v in enumerate(row):             # dummies: joined toward the nearer row end (ring)
+            if v is None:
+                toward = -1 if i < cols[0] else 1
                 x = X0 + (i + 1) * P
-                cuts("Via4", x + 0.1, y + s0 + 0.02, x + U - 0.1, y + s1 - 0.02, mir)
-            cuts("Via3", xb0, y + s0, xb1, y + s1, mir)
-    for b, (x0, x1) in BUS.items():
+                x0, x1 = (x - P + U + 0.5, x - 0.5) if toward < 0 else (x + U + 0.5, x + P - 0.5)
+                box("Metal5", x0, y - 0.6, x1, y + U + 0.6, mir)
+        xa = X0 + (cols[0] + 1) * P - 0.3
+        box("Metal4", xa, y + 0.2, XA1 - 0.3, y + 1.965, mir)
+        box("Metal4", XA1 - 0.3, y + 0.85, BUS[b][1], y + 1.35, mir)
+        for i in cols:
+            x = X0 + (i + 1) * P
+            cuts("Via4", x + 0.1, y + 0.22, x + U - 0.1, y + 1.945, mir)
+        cuts("Via3", BUS[b][0], y + 0.85, BUS[b][1], y + 1.35, mir)
+    for k, (x0, x1) in BUS.items():
         box("Metal3", x0, BUS_Y[0], x1, BUS_Y[1], mir)
+    for x0, x1 in SHIELD:
+        box("Metal3", x0, 0.36, x1, BUS_Y[1], mir)
+        stack("Metal1", "Metal3", x0, 0.3, x1, 0.9, mir)
 label("TopMetal1", "TP", 10.0, 70.0, 12.0, 72.0)
 label("TopMetal1", "TN", 10.0, 70.0, 12.0, 72.0, True)
 
@@ -377,31 +398,39 @@ label("Metal1", "VSS", PTAP_X + 0.14, 50.0, PTAP_X + 0.64, 52.0)
 
 for side, mir in (("A", False), ("B", True)):
     # trims: top plate on the tank node (TopMetal1 strip up to the array's sheet), bottom plate
-    # (Metal5) on the bit node, joined by a Metal4 line to the bit's bus
+    # (Metal5) on the bit node, joined by a Metal4 line to the bit's bus; stacked upward
+    y, lines = 1.9, []
     for k in range(7):
         t = g5(dev(f"XC{k}AT")["w"])
-        y = 1.9 + k * 4.55
         cmim(25.4, y, t, mir)
         yc = g5(y + t / 2)
+        lines.append(yc)
         box("Metal4", 24.9, yc - 0.3, BUS[k][1], yc + 0.3, mir)
         cuts("Via4", 25.5, yc - 0.3, 25.4 + t - 0.1, yc + 0.3, mir)
         cuts("Via3", BUS[k][0], yc - 0.3, BUS[k][1], yc + 0.3, mir)
+        y += t + 1.8
+    assert y < Y0 - 0.9, y
     box("TopMetal1", 25.5, 1.9, 27.3, Y0 - 0.5, mir)
     # pads (bits 0-3): bottom plates on VSS (one Metal5 plate down to the VSS band), top plates
-    # (TopMetal1) out to a Metal5 island, then Metal4 to the bit's bus
-    pads = [(0, 2.1, 5.45), (1, 10.3, 14.6), (2, 17.9, 19.15), (3, 26.8, 28.25)]
-    top5 = 0
-    for k, y, yl in pads:
+    # (TopMetal1) out to a Metal5 island, then Metal4 to the bit's bus, on a level clear of the
+    # trims' lines
+    y, top5 = 2.1, 0
+    for k in range(4):
         p = g5(dev(f"XC{k}AP")["w"])
-        cmim(30.1, y, p, mir)
+        cands = [g5(y + 1.0 + 0.05 * m) for m in range(int((p - 2.0) / 0.05) + 1)]
+        yl = max(cands, key=lambda v: min(abs(v - c) for c in lines))
+        assert min(abs(yl - c) for c in lines) >= 0.85, (k, yl)
+        lines.append(yl)
+        cmim(31.4, y, p, mir)
         top5 = y + p + 0.6
-        box("TopMetal1", 30.1 + p - 1.5, yl - 0.85, 39.1, yl + 0.85, mir)
-        box("Metal5", 37.4, yl - 0.85, 39.0, yl + 0.85, mir)
-        cuts("TopVia1", 37.99, yl - 0.21, 38.41, yl + 0.21, mir)
-        box("Metal4", 37.4, yl - 0.3, BUS[k][1], yl + 0.3, mir)
-        cuts("Via4", 37.5, yl - 0.3, 38.9, yl + 0.3, mir)
+        box("TopMetal1", 31.4 + p - 1.5, yl - 0.85, 40.4, yl + 0.85, mir)
+        box("Metal5", 38.7, yl - 0.85, 40.3, yl + 0.85, mir)
+        cuts("TopVia1", 39.29, yl - 0.21, 39.71, yl + 0.21, mir)
+        box("Metal4", min(BUS[k][0], 38.7), yl - 0.3, max(BUS[k][1], 40.3), yl + 0.3, mir)
+        cuts("Via4", 38.8, yl - 0.3, 40.2, yl + 0.3, mir)
         cuts("Via3", BUS[k][0], yl - 0.3, BUS[k][1], yl + 0.3, mir)
-    box("Metal5", 29.5, 0.2, 36.87, top5, mir)
+        y += p + 2.2
+    box("Metal5", 30.8, 0.2, 31.4 + g5(dev("XC0AP")["w"]) + 0.6, top5, mir)
     # the fixed MIM (top plate on the tank node, bottom plate on VSS), under the array
     cf = cmim(1.6, 1.9, dev("XCF1")["w"], mir)
     box("Metal5", 1.0, 0.2, 1.6 + cf + 0.6, 1.9, mir)

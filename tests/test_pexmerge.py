@@ -49,3 +49,19 @@ def test_other_lines_are_kept():
 def test_a_netlist_with_m_is_refused():
     with pytest.raises(ValueError):
         pexmerge.merge(["X1 A G B VSS sg13_lv_nmos w=4u l=0.13u m=2\n"])
+
+
+def test_mos_capacitors_and_varactors_stay():
+    """The bank's decoupling (drain, source and bulk on VSS, gate on VMC) and its varactor
+    (drain and source on VTUNE, well on VDD) are devices, not dummies: their fingers merge."""
+    lines, n = pexmerge.merge([
+        "X1 VSS vmc VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=10u\n",
+        "X2 VSS vmc VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=10u\n",
+        "X3 VTUNE gvp VTUNE VDD sg13_lv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=2u l=0.5u\n",
+        "X4 VTUNE gvp VTUNE VDD sg13_lv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=2u l=0.5u\n"])
+    dev = [ln.split() for ln in lines if ln.startswith("XM")]
+    assert n == 2
+    assert dev[0][1:6] == ["VSS", "vmc", "VSS", "VSS", "sg13_lv_nmos"]
+    assert params(" ".join(dev[0]))["w"] == "10u" and params(" ".join(dev[0]))["ng"] == "2"
+    assert dev[1][1:6] == ["VTUNE", "gvp", "VTUNE", "VDD", "sg13_lv_pmos"]
+    assert params(" ".join(dev[1]))["w"] == "4u"

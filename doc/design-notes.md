@@ -239,6 +239,92 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    step at ss_hot is the range's shape there (code 0 at 1690.5-1695.0 MHz, code 127 at
    1404.8-1407.0 MHz: 288 MHz of range against 275 at tt). Open (signoff/pending, tank_step).
 
+## bank layout
+
+layout/bank.py draws cells/bank.sp with the kit's PCells (`make layout`, build/gds/bank.gds);
+signoff/bank.toml judges it alone (DRC, LVS, extraction and the row bank_dnl_msb). The runs named
+are `signoff extract signoff/bank.toml bank`, `signoff run signoff/bank.toml --only drc`, the
+bank alone (`signoff sim signoff/bank.toml bank_ac --corner tt`, run folders bankac_tt_N; the
+schematic before the layout: bankac_tt_base) and the tank bench on the extracted bank
+(`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2`, run folders tank_tt_N).
+
+1. **LVS: the ports VTUNE and VDD shorted** (first `signoff extract`). Cause: the kit's MOS PCells
+   repeat some Metal1 strip and gate shapes, so the strap code counted strips twice and put
+   source and drain vias on the wrong strips (every PMOS's source, drain and well on one net);
+   and each n-well's tap pin lay 0.1 um from its device's source pin, two Metal3 lines
+   overlapping (the varactors' VTUNE on their VDD wells). Fix: the PCell's shapes taken once per
+   position; each device 2 um inside its well.
+2. **LVS: D0-D6 reached no gate; TP and TN lacked a plate.** Cause: gate contacts were drawn only
+   over gates 0.16 um or longer, none at L = 0.13 um; the fixed MIMs were not drawn. Fix: a
+   contact over every gate on the poly bar; XCF1/XCF2 under the arrays. LVS has matched since:
+   the dummy units (both plates on the tank node) drop out as shorted, and netgen merges the
+   segments of the long rppd resistors (drawn in series, 20 um each).
+3. **DRC: 16 rules on the first matched layout.** Cause and fix: end contacts of each gate bar
+   beyond the poly and Metal1 bars (Cnt.g, Cnt.h, M1.c1: bars 0.15 um longer); the vertical and
+   horizontal substrate strips overlapping (CntB: apart by 0.42 um, joined on Metal1); Metal2
+   pads of 0.12 um2 (M2.d: 0.15 um2); a Via2 under a Metal3 pin and a Via1 at a tap's end (V2.c1,
+   V1.c1); switch rows 27 um from a substrate tie (LU.b: a tie row under each bit's slice); the
+   coupling MIMs' plates merged into the dummy ring, a wide plate 0.245 um from the rows (M5.f:
+   joined by two 2 um necks); two pins' cuts merged (V3.a); Metal4 off the 5 nm grid (every box
+   now snapped). DRC clean since.
+4. **Bit nodes coupled to each other: DNL -1.53 LSB at 7-8 and +0.66 at 63-64** (tank_tt_1,
+   samples 1-2, extraction before note 3's fixes: code 0 at 1650.4-1654.0 MHz against
+   1711.1-1716.0 on the schematic, code 127 at 1412.6-1414.7 against 1436.7-1439.4, largest step
+   3.68-3.70 against 2.87-2.90 MHz, C0 1854-1862 fF, LSB 6.72 fF, DNL 0.07, -0.05, -1.53, -1.10,
+   -0.59, +0.66; the bank alone, bankac_tt_1 against bankac_tt_base: LSB 7.21 against 6.36 fF,
+   bit 0 11.7 against 6.5 fF, DNL -5.9 at 63-64). Cause: the first floor plan interleaved the
+   rows (6 5 6 4 6 5 6 ...) 0.245 um apart on Metal5 and ran the seven bit buses 0.5 um apart over
+   104 um: 66.6 fF between A5 and A6, 11 fF between A0 and A1; such a coupling changes with the
+   code (an on node is an AC ground), so no size can take it out. Fix: rows grouped by bit and
+   mirrored about the array's centre (MSB 4 + 4 rows at the ends, bit 5 2 + 2, bit 4 1 + 1, bits
+   3-0 one row each in the middle), 1.2 um between rows of different bits, dummies inside the
+   small bits' rows; a VSS shield between neighbouring buses, the small bits' buses nearest the
+   array. The largest coupling between two bit nodes is now 5.9 fF (A5-A6), 2-3 fF between the
+   small bits.
+5. **The shields and the switch wiring load every bit node** (bankac_tt_2: LSB 5.70 fF, bits 2-4
+   19-25% light, bit 0 16% heavy, C0 1195 fF). Cause: about 50 fF from each bus to its VSS
+   shields, 7-40 fF across each switch (its interleaved fingers and bars: Cn grows by twice
+   that), 6-54 fF from the TopMetal1 sheet over the plates to the tank node; a fixed load weighs
+   more on the smaller bits. Fix: unit 2.167 -> 2.215 um, trims re-set (bit 0 2.607 -> 2.085 um,
+   1: 1.921 -> 2.175, 2: 2.903 -> 3.64, 3: 2.857 -> 4.225, 4: 2.443 -> 4.18, 5: 2.559 -> 4.17, 6:
+   2.369 -> 2.33), fixed MIM 21.78 -> 17.565 um, in three runs of the bank alone (bankac_tt_3 to
+   5): C0 963.4 fF, LSB 6.365 fF, DNL -0.014, -0.031, -0.042, -0.035, -0.061, -0.180 LSB against
+   the schematic's 963.5 fF, 6.364 fF and -0.011, -0.032, -0.043, -0.037, -0.075, -0.161, every
+   bit's weight within 0.3%. The bias loss moved: the bank alone's parallel resistance per side
+   is 6.46 kOhm at code 0 and 5.71 kOhm at code 127, against 4.71 and 8.37 kOhm on the schematic
+   (the added node capacitance lowers the off bits' share of the swing; wiring resistance in
+   series with the on switches).
+6. **Tank bench on the re-set bank: range centred, but the carries' DNL grows with the bit (up
+   to +2.0 LSB at 63-64) and the largest step is 6.2 MHz; not fixed** (tank_tt_2, samples 1-2):
+   code 0 at 1705.5-1721.5 MHz (schematic 1711.1-1716.0; row tank_top met), code 127 at
+   1442.5-1452.0 (1436.7-1439.4; row tank_bottom missed on sample 1), C0 1710-1742 fF, LSB 5.51
+   fF (5.61), DNL -0.04 to -0.03, 0.12-0.13, 0.27-0.28, 0.55-0.58, 1.15-1.19, 1.98-2.08 (about
+   0.033 x 2^k), largest step 6.18-6.24 MHz (row tank_step missed), fit curvature -0.011 (first
+   run -0.206), VTUNE shift 2.53 MHz. The bank alone has the schematic's weights (note 5), so the
+   channel reads something the small-signal weights do not hold. Probable cause, not separated:
+   the loss that each bit adds or takes away when it turns on. On the schematic every bit
+   changes the loss by -0.11 uS per fF of weight, the same for all (bank note 17), which the
+   channel turns into a common scale; on the drawn bank the change is +0.02, +0.08, +0.09,
+   +0.11, +0.09, +0.03, -0.005 uS/fF for bits 0-6 (bankac_tt_5 against bankac_tt_base): the
+   off bits lose less (tau 8.1 ns against 5.0 ns, nodes heavier by note 5's load) and the on
+   bits lose more (the bit buses, 0.4-1.6 um of Metal3 over about 125 um, add 7-26 ohm in series
+   with switches of 4.4-24 ohm). Open (bank-layout-loss): short or wider buses, or each
+   switch sized for the bus's resistance, so that the loss per fF is again the same for all bits.
+7. **The bank alone's DNL at 63-64 spreads over the corners: -0.63 LSB at ss_cold and ss_hot,
+   +0.33 at ff_hot, -0.18 at tt; row bank_dnl_msb (-0.36 to +0.04) missed at three corners**
+   (`signoff run signoff/bank.toml`, build/signoff/bank; the schematic gives -0.20 at ss_cold and
+   -0.12 at ff_hot, bankac_ss_cold_base, bankac_ff_hot_base). Cause: the load that note 5
+   compensates is wiring, which does not follow the MIM's +-10% at the cap corners; a bit whose
+   node carries more of it relative to its plates (bits 4 and 5 against the MSB) scales faster
+   with the MIM (its weight goes as (2 - s) of the MIM's change). Open: the same load as note 6,
+   the VSS shields along 125 um of bus (about 50 fF per node); shorter buses or a load that
+   scales with the bit.
+8. **Area 150 x 153.7 um against 150 x 100 um (architecture, Budgets: area); not fixed.** Cause:
+   the two arrays (8 x 18 units and their ring at 3.66 um pitch, 1.2 um between bits: 81 um
+   tall), the varactor's gate feeds and VG0 divider (632 um of 0.5 um rppd, in 20 um segments:
+   20 um more height) and the rail's 60 x 10 um decoupling. Open: the divider in rhigh would be
+   5 times shorter, at rhigh's spread.
+
 ## bias and startup
 
 1. **VB0 replica with an NMOS follower.** What failed: an NMOS follower from the replica
