@@ -87,6 +87,62 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    the silicon is not known here (signoff/pending, lmv-finger-model). Fix: the bank's fixed MIM
    re-centred for the merged netlist (bank notes).
 
+8. **C_par at IFP 271.1-280.1 fF after a second, layout-only attempt; still over 250 fF**
+   (`signoff run signoff/lmv.toml`, 2026-12-20 10:40 UTC: 276.2 at tt, 271.1 at ss_cold, 278.5
+   at ss_hot, 280.1 at ff_hot; IFP and IFN within 0.05 fF, their summed extracted wiring 100.5 and
+   100.2 fF; DRC clean, LVS matched, the planted fault caught). Where the 285.5 fF at tt sat
+   (benches/lmv_cpar.sp on the merged extraction, with capacitors left out one class at a time,
+   and .op of the merged devices): the devices alone give 214.9 fF, M1 about 110 (source
+   junction 36.8, gate overlap 58.1, intrinsic 15.5) and M3 about 92 (drain junction 34.6, gate
+   overlap 57.1) plus the gate network; of the 111.6 fF of extracted wiring on IFP, 70.6 fF is
+   seen: to TP 27.3 (25.7 of it M1's own finger straps; the PCell's Metal1 strips alone, 0.41 fF
+   a pair of strips, give 9.8 fF a 24-finger half), to VSS 25.9 (about 23 of it C_diff's plates:
+   a 40.8 um MIM alone has 17.2 fF from its bottom plate and 5.8 fF from its top plate to the
+   substrate, and IFP carries CD2's bottom and CD1's top), to G3 7.3, to TN 4.1, to G4 1.7; X's
+   27.7 fF is seen as 1.4 fF (X returns the current into IFP through M3) and IFN's 16.1 fF not at
+   all (common mode). Fix, layout only: M1-M2 have the IF node on their inner, shared strips and
+   the tank node on the outer ones (M3-M4 had it already), 2.3 fF less junction; every M1-M4
+   finger has one Via1 on a 0.29 um pad and the Metal2 bars are 0.5 um, the IF bar low in the
+   fingers and away from the gate bar (12.8 to 11.4 fF a half between the bars' nets); the gate
+   trunks G3-G4 moved to the outer slots, so that each IF trunk has X or a tank trunk beside it
+   (IFP to G3 7.9 to 4.3 fF); the IF Metal4 bars 0.6 um wide and off the middle tap row's Metal1.
+   The tank nodes lose 1.2 fF (small-signal, at the balanced point). Cause of the miss: the
+   devices (212.6 fF after the fix), C_diff's plates (about 23 fF, one bottom plate on each IF
+   node as the schematic has it) and M1's PCell strips (19.6 fF) add to about 255 fF before any
+   strap or route, so no drawing of these devices reaches 250 fF. Open: a device change (note 9).
+
+9. **C_par at IFP 238.6-247.7 fF with M3-M4 at 132 um, but the channel moves: LO 14 MHz higher
+   at code 64; held back for the bank** (third attempt, a device change). M3-M4 from 48 fingers
+   of 4 um to 48 of 2.75 um (192 to 132 um, cells/lmv.sp), drawn in the same rows, columns and
+   trunks with shorter fingers; DRC clean, LVS matched (`signoff run signoff/lmv.toml --only
+   drc,lvs,pex`). benches/lmv_cpar.sp on the merged extraction: 243.6 fF at tt, 238.6 at ss_cold,
+   244.3 at ss_hot, 247.7 at ff_hot, IFP and IFN within 0.04 fF. Why M3-M4 and not M1-M2 (AC of
+   the merged netlist at the balanced point, widths scaled): a quarter off M3-M4 takes 25.2 fF off
+   IFP and 13.5 fF off each tank node, a quarter off M1-M2 23.9 and 43 fF. At tt with VB3 = 1.0 V
+   X falls from 0.452 to 0.426 V; M3's Vds - Vdsat rises from 64 to 83 mV. The whole channel
+   (`signoff sim signoff/ramlmv.toml channel --samples 2`, two samples each) meets its rows: at tt
+   lo_error 0.30-1.00 MHz, conv_gain 32.36-32.98 dB, osc_settle 78.7-84.5 ns, s11 -19.2 and -17.1
+   dB, power 3.77-4.14 mW, largest device voltage 1.23-1.25 V (the second attempt's cell in the
+   same bench: 0.54-0.93, 32.69-32.86, 78.3-83.8, -20.1 and -17.8, 3.79-4.16, 1.23-1.25); at
+   ss_hot 0.67-0.94 MHz, 31.60-31.63 dB, 106.8-108.7 ns, -12.7 and -11.9 dB, 3.24-3.56 mW,
+   1.16-1.20 V. The startup bench at tt and ss_hot (its -20 and 85 C runs) meets its row
+   (bias_settle 0 ns; VB0 within 4 mV after 109-173 ns; X at the end 0.416-0.469 V at tt,
+   0.333-0.382 V at ss_hot). What
+   failed: the trim wrote codes 62 and 68 against 56 and 61, and LO at code 64 (the trim's first
+   read) is 1567.0 and 1578.5 MHz against 1553.0 and 1564.6 MHz: 14 MHz up, about 37 fF less tank
+   capacitance per side at amplitude (2 x 14 / 1571 of about 2.07 pF), twice the 18 fF of the
+   small-signal AC. Probable cause, not separated: M3-M4's gates take 0.84-0.88 of the tank swing
+   through CC3-CC4 and are in strong inversion for part of each cycle, where their gate
+   capacitance is largest, which the balanced point does not show. The tank bench at tt (two samples,
+   2026-12-20 11:31 UTC) confirms it: code 0 at 1727.0-1743.2 MHz and code 127 at 1445.5-1454.8
+   MHz, against 1711.1-1716.0 and 1436.7-1439.4 MHz in the last clean-clone CI run (first drawing,
+   1.2 fF more per tank node than the second attempt's), so tank_bottom
+   (at most 1445.32 MHz) is missed on both samples and the largest step is 2.96-3.06 MHz (at most
+   3). Not fixed here: the bank's fixed MIM has to take about 37 fF more per side, a re-centring
+   that belongs to the bank now being drawn. The device change is kept in the history (the commit
+   "lmv, third attempt at C_par") and reverted at once, so the cell stays at the second attempt
+   (192 um, 271.1-280.1 fF) and the row stays open until both land together.
+
 ## bank
 
 1. **LSB 6.09 fF with 7.0 fF units** (bank_ac, tt). Cause: the off node's capacitance
@@ -238,6 +294,63 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    ss_cold, 2.78-2.84 at ff_hot). The new bank's DNL is within its budgets at tt (note 16); the
    step at ss_hot is the range's shape there (code 0 at 1690.5-1695.0 MHz, code 127 at
    1404.8-1407.0 MHz: 288 MHz of range against 275 at tt). Open (signoff/pending, tank_step).
+22. **VTUNE range at ss_cold, second attempt: met with a larger varactor** (tank bench at ss_cold,
+   two samples, 2026-12-20 10:34 UTC, `signoff sim signoff/ramlmv.toml tank --corner ss_cold
+   --samples 2`, schematic bank with the extracted lmv: 2.34-2.39 MHz against 1.85-1.87). Cause
+   of the miss, from benches/bank_ac.sp at ss_cold: with the gates at VDD/5 the mid-rail VTUNE
+   (0.57 V) sits at the depleted foot of the C-V curve, where 0.2 V moves the small-signal C by
+   only -0.36 fF against +25.7 fF at 1.0 V; the oscillation's swing spreads the transition, and
+   the LO's shift toward 0.2 V is the smaller one. A gate DC nearer VDD/10 would centre it but
+   brings the gate-to-bulk voltage back to the kit's bound at ff_hot (note 13). Fix: the
+   varactor 10 um instead of 8 um (5 fingers of 2 um), which scales both shifts by 1.25, its
+   coupling MIMs 0.25 pF (12.9 um square) to stay about 5x its largest C, and its gate feed
+   50 kOhm so that the gate's time constant stays 15 ns (the tank bench's VTUNE hold). The same
+   run: tank_step 2.94-2.97 MHz at ss_cold (2.95-2.98 before), code 0 at 1677.7-1682.6 MHz; the
+   largest device voltages 1.29-1.31 V; benches/bank_swing.sp at ff_hot, A = 0.65 V: |Vgb| at
+   most 1.44 V, as before.
+23. **The VM rail rang: phase margin 57-67 deg, under the project's 75 deg row** (benches/bank_vm.sp,
+   the rail alone at codes 0 and 127, `signoff sim signoff/ramlmv.toml bank_vm --corner X`, run
+   folders tt_2, ss_cold_2, ss_hot_2, ff_hot_2, 2026-12-20). Worst margin 57.4 deg at tt (code
+   127; 64.2 at code 0), 67.1 at ss_cold, 66.6 at ss_hot, 92.0 at ff_hot; crossover 14-33 MHz;
+   loop gain 16-19 dB; |Z(VM)| 0.38-0.86 kOhm at 1 kHz, peaking 2.04x at 38 MHz at tt (1.37x and
+   1.45x at ss_cold and ss_hot); a 2 uA load step overshot 61% at tt and 31-32% at ss_cold and
+   ss_hot, and rang with a 28 ns period. Cause: VIN was no reference at the loop's crossover. M1's
+   gate capacitance to VM (cgs plus cgb, well on VM: 64 fF at tt) against the divider's 36 kOhm
+   made its gate follow its source by 30-45% at 20-35 MHz, a pole near 70 MHz inside the loop:
+   with VIN held by an ideal 1 pF (scratch run) the margin at tt rose from 57 to 95 deg.
+   Fix: a 0.2 pF MIM (11.5 um square) from VIN to VSS, which turns that pole into a pole-zero
+   pair at 17 and 22 MHz, and the decoupling NMOS from 60/10 to 40/10 um (runs tt_4, ss_cold_4,
+   ss_hot_4, ff_hot_4; benches/bank_ac.sp through tools/sim.py at the four corners). Margin 82.2 /
+   86.1 / 85.0 / 94.5 deg (tt / ss_cold / ss_hot / ff_hot; Tian's method in a scratch copy with a
+   probe at M2's gate: 79.7 deg at tt, code 127), crossover 16-47 MHz; |Z| rises at most 1.48x,
+   broadly, near 30 MHz (1.27x, 1.31x, 1.06x); the 2 uA step now makes one hump, 39% at tt, 22-25%
+   at ss_cold and ss_hot, 7% at ff_hot, with no undershoot at tt, and is within 10% after 22, 29,
+   24 and 10 ns. The bit nodes' tau (bank_ac) is 4.98 / 7.36 / 5.83 / 3.70 ns against 4.98 / 7.36
+   / 6.02 / 3.64 before; VM (0.720-0.772 V), the bank's current (18.6-59.2 uA) and every other
+   bank_ac figure as before (DNL within 0.0003 LSB).
+   Why not more capacitance: with an ideal rail the bit nodes' tau is 4.98 ns at tt and 3.09 ns
+   at ff_hot (scratch); their tails ride on VM's recovery from the charge they draw, and the first
+   cut matched the ideal rail through the same bootstrap that made it ring: in a 127 -> 0 step at
+   tt VM falls to about 0.60 V at 12 ns while VIN is dragged from 0.301 to about 0.21 V, and VIN's
+   own 2 ns recovery lifts VM to 0.750 V at 15 ns. A small capacitor keeps that; a large one makes
+   VM recover on the loop's own time, 20-30 ns. (Probably also why the match holds over the
+   corners: the rail's output impedance has a zero at its forward path's pole, and that pole, rhigh
+   divider against M1's gate, moves with rhigh's spread as the bit nodes' tau does.) Tried, at the
+   four corners with both benches (scratch runs), and dropped:
+   - 1 pF on VIN, 60 um decoupling: 95-104 deg, peak 1.10x, step overshoot 7%; tau 5.37 / 9.46 /
+     7.44 / 6.93 ns. 0.5 pF: 14% overshoot at tt. 0.3 and 0.2 pF: 94 and 90.5 deg, tau at ff_hot 5.42
+     and 4.88 ns. 0.1 pF: 80 deg, 4.18 ns. 50 fF: 71 deg.
+   - M1 11/0.25 um (a quarter of its gate area) with the divider re-centred (rhigh 49.9 and 14.9
+     um): VM within 2.6 mV, 79-101 deg; tau 5.33 / 9.24 / 7.37 / 6.77 ns.
+   - decoupling doubled (120/10 um): 80-100 deg; tau 4.98 / 8.75 / 7.06 / 9.66 ns. R_C 455 ohm: 66
+     deg at tt, 62% overshoot. R_G shortened (M3 at 7-11 uA): 64-68 deg at tt, VM 6-11 mV lower.
+   - twice M1's current (R_B 0.5/4 um, M1 44/0.5 um) with 1 pF: 101-108 deg, tau 4.98 / 8.06 /
+     6.21 / 3.67 ns, but 5-34 uA more and VM 0.714 V at ss_hot.
+   - 0.1 pF with the 40 um decoupling: 74 deg at tt, tau at ff_hot 3.12 ns; 0.15 pF: 79 deg, 3.41
+     ns; 0.2 pF (kept): 82 deg, 3.70 ns, the margin's side of the trade.
+   Open: the load step's hump settles within 10% in 22-29 ns at tt and the slow corners, not in a
+   few ns (the pole-zero pair's time, not ringing); M1 sits 109 mV inside triode at ff_hot (X
+   0.676 V, VM 0.772 V), where the loop's gain still holds (18 dB).
 
 ## bank layout
 
