@@ -586,6 +586,27 @@ assert tr2[C2[-1]] < Y0 - 1.0, tr2
 for n, xs in SPINE.items():
     box("Metal5", xs - 0.15, tr1[n] - 0.2, xs + 0.15, tr2[n] + 0.2)
 
+# ---- VIN's capacitor (XCV) above the decoupling, right of the bundle: top plate (VIN) out on
+# TopMetal1 to a Metal5 island on the VIN spine, which runs up from the rail's channels; bottom
+# plate (Metal5, VSS) down on Metal4 to the right-hand substrate strip. Away from the bit buses:
+# its plates face no bit node.
+scv = g5(dev("XCV")["w"])
+xcv, ycv = 86.0, g5(ymc + 1.0)
+cmim(xcv, ycv, scv)
+yvi = g5(ycv + scv / 2)
+xvi = SPINE["VIN"]
+box("TopMetal1", xcv + scv - 1.5, yvi - 0.85, xvi + 0.7, yvi + 0.85)
+box("Metal5", xvi - 0.7, yvi - 0.85, xvi + 0.7, yvi + 0.85)
+cuts("TopVia1", xvi - 0.21, yvi - 0.21, xvi + 0.21, yvi + 0.21)
+box("Metal5", xvi - 0.15, tr2["VIN"], xvi + 0.15, yvi)
+assert xcv + scv + 0.6 < xvi - 0.9, "XCV's plate runs into the VIN island"
+ygnd = g5(ycv + 0.3)
+xs0 = mx(PTAP_X + 0.64)                        # the right-hand strip's Metal1
+box("Metal4", xcv + scv, ygnd, xs0 + 0.5, ygnd + 0.8)
+cuts("Via4", xcv + scv + 0.05, ygnd, xcv + scv + 0.55, ygnd + 0.8)     # beside the MIM, not under it
+stack("Metal1", "Metal4", xs0, ygnd, xs0 + 0.5, ygnd + 0.8)
+assert ygnd + 0.8 < 106.3 and ycv + scv + 0.6 < YA1, (ygnd, ycv + scv)
+
 # ==== above the arrays: the varactor pair, its coupling MIMs and gate feed, the VG0 divider =====
 cv = g5(dev("XCVP")["w"])
 y0 = YA1 + 4.0
