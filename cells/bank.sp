@@ -144,8 +144,8 @@ XB top bot VSS bank_c16
 * 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
 * plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
 * common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
-XCF1 TP VSS cap_cmim w=17.565u l=17.565u
-XCF2 TN VSS cap_cmim w=17.565u l=17.565u
+XCF1 TP VSS cap_cmim w=18.056u l=18.056u
+XCF2 TN VSS cap_cmim w=18.056u l=18.056u
 
 * ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
@@ -193,28 +193,28 @@ XRC VM VMC VSS rppd w=2u l=2.3u
 * 0.5/13.3 um (about 39 kOhm, tau 5.0 ns at tt); PMOS 4/0.13 um from VM (about 1.3 kOhm; both
 * nodes of the bit charge through it), NMOS 1.5/0.13 um to VSS.
 XC0A0 TP A0 VSS bank_c2
-XC0AT TP A0 VSS bank_ct w=2.085u
-XC0AP A0 VSS cap_cmim w=6.17u l=6.17u
+XC0AT TP A0 VSS bank_ct w=1.622u
+XC0AP A0 VSS cap_cmim w=5.298u l=5.298u
 XC0B0 TN B0 VSS bank_c2
-XC0BT TN B0 VSS bank_ct w=2.085u
-XC0BP B0 VSS cap_cmim w=6.17u l=6.17u
-XS0  A0 D0 B0 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
-XR0A N0 A0 VSS rhigh w=0.5u l=13.3u
-XR0B N0 B0 VSS rhigh w=0.5u l=13.3u
+XC0BT TN B0 VSS bank_ct w=1.622u
+XC0BP B0 VSS cap_cmim w=5.298u l=5.298u
+XS0  A0 D0 B0 VSS sg13_lv_nmos w=21.384u l=0.13u ng=18
+XR0A N0 A0 VSS rhigh w=0.5u l=12.61u
+XR0B N0 B0 VSS rhigh w=0.5u l=12.61u
 XP0 N0 D0 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN0 N0 D0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 1: 4 units plus a trim MIM of 2.175 um (1.921 um before the layout; Cu 35 fF), pad 5.55 um
 * (47 fF): s = 0.36. Rk
 * 0.5/13.1 um (tau 4.9 ns).
 XC1A0 TP A1 VSS bank_c4
-XC1AT TP A1 VSS bank_ct w=2.175u
-XC1AP A1 VSS cap_cmim w=5.55u l=5.55u
+XC1AT TP A1 VSS bank_ct w=1.600u
+XC1AP A1 VSS cap_cmim w=5.140u l=5.140u
 XC1B0 TN B1 VSS bank_c4
-XC1BT TN B1 VSS bank_ct w=2.175u
-XC1BP B1 VSS cap_cmim w=5.55u l=5.55u
-XS1  A1 D1 B1 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
-XR1A N1 A1 VSS rhigh w=0.5u l=13.1u
-XR1B N1 B1 VSS rhigh w=0.5u l=13.1u
+XC1BT TN B1 VSS bank_ct w=1.600u
+XC1BP B1 VSS cap_cmim w=5.140u l=5.140u
+XS1  A1 D1 B1 VSS sg13_lv_nmos w=27.324u l=0.13u ng=23
+XR1A N1 A1 VSS rhigh w=0.5u l=10.31u
+XR1B N1 B1 VSS rhigh w=0.5u l=10.31u
 XP1 N1 D1 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 2: 5 units plus a trim MIM of 3.64 um (2.903 um before the layout; Cu 50 fF), pad 4.63 um
@@ -222,15 +222,15 @@ XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * 0.5/13.0 um (tau 4.9 ns).
 XC2A0 TP A2 VSS bank_c4
 XC2A1 TP A2 VSS bank_cu
-XC2AT TP A2 VSS bank_ct w=3.640u
-XC2AP A2 VSS cap_cmim w=4.63u l=4.63u
+XC2AT TP A2 VSS bank_ct w=2.394u
+XC2AP A2 VSS cap_cmim w=2.200u l=2.200u
 XC2B0 TN B2 VSS bank_c4
 XC2B1 TN B2 VSS bank_cu
-XC2BT TN B2 VSS bank_ct w=3.640u
-XC2BP B2 VSS cap_cmim w=4.63u l=4.63u
-XS2  A2 D2 B2 VSS sg13_lv_nmos w=26.136u l=0.13u ng=22
-XR2A N2 A2 VSS rhigh w=0.5u l=13.0u
-XR2B N2 B2 VSS rhigh w=0.5u l=13.0u
+XC2BT TN B2 VSS bank_ct w=2.394u
+XC2BP B2 VSS cap_cmim w=2.200u l=2.200u
+XS2  A2 D2 B2 VSS sg13_lv_nmos w=23.760u l=0.13u ng=20
+XR2A N2 A2 VSS rhigh w=0.5u l=12.67u
+XR2B N2 B2 VSS rhigh w=0.5u l=12.67u
 XP2 N2 D2 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 3: 8 units plus a trim MIM of 4.225 um (2.857 um before the layout; Cu 72 fF), pad 2.95 um
@@ -238,14 +238,14 @@ XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * 23 fingers (23 ohm), so that its on-state loss per fF of weight matches bits 4-6. Rk
 * 0.5/12.75 um (tau 4.9 ns).
 XC3A0 TP A3 VSS bank_c8
-XC3AT TP A3 VSS bank_ct w=4.225u
-XC3AP A3 VSS cap_cmim w=2.95u l=2.95u
+XC3AT TP A3 VSS bank_ct w=3.571u
+XC3AP A3 VSS cap_cmim w=2.200u l=2.200u
 XC3B0 TN B3 VSS bank_c8
-XC3BT TN B3 VSS bank_ct w=4.225u
-XC3BP B3 VSS cap_cmim w=2.95u l=2.95u
-XS3  A3 D3 B3 VSS sg13_lv_nmos w=27.324u l=0.13u ng=23
-XR3A N3 A3 VSS rhigh w=0.5u l=12.75u
-XR3B N3 B3 VSS rhigh w=0.5u l=12.75u
+XC3BT TN B3 VSS bank_ct w=3.571u
+XC3BP B3 VSS cap_cmim w=2.200u l=2.200u
+XS3  A3 D3 B3 VSS sg13_lv_nmos w=32.076u l=0.13u ng=27
+XR3A N3 A3 VSS rhigh w=0.5u l=9.35u
+XR3B N3 B3 VSS rhigh w=0.5u l=9.35u
 XP3 N3 D3 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN3 N3 D3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 4: 15 units plus a trim MIM of 4.18 um (2.443 um before the layout; the switch's end
@@ -256,15 +256,15 @@ XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
 XC4A3 TP A4 VSS bank_c8
-XC4AT TP A4 VSS bank_ct w=4.180u
+XC4AT TP A4 VSS bank_ct w=3.774u
 XC4B0 TN B4 VSS bank_cu
 XC4B1 TN B4 VSS bank_c2
 XC4B2 TN B4 VSS bank_c4
 XC4B3 TN B4 VSS bank_c8
-XC4BT TN B4 VSS bank_ct w=4.180u
-XS4  A4 D4 B4 VSS sg13_lv_nmos w=38.016u l=0.13u ng=32
-XR4A N4 A4 VSS rhigh w=0.5u l=9.0u
-XR4B N4 B4 VSS rhigh w=0.5u l=9.0u
+XC4BT TN B4 VSS bank_ct w=3.774u
+XS4  A4 D4 B4 VSS sg13_lv_nmos w=46.332u l=0.13u ng=39
+XR4A N4 A4 VSS rhigh w=0.5u l=6.50u
+XR4B N4 B4 VSS rhigh w=0.5u l=6.50u
 XP4 N4 D4 VM VM sg13_lv_pmos w=7u l=0.13u ng=2
 XN4 N4 D4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 * bit 5: 31 units plus a trim MIM of 4.17 um (2.559 um before the layout); switch 64 x 1.188 um
@@ -275,16 +275,16 @@ XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
 XC5A3 TP A5 VSS bank_c8
 XC5A4 TP A5 VSS bank_c16
-XC5AT TP A5 VSS bank_ct w=4.170u
+XC5AT TP A5 VSS bank_ct w=3.944u
 XC5B0 TN B5 VSS bank_cu
 XC5B1 TN B5 VSS bank_c2
 XC5B2 TN B5 VSS bank_c4
 XC5B3 TN B5 VSS bank_c8
 XC5B4 TN B5 VSS bank_c16
-XC5BT TN B5 VSS bank_ct w=4.170u
-XS5  A5 D5 B5 VSS sg13_lv_nmos w=76.032u l=0.13u ng=64
-XR5A N5 A5 VSS rhigh w=0.5u l=4.5u
-XR5B N5 B5 VSS rhigh w=0.5u l=4.5u
+XC5BT TN B5 VSS bank_ct w=3.944u
+XS5  A5 D5 B5 VSS sg13_lv_nmos w=83.160u l=0.13u ng=70
+XR5A N5 A5 VSS rhigh w=0.5u l=3.64u
+XR5B N5 B5 VSS rhigh w=0.5u l=3.64u
 XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
 XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 * bit 6: 63 units plus a trim MIM of 2.33 um (2.369 um before the layout); switch 121 x 1.188 um
@@ -297,17 +297,17 @@ XC6A2 TP A6 VSS bank_c4
 XC6A3 TP A6 VSS bank_c8
 XC6A4 TP A6 VSS bank_c16
 XC6A5 TP A6 VSS bank_c32
-XC6AT TP A6 VSS bank_ct w=2.330u
+XC6AT TP A6 VSS bank_ct w=2.336u
 XC6B0 TN B6 VSS bank_cu
 XC6B1 TN B6 VSS bank_c2
 XC6B2 TN B6 VSS bank_c4
 XC6B3 TN B6 VSS bank_c8
 XC6B4 TN B6 VSS bank_c16
 XC6B5 TN B6 VSS bank_c32
-XC6BT TN B6 VSS bank_ct w=2.330u
-XS6  A6 D6 B6 VSS sg13_lv_nmos w=143.748u l=0.13u ng=121
-XR6A N6 A6 VSS rhigh w=1u l=4.9u
-XR6B N6 B6 VSS rhigh w=1u l=4.9u
+XC6BT TN B6 VSS bank_ct w=2.336u
+XS6  A6 D6 B6 VSS sg13_lv_nmos w=149.688u l=0.13u ng=126
+XR6A N6 A6 VSS rhigh w=1u l=4.43u
+XR6B N6 B6 VSS rhigh w=1u l=4.43u
 XP6 N6 D6 VM VM sg13_lv_pmos w=26u l=0.13u ng=8
 XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 

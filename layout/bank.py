@@ -334,7 +334,8 @@ for k, wb in ((0, 0.4), (1, 0.4), (2, 0.4), (3, 0.5), (4, 0.6), (5, 0.9), (6, 1.
         SHIELD.append((round(xb, 3), round(xb + 0.3, 3)))
         xb += 0.3 + 0.25
 assert xb - 0.25 < 47.8, xb
-BUS_Y = (2.0, RY[-1])
+CONN = {k: [] for k in range(7)}
+GEOM = {k: {"rows": [], "sw": []} for k in range(7)}   # for the wiring-resistance estimate           # y spans where each bit's bus is tapped (drawn at the end)
 XA1 = X0 + 9 * P + U + 0.6                  # the array's right edge (Metal5, TopMetal1)
 YA1 = RY[-1] + U + 0.6
 
@@ -374,11 +375,9 @@ for side, mir in (("A", False), ("B", True)):
             x = X0 + (i + 1) * P
             cuts("Via4", x + 0.1, y + 0.22, x + U - 0.1, y + 1.945, mir)
         cuts("Via3", BUS[b][0], y + 0.85, BUS[b][1], y + 1.35, mir)
-    for k, (x0, x1) in BUS.items():
-        box("Metal3", x0, BUS_Y[0], x1, BUS_Y[1], mir)
-    for x0, x1 in SHIELD:
-        box("Metal3", x0, 0.36, x1, BUS_Y[1], mir)
-        stack("Metal1", "Metal3", x0, 0.3, x1, 0.9, mir)
+        CONN[b].append((y + 0.85, y + 1.35))
+        if not mir:
+            GEOM[b]["rows"].append((y + 1.1, len(cols)))
 label("TopMetal1", "TP", 10.0, 70.0, 12.0, 72.0)
 label("TopMetal1", "TN", 10.0, 70.0, 12.0, 72.0, True)
 
@@ -408,6 +407,9 @@ for side, mir in (("A", False), ("B", True)):
         box("Metal4", 24.9, yc - 0.3, BUS[k][1], yc + 0.3, mir)
         cuts("Via4", 25.5, yc - 0.3, 25.4 + t - 0.1, yc + 0.3, mir)
         cuts("Via3", BUS[k][0], yc - 0.3, BUS[k][1], yc + 0.3, mir)
+        CONN[k].append((yc - 0.3, yc + 0.3))
+        if not mir:
+            GEOM[k]["trim"] = (yc, t)
         y += t + 1.8
     assert y < Y0 - 0.9, y
     box("TopMetal1", 25.5, 1.9, 27.3, Y0 - 0.5, mir)
@@ -423,12 +425,16 @@ for side, mir in (("A", False), ("B", True)):
         lines.append(yl)
         cmim(31.4, y, p, mir)
         top5 = y + p + 0.6
-        box("TopMetal1", 31.4 + p - 1.5, yl - 0.85, 40.4, yl + 0.85, mir)
+        if p > 3.4:
+            box("TopMetal1", 31.4 + p - 1.5, yl - 0.85, 40.4, yl + 0.85, mir)
+        else:       # a small pad: the strip covers its whole top plate (no sliver under 1.64 um)
+            box("TopMetal1", 31.4, min(y, yl - 0.85), 40.4, max(y + p, yl + 0.85), mir)
         box("Metal5", 38.7, yl - 0.85, 40.3, yl + 0.85, mir)
         cuts("TopVia1", 39.29, yl - 0.21, 39.71, yl + 0.21, mir)
         box("Metal4", min(BUS[k][0], 38.7), yl - 0.3, max(BUS[k][1], 40.3), yl + 0.3, mir)
         cuts("Via4", 38.8, yl - 0.3, 40.2, yl + 0.3, mir)
         cuts("Via3", BUS[k][0], yl - 0.3, BUS[k][1], yl + 0.3, mir)
+        CONN[k].append((yl - 0.3, yl + 0.3))
         y += p + 2.2
     box("Metal5", 30.8, 0.2, 31.4 + g5(dev("XC0AP")["w"]) + 0.6, top5, mir)
     # the fixed MIM (top plate on the tank node, bottom plate on VSS), under the array
@@ -461,6 +467,7 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         box("Via1", xa - 0.095, hy - 0.095, xa + 0.095, hy + 0.095, mir)
         box("Metal2", BUS[k][0], hy - 0.2, xa + 0.15, hy + 0.2, mir)
         cuts("Via2", BUS[k][0], hy - 0.2, BUS[k][1], hy + 0.2, mir)
+        CONN[k].append((hy - 0.2, hy + 0.2))
         xn = (hn[0] + hn[2]) / 2
         box("Via1", xn - 0.095, hy - 0.095, xn + 0.095, hy + 0.095, mir)
     xn = (hn[0] + hn[2]) / 2
@@ -469,7 +476,7 @@ for k in (6, 5, 4, 3, 2, 1, 0):
     SLICE[f"N{k}"] = hy
     s = dev(f"XS{k}")
     ng, wf, ls = s["ng"], g5(s["w"] / s["ng"]), s["l"]
-    nrows = -(-ng // 64)
+    nrows = -(-ng // 48)      # rows of at most 48 fingers: each bar (fed from one end) at most 25 um
     per = [ng // nrows + (1 if m < ng % nrows else 0) for m in range(nrows)]
     ys = y + max(wr, 0.5) + 1.1
     for f in per:
@@ -480,10 +487,29 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         for b in (e, o):                          # Metal3 over each bar
             box("Metal3", *b)
             cuts("Via2", b[0], b[1], b[2], b[3])
-        box("Metal2", BUS[k][0], e[1], e[0], e[3])                # A from the left
-        cuts("Via2", BUS[k][0], e[1], BUS[k][1], e[3])
-        box("Metal2", o[2], o[1], mx(BUS[k][0]), o[3])            # B to the right
-        cuts("Via2", mx(BUS[k][1]), o[1], mx(BUS[k][0]), o[3])
+        # A from the left, B to the right: each feed as tall as the row leaves room for (1.7 um),
+        # Metal2 under the other bits' buses and Metal2 + Metal3 past them, narrowing to the bar
+        # only for its last 0.4 um (clear of the other bar's end): about 0.6 ohm from the bus to
+        # the bar instead of 2.6-7.4 ohm on a 0.38 um strip (the on switch's loss counts it)
+        fa = (e[1] - 0.6, e[3] + 0.7)
+        fb = (o[1] - 0.7, o[3] + 0.6)
+        xm3 = BUS[6][1] + 0.3                                      # Metal3 clear of the buses
+        box("Metal2", BUS[k][0], fa[0], e[0] - 0.4, fa[1])
+        box("Metal2", e[0] - 0.4, e[1], e[0], e[3])
+        box("Metal3", xm3, fa[0], e[0] - 0.4, fa[1])
+        box("Metal3", e[0] - 0.4, e[1], e[0], e[3])
+        cuts("Via2", xm3, fa[0], xm3 + 1.0, fa[1])
+        cuts("Via2", e[0] - 1.4, fa[0], e[0] - 0.4, fa[1])
+        cuts("Via2", BUS[k][0], fa[0], BUS[k][1], fa[1])
+        CONN[k].append(fa)
+        GEOM[k]["sw"].append(((e[1] + e[3]) / 2, e[0] - BUS[k][1], e[3] - e[1], f, xm3 - BUS[k][1], fa[1] - fa[0]))
+        box("Metal2", o[2] + 0.4, fb[0], mx(BUS[k][0]), fb[1])
+        box("Metal2", o[2], o[1], o[2] + 0.4, o[3])
+        box("Metal3", o[2] + 0.4, fb[0], mx(xm3), fb[1])
+        box("Metal3", o[2], o[1], o[2] + 0.4, o[3])
+        cuts("Via2", mx(xm3) - 1.0, fb[0], mx(xm3), fb[1])
+        cuts("Via2", o[2] + 0.4, fb[0], o[2] + 1.4, fb[1])
+        cuts("Via2", mx(BUS[k][1]), fb[0], mx(BUS[k][0]), fb[1])
         gy = (t["gate"][1] + t["gate"][3]) / 2
         xd = BX[f"D{k}"]
         box("Via1", xd - 0.095, gy - 0.095, xd + 0.095, gy + 0.095)
@@ -664,6 +690,22 @@ trt = channel(pins, yt, CT, {n: BX[n] for n in CT if n in BX})
 label("Metal4", "VTUNE", 74.0, trt["VTUNE"] - 0.1, 76.0, trt["VTUNE"] + 0.1)
 YTOP = trt[CT[-1]] + 1.0
 
+# ==== the bit buses (Metal3, A side and its mirror), each only as long as its taps need: from its
+# trim or pad at the bottom to its highest row or its slice, so that no bus carries wiring (and
+# shield) capacitance beyond its last tap; a VSS shield between neighbouring buses wherever both
+# run (from the VSS band up to the lower of the two tops)
+SPAN = {k: (min(a for a, b in v) - 0.3, max(b for a, b in v) + 0.3) for k, v in CONN.items()}
+for mir in (False, True):
+    for k, (x0, x1) in BUS.items():
+        box("Metal3", x0, SPAN[k][0], x1, SPAN[k][1], mir)
+    for k, (x0, x1) in enumerate(SHIELD):
+        box("Metal3", x0, 0.36, x1, min(SPAN[k][1], SPAN[k + 1][1]) + 0.5, mir)
+        stack("Metal1", "Metal3", x0, 0.3, x1, 0.9, mir)
+# No Metal4 or Metal5 twin over the big bits' buses: with no shield on those levels a twin over
+# bus 6 raised A5-A6 from 6.7 to 7.5-8.3 fF and A6 to VSS by 5-9 fF; over bus 5 it raised A5-A6
+# to 12.4 fF (design notes, bank layout 10).
+print("bus spans:", {k: (round(a, 1), round(b, 1)) for k, (a, b) in SPAN.items()})
+
 # ==== the bundle: Metal5 lines up the axis (bits' N and D, VDD, VSS, VMC) =====================
 ends = {"VSS": (0.2, trt["VSS"]), "VDD": (tr2["VDD"], trt["VDD"]), "VMC": (tr2["VMC"], SLICE["VMC"])}
 for k in range(7):
@@ -676,5 +718,7 @@ for k in range(7):
 label("Metal5", "VDD", BX["VDD"] - 0.15, tr2["VDD"] + 1.0, BX["VDD"] + 0.15, tr2["VDD"] + 2.0)
 
 os.makedirs("build/gds", exist_ok=True)
+import json
+json.dump({"bus": BUS, "xa1": XA1, "unit": U, "geom": GEOM}, open("build/gds/bank_geom.json", "w"))
 ly.write("build/gds/bank.gds")
 print(f"wrote build/gds/bank.gds ({W:.1f} x {YTOP:.1f} um)")
