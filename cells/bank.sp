@@ -144,8 +144,8 @@ XB top bot VSS bank_c16
 * 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
 * plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
 * common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
-XCF1 TP VSS cap_cmim w=18.056u l=18.056u
-XCF2 TN VSS cap_cmim w=18.056u l=18.056u
+XCF1 TP VSS cap_cmim w=16.796u l=16.796u
+XCF2 TN VSS cap_cmim w=16.796u l=16.796u
 
 * ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
@@ -193,28 +193,28 @@ XRC VM VMC VSS rppd w=2u l=2.3u
 * 0.5/13.3 um (about 39 kOhm, tau 5.0 ns at tt); PMOS 4/0.13 um from VM (about 1.3 kOhm; both
 * nodes of the bit charge through it), NMOS 1.5/0.13 um to VSS.
 XC0A0 TP A0 VSS bank_c2
-XC0AT TP A0 VSS bank_ct w=1.622u
-XC0AP A0 VSS cap_cmim w=5.298u l=5.298u
+XC0AT TP A0 VSS bank_ct w=1.656u
+XC0AP A0 VSS cap_cmim w=5.200u l=5.200u
 XC0B0 TN B0 VSS bank_c2
-XC0BT TN B0 VSS bank_ct w=1.622u
-XC0BP B0 VSS cap_cmim w=5.298u l=5.298u
+XC0BT TN B0 VSS bank_ct w=1.656u
+XC0BP B0 VSS cap_cmim w=5.200u l=5.200u
 XS0  A0 D0 B0 VSS sg13_lv_nmos w=21.384u l=0.13u ng=18
-XR0A N0 A0 VSS rhigh w=0.5u l=12.61u
-XR0B N0 B0 VSS rhigh w=0.5u l=12.61u
+XR0A N0 A0 VSS rhigh w=0.5u l=12.66u
+XR0B N0 B0 VSS rhigh w=0.5u l=12.66u
 XP0 N0 D0 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN0 N0 D0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 1: 4 units plus a trim MIM of 2.175 um (1.921 um before the layout; Cu 35 fF), pad 5.55 um
 * (47 fF): s = 0.36. Rk
 * 0.5/13.1 um (tau 4.9 ns).
 XC1A0 TP A1 VSS bank_c4
-XC1AT TP A1 VSS bank_ct w=1.600u
-XC1AP A1 VSS cap_cmim w=5.140u l=5.140u
+XC1AT TP A1 VSS bank_ct w=1.619u
+XC1AP A1 VSS cap_cmim w=5.050u l=5.050u
 XC1B0 TN B1 VSS bank_c4
-XC1BT TN B1 VSS bank_ct w=1.600u
-XC1BP B1 VSS cap_cmim w=5.140u l=5.140u
-XS1  A1 D1 B1 VSS sg13_lv_nmos w=27.324u l=0.13u ng=23
-XR1A N1 A1 VSS rhigh w=0.5u l=10.31u
-XR1B N1 B1 VSS rhigh w=0.5u l=10.31u
+XC1BT TN B1 VSS bank_ct w=1.619u
+XC1BP B1 VSS cap_cmim w=5.050u l=5.050u
+XS1  A1 D1 B1 VSS sg13_lv_nmos w=28.512u l=0.13u ng=24
+XR1A N1 A1 VSS rhigh w=0.5u l=10.29u
+XR1B N1 B1 VSS rhigh w=0.5u l=10.29u
 XP1 N1 D1 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 2: 5 units plus a trim MIM of 3.64 um (2.903 um before the layout; Cu 50 fF), pad 4.63 um
@@ -222,15 +222,15 @@ XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * 0.5/13.0 um (tau 4.9 ns).
 XC2A0 TP A2 VSS bank_c4
 XC2A1 TP A2 VSS bank_cu
-XC2AT TP A2 VSS bank_ct w=2.394u
-XC2AP A2 VSS cap_cmim w=2.200u l=2.200u
+XC2AT TP A2 VSS bank_ct w=2.562u
+XC2AP A2 VSS cap_cmim w=2.600u l=2.600u
 XC2B0 TN B2 VSS bank_c4
 XC2B1 TN B2 VSS bank_cu
-XC2BT TN B2 VSS bank_ct w=2.394u
-XC2BP B2 VSS cap_cmim w=2.200u l=2.200u
-XS2  A2 D2 B2 VSS sg13_lv_nmos w=23.760u l=0.13u ng=20
-XR2A N2 A2 VSS rhigh w=0.5u l=12.67u
-XR2B N2 B2 VSS rhigh w=0.5u l=12.67u
+XC2BT TN B2 VSS bank_ct w=2.562u
+XC2BP B2 VSS cap_cmim w=2.600u l=2.600u
+XS2  A2 D2 B2 VSS sg13_lv_nmos w=24.948u l=0.13u ng=21
+XR2A N2 A2 VSS rhigh w=0.5u l=12.15u
+XR2B N2 B2 VSS rhigh w=0.5u l=12.15u
 XP2 N2 D2 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 3: 8 units plus a trim MIM of 4.225 um (2.857 um before the layout; Cu 72 fF), pad 2.95 um
@@ -238,14 +238,14 @@ XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * 23 fingers (23 ohm), so that its on-state loss per fF of weight matches bits 4-6. Rk
 * 0.5/12.75 um (tau 4.9 ns).
 XC3A0 TP A3 VSS bank_c8
-XC3AT TP A3 VSS bank_ct w=3.571u
-XC3AP A3 VSS cap_cmim w=2.200u l=2.200u
+XC3AT TP A3 VSS bank_ct w=3.722u
+XC3AP A3 VSS cap_cmim w=2.600u l=2.600u
 XC3B0 TN B3 VSS bank_c8
-XC3BT TN B3 VSS bank_ct w=3.571u
-XC3BP B3 VSS cap_cmim w=2.200u l=2.200u
-XS3  A3 D3 B3 VSS sg13_lv_nmos w=32.076u l=0.13u ng=27
-XR3A N3 A3 VSS rhigh w=0.5u l=9.35u
-XR3B N3 B3 VSS rhigh w=0.5u l=9.35u
+XC3BT TN B3 VSS bank_ct w=3.722u
+XC3BP B3 VSS cap_cmim w=2.600u l=2.600u
+XS3  A3 D3 B3 VSS sg13_lv_nmos w=33.264u l=0.13u ng=28
+XR3A N3 A3 VSS rhigh w=0.5u l=8.98u
+XR3B N3 B3 VSS rhigh w=0.5u l=8.98u
 XP3 N3 D3 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN3 N3 D3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
 * bit 4: 15 units plus a trim MIM of 4.18 um (2.443 um before the layout; the switch's end
@@ -256,15 +256,17 @@ XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
 XC4A3 TP A4 VSS bank_c8
-XC4AT TP A4 VSS bank_ct w=3.774u
+XC4AT TP A4 VSS bank_ct w=5.399u
+XC4AP A4 VSS cap_cmim w=4.700u l=4.700u
 XC4B0 TN B4 VSS bank_cu
 XC4B1 TN B4 VSS bank_c2
 XC4B2 TN B4 VSS bank_c4
 XC4B3 TN B4 VSS bank_c8
-XC4BT TN B4 VSS bank_ct w=3.774u
-XS4  A4 D4 B4 VSS sg13_lv_nmos w=46.332u l=0.13u ng=39
-XR4A N4 A4 VSS rhigh w=0.5u l=6.50u
-XR4B N4 B4 VSS rhigh w=0.5u l=6.50u
+XC4BT TN B4 VSS bank_ct w=5.399u
+XC4BP B4 VSS cap_cmim w=4.700u l=4.700u
+XS4  A4 D4 B4 VSS sg13_lv_nmos w=61.776u l=0.13u ng=52
+XR4A N4 A4 VSS rhigh w=0.5u l=4.84u
+XR4B N4 B4 VSS rhigh w=0.5u l=4.84u
 XP4 N4 D4 VM VM sg13_lv_pmos w=7u l=0.13u ng=2
 XN4 N4 D4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
 * bit 5: 31 units plus a trim MIM of 4.17 um (2.559 um before the layout); switch 64 x 1.188 um
@@ -275,16 +277,18 @@ XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
 XC5A3 TP A5 VSS bank_c8
 XC5A4 TP A5 VSS bank_c16
-XC5AT TP A5 VSS bank_ct w=3.944u
+XC5AT TP A5 VSS bank_ct w=6.432u
+XC5AP A5 VSS cap_cmim w=6.200u l=6.200u
 XC5B0 TN B5 VSS bank_cu
 XC5B1 TN B5 VSS bank_c2
 XC5B2 TN B5 VSS bank_c4
 XC5B3 TN B5 VSS bank_c8
 XC5B4 TN B5 VSS bank_c16
-XC5BT TN B5 VSS bank_ct w=3.944u
-XS5  A5 D5 B5 VSS sg13_lv_nmos w=83.160u l=0.13u ng=70
-XR5A N5 A5 VSS rhigh w=0.5u l=3.64u
-XR5B N5 B5 VSS rhigh w=0.5u l=3.64u
+XC5BT TN B5 VSS bank_ct w=6.432u
+XC5BP B5 VSS cap_cmim w=6.200u l=6.200u
+XS5  A5 D5 B5 VSS sg13_lv_nmos w=105.732u l=0.13u ng=89
+XR5A N5 A5 VSS rhigh w=0.5u l=2.76u
+XR5B N5 B5 VSS rhigh w=0.5u l=2.76u
 XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
 XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 * bit 6: 63 units plus a trim MIM of 2.33 um (2.369 um before the layout); switch 121 x 1.188 um
@@ -297,17 +301,17 @@ XC6A2 TP A6 VSS bank_c4
 XC6A3 TP A6 VSS bank_c8
 XC6A4 TP A6 VSS bank_c16
 XC6A5 TP A6 VSS bank_c32
-XC6AT TP A6 VSS bank_ct w=2.336u
+XC6AT TP A6 VSS bank_ct w=2.586u
 XC6B0 TN B6 VSS bank_cu
 XC6B1 TN B6 VSS bank_c2
 XC6B2 TN B6 VSS bank_c4
 XC6B3 TN B6 VSS bank_c8
 XC6B4 TN B6 VSS bank_c16
 XC6B5 TN B6 VSS bank_c32
-XC6BT TN B6 VSS bank_ct w=2.336u
-XS6  A6 D6 B6 VSS sg13_lv_nmos w=149.688u l=0.13u ng=126
-XR6A N6 A6 VSS rhigh w=1u l=4.43u
-XR6B N6 B6 VSS rhigh w=1u l=4.43u
+XC6BT TN B6 VSS bank_ct w=2.586u
+XS6  A6 D6 B6 VSS sg13_lv_nmos w=150.876u l=0.13u ng=127
+XR6A N6 A6 VSS rhigh w=1u l=4.41u
+XR6B N6 B6 VSS rhigh w=1u l=4.41u
 XP6 N6 D6 VM VM sg13_lv_pmos w=26u l=0.13u ng=8
 XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 

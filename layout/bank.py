@@ -391,7 +391,7 @@ pcell("ptap1", 1.0, 0.2, w=f"{W - 2.0:.2f}u", l="0.78u")
 for x in (3.0, 30.0, 60.0, 88.0, 115.0, 145.0):
     stack("Metal1", "Metal5", x, 0.36, x + 1.5, 0.62)
 for mir in (False, True):
-    pcell("ptap1", PTAP_X, 1.4, mirror=mir, w="0.78u", l="105.1u")
+    pcell("ptap1", PTAP_X, 1.4, mirror=mir, w="0.78u", l="115.0u")
     box("Metal1", PTAP_X + 0.14, 0.36, PTAP_X + 0.64, 1.6, mir)
 label("Metal1", "VSS", PTAP_X + 0.14, 50.0, PTAP_X + 0.64, 52.0)
 
@@ -401,23 +401,24 @@ for side, mir in (("A", False), ("B", True)):
     y, lines = 1.9, []
     for k in range(7):
         t = g5(dev(f"XC{k}AT")["w"])
-        cmim(25.4, y, t, mir)
+        cmim(22.0, y, t, mir)
         yc = g5(y + t / 2)
         lines.append(yc)
-        box("Metal4", 24.9, yc - 0.3, BUS[k][1], yc + 0.3, mir)
-        cuts("Via4", 25.5, yc - 0.3, 25.4 + t - 0.1, yc + 0.3, mir)
+        box("Metal4", 21.5, yc - 0.3, BUS[k][1], yc + 0.3, mir)
+        cuts("Via4", 22.1, yc - 0.3, 22.0 + t - 0.1, yc + 0.3, mir)
         cuts("Via3", BUS[k][0], yc - 0.3, BUS[k][1], yc + 0.3, mir)
         CONN[k].append((yc - 0.3, yc + 0.3))
         if not mir:
             GEOM[k]["trim"] = (yc, t)
         y += t + 1.8
     assert y < Y0 - 0.9, y
-    box("TopMetal1", 25.5, 1.9, 27.3, Y0 - 0.5, mir)
-    # pads (bits 0-3): bottom plates on VSS (one Metal5 plate down to the VSS band), top plates
+    box("TopMetal1", 22.1, 1.9, 23.9, Y0 - 0.5, mir)
+    # pads (bits 0-5): bottom plates on VSS (one Metal5 plate down to the VSS band), top plates
     # (TopMetal1) out to a Metal5 island, then Metal4 to the bit's bus, on a level clear of the
     # trims' lines
     y, top5 = 2.1, 0
-    for k in range(4):
+    PADS = [k for k in range(7) if ("bank", f"XC{k}AP") in SZ]
+    for k in PADS:
         p = g5(dev(f"XC{k}AP")["w"])
         cands = [g5(y + 1.0 + 0.05 * m) for m in range(int((p - 2.0) / 0.05) + 1)]
         yl = max(cands, key=lambda v: min(abs(v - c) for c in lines))
@@ -435,8 +436,9 @@ for side, mir in (("A", False), ("B", True)):
         cuts("Via4", 38.8, yl - 0.3, 40.2, yl + 0.3, mir)
         cuts("Via3", BUS[k][0], yl - 0.3, BUS[k][1], yl + 0.3, mir)
         CONN[k].append((yl - 0.3, yl + 0.3))
-        y += p + 2.2
-    box("Metal5", 30.8, 0.2, 31.4 + g5(dev("XC0AP")["w"]) + 0.6, top5, mir)
+        y += p + 2.0
+    assert top5 < Y0 - 0.9, top5
+    box("Metal5", 30.8, 0.2, 31.4 + max(g5(dev(f"XC{k}AP")["w"]) for k in PADS) + 0.6, top5, mir)
     # the fixed MIM (top plate on the tank node, bottom plate on VSS), under the array
     cf = cmim(1.6, 1.9, dev("XCF1")["w"], mir)
     box("Metal5", 1.0, 0.2, 1.6 + cf + 0.6, 1.9, mir)
@@ -502,6 +504,7 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         cuts("Via2", e[0] - 1.4, fa[0], e[0] - 0.4, fa[1])
         cuts("Via2", BUS[k][0], fa[0], BUS[k][1], fa[1])
         CONN[k].append(fa)
+        CONN[k].append(fb)
         GEOM[k]["sw"].append(((e[1] + e[3]) / 2, e[0] - BUS[k][1], e[3] - e[1], f, xm3 - BUS[k][1], fa[1] - fa[0]))
         box("Metal2", o[2] + 0.4, fb[0], mx(BUS[k][0]), fb[1])
         box("Metal2", o[2], o[1], o[2] + 0.4, o[3])
@@ -631,7 +634,7 @@ xs0 = mx(PTAP_X + 0.64)                        # the right-hand strip's Metal1
 box("Metal4", xcv + scv, ygnd, xs0 + 0.5, ygnd + 0.8)
 cuts("Via4", xcv + scv + 0.05, ygnd, xcv + scv + 0.55, ygnd + 0.8)     # beside the MIM, not under it
 stack("Metal1", "Metal4", xs0, ygnd, xs0 + 0.5, ygnd + 0.8)
-assert ygnd + 0.8 < 106.3 and ycv + scv + 0.6 < YA1, (ygnd, ycv + scv)
+assert ygnd + 0.8 < 116.2 and ycv + scv + 0.6 < YA1, (ygnd, ycv + scv)
 
 # ==== above the arrays: the varactor pair, its coupling MIMs and gate feed, the VG0 divider =====
 cv = g5(dev("XCVP")["w"])
