@@ -44,7 +44,8 @@
 * Bits 0-3: with so small a Cu, 40 kOhm needs a node of about 100 fF, so each of their nodes
 * carries a pad MIM to VSS (bottom plate on VSS) and a larger Cu (s 0.26-0.71 instead of 0.85):
 * same weight, same tau, a resistor short enough to be a resistor. Their switches are sized for
-* an on-state loss in proportion to weight at that Cu (all four at about 24 ohm).
+* an on-state loss in proportion to weight at that Cu (all four at about 24 ohm on the schematic;
+* drawn, bits 4 and 5 carry pads too and every switch is re-set: see "Drawn" below).
 *
 * VM rail: a flipped voltage follower, VM = VIN + |Vgs(M1)|: M1 senses VM at its source, its
 * drain X (R_B to VSS) drives M2's gate through the level-shifting follower M3, and M2 sources
@@ -73,14 +74,21 @@
 * channel adds back (tank bench DNL -0.017 to +0.061 below the MSB, -0.09 to +0.07 at 63-64).
 * The channel reads 0.88 of the bank's capacitance steps (the LMV cell's effective capacitance
 * falls with the LO frequency).
-* Drawn (layout/bank.py): the extracted bank adds to every bit node about 50 fF to VSS (mostly
-* the VSS shields between the bit buses), 7-40 fF across each switch (its interleaved wiring) and
-* 6-54 fF to its tank node (the TopMetal1 sheet over the plates), and about 230 fF per side at
-* code 0. The unit, the trims and the fixed MIM were re-set so that the extracted bank alone
-* gives the schematic bank's own figures (benches/bank_ac.sp at tt: C0 963.4 against 963.5 fF,
-* LSB 6.365 against 6.364 fF, DNL -0.014, -0.031, -0.042, -0.035, -0.061, -0.180 LSB against
-* -0.011, -0.032, -0.043, -0.037, -0.075, -0.161; design notes, bank layout 5).
-*
+* Drawn (layout/bank.py), second cut: the extracted bank adds to every bit node 30-43 fF of wiring to
+* VSS (buses, their VSS shields, the switch feeds), 6-43 fF across each switch (Cn grows by twice
+* that) and 6-55 fF to its tank node (the TopMetal1 sheet over the plates). So every size below
+* the unit was re-set on the extracted bank alone (benches/bank_ac.sp at tt) for the same three
+* rules as the schematic: the schematic's weights (C0 963.5 fF, LSB 6.36 fF, DNL -0.01 to -0.06
+* below the MSB), one tau (4.94-4.98 ns) and one net loss change per fF of weight (-0.029 to
+* -0.036 uS/fF; the schematic's -0.11 needs on switches about twice as wide, since the wiring
+* raises each bit's Cu / s). Per bit: the pad MIM sets Cn, the trim the weight, Rk the tau and the
+* switch the on-state loss. Bits 4 and 5 carry pad MIMs too: their nodes had the most fixed wiring
+* per fF of plate, so their weights grew faster with the MIM's corner spread than the MSB's (the
+* bank alone's DNL at 63-64 was -0.53 LSB at ss_cold); with the pads it is -0.32 to +0.29 over
+* the corners (design notes, bank layout 9-13). Only capacitance is extracted: the wiring's
+* resistance in series with each switch (about 0.2 of Ron for bits 0-2, 0.5-0.8 for bits 4-6, an
+* estimate from the drawn geometry) is not in any simulation (bank layout 12).
+
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit computes them from w and ng.
 * The switches and the bits' rail devices work in triode, where the saturation gm/ID tables do
 * not apply: switch from an AC run of the kit device at Vgs = 1.2 V (Ron x W = 630 ohm um),
@@ -90,7 +98,7 @@
 
 * unit MIM of the bit array: 7.71 fF (2.215 um square, 1.5 fF/um2 plus 40 aF/um of edge). It
 * was 2.167 um (7.39 fF) on the schematic with estimated parasitics; 2.215 um gives back the MSB's
-* weight on the extracted bank, where each bit node carries about 50 fF more (see the header).
+* weight on the extracted bank, where each bit node carries 30-43 fF more (see the header).
 * Top plate (PLUS, TopMetal1) on the tank node, bottom
 * plate (MINUS, Metal5) on the bit node: in the layout one TopMetal1 sheet per tank node covers its
 * whole half-array and the bit nodes run on Metal5 and Metal4 under it (the schematic first had
@@ -102,8 +110,8 @@ XC top bot cap_cmim w=2.215u l=2.215u
 .ends bank_cu
 
 * trim MIM: one per bit and side, square of side w (see the bits below); drawn as the unit is.
-* The trims were re-set on the extracted bank (bits 2-5 larger: each bit node's added
-* capacitance to VSS weighs more on the smaller bits), for the schematic bank's own weights
+* The trims are set on the extracted bank alone, for the schematic bank's own weights (each with
+* its bit's pad, switch and Rk: see the header's "Drawn")
 .subckt bank_ct top bot VSS w=2.02u
 XC top bot cap_cmim w={w} l={w}
 .ends bank_ct
@@ -133,9 +141,11 @@ XB top bot VSS bank_c16
 
 .subckt bank TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD VSS
 
-* ---- fixed MIM, the centring knob: 17.565 um square, 466 fF: 21.78 um (715 fF) on the schematic,
-* less the 250 fF per side that the drawn bank's wiring and plates add at code 0 (extracted bank
-* alone, benches/bank_ac.sp at tt: C0 963.4 fF as the schematic's 963.5). Set first at 18.1 um
+* ---- fixed MIM, the centring knob: 17.38 um square, 456 fF. 16.796 um (426 fF) gives the extracted
+* bank alone the schematic's C0 (963.5 fF, benches/bank_ac.sp at tt: 21.78 um on the schematic,
+* less the 289 fF per side that the drawn bank's wiring, plates and pads add at code 0); 30 fF
+* more re-centres the tank bench at tt, where the drawn bank put code 0 at 1716.3-1724.5 MHz and
+* code 127 at 1447.9-1453.3 MHz (design notes, bank layout 14). Set first at 18.1 um
 * (495 fF) on
 * the tank bench at tt with the lmv schematic and the constant-gm bias: code 0 at 1705-1712 MHz,
 * C0 1728-1742 fF (budget 1.72-1.75 pF); at ff_hot code 0 at 1687-1693 MHz (bank notes 16, 17).
@@ -144,8 +154,8 @@ XB top bot VSS bank_c16
 * 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
 * plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
 * common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
-XCF1 TP VSS cap_cmim w=16.796u l=16.796u
-XCF2 TN VSS cap_cmim w=16.796u l=16.796u
+XCF1 TP VSS cap_cmim w=17.380u l=17.380u
+XCF2 TN VSS cap_cmim w=17.380u l=17.380u
 
 * ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
@@ -187,11 +197,13 @@ XM2 VM G2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 XMC VSS VMC VSS VSS sg13_lv_nmos w=40u l=10u ng=8
 XRC VM VMC VSS rppd w=2u l=2.3u
 
-* bit 0: 2 units plus a trim MIM of 2.085 um per side (2.607 um before the layout; Cu 25 fF), pad
-* MIM 6.17 um (58 fF) to VSS:
-* node about 100 fF, s = 0.26. Switch 22 x 1.188 um (24 ohm, as bits 1-3). Bias: Rk rhigh
-* 0.5/13.3 um (about 39 kOhm, tau 5.0 ns at tt); PMOS 4/0.13 um from VM (about 1.3 kOhm; both
-* nodes of the bit charge through it), NMOS 1.5/0.13 um to VSS.
+* bit 0: 2 units plus a trim MIM of 1.656 um per side (2.085 um in the first drawing; Cu 26 fF
+* with 6 fF of wiring to TP), pad MIM 5.2 um (42 fF, 6.17 um before: the drawn node carries 30 fF
+* of wiring to VSS, so less pad gives the schematic's node of about 100 fF): Cn 77 fF, s = 0.25.
+* Switch 18 x 1.188 um (30 ohm; 22 before: with Cu and s as drawn, 18 fingers give the on-state
+* loss per fF of the other bits). Bias: Rk rhigh 0.5/12.66 um (about 35 kOhm, tau 4.94 ns at tt);
+* PMOS 4/0.13 um from VM (about 1.3 kOhm; both nodes of the bit charge through it), NMOS
+* 1.5/0.13 um to VSS.
 XC0A0 TP A0 VSS bank_c2
 XC0AT TP A0 VSS bank_ct w=1.656u
 XC0AP A0 VSS cap_cmim w=5.200u l=5.200u
@@ -203,9 +215,9 @@ XR0A N0 A0 VSS rhigh w=0.5u l=12.66u
 XR0B N0 B0 VSS rhigh w=0.5u l=12.66u
 XP0 N0 D0 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN0 N0 D0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 1: 4 units plus a trim MIM of 2.175 um (1.921 um before the layout; Cu 35 fF), pad 5.55 um
-* (47 fF): s = 0.36. Rk
-* 0.5/13.1 um (tau 4.9 ns).
+* bit 1: 4 units plus a trim MIM of 1.619 um (2.175 um in the first drawing; Cu 41 fF), pad 5.05 um
+* (39 fF, 5.55 um before: wiring to VSS 37 fF): Cn 93 fF, s = 0.31. Switch 24 fingers (22 ohm; 22
+* before, for the on-state loss per fF). Rk 0.5/10.29 um (28 kOhm, tau 4.95 ns).
 XC1A0 TP A1 VSS bank_c4
 XC1AT TP A1 VSS bank_ct w=1.619u
 XC1AP A1 VSS cap_cmim w=5.050u l=5.050u
@@ -217,9 +229,10 @@ XR1A N1 A1 VSS rhigh w=0.5u l=10.29u
 XR1B N1 B1 VSS rhigh w=0.5u l=10.29u
 XP1 N1 D1 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 2: 5 units plus a trim MIM of 3.64 um (2.903 um before the layout; Cu 50 fF), pad 4.63 um
-* (33 fF): s = 0.51. Rk
-* 0.5/13.0 um (tau 4.9 ns).
+* bit 2: 5 units plus a trim MIM of 2.562 um (3.64 um in the first drawing; Cu 55 fF), pad 2.6 um
+* (11 fF, 4.63 um before: wiring to VSS 34 fF; 2.6 um is the least that the pad's TopMetal1 exit
+* leaves room for): Cn 64 fF, s = 0.46. Switch 21 fingers (25 ohm; 22 before). Rk 0.5/12.15 um
+* (33 kOhm, tau 4.98 ns).
 XC2A0 TP A2 VSS bank_c4
 XC2A1 TP A2 VSS bank_cu
 XC2AT TP A2 VSS bank_ct w=2.562u
@@ -233,10 +246,10 @@ XR2A N2 A2 VSS rhigh w=0.5u l=12.15u
 XR2B N2 B2 VSS rhigh w=0.5u l=12.15u
 XP2 N2 D2 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 3: 8 units plus a trim MIM of 4.225 um (2.857 um before the layout; Cu 72 fF), pad 2.95 um
-* (14 fF): s = 0.71. Switch
-* 23 fingers (23 ohm), so that its on-state loss per fF of weight matches bits 4-6. Rk
-* 0.5/12.75 um (tau 4.9 ns).
+* bit 3: 8 units plus a trim MIM of 3.722 um (4.225 um in the first drawing; Cu 91 fF), pad 2.6 um
+* (11 fF, 2.95 um before): Cn 70 fF, s = 0.56. Switch 28 fingers (19 ohm; 23 before), so that
+* its on-state loss per fF of weight matches the other bits at this Cu and s. Rk 0.5/8.98 um
+* (24 kOhm, tau 4.94 ns).
 XC3A0 TP A3 VSS bank_c8
 XC3AT TP A3 VSS bank_ct w=3.722u
 XC3AP A3 VSS cap_cmim w=2.600u l=2.600u
@@ -248,10 +261,12 @@ XR3A N3 A3 VSS rhigh w=0.5u l=8.98u
 XR3B N3 B3 VSS rhigh w=0.5u l=8.98u
 XP3 N3 D3 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN3 N3 D3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 4: 15 units plus a trim MIM of 4.18 um (2.443 um before the layout; the switch's end
-* diffusions and the resistors do
-* not scale with weight); s = 0.85; switch 32 x 1.188 um (16.6 ohm). Rk rhigh 0.5/9 um (about
-* 27 kOhm, tau 4.9 ns); PMOS 7/0.13 um, NMOS 2.5/0.13 um.
+* bit 4: 15 units plus a trim MIM of 5.399 um (4.18 um in the first drawing) and a pad MIM of 4.7 um
+* (34 fF, none before) to VSS: the pad makes part of Cn a MIM, so the weight follows the MIM's
+* corner spread as the MSB's does (without it the bank's DNL at 63-64 moved -0.36 LSB from tt to
+* ss_cold); Cu 175 fF, Cn 126 fF, s = 0.58. Switch 52 x 1.188 um (10 ohm, 32 before: the pad's
+* lower s raises Cu / s, and the on-state loss per fF with it), two rows of 26. Rk rhigh
+* 0.5/4.84 um (about 13 kOhm, tau 4.97 ns); PMOS 7/0.13 um, NMOS 2.5/0.13 um.
 XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
@@ -269,9 +284,10 @@ XR4A N4 A4 VSS rhigh w=0.5u l=4.84u
 XR4B N4 B4 VSS rhigh w=0.5u l=4.84u
 XP4 N4 D4 VM VM sg13_lv_pmos w=7u l=0.13u ng=2
 XN4 N4 D4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-* bit 5: 31 units plus a trim MIM of 4.17 um (2.559 um before the layout); switch 64 x 1.188 um
-* (8.3 ohm). Rk rhigh 0.5/4.5 um
-* (about 14 kOhm, tau 4.9 ns); PMOS 14/0.13 um, NMOS 5/0.13 um.
+* bit 5: 31 units plus a trim MIM of 6.432 um (4.17 um in the first drawing) and a pad MIM of 6.2 um
+* (59 fF, none before), as bit 4; Cu 327 fF, Cn 199 fF, s = 0.62. Switch 89 x 1.188 um (6 ohm,
+* 64 before), two rows. Rk rhigh 0.5/2.76 um (about 7.5 kOhm, tau 4.95 ns); PMOS 14/0.13 um,
+* NMOS 5/0.13 um.
 XC5A0 TP A5 VSS bank_cu
 XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
@@ -291,10 +307,11 @@ XR5A N5 A5 VSS rhigh w=0.5u l=2.76u
 XR5B N5 B5 VSS rhigh w=0.5u l=2.76u
 XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
 XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
-* bit 6: 63 units plus a trim MIM of 2.33 um (2.369 um before the layout); switch 121 x 1.188 um
-* (4.4 ohm, 3 fingers fewer than
-* the scaled 124 so that its net loss per fF matches the other bits). Rk rhigh 1/4.9 um (about
-* 7 kOhm, tau 4.8 ns); PMOS 26/0.13 um (about 0.2 kOhm), NMOS 9/0.13 um.
+* bit 6: 63 units plus a trim MIM of 2.586 um (2.33 um in the first drawing; sets the bank's DNL at
+* 63-64 to -0.04 LSB at tt, which centres it between ss_cold and ff_hot: -0.32 and +0.29);
+* Cu 552 fF with 55 fF of wiring to TP, Cn 197 fF, s = 0.74. Switch 127 x 1.188 um (4.2 ohm, 121
+* before), three rows of 42-43. Rk rhigh 1/4.41 um (about 6 kOhm, tau 4.94 ns); PMOS 26/0.13 um
+* (about 0.2 kOhm), NMOS 9/0.13 um.
 XC6A0 TP A6 VSS bank_cu
 XC6A1 TP A6 VSS bank_c2
 XC6A2 TP A6 VSS bank_c4

@@ -8,17 +8,21 @@
 #
 # Floor plan (um). Mirror-symmetric about x = 75: TP's half (left) and TN's half (right) swap
 # with A0..A6 <-> B0..B6, so every tank-side route has its mirror image.
-#   middle (y 42-106): two unit arrays, 8 columns x 16 rows of unit MIMs each, in a ring of dummy
+#   middle (y 42-123): two unit arrays, 8 columns x 18 rows of unit MIMs each, in a ring of dummy
 #     units (both plates on the tank node: shorted, dropped by LVS); a TopMetal1 sheet on the
 #     tank node covers each array (the units' top plates), each unit's Metal5 bottom plate is its
-#     bit node. Rows are interleaved about the array's centre row (MSB rows 0 2 4 6 9 11 13 15,
-#     bit 5 rows 1 5 10 14, bit 4 rows 3 12, bits 0-3 in the two centre rows and at three row
-#     ends). Each row leaves toward the axis on Metal4 under its own units to its bit's Metal3
-#     bus; between the buses the switch rows (centred on the axis, A fed from the left, B from
-#     the right), under them each bit's two rhigh resistors.
-#   below (y 0-40): the fixed MIMs (under each array), the trim and pad MIMs, and in the centre
-#     the bit bias devices (one n-well on VM with M1), the mid rail (M2, M3, resistors).
-#   above (y 107-123): the varactor's coupling MIMs (bottom plate on the tank node's dummy ring),
+#     bit node. Rows are grouped by bit and mirrored about the array's centre (MSB 4 + 4 rows at
+#     the ends, bit 5 2 + 2, bit 4 1 + 1, bits 3-0 one row each in the middle), 1.2 um between
+#     rows of different bits. Each row leaves toward the axis on Metal4 under its own units to its
+#     bit's Metal3 bus; each bus runs only between its lowest and highest tap, with a VSS shield
+#     between neighbouring buses. Between the buses, per bit, the two rhigh resistors and the
+#     switch rows (at most 48 fingers each, centred on the axis; A fed from the left, B from the
+#     right, each on a 1.7 um tall Metal2 feed, doubled on Metal3 past the buses); above them the
+#     rail's decoupling and VIN's capacitor.
+#   below (y 0-40): the fixed MIMs (under each array), the trim MIMs (x 22 um) and the pad MIMs of
+#     bits 0-5 (x 31.4 um), and in the centre the bit bias devices (one n-well on VM with M1), the
+#     mid rail (M2, M3, resistors).
+#   above (y 124-154): the varactor's coupling MIMs (bottom plate on the tank node's dummy ring),
 #     the varactor pair, its gate feed and the VG0 divider.
 import os
 import re

@@ -438,6 +438,69 @@ schematic before the layout: bankac_tt_base) and the tank bench on the extracted
    20 um more height) and the rail's 60 x 10 um decoupling. Open: the divider in rhigh would be
    5 times shorter, at rhigh's spread.
 
+Second cut (2026-12-20). Runs of the bank alone on the extracted bank are named bankfix/acN, with
+the corner appended where it is not tt (`signoff sim signoff/bank.toml bank_ac --corner X`), after
+`make layout pex`; DRC and LVS by `signoff run signoff/bank.toml --only drc,lvs`. The first
+drawing's figures come from bankac_tt_5 (notes 5-7).
+
+9. **LVS failed after the merge of the VM rail's VIN capacitor** (XCV, 11.5 um MIM from VIN to
+   VSS: one cap_cmim more in the schematic than drawn). Fix: XCV drawn above the decoupling,
+   right of the bundle, its top plate on TopMetal1 to a Metal5 island on the VIN spine (which now
+   runs up from the rail's channels), its bottom plate on Metal4 to the right-hand substrate
+   strip; away from the bit buses. DRC clean and LVS matched (12:09); bankfix/ac1 (12:09) gives
+   the first drawing's per-bit figures unchanged.
+10. **Every bus ran the full 118 um of the array and the trims, whatever its taps** (the first
+   drawing, bus 0 to bus 6 from y = 2 to 120 um, each with its VSS shields). Bits 0-3 have their
+   rows in the array's middle rows and their trims at the bottom, so 25-50% of each bus and its
+   shields served no tap. Fix: each bus only from its lowest tap (trim or pad) to its highest
+   (row or switch feed), each shield up to the lower of its two buses. Wiring to VSS per bit node
+   27-39 fF instead of 35-56 fF (bankfix/ac2, 12:10; tau 5.3-7.1 ns instead of 5.4-8.1).
+11. **Cause of the first drawing's loss out of proportion to weight (note 6), corrected.** The
+   extraction is capacitance only (signoff/bank.toml, parasitics "c"), so no wiring resistance
+   was in bankac_tt_5 or in tank_tt_2: the bus resistance named in note 6 cannot have caused
+   them. What did: each bit's loss change is its on-state loss ω² Cu² Ron / 2 per side less its
+   off-state loss W / tau. The wiring added 20-50 fF to each bit node, so (a) tau rose unequally
+   (5.4-8.1 ns at one Rk), which cut the off-state loss per fF unequally, and (b) the re-set trims
+   raised Cu for the same weight (s fell), so the on-state loss per fF, ω² Ron Cu / (2 s), rose
+   1.9-2.6 times, most on bits 1-4. Fix, on the extracted bank alone (bankfix/ac3 to ac14,
+   12:12-12:25): pads of bits 0-3 cut where the wiring took their place (5.2, 5.05, 2.6, 2.6 um
+   instead of 6.17, 5.55, 4.63, 2.95), each Rk for tau 4.95 ns, each switch for one on-state loss
+   per fF (18, 24, 21, 28, 52, 89, 127 fingers instead of 22, 22, 22, 23, 32, 64, 121), the trims
+   and the fixed MIM (16.796 um) for the schematic's weights and C0. Result at tt (bankfix/ac14,
+   12:25): tau 4.94, 4.95, 4.98, 4.94, 4.97, 4.95, 4.94 ns (first drawing 6.35, 7.29, 7.49, 8.07,
+   7.34, 6.19, 5.38); g_bitK / c_bitK -0.031, -0.036, -0.030, -0.031, -0.030, -0.029, -0.030 uS/fF
+   (first drawing +0.022, +0.078, +0.094, +0.112, +0.087, +0.030, -0.005); C0 963.5 fF, LSB 6.359
+   fF, DNL -0.013, -0.047, -0.035, -0.057, -0.044, -0.041 LSB. The common value is -0.03 uS/fF
+   and not the schematic's -0.11: that would need every switch about twice as wide (more junction
+   capacitance on each node, more area), so the channel's scale from loss to LO shift differs from
+   the schematic's; the tank bench reads it (note 14).
+12. **The wiring's resistance in series with each switch: estimated, not simulated; open.** From
+   the drawn geometry (88 mohm/sq, each piece weighted by the square of the share of the bit's
+   current it carries): the first drawing's switch feeds (0.38 um of Metal2 over 11-32 um) alone
+   were 1.3-7.4 ohm per side against Ron / 2 of 2.1-14.7 ohm. Fix, partly: feeds 1.7 um tall,
+   Metal2 under the other buses and Metal2 + Metal3 past them; switch rows of at most 48 fingers
+   (bars at most 25 um). Estimate now, wiring / (Ron / 2): 0.20, 0.24, 0.25, 0.35, 0.50, 0.75,
+   0.80 for bits 0-6 (the bus about 1 ohm and the feeds 0.4-1.5 ohm). In silicon the on-state loss
+   per fF would then rise by 1.2 times on bits 0-2 and 1.5-1.8 times on bits 4-6. Tried and
+   dropped: a Metal4 twin over bit 5's bus (no shield on that level: A5-A6 12.4 fF instead of
+   5.3, DNL -1.34 LSB at 63-64, bankfix/ac5, 12:16); Metal4 and Metal5 over the MSB's bus (A5-A6
+   6.7 -> 7.5-8.3 fF, A6 to VSS +5 to +9 fF; pex of 12:17-12:18). Open: the sign-off extraction
+   holds no resistance, so the rule can only be checked in silicon terms with an RC extraction of
+   the bank (parasitics "rc"; tools/pexmerge.py then has R networks between fingers to handle);
+   then the switches sized on it, and the big bits' buses tapped nearer their rows.
+13. **The bank alone's DNL at 63-64 still spread over the corners: -0.53 LSB at ss_cold and
+   ss_hot, +0.25 at ff_hot, -0.165 at tt** (bankfix/ac9 with its corners, 12:19-12:20, after
+   notes 10-11). Cause: a weight W = Cu² / (Cu + Cn) changes with the MIM's scale by
+   a_u (2 - s) - (1 - s) a_n, a_u and a_n the MIM's shares of Cu and Cn: 0.90, 1.13, 1.29, 1.26,
+   1.21, 1.18 for bits 0-5 against 1.14 for the MSB (bits 4-5 and 2-3 have lower s and no pad or a
+   small one), 0.06 more on the bits below the MSB, about 0.36 LSB at the MIM's 10%. Fix: pads on
+   bits 4 and 5 (4.7 and 6.2 um, 34 and 59 fF: part of their Cn follows the MIM), their switches,
+   trims and Rk re-set (bits 4-5: 52 and 89 fingers, Rk 4.84 and 2.76 um), the trims moved to x =
+   22 um for bit 5's 6.4 um trim; the MSB's trim centres the tt value between the corners.
+   bankfix/ac14 (12:25-12:26): -0.041 at tt, -0.324 at ss_cold, +0.291 at ff_hot. The row
+   bank_dnl_msb now holds the architecture's own step budget at 63-64 (within 0.37 LSB) at every
+   corner instead of 0.2 LSB about the schematic's -0.16.
+
 ## bias and startup
 
 1. **VB0 replica with an NMOS follower.** What failed: an NMOS follower from the replica
