@@ -500,6 +500,27 @@ drawing's figures come from bankac_tt_5 (notes 5-7).
    bankfix/ac14 (12:25-12:26): -0.041 at tt, -0.324 at ss_cold, +0.291 at ff_hot. The row
    bank_dnl_msb now holds the architecture's own step budget at 63-64 (within 0.37 LSB) at every
    corner instead of 0.2 LSB about the schematic's -0.16.
+14. **Tank bench on the second cut: the carries' DNL still grows with the bit; the largest step
+   5.6-5.7 MHz; not fixed** (`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2`;
+   bankfix/tank_tt_1, 12:26-13:00, fixed MIM 16.796 um: code 0 at 1716.3-1724.5 MHz, code 127 at
+   1447.9-1453.3, LSB 5.56 fF, DNL -0.01, 0.17, 0.43, 0.61, 1.01, 1.77 LSB on sample 1, step 5.72
+   MHz, fit misfit 761-771 kHz, VTUNE 3.20 MHz, largest device voltage 1.24 V; sample 2's code 63
+   did not settle within 20 kHz, so its steps were not measured. bankfix/tank_tt_2, 13:01-13:35,
+   fixed MIM 17.38 um: code 0 at 1702.8 MHz and code 127 at 1439.7 MHz on sample 1, step 5.56 MHz,
+   the same DNL). So one tau and one loss per fF did not remove it: note 6's probable cause was
+   not the cause. The cause found: the bits interact. Two bit nodes j, k coupled by C on the same
+   side give, per side, 2 C s_j s_k less capacitance with both on than the sum of each alone; the
+   carry 2^k - 1 -> 2^k loses every such pair below k, so its step grows. bank_ac reads one bit at
+   a time and cannot see it; the tank bench measures codes 63 and 127 (its misfit). From the
+   extracted couplings (A5-A6 6.9 fF, A4-A5 6.2, A3-A4 4.6, A2-A3 3.4, A1-A2 3.1; each side) the
+   predicted interaction is +0.00, +0.06, +0.21, +0.51, +1.10, +1.97 LSB at the carries, which with
+   the bank's own DNL matches the tank's; for the first drawing's netlist (tank_tt_2 of the first
+   drawing) the same sum gives +0.00 to +1.74 against its measured -0.04 to +2.0. Open: cut the
+   same-side couplings between neighbouring bits to about 1.5 fF (the pair 5-6 must stay under
+   about 0.3 LSB): 1.2 um between rows of different bits carries about 1.6 fF of each pair (2.4 um
+   gave A5-A6 5.2 fF in a trial extraction); the rest is in the buses beside their 0.3 um shields,
+   the switch feeds under the other buses and the slices' neighbouring rows, not yet separated. A
+   bench that reads the codes 2^k - 1 and 2^k of the bank alone would show it in seconds.
 
 ## bias and startup
 
