@@ -308,7 +308,7 @@ XR5B N5 B5 VSS rhigh w=0.5u l=2.76u
 XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
 XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
 * bit 6: 63 units plus a trim MIM of 2.586 um (2.33 um in the first drawing; sets the bank's DNL at
-* 63-64 to -0.04 LSB at tt, which centres it between ss_cold and ff_hot: -0.32 and +0.29);
+* 63-64 to -0.03 LSB at tt, which centres it between ss_cold and ff_hot: -0.32 and +0.30);
 * Cu 552 fF with 55 fF of wiring to TP, Cn 197 fF, s = 0.74. Switch 127 x 1.188 um (4.2 ohm, 121
 * before), three rows of 42-43. Rk rhigh 1/4.41 um (about 6 kOhm, tau 4.94 ns); PMOS 26/0.13 um
 * (about 0.2 kOhm), NMOS 9/0.13 um.

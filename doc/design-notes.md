@@ -497,7 +497,10 @@ drawing's figures come from bankac_tt_5 (notes 5-7).
    bits 4 and 5 (4.7 and 6.2 um, 34 and 59 fF: part of their Cn follows the MIM), their switches,
    trims and Rk re-set (bits 4-5: 52 and 89 fingers, Rk 4.84 and 2.76 um), the trims moved to x =
    22 um for bit 5's 6.4 um trim; the MSB's trim centres the tt value between the corners.
-   bankfix/ac14 (12:25-12:26): -0.041 at tt, -0.324 at ss_cold, +0.291 at ff_hot. The row
+   bankfix/final_corners (13:36-13:37, the committed bank): -0.034 at tt, -0.321 at ss_cold,
+   -0.315 at ss_hot, +0.299 at ff_hot; tau 4.94-4.99 ns at tt (7.16-7.25 at ss_cold, 5.68-5.77 at
+   ss_hot, 4.22-4.24 at ff_hot) and g/c within 0.007 uS/fF at tt (0.011, 0.012 and 0.015 at the
+   other corners). The row
    bank_dnl_msb now holds the architecture's own step budget at 63-64 (within 0.37 LSB) at every
    corner instead of 0.2 LSB about the schematic's -0.16.
 14. **Tank bench on the second cut: the carries' DNL still grows with the bit; the largest step
