@@ -509,8 +509,10 @@ drawing's figures come from bankac_tt_5 (notes 5-7).
    1447.9-1453.3, LSB 5.56 fF, DNL -0.01, 0.17, 0.43, 0.61, 1.01, 1.77 LSB on sample 1, step 5.72
    MHz, fit misfit 761-771 kHz, VTUNE 3.20 MHz, largest device voltage 1.24 V; sample 2's code 63
    did not settle within 20 kHz, so its steps were not measured. bankfix/tank_tt_2, 13:01-13:35,
-   fixed MIM 17.38 um: code 0 at 1702.8 MHz and code 127 at 1439.7 MHz on sample 1, step 5.56 MHz,
-   the same DNL). So one tau and one loss per fF did not remove it: note 6's probable cause was
+   fixed MIM 17.38 um: code 0 at 1702.8-1710.8 MHz and code 127 at 1439.7-1445.2 (rows tank_top
+   and tank_bottom met, the bottom by 0.2 MHz on sample 2), step 5.56 MHz and the same DNL on
+   sample 1, VTUNE 3.13 MHz, largest device voltage 1.24 V; sample 2 again left code 63 unsettled,
+   so tank_step and vtune_range are not measured there). So one tau and one loss per fF did not remove it: note 6's probable cause was
    not the cause. The cause found: the bits interact. Two bit nodes j, k coupled by C on the same
    side give, per side, 2 C s_j s_k less capacitance with both on than the sum of each alone; the
    carry 2^k - 1 -> 2^k loses every such pair below k, so its step grows. bank_ac reads one bit at
