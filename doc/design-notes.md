@@ -352,180 +352,71 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    few ns (the pole-zero pair's time, not ringing); M1 sits 109 mV inside triode at ff_hot (X
    0.676 V, VM 0.772 V), where the loop's gain still holds (18 dB).
 
-## bank layout
+24. **tank_bottom missed at tt on sample 2 after the varactor, VM rail and lmv layout changes**
+   (tank bench at tt, ss_hot and ff_hot, two samples, 2026-12-20 12:11 UTC: code 127 at
+   1439.0 and 1446.3 MHz at tt, against 1436.7-1439.4 MHz in the clean-clone CI run of 9b387eb;
+   code 0 at 1716.0 and 1728.3 MHz). Sample 1 stayed where it was; sample 2 moved 12 MHz up at
+   code 0 and 7 MHz at code 127, so the two samples now spread as far apart as the channel's
+   trim shows at code 64 (1553.0 against 1564.6 MHz in the lmv layout's second attempt, lmv
+   layout 9). Probable cause, not separated: the mismatch draws fall on other devices once the
+   netlist's devices change (the varactor's fingers, the rail's new MIM and decoupling, the lmv
+   extraction's device order), and the LO depends on the oscillation's amplitude (lmv notes;
+   bias and startup 15), which mismatch in the bias and M0 moves by about 10% between samples.
+   So the range must hold about 12 MHz of mismatch at code 0 and 7 MHz at code 127. Fix: the
+   fixed MIMs from 21.78 to 22.15 um (about 24 fF more per side). Tank bench at tt, two
+   samples, 2026-12-20 12:48 UTC: code 0 at 1704.9-1717.1 MHz (row at least 1696.68), code 127
+   at 1432.4-1439.7 MHz (at most 1445.32), largest step 2.85-2.91 MHz, VTUNE range 3.48-3.50 MHz;
+   22.0 um (12:32 UTC) left code 127 at 1442.4 MHz, 3 MHz from the row. The channel at tt on the
+   same tree (two samples, 12:48 UTC): lo_error 0.59-0.65 MHz, conv_gain 32.4-32.8 dB, s11
+   -18.8 and -17.2 dB, osc_settle 78.5-80.1 ns, power 3.85-3.96 mW, largest device voltage
+   1.23-1.24 V.
 
-layout/bank.py draws cells/bank.sp with the kit's PCells (`make layout`, build/gds/bank.gds);
-signoff/bank.toml judges it alone (DRC, LVS, extraction and the row bank_dnl_msb). The runs named
-are `signoff extract signoff/bank.toml bank`, `signoff run signoff/bank.toml --only drc`, the
-bank alone (`signoff sim signoff/bank.toml bank_ac --corner tt`, run folders bankac_tt_N; the
-schematic before the layout: bankac_tt_base) and the tank bench on the extracted bank
-(`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2`, run folders tank_tt_N).
+## bank layout (first drawing, not in this tree)
 
-1. **LVS: the ports VTUNE and VDD shorted** (first `signoff extract`). Cause: the kit's MOS PCells
-   repeat some Metal1 strip and gate shapes, so the strap code counted strips twice and put
-   source and drain vias on the wrong strips (every PMOS's source, drain and well on one net);
-   and each n-well's tap pin lay 0.1 um from its device's source pin, two Metal3 lines
-   overlapping (the varactors' VTUNE on their VDD wells). Fix: the PCell's shapes taken once per
-   position; each device 2 um inside its well.
-2. **LVS: D0-D6 reached no gate; TP and TN lacked a plate.** Cause: gate contacts were drawn only
-   over gates 0.16 um or longer, none at L = 0.13 um; the fixed MIMs were not drawn. Fix: a
-   contact over every gate on the poly bar; XCF1/XCF2 under the arrays. LVS has matched since:
-   the dummy units (both plates on the tank node) drop out as shorted, and netgen merges the
-   segments of the long rppd resistors (drawn in series, 20 um each).
-3. **DRC: 16 rules on the first matched layout.** Cause and fix: end contacts of each gate bar
-   beyond the poly and Metal1 bars (Cnt.g, Cnt.h, M1.c1: bars 0.15 um longer); the vertical and
-   horizontal substrate strips overlapping (CntB: apart by 0.42 um, joined on Metal1); Metal2
-   pads of 0.12 um2 (M2.d: 0.15 um2); a Via2 under a Metal3 pin and a Via1 at a tap's end (V2.c1,
-   V1.c1); switch rows 27 um from a substrate tie (LU.b: a tie row under each bit's slice); the
-   coupling MIMs' plates merged into the dummy ring, a wide plate 0.245 um from the rows (M5.f:
-   joined by two 2 um necks); two pins' cuts merged (V3.a); Metal4 off the 5 nm grid (every box
-   now snapped). DRC clean since.
-4. **Bit nodes coupled to each other: DNL -1.53 LSB at 7-8 and +0.66 at 63-64** (tank_tt_1,
-   samples 1-2, extraction before note 3's fixes: code 0 at 1650.4-1654.0 MHz against
-   1711.1-1716.0 on the schematic, code 127 at 1412.6-1414.7 against 1436.7-1439.4, largest step
-   3.68-3.70 against 2.87-2.90 MHz, C0 1854-1862 fF, LSB 6.72 fF, DNL 0.07, -0.05, -1.53, -1.10,
-   -0.59, +0.66; the bank alone, bankac_tt_1 against bankac_tt_base: LSB 7.21 against 6.36 fF,
-   bit 0 11.7 against 6.5 fF, DNL -5.9 at 63-64). Cause: the first floor plan interleaved the
-   rows (6 5 6 4 6 5 6 ...) 0.245 um apart on Metal5 and ran the seven bit buses 0.5 um apart over
-   104 um: 66.6 fF between A5 and A6, 11 fF between A0 and A1; such a coupling changes with the
-   code (an on node is an AC ground), so no size can take it out. Fix: rows grouped by bit and
-   mirrored about the array's centre (MSB 4 + 4 rows at the ends, bit 5 2 + 2, bit 4 1 + 1, bits
-   3-0 one row each in the middle), 1.2 um between rows of different bits, dummies inside the
-   small bits' rows; a VSS shield between neighbouring buses, the small bits' buses nearest the
-   array. The largest coupling between two bit nodes is now 5.9 fF (A5-A6), 2-3 fF between the
-   small bits.
-5. **The shields and the switch wiring load every bit node** (bankac_tt_2: LSB 5.70 fF, bits 2-4
-   19-25% light, bit 0 16% heavy, C0 1195 fF). Cause: about 50 fF from each bus to its VSS
-   shields, 7-40 fF across each switch (its interleaved fingers and bars: Cn grows by twice
-   that), 6-54 fF from the TopMetal1 sheet over the plates to the tank node; a fixed load weighs
-   more on the smaller bits. Fix: unit 2.167 -> 2.215 um, trims re-set (bit 0 2.607 -> 2.085 um,
-   1: 1.921 -> 2.175, 2: 2.903 -> 3.64, 3: 2.857 -> 4.225, 4: 2.443 -> 4.18, 5: 2.559 -> 4.17, 6:
-   2.369 -> 2.33), fixed MIM 21.78 -> 17.565 um, in three runs of the bank alone (bankac_tt_3 to
-   5): C0 963.4 fF, LSB 6.365 fF, DNL -0.014, -0.031, -0.042, -0.035, -0.061, -0.180 LSB against
-   the schematic's 963.5 fF, 6.364 fF and -0.011, -0.032, -0.043, -0.037, -0.075, -0.161, every
-   bit's weight within 0.3%. The bias loss moved: the bank alone's parallel resistance per side
-   is 6.46 kOhm at code 0 and 5.71 kOhm at code 127, against 4.71 and 8.37 kOhm on the schematic
-   (the added node capacitance lowers the off bits' share of the swing; wiring resistance in
-   series with the on switches).
-6. **Tank bench on the re-set bank: range centred, but the carries' DNL grows with the bit (up
-   to +2.0 LSB at 63-64) and the largest step is 6.2 MHz; not fixed** (tank_tt_2, samples 1-2):
-   code 0 at 1705.5-1721.5 MHz (schematic 1711.1-1716.0; row tank_top met), code 127 at
-   1442.5-1452.0 (1436.7-1439.4; row tank_bottom missed on sample 1), C0 1710-1742 fF, LSB 5.51
-   fF (5.61), DNL -0.04 to -0.03, 0.12-0.13, 0.27-0.28, 0.55-0.58, 1.15-1.19, 1.98-2.08 (about
-   0.033 x 2^k), largest step 6.18-6.24 MHz (row tank_step missed), fit curvature -0.011 (first
-   run -0.206), VTUNE shift 2.53 MHz. The bank alone has the schematic's weights (note 5), so the
-   channel reads something the small-signal weights do not hold. Probable cause, not separated:
-   the loss that each bit adds or takes away when it turns on. On the schematic every bit
-   changes the loss by -0.11 uS per fF of weight, the same for all (bank note 17), which the
-   channel turns into a common scale; on the drawn bank the change is +0.02, +0.08, +0.09,
-   +0.11, +0.09, +0.03, -0.005 uS/fF for bits 0-6 (bankac_tt_5 against bankac_tt_base): the
-   off bits lose less (tau 8.1 ns against 5.0 ns, nodes heavier by note 5's load) and the on
-   bits lose more (the bit buses, 0.4-1.6 um of Metal3 over about 125 um, add 7-26 ohm in series
-   with switches of 4.4-24 ohm). Open (bank-layout-loss): short or wider buses, or each
-   switch sized for the bus's resistance, so that the loss per fF is again the same for all bits.
-7. **The bank alone's DNL at 63-64 spreads over the corners: -0.63 LSB at ss_cold and ss_hot,
-   +0.33 at ff_hot, -0.18 at tt; row bank_dnl_msb (-0.36 to +0.04) missed at three corners**
-   (`signoff run signoff/bank.toml`, build/signoff/bank; the schematic gives -0.20 at ss_cold and
-   -0.12 at ff_hot, bankac_ss_cold_base, bankac_ff_hot_base). Cause: the load that note 5
-   compensates is wiring, which does not follow the MIM's +-10% at the cap corners; a bit whose
-   node carries more of it relative to its plates (bits 4 and 5 against the MSB) scales faster
-   with the MIM (its weight goes as (2 - s) of the MIM's change). Open: the same load as note 6,
-   the VSS shields along 125 um of bus (about 50 fF per node); shorter buses or a load that
-   scales with the bit.
-8. **Area 150 x 153.7 um against 150 x 100 um (architecture, Budgets: area); not fixed.** Cause:
-   the two arrays (8 x 18 units and their ring at 3.66 um pitch, 1.2 um between bits: 81 um
-   tall), the varactor's gate feeds and VG0 divider (632 um of 0.5 um rppd, in 20 um segments:
-   20 um more height) and the rail's 60 x 10 um decoupling. Open: the divider in rhigh would be
-   5 times shorter, at rhigh's spread.
+A first drawing of the bank (a KLayout script with the kit's PCells: two mirrored unit arrays of
+8 x 18 units with dummy rings, one multi-finger switch a bit, each bit's bus shielded, the rail,
+the varactor and the fixed MIMs beside them; a configuration of kind analog with the row
+bank_dnl_msb, the bank alone's DNL at 63-64 within the architecture's 0.37 LSB) was made and
+judged on 2026-12-20 between 10:40 and 13:40 UTC, and is not in this tree: on its extraction
+the tank reads steps twice the row, and its tank runs cost too much for the sign-off budget.
+What it showed:
 
-Second cut (2026-12-20). Runs of the bank alone on the extracted bank are named bankfix/acN, with
-the corner appended where it is not tt (`signoff sim signoff/bank.toml bank_ac --corner X`), after
-`make layout pex`; DRC and LVS by `signoff run signoff/bank.toml --only drc,lvs`. The first
-drawing's figures come from bankac_tt_5 (notes 5-7).
-
-9. **LVS failed after the merge of the VM rail's VIN capacitor** (XCV, 11.5 um MIM from VIN to
-   VSS: one cap_cmim more in the schematic than drawn). Fix: XCV drawn above the decoupling,
-   right of the bundle, its top plate on TopMetal1 to a Metal5 island on the VIN spine (which now
-   runs up from the rail's channels), its bottom plate on Metal4 to the right-hand substrate
-   strip; away from the bit buses. DRC clean and LVS matched (12:09); bankfix/ac1 (12:09) gives
-   the first drawing's per-bit figures unchanged.
-10. **Every bus ran the full 118 um of the array and the trims, whatever its taps** (the first
-   drawing, bus 0 to bus 6 from y = 2 to 120 um, each with its VSS shields). Bits 0-3 have their
-   rows in the array's middle rows and their trims at the bottom, so 25-50% of each bus and its
-   shields served no tap. Fix: each bus only from its lowest tap (trim or pad) to its highest
-   (row or switch feed), each shield up to the lower of its two buses. Wiring to VSS per bit node
-   27-39 fF instead of 35-56 fF (bankfix/ac2, 12:10; tau 5.3-7.1 ns instead of 5.4-8.1).
-11. **Cause of the first drawing's loss out of proportion to weight (note 6), corrected.** The
-   extraction is capacitance only (signoff/bank.toml, parasitics "c"), so no wiring resistance
-   was in bankac_tt_5 or in tank_tt_2: the bus resistance named in note 6 cannot have caused
-   them. What did: each bit's loss change is its on-state loss ω² Cu² Ron / 2 per side less its
-   off-state loss W / tau. The wiring added 20-50 fF to each bit node, so (a) tau rose unequally
-   (5.4-8.1 ns at one Rk), which cut the off-state loss per fF unequally, and (b) the re-set trims
-   raised Cu for the same weight (s fell), so the on-state loss per fF, ω² Ron Cu / (2 s), rose
-   1.9-2.6 times, most on bits 1-4. Fix, on the extracted bank alone (bankfix/ac3 to ac14,
-   12:12-12:25): pads of bits 0-3 cut where the wiring took their place (5.2, 5.05, 2.6, 2.6 um
-   instead of 6.17, 5.55, 4.63, 2.95), each Rk for tau 4.95 ns, each switch for one on-state loss
-   per fF (18, 24, 21, 28, 52, 89, 127 fingers instead of 22, 22, 22, 23, 32, 64, 121), the trims
-   and the fixed MIM (16.796 um) for the schematic's weights and C0. Result at tt (bankfix/ac14,
-   12:25): tau 4.94, 4.95, 4.98, 4.94, 4.97, 4.95, 4.94 ns (first drawing 6.35, 7.29, 7.49, 8.07,
-   7.34, 6.19, 5.38); g_bitK / c_bitK -0.031, -0.036, -0.030, -0.031, -0.030, -0.029, -0.030 uS/fF
-   (first drawing +0.022, +0.078, +0.094, +0.112, +0.087, +0.030, -0.005); C0 963.5 fF, LSB 6.359
-   fF, DNL -0.013, -0.047, -0.035, -0.057, -0.044, -0.041 LSB. The common value is -0.03 uS/fF
-   and not the schematic's -0.11: that would need every switch about twice as wide (more junction
-   capacitance on each node, more area), so the channel's scale from loss to LO shift differs from
-   the schematic's; the tank bench reads it (note 14).
-12. **The wiring's resistance in series with each switch: estimated, not simulated; open.** From
-   the drawn geometry (88 mohm/sq, each piece weighted by the square of the share of the bit's
-   current it carries): the first drawing's switch feeds (0.38 um of Metal2 over 11-32 um) alone
-   were 1.3-7.4 ohm per side against Ron / 2 of 2.1-14.7 ohm. Fix, partly: feeds 1.7 um tall,
-   Metal2 under the other buses and Metal2 + Metal3 past them; switch rows of at most 48 fingers
-   (bars at most 25 um). Estimate now, wiring / (Ron / 2): 0.20, 0.24, 0.25, 0.35, 0.50, 0.75,
-   0.80 for bits 0-6 (the bus about 1 ohm and the feeds 0.4-1.5 ohm). In silicon the on-state loss
-   per fF would then rise by 1.2 times on bits 0-2 and 1.5-1.8 times on bits 4-6. Tried and
-   dropped: a Metal4 twin over bit 5's bus (no shield on that level: A5-A6 12.4 fF instead of
-   5.3, DNL -1.34 LSB at 63-64, bankfix/ac5, 12:16); Metal4 and Metal5 over the MSB's bus (A5-A6
-   6.7 -> 7.5-8.3 fF, A6 to VSS +5 to +9 fF; pex of 12:17-12:18). Open: the sign-off extraction
-   holds no resistance, so the rule can only be checked in silicon terms with an RC extraction of
-   the bank (parasitics "rc"; tools/pexmerge.py then has R networks between fingers to handle);
-   then the switches sized on it, and the big bits' buses tapped nearer their rows.
-13. **The bank alone's DNL at 63-64 still spread over the corners: -0.53 LSB at ss_cold and
-   ss_hot, +0.25 at ff_hot, -0.165 at tt** (bankfix/ac9 with its corners, 12:19-12:20, after
-   notes 10-11). Cause: a weight W = Cu² / (Cu + Cn) changes with the MIM's scale by
-   a_u (2 - s) - (1 - s) a_n, a_u and a_n the MIM's shares of Cu and Cn: 0.90, 1.13, 1.29, 1.26,
-   1.21, 1.18 for bits 0-5 against 1.14 for the MSB (bits 4-5 and 2-3 have lower s and no pad or a
-   small one), 0.06 more on the bits below the MSB, about 0.36 LSB at the MIM's 10%. Fix: pads on
-   bits 4 and 5 (4.7 and 6.2 um, 34 and 59 fF: part of their Cn follows the MIM), their switches,
-   trims and Rk re-set (bits 4-5: 52 and 89 fingers, Rk 4.84 and 2.76 um), the trims moved to x =
-   22 um for bit 5's 6.4 um trim; the MSB's trim centres the tt value between the corners.
-   bankfix/final_corners (13:36-13:37, the committed bank): -0.034 at tt, -0.321 at ss_cold,
-   -0.315 at ss_hot, +0.299 at ff_hot; tau 4.94-4.99 ns at tt (7.16-7.25 at ss_cold, 5.68-5.77 at
-   ss_hot, 4.22-4.24 at ff_hot) and g/c within 0.007 uS/fF at tt (0.011, 0.012 and 0.015 at the
-   other corners). The row
-   bank_dnl_msb now holds the architecture's own step budget at 63-64 (within 0.37 LSB) at every
-   corner instead of 0.2 LSB about the schematic's -0.16.
-14. **Tank bench on the second cut: the carries' DNL still grows with the bit; the largest step
-   5.6-5.7 MHz; not fixed** (`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2`;
-   bankfix/tank_tt_1, 12:26-13:00, fixed MIM 16.796 um: code 0 at 1716.3-1724.5 MHz, code 127 at
-   1447.9-1453.3, LSB 5.56 fF, DNL -0.01, 0.17, 0.43, 0.61, 1.01, 1.77 LSB on sample 1, step 5.72
-   MHz, fit misfit 761-771 kHz, VTUNE 3.20 MHz, largest device voltage 1.24 V; sample 2's code 63
-   did not settle within 20 kHz, so its steps were not measured. bankfix/tank_tt_2, 13:01-13:35,
-   fixed MIM 17.38 um: code 0 at 1702.8-1710.8 MHz and code 127 at 1439.7-1445.2 (rows tank_top
-   and tank_bottom met, the bottom by 0.2 MHz on sample 2), step 5.56 MHz and the same DNL on
-   sample 1, VTUNE 3.13 MHz, largest device voltage 1.24 V; sample 2 again left code 63 unsettled,
-   so tank_step and vtune_range are not measured there). So one tau and one loss per fF did not remove it: note 6's probable cause was
-   not the cause. The cause found: the bits interact. Two bit nodes j, k coupled by C on the same
-   side give, per side, 2 C s_j s_k less capacitance with both on than the sum of each alone; the
-   carry 2^k - 1 -> 2^k loses every such pair below k, so its step grows. bank_ac reads one bit at
-   a time and cannot see it; the tank bench measures codes 63 and 127 (its misfit). From the
-   extracted couplings (A5-A6 6.9 fF, A4-A5 6.2, A3-A4 4.6, A2-A3 3.4, A1-A2 3.1; each side) the
-   predicted interaction is +0.00, +0.06, +0.21, +0.51, +1.10, +1.97 LSB at the carries, which with
-   the bank's own DNL matches the tank's; for the first drawing's netlist (tank_tt_2 of the first
-   drawing) the same sum gives +0.00 to +1.74 against its measured -0.04 to +2.0. Open: cut the
-   same-side couplings between neighbouring bits to about 1.5 fF (the pair 5-6 must stay under
-   about 0.3 LSB): 1.2 um between rows of different bits carries about 1.6 fF of each pair (2.4 um
-   gave A5-A6 5.2 fF in a trial extraction); the rest is in the buses beside their 0.3 um shields,
-   the switch feeds under the other buses and the slices' neighbouring rows, not yet separated. A
-   bench that reads the codes 2^k - 1 and 2^k of the bank alone would show it in seconds.
+1. **DRC clean and LVS matched (332 devices, 12 ports) after three kinds of fault**: MOS PCells
+   whose repeated strip shapes put straps on the wrong strips (every PMOS shorted to its well);
+   no gate contact at L = 0.13 um; rule faults at gate-bar ends, well spacings and via arrays.
+2. **Extraction adds about 285 fF to each tank node** (TopMetal1 sheets over the arrays, the
+   buses, the fixed MIMs' surroundings): the fixed MIMs went from 22.15 to 17.38 um square to
+   keep the range centred at tt (tank bench at tt, two samples, 13:01-13:40 UTC: code 0 at
+   1702.8-1710.8 MHz, code 127 at 1439.7-1445.2 MHz).
+3. **Unequal settling and loss per fF on the bit nodes** (benches/bank_ac.sp on the extracted
+   bank at tt): the wiring on each bit node raised tau from 4.8-5.0 ns to 5.4-8.1 ns and turned
+   the loss change per fF of weight from -0.11 uS/fF on every bit into +0.022 to +0.112. Fixed in
+   a second cut (each bus only as long as its taps, pads on bits 4-5, trims, switch widths and
+   the bias resistors re-set on the extraction): tau 4.94-4.99 ns, -0.029 to -0.036 uS/fF, the
+   bank alone's DNL at 63-64 -0.32 to +0.30 LSB over the four corners (-0.63 to +0.33 before).
+4. **The oscillating tank still reads a DNL that grows with the bit: the largest step 5.6-6.2
+   MHz at tt against 3 MHz** (tank bench at tt: -0.01, 0.17, 0.44, 0.60, 1.01, 1.74 LSB at the
+   carries on sample 1 of the second cut, 5.56 MHz; the first cut 6.18-6.24 MHz; on sample 2 code
+   63 did not settle within 20 kHz in either run). Cause: the bits interact. Two bit nodes j, k
+   coupled by C on the same side give, per side, 2 C s_j s_k less capacitance with both on than
+   the sum of each alone, so each carry 2^k - 1 -> 2^k loses every such pair below k; the
+   extracted couplings between neighbouring bits (A5-A6 6.9 fF, A4-A5 6.2, A3-A4 4.6, A2-A3 3.4,
+   A1-A2 3.1) predict +0.00 to +1.97 LSB at the carries, which with the bank's own DNL matches
+   both tank runs. benches/bank_ac.sp reads one bit at a time and cannot see it. Fix, not made:
+   each neighbouring pair's same-side coupling under about 1.5 fF (rows of different bits 2.4 um
+   apart took A5-A6 from 6.9 to 5.2 fF in a trial extraction; the rest sits in the buses beside
+   their shields and the switch feeds), checked first on the bank alone at the codes 2^k - 1 and
+   2^k, in seconds, before the tank bench.
+5. **A tank run on the extracted bank cost 1570-1978 CPU-s at tt against 650-690 s on the
+   schematic** (two runs at once on a shared machine); eight such runs in CI would take the
+   whole `.ci/run` past its 200 CPU-minutes. Not separated: the netlist's size against the
+   codes that settle slowly (hold extensions).
+6. **Area 150 x 153.7 um against the architecture's 150 x 100 um**: the two arrays (81 um), 632
+   um of rppd in the varactor feed and the VG0 divider, and the rail's decoupling.
+7. **Wiring resistance is not simulated** (the extraction is capacitance only): estimated from
+   the geometry at 0.2-0.35 of half the switch resistance for bits 0-3 and 0.5-0.8 for bits 4-6,
+   which would spread the loss per fF in silicon by about 0.1 uS/fF; an RC extraction of the
+   bank is needed to see it.
 
 ## bias and startup
 
