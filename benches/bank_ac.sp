@@ -13,6 +13,13 @@
 *   c_bitK_ff, w_bitK_lsb          one-hot weight of bit K (over code 0), and over 2^K LSB
 *   lsb_ff                         sum of the seven one-hot weights / 127 (as the tank bench fits)
 *   dnl_1_2 ... dnl_63_64          DNL at each carry, in LSB: (W_K - sum_{j<K} W_j) / LSB - 1
+*                                  from the one-hot weights (blind to the bits' interaction)
+*   dnl_carry_K (K = 1..6)         DNL at the carry 2^K - 1 -> 2^K from the totals: per-side C at
+*                                  code 2^K (one-hot) less C at code 2^K - 1 (bits 0..K-1 all on),
+*                                  over the LSB of the totals, (C(127) - C(0)) / 127, less 1
+*   lsb_total_ff                   that LSB
+*   step_carry_mhz                 the largest LO step of the 5 nH tank (CADD, KCH below) from
+*                                  those totals
 *   step_mhz, step_min_mhz         largest and smallest LO step over all 127 codes of a 5 nH
 *                                  tank with C = CADD + c0 + KCH x (the bank's change from
 *                                  code 0) (below): an estimate of the tank bench at tt
@@ -27,6 +34,14 @@
 *   g_bitK_us                      change of the per-side conductance when bit K alone turns on
 *                                  (negative: the bit is lossier off than on)
 *   idd0_ua, idd127_ua             the bank's DC supply current at codes 0 and 127
+*
+* The carries from the totals: two bit nodes j and k coupled by C on one side (A_j to A_k) load
+* each other while both are off (each follows its own share s of the swing), and an on node is an
+* AC ground. So the bank's C is not the sum of one-hot weights: with both bits on the side has
+* about 2 C s_j s_k less than the two one-hot weights add up to, and the carry 2^K - 1 -> 2^K
+* loses every such pair below K. The one-hot figures cannot see that; the tank bench reads the
+* codes themselves. dnl_carry_K reads the codes 2^K - 1 and 2^K of the bank alone, as the tank
+* bench's carries do.
 *
 * The steps: between code c and c+1 the capacitance moves by W_K - sum_{j<K} W_j where K is the
 * lowest set bit of c+1, so there are seven distinct steps; each is largest in MHz at its lowest
@@ -117,6 +132,20 @@ set c127 = "$&t"
 let t = real(y)
 set g127 = "$&t"
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
+  alter $src dc = 0
+end
+* codes 2^K - 1 (bits 0..K-1 on), K = 1..6: C per side in cm1 .. cm6
+set k = 1
+foreach src vc0 vc1 vc2 vc3 vc4 vc5
+  alter $src dc = $hi
+  ac lin 1 1.571e9 1.571e9
+  let y = (i(vtn) - i(vtp))/2
+  let t = imag(y)/$w0*1e15
+  set cm$k = "$&t"
+  let kk = $k + 1
+  set k = "$&kk"
+end
+foreach src vc0 vc1 vc2 vc3 vc4 vc5
   alter $src dc = 0
 end
 * varactor at code 0
@@ -237,6 +266,31 @@ if (c0 > 100) & (c0 < 5000) & (c127 > c0) & (g0 > 0) & (g127 > 0) & (lsb > 0) & 
     set k = "$&kk"
   end
   echo "step_mhz = $&smax"
+  let lsbt = (c127 - c0)/127
+  echo "lsb_total_ff = $&lsbt"
+  let cmk = vector(7)
+  let cmk[0] = c0
+  let cmk[1] = $cm1
+  let cmk[2] = $cm2
+  let cmk[3] = $cm3
+  let cmk[4] = $cm4
+  let cmk[5] = $cm5
+  let cmk[6] = $cm6
+  let scmax = 0
+  foreach k 0 1 2 3 4 5 6
+    let chi = c0 + wb[$k]
+    if $k > 0
+      let dnlc = (chi - cmk[$k])/lsbt - 1
+      echo "dnl_carry_$k = $&dnlc"
+    end
+    let ca = c0 + kch*(cmk[$k] - c0) + cadd
+    let cb = ca + kch*(chi - cmk[$k])
+    let st = abs(1/(ctk*sqrt(ca)) - 1/(ctk*sqrt(cb)))/1e6
+    if st > scmax
+      let scmax = st
+    end
+  end
+  echo "step_carry_mhz = $&scmax"
   echo "step_min_mhz = $&smin"
   echo "cvar_02_ff = $&cv02"
   echo "cvar_06_ff = $&cv06"
