@@ -321,6 +321,17 @@ def main_bit(row):
     return next(b for b in row if b is not None)
 
 
+GROUPS = []                                 # runs of neighbouring rows of one bit
+for r, row in enumerate(ROWS):
+    if GROUPS and main_bit(ROWS[GROUPS[-1][1]]) == main_bit(row):
+        GROUPS[-1] = (GROUPS[-1][0], r)
+    else:
+        GROUPS.append((r, r))
+NEAR = {(5, 6): 5, (4, 5): 5, (3, 4): 4, (0, 4): 4, (2, 3): 3}   # shielded row boundaries (below)
+TRIM_GAP = 2.2       # MIM to MIM between the trims (Metal5 plates 1.0 um apart, a VSS shield between)
+# the pads stacked so that no two bits next to each other in weight are neighbours (their top
+# plates' TopMetal1 faced each other across 2 um: 0.4-0.7 fF between neighbouring bits)
+PAD_ORDER = [3, 0, 5, 1, 4, 2]
 GAP = 1.2                                   # Metal5 space between rows of different bits
 RY = [Y0]                                   # MIM y of each row: the dummy row, the rows, the dummy row
 for r, row in enumerate(ROWS):
@@ -339,6 +350,19 @@ for k, wb in ((0, 0.4), (1, 0.4), (2, 0.4), (3, 0.5), (4, 0.6), (5, 0.9), (6, 1.
         xb += 0.3 + 0.25
 assert xb - 0.25 < 47.8, xb
 CONN = {k: [] for k in range(7)}
+# y spans where another bit's line crosses each bus (A side; the B side's switch feeds in
+# CROSS_B): the bus narrows there (see the buses at the end)
+CROSS = {k: [] for k in range(7)}
+CROSS_B = {k: [] for k in range(7)}
+
+
+def crossing(lo, hi, y0, y1, both=True):
+    """A line of another bit over or under the buses whose x span lies inside lo..hi."""
+    for j, (b0, b1) in BUS.items():
+        if b0 >= lo - 1e-6 and b1 <= hi + 1e-6:
+            CROSS[j].append((y0, y1))
+            if both:
+                CROSS_B[j].append((y0, y1))
 GEOM = {k: {"rows": [], "sw": []} for k in range(7)}   # for the wiring-resistance estimate           # y spans where each bit's bus is tapped (drawn at the end)
 XA1 = X0 + 9 * P + U + 0.6                  # the array's right edge (Metal5, TopMetal1)
 YA1 = RY[-1] + U + 0.6
@@ -358,30 +382,61 @@ for side, mir in (("A", False), ("B", True)):
         for i in range(NC + 1):
             box("Metal5", X0 + i * P + U, RY[j] - 0.6, X0 + (i + 1) * P, RY[j] + U + 0.6, mir)
     box("TopMetal1", X0 - 0.6, Y0 - 0.6, XA1, YA1, mir)
-    # rows: units of one bit joined on Metal5, dummies joined to the ring; one Metal4 strip under
-    # the bit's units out to its bus (narrow beyond the array)
-    for r, row in enumerate(ROWS):
+    # rows: units of one bit joined on Metal5, dummies joined to the ring. Neighbouring rows of one
+    # bit are bridged on Metal5 (one band per group) and only the group's middle row leaves for
+    # the bus, on a Metal4 line 0.5 um tall under its units: so the MSB crosses the other buses
+    # twice per side instead of eight times, bit 5 twice instead of four times, and no Metal4 strip
+    # runs beside another bit's row
+    for g0, g1 in GROUPS:
+        b = main_bit(ROWS[g0])
+        for r in range(g0, g1 + 1):
+            y = RY[r + 1]
+            row = ROWS[r]
+            cols = [i for i, v in enumerate(row) if v == b]
+            for i0, i1 in zip(cols, cols[1:]):
+                box("Metal5", X0 + (i0 + 1) * P + U + 0.5, y - 0.6, X0 + (i1 + 1) * P - 0.5, y + U + 0.6, mir)
+            for i, v in enumerate(row):             # dummies: joined toward the nearer row end (ring)
+                if v is None:
+                    toward = -1 if i < cols[0] else 1
+                    x = X0 + (i + 1) * P
+                    x0, x1 = (x - P + U + 0.5, x - 0.5) if toward < 0 else (x + U + 0.5, x + P - 0.5)
+                    box("Metal5", x0, y - 0.6, x1, y + U + 0.6, mir)
+            if r < g1:                               # Metal5 bridges to the next row of the group
+                up = [i for i, v in enumerate(ROWS[r + 1]) if v == b]
+                for i in sorted(set(cols) & set(up)):
+                    x = X0 + (i + 1) * P + U / 2
+                    box("Metal5", x - 0.5, y + U + 0.5, x + 0.5, RY[r + 2] - 0.5, mir)
+        r = (g0 + g1) // 2                            # the group's exit row
         y = RY[r + 1]
-        b = main_bit(row)
-        cols = [i for i, v in enumerate(row) if v == b]
-        for i0, i1 in zip(cols, cols[1:]):
-            box("Metal5", X0 + (i0 + 1) * P + U + 0.5, y - 0.6, X0 + (i1 + 1) * P - 0.5, y + U + 0.6, mir)
-        for i, v in enumerate(row):             # dummies: joined toward the nearer row end (ring)
-            if v is None:
-                toward = -1 if i < cols[0] else 1
-                x = X0 + (i + 1) * P
-                x0, x1 = (x - P + U + 0.5, x - 0.5) if toward < 0 else (x + U + 0.5, x + P - 0.5)
-                box("Metal5", x0, y - 0.6, x1, y + U + 0.6, mir)
+        cols = [i for i, v in enumerate(ROWS[r]) if v == b]
         xa = X0 + (cols[0] + 1) * P - 0.3
-        box("Metal4", xa, y + 0.2, XA1 - 0.3, y + 1.965, mir)
-        box("Metal4", XA1 - 0.3, y + 0.85, BUS[b][1], y + 1.35, mir)
+        box("Metal4", xa, y + 0.85, BUS[b][1], y + 1.35, mir)
+        if not mir:
+            crossing(XA1, BUS[b][0] - 0.1, y + 0.85, y + 1.35)
         for i in cols:
             x = X0 + (i + 1) * P
-            cuts("Via4", x + 0.1, y + 0.22, x + U - 0.1, y + 1.945, mir)
+            cuts("Via4", x + 0.1, y + 0.85, x + U - 0.1, y + 1.35, mir)
         cuts("Via3", BUS[b][0], y + 0.85, BUS[b][1], y + 1.35, mir)
         CONN[b].append((y + 0.85, y + 1.35))
         if not mir:
-            GEOM[b]["rows"].append((y + 1.1, len(cols)))
+            GEOM[b]["rows"].append((y + 1.1, sum(ROWS[q].count(b) for q in range(g0, g1 + 1))))
+    # shields: a Metal5 strip 0.3 um wide on the tank node (joined to the ring at both ends) in the
+    # 1.2 um between rows of different bits, 0.3 um from the row of the bit named in NEAR (the one
+    # with the larger trim, which takes the strip's capacitance into its weight) and 0.6 um from the
+    # other. A bit node's capacitance to the tank node only adds to that bit's weight; across
+    # 1.2 um two rows of bits 5 and 6 coupled by about 1.3 fF each.
+    for r in range(1, NR):
+        pair = tuple(sorted((main_bit(ROWS[r - 1]), main_bit(ROWS[r]))))
+        if pair not in NEAR:
+            continue
+        lo_top, hi_bot = RY[r] + U + 0.6, RY[r + 1] - 0.6
+        if NEAR[pair] == main_bit(ROWS[r - 1]):
+            y0s = lo_top + 0.3
+        else:
+            y0s = hi_bot - 0.6
+        box("Metal5", X0 + U, y0s, X0 + (NC + 1) * P, y0s + 0.3, mir)
+        box("Metal4", X0 + U, y0s, X0 + (NC + 1) * P, y0s + 0.3, mir)     # and under it on Metal4
+        cuts("Via4", X0 + U + 0.5, y0s, X0 + (NC + 1) * P - 0.5, y0s + 0.3, mir)
 label("TopMetal1", "TP", 10.0, 70.0, 12.0, 72.0)
 label("TopMetal1", "TN", 10.0, 70.0, 12.0, 72.0, True)
 
@@ -402,26 +457,30 @@ label("Metal1", "VSS", PTAP_X + 0.14, 50.0, PTAP_X + 0.64, 52.0)
 for side, mir in (("A", False), ("B", True)):
     # trims: top plate on the tank node (TopMetal1 strip up to the array's sheet), bottom plate
     # (Metal5) on the bit node, joined by a Metal4 line to the bit's bus; stacked upward
-    y, lines = 1.9, []
+    y, lines, gaps = 1.9, [], []
     for k in range(7):
         t = g5(dev(f"XC{k}AT")["w"])
         cmim(22.0, y, t, mir)
         yc = g5(y + t / 2)
         lines.append(yc)
         box("Metal4", 21.5, yc - 0.3, BUS[k][1], yc + 0.3, mir)
+        if not mir:
+            crossing(21.5, BUS[k][0] - 0.1, yc - 0.3, yc + 0.3)
         cuts("Via4", 22.1, yc - 0.3, 22.0 + t - 0.1, yc + 0.3, mir)
         cuts("Via3", BUS[k][0], yc - 0.3, BUS[k][1], yc + 0.3, mir)
         CONN[k].append((yc - 0.3, yc + 0.3))
         if not mir:
             GEOM[k]["trim"] = (yc, t)
-        y += t + 1.8
-    assert y < Y0 - 0.9, y
+        if k < 6:
+            gaps.append(y + t + 0.6 + 0.35)     # the shield centred between the plates (0.35 um each side)
+        y += t + TRIM_GAP
+    assert y - TRIM_GAP + 2.0 < Y0 - 0.9, y
     box("TopMetal1", 22.1, 1.9, 23.9, Y0 - 0.5, mir)
     # pads (bits 0-5): bottom plates on VSS (one Metal5 plate down to the VSS band), top plates
     # (TopMetal1) out to a Metal5 island, then Metal4 to the bit's bus, on a level clear of the
     # trims' lines
     y, top5 = 2.1, 0
-    PADS = [k for k in range(7) if ("bank", f"XC{k}AP") in SZ]
+    PADS = [k for k in PAD_ORDER if ("bank", f"XC{k}AP") in SZ]
     for k in PADS:
         p = g5(dev(f"XC{k}AP")["w"])
         cands = [g5(y + 1.0 + 0.05 * m) for m in range(int((p - 2.0) / 0.05) + 1)]
@@ -437,12 +496,23 @@ for side, mir in (("A", False), ("B", True)):
         box("Metal5", 38.7, yl - 0.85, 40.3, yl + 0.85, mir)
         cuts("TopVia1", 39.29, yl - 0.21, 39.71, yl + 0.21, mir)
         box("Metal4", min(BUS[k][0], 38.7), yl - 0.3, max(BUS[k][1], 40.3), yl + 0.3, mir)
+        if not mir:
+            crossing(38.7, BUS[k][0] - 0.1, yl - 0.3, yl + 0.3)
+            crossing(BUS[k][1] + 0.1, 40.3, yl - 0.3, yl + 0.3)
         cuts("Via4", 38.8, yl - 0.3, 40.2, yl + 0.3, mir)
         cuts("Via3", BUS[k][0], yl - 0.3, BUS[k][1], yl + 0.3, mir)
         CONN[k].append((yl - 0.3, yl + 0.3))
         y += p + 2.0
     assert top5 < Y0 - 0.9, top5
     box("Metal5", 30.8, 0.2, 31.4 + max(g5(dev(f"XC{k}AP")["w"]) for k in PADS) + 0.6, top5, mir)
+    # VSS shields between neighbouring trims: Metal5 between the plates (out to the pads' VSS
+    # plate) and Metal4 under it out to the bus region, between the trims' lines. The trims'
+    # plates 0.6 um apart coupled 0.5-0.7 fF between neighbouring bits. On VSS, a shield only
+    # adds to each bit's off-node capacitance, a little (design notes, bank layout 16).
+    for yg in gaps:
+        box("Metal5", 21.0, yg, 31.0, yg + 0.3, mir)
+        box("Metal4", 21.0, yg, 37.6, yg + 0.3, mir)
+        cuts("Via4", 21.2, yg, 30.6, yg + 0.3, mir)
     # the fixed MIM (top plate on the tank node, bottom plate on VSS), under the array
     cf = cmim(1.6, 1.9, dev("XCF1")["w"], mir)
     box("Metal5", 1.0, 0.2, 1.6 + cf + 0.6, 1.9, mir)
@@ -456,6 +526,13 @@ def tie_row(yt):
     pcell("ptap1", PTAP_X + 1.2, yt, w=f"{mx(PTAP_X + 1.2) - PTAP_X - 1.2:.2f}u", l="0.78u")
     for mir in (False, True):
         box("Metal1", PTAP_X + 0.14, yt + 0.16, PTAP_X + 1.5, yt + 0.62, mir)
+    # a VSS shield between neighbouring bits' slices: Metal2 from the array's edge (under the
+    # buses) and Metal3 from beyond the buses, over the strip's Metal1 (their resistor lines,
+    # feeds and switch bars coupled 0.2-0.35 fF from slice to slice without it)
+    box("Metal2", XA1 + 0.5, yt + 0.19, mx(XA1 + 0.5), yt + 0.59)
+    box("Metal3", BUS[6][1] + 0.5, yt + 0.19, mx(BUS[6][1] + 0.5), yt + 0.59)
+    cuts("Via1", PTAP_X + 1.6, yt + 0.19, mx(PTAP_X + 1.6), yt + 0.59)
+    cuts("Via2", BUS[6][1] + 0.6, yt + 0.19, mx(BUS[6][1] + 0.6), yt + 0.59)
 
 
 for k in (6, 5, 4, 3, 2, 1, 0):
@@ -472,6 +549,8 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         xa = (ha[0] + ha[2]) / 2
         box("Via1", xa - 0.095, hy - 0.095, xa + 0.095, hy + 0.095, mir)
         box("Metal2", BUS[k][0], hy - 0.2, xa + 0.15, hy + 0.2, mir)
+        if not mir:
+            crossing(BUS[k][1] + 0.1, xa, hy - 0.2, hy + 0.2)
         cuts("Via2", BUS[k][0], hy - 0.2, BUS[k][1], hy + 0.2, mir)
         CONN[k].append((hy - 0.2, hy + 0.2))
         xn = (hn[0] + hn[2]) / 2
@@ -499,8 +578,18 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         # the bar instead of 2.6-7.4 ohm on a 0.38 um strip (the on switch's loss counts it)
         fa = (e[1] - 0.6, e[3] + 0.7)
         fb = (o[1] - 0.7, o[3] + 0.6)
-        xm3 = BUS[6][1] + 0.3                                      # Metal3 clear of the buses
-        box("Metal2", BUS[k][0], fa[0], e[0] - 0.4, fa[1])
+        xm3 = BUS[6][1] + 1.0                 # Metal3 1 um clear of the buses (0.3 um coupled 0.25 fF)
+        # under the other bits' buses (between its own bus and xm3) each feed is 0.5 um tall: a
+        # 1.7 um feed coupled 0.54 fF to bus 6 where it passed under it (bus 6's edges over the
+        # feed's height and the feed's edges under the bus's width both count), and those
+        # couplings between bits are what the carries lose (design notes, bank layout 16)
+        xo = BUS[k][1] + 0.3
+        box("Metal2", BUS[k][0], fa[0], xo, fa[1])
+        box("Metal2", xm3, fa[0], e[0] - 0.4, fa[1])
+        if xo < xm3:
+            fc = g5((fa[0] + fa[1]) / 2)
+            box("Metal2", xo - 0.1, fc - 0.25, xm3 + 0.1, fc + 0.25)
+            crossing(xo, xm3, fa[0], fa[1], both=False)
         box("Metal2", e[0] - 0.4, e[1], e[0], e[3])
         box("Metal3", xm3, fa[0], e[0] - 0.4, fa[1])
         box("Metal3", e[0] - 0.4, e[1], e[0], e[3])
@@ -510,7 +599,14 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         CONN[k].append(fa)
         CONN[k].append(fb)
         GEOM[k]["sw"].append(((e[1] + e[3]) / 2, e[0] - BUS[k][1], e[3] - e[1], f, xm3 - BUS[k][1], fa[1] - fa[0]))
-        box("Metal2", o[2] + 0.4, fb[0], mx(BUS[k][0]), fb[1])
+        box("Metal2", o[2] + 0.4, fb[0], mx(xm3), fb[1])
+        box("Metal2", mx(xo), fb[0], mx(BUS[k][0]), fb[1])
+        if xo < xm3:
+            fc = g5((fb[0] + fb[1]) / 2)
+            box("Metal2", mx(xm3) - 0.1, fc - 0.25, mx(xo) + 0.1, fc + 0.25)
+            for j, (b0, b1) in BUS.items():
+                if b0 >= xo - 1e-6 and b1 <= xm3 + 1e-6:
+                    CROSS_B[j].append(fb)
         box("Metal2", o[2], o[1], o[2] + 0.4, o[3])
         box("Metal3", o[2] + 0.4, fb[0], mx(xm3), fb[1])
         box("Metal3", o[2], o[1], o[2] + 0.4, o[3])
@@ -702,9 +798,36 @@ YTOP = trt[CT[-1]] + 1.0
 # shield) capacitance beyond its last tap; a VSS shield between neighbouring buses wherever both
 # run (from the VSS band up to the lower of the two tops)
 SPAN = {k: (min(a for a, b in v) - 0.3, max(b for a, b in v) + 0.3) for k, v in CONN.items()}
+NECK = 0.4      # a bus's width where another bit's line crosses it (0.3 um beyond the line)
+
+
+def neck_spans(k, cross):
+    """y spans of bus k to draw at NECK width: each crossing widened by 0.3 um, merged, less its
+    own taps (where its cuts need the full width)."""
+    out = []
+    for a, b in sorted((a - 0.3, b + 0.3) for a, b in cross[k]):
+        if out and a <= out[-1][1] + 0.3:
+            out[-1] = (out[-1][0], max(out[-1][1], b))
+        else:
+            out.append((a, b))
+    own = CONN[k]
+    return [(a, b) for a, b in out if not any(c0 < b + 0.25 and c1 > a - 0.25 for c0, c1 in own)]
+
+
 for mir in (False, True):
     for k, (x0, x1) in BUS.items():
-        box("Metal3", x0, SPAN[k][0], x1, SPAN[k][1], mir)
+        if x1 - x0 <= NECK + 1e-6:
+            box("Metal3", x0, SPAN[k][0], x1, SPAN[k][1], mir)
+            continue
+        xc = (x0 + x1) / 2
+        y = SPAN[k][0]
+        for a, b in neck_spans(k, CROSS_B if mir else CROSS):
+            if b < SPAN[k][0] or a > SPAN[k][1]:
+                continue
+            box("Metal3", x0, y, x1, a, mir)
+            box("Metal3", xc - NECK / 2, a, xc + NECK / 2, b, mir)
+            y = b
+        box("Metal3", x0, y, x1, SPAN[k][1], mir)
     for k, (x0, x1) in enumerate(SHIELD):
         box("Metal3", x0, 0.36, x1, min(SPAN[k][1], SPAN[k + 1][1]) + 0.5, mir)
         stack("Metal1", "Metal3", x0, 0.3, x1, 0.9, mir)
