@@ -85,9 +85,19 @@
 * switch the on-state loss. Bits 4 and 5 carry pad MIMs too: their nodes had the most fixed wiring
 * per fF of plate, so their weights grew faster with the MIM's corner spread than the MSB's (the
 * bank alone's DNL at 63-64 was -0.53 LSB at ss_cold); with the pads it is -0.32 to +0.29 over
-* the corners (design notes, bank layout 9-13). Only capacitance is extracted: the wiring's
+* the corners (design notes, bank layout 3). Only capacitance is extracted: the wiring's
 * resistance in series with each switch (about 0.2 of Ron for bits 0-2, 0.5-0.8 for bits 4-6, an
-* estimate from the drawn geometry) is not in any simulation (bank layout 12).
+* estimate from the drawn geometry) is not in any simulation (bank layout 7).
+* Third cut: the bits interacted. Two bit nodes coupled by C on one side give about 2 C s_j s_k
+* less capacitance with both bits on than the two one-hot weights add up to, so each carry
+* 2^K - 1 -> 2^K lost every such pair below K (+1.80 LSB at 63-64 in the bank's totals, the tank's
+* largest step 5.6 MHz). The layout now keeps neighbouring bits' nodes apart (shields on the tank
+* node between rows of different bits, VSS shields between the trims and between the slices, no
+* two neighbouring bits' pads side by side, narrow crossings where a line passes another bit's
+* bus): the same-side couplings between neighbouring bits are 0.3-1.3 fF instead of 2.6-6.9 fF,
+* the interaction at 63-64 about 0.55 LSB instead of 1.8, and the trims, switches, Rk and the
+* fixed MIM were re-set on the totals (bank_ac.dnl_carry_K: -0.06 to +0.02 LSB at tt; tau
+* 4.93-5.00 ns; g/c -0.028 to -0.032 uS/fF; design notes, bank layout 8-10).
 
 * MOS junction areas: as/ad/ps/pd are left at 0, so the kit computes them from w and ng.
 * The switches and the bits' rail devices work in triode, where the saturation gm/ID tables do
@@ -145,7 +155,7 @@ XB top bot VSS bank_c16
 * bank alone the schematic's C0 (963.5 fF, benches/bank_ac.sp at tt: 21.78 um on the schematic,
 * less the 289 fF per side that the drawn bank's wiring, plates and pads add at code 0); 30 fF
 * more re-centres the tank bench at tt, where the drawn bank put code 0 at 1716.3-1724.5 MHz and
-* code 127 at 1447.9-1453.3 MHz (design notes, bank layout 14). Set first at 18.1 um
+* code 127 at 1447.9-1453.3 MHz (design notes, bank layout 4). Set first at 18.1 um
 * (495 fF) on
 * the tank bench at tt with the lmv schematic and the constant-gm bias: code 0 at 1705-1712 MHz,
 * C0 1728-1742 fF (budget 1.72-1.75 pF); at ff_hot code 0 at 1687-1693 MHz (bank notes 16, 17).
@@ -154,8 +164,8 @@ XB top bot VSS bank_c16
 * 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
 * plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
 * common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
-XCF1 TP VSS cap_cmim w=17.380u l=17.380u
-XCF2 TN VSS cap_cmim w=17.380u l=17.380u
+XCF1 TP VSS cap_cmim w=16.857u l=16.857u
+XCF2 TN VSS cap_cmim w=16.857u l=16.857u
 
 * ---- mid rail VM (flipped voltage follower, see the header). VIN = VDD / 4 from two rhigh
 * resistors (64.8 um of rhigh, about 190 kOhm, 6 uA).
@@ -197,138 +207,152 @@ XM2 VM G2 VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20
 XMC VSS VMC VSS VSS sg13_lv_nmos w=40u l=10u ng=8
 XRC VM VMC VSS rppd w=2u l=2.3u
 
-* bit 0: 2 units plus a trim MIM of 1.656 um per side (2.085 um in the first drawing; Cu 26 fF
-* with 6 fF of wiring to TP), pad MIM 5.2 um (42 fF, 6.17 um before: the drawn node carries 30 fF
-* of wiring to VSS, so less pad gives the schematic's node of about 100 fF): Cn 77 fF, s = 0.25.
-* Switch 18 x 1.188 um (30 ohm; 22 before: with Cu and s as drawn, 18 fingers give the on-state
-* loss per fF of the other bits). Bias: Rk rhigh 0.5/12.66 um (about 35 kOhm, tau 4.94 ns at tt);
-* PMOS 4/0.13 um from VM (about 1.3 kOhm; both nodes of the bit charge through it), NMOS
-* 1.5/0.13 um to VSS.
+* bit 0: 2 units plus a trim MIM of 1.993 um per side (third cut; 1.656 um in the second, 2.085 um
+* in the first drawing): Cu 28 fF with 6 fF of wiring to TP. Pad MIM 5.2 um (42 fF, 6.17 um in the
+* first drawing: the drawn node carries 32 fF of wiring to VSS, so less pad gives the schematic's
+* node of about 100 fF): Cn 88 fF, s = 0.24. The trim is 0.34 um larger than in the second cut: the
+* VSS shields between the trims and the slices load the node a little more, so the trim gives
+* back the weight (bank_ac at tt, third cut: 6.77 fF, 1.05 LSB of the totals). Switch 20 x 1.188 um
+* (27 ohm; 18 fingers in the second cut): with Cu and s as drawn, 20 fingers give the on-state loss
+* per fF of the other bits (g/c -0.032 uS/fF). Bias: Rk rhigh 0.5/12.14 um (about 33 kOhm, tau
+* 5.00 ns at tt; 12.66 um before, for the node's new Cn); PMOS 4/0.13 um from VM (about 1.3 kOhm;
+* both nodes of the bit charge through it), NMOS 1.5/0.13 um to VSS.
 XC0A0 TP A0 VSS bank_c2
-XC0AT TP A0 VSS bank_ct w=1.656u
+XC0AT TP A0 VSS bank_ct w=1.993u
 XC0AP A0 VSS cap_cmim w=5.200u l=5.200u
 XC0B0 TN B0 VSS bank_c2
-XC0BT TN B0 VSS bank_ct w=1.656u
+XC0BT TN B0 VSS bank_ct w=1.993u
 XC0BP B0 VSS cap_cmim w=5.200u l=5.200u
-XS0  A0 D0 B0 VSS sg13_lv_nmos w=21.384u l=0.13u ng=18
-XR0A N0 A0 VSS rhigh w=0.5u l=12.66u
-XR0B N0 B0 VSS rhigh w=0.5u l=12.66u
+XS0  A0 D0 B0 VSS sg13_lv_nmos w=23.760u l=0.13u ng=20
+XR0A N0 A0 VSS rhigh w=0.5u l=12.14u
+XR0B N0 B0 VSS rhigh w=0.5u l=12.14u
 XP0 N0 D0 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN0 N0 D0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 1: 4 units plus a trim MIM of 1.619 um (2.175 um in the first drawing; Cu 41 fF), pad 5.05 um
-* (39 fF, 5.55 um before: wiring to VSS 37 fF): Cn 93 fF, s = 0.31. Switch 24 fingers (22 ohm; 22
-* before, for the on-state loss per fF). Rk 0.5/10.29 um (28 kOhm, tau 4.95 ns).
+* bit 1: 4 units plus a trim MIM of 2.170 um (third cut; 1.619 um in the second, 2.175 um in the
+* first drawing; Cu 44 fF), pad 5.05 um (39 fF, 5.55 um in the first drawing: wiring to VSS 41 fF):
+* Cn 101 fF, s = 0.30. The trim grew for the weight that the added VSS shields took (as bit 0).
+* Switch 24 fingers (22 ohm; as before, g/c -0.028 uS/fF). Rk 0.5/9.81 um (27 kOhm, tau 4.95 ns;
+* 10.29 um before).
 XC1A0 TP A1 VSS bank_c4
-XC1AT TP A1 VSS bank_ct w=1.619u
+XC1AT TP A1 VSS bank_ct w=2.170u
 XC1AP A1 VSS cap_cmim w=5.050u l=5.050u
 XC1B0 TN B1 VSS bank_c4
-XC1BT TN B1 VSS bank_ct w=1.619u
+XC1BT TN B1 VSS bank_ct w=2.170u
 XC1BP B1 VSS cap_cmim w=5.050u l=5.050u
 XS1  A1 D1 B1 VSS sg13_lv_nmos w=28.512u l=0.13u ng=24
-XR1A N1 A1 VSS rhigh w=0.5u l=10.29u
-XR1B N1 B1 VSS rhigh w=0.5u l=10.29u
+XR1A N1 A1 VSS rhigh w=0.5u l=9.81u
+XR1B N1 B1 VSS rhigh w=0.5u l=9.81u
 XP1 N1 D1 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN1 N1 D1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 2: 5 units plus a trim MIM of 2.562 um (3.64 um in the first drawing; Cu 55 fF), pad 2.6 um
-* (11 fF, 4.63 um before: wiring to VSS 34 fF; 2.6 um is the least that the pad's TopMetal1 exit
-* leaves room for): Cn 64 fF, s = 0.46. Switch 21 fingers (25 ohm; 22 before). Rk 0.5/12.15 um
-* (33 kOhm, tau 4.98 ns).
+* bit 2: 5 units plus a trim MIM of 2.949 um (third cut; 2.562 um in the second, 3.64 um in the
+* first drawing; Cu 60 fF), pad 2.6 um (11 fF, 4.63 um in the first drawing: wiring to VSS 39 fF;
+* 2.6 um is the least that the pad's TopMetal1 exit leaves room for): Cn 76 fF, s = 0.44. The
+* trim grew for the weight that the added VSS shields took. Switch 23 fingers (23 ohm; 21 before:
+* g/c -0.031 uS/fF at the new Cu and s). Rk 0.5/11.04 um (30 kOhm, tau 4.95 ns; 12.15 um before).
 XC2A0 TP A2 VSS bank_c4
 XC2A1 TP A2 VSS bank_cu
-XC2AT TP A2 VSS bank_ct w=2.562u
+XC2AT TP A2 VSS bank_ct w=2.949u
 XC2AP A2 VSS cap_cmim w=2.600u l=2.600u
 XC2B0 TN B2 VSS bank_c4
 XC2B1 TN B2 VSS bank_cu
-XC2BT TN B2 VSS bank_ct w=2.562u
+XC2BT TN B2 VSS bank_ct w=2.949u
 XC2BP B2 VSS cap_cmim w=2.600u l=2.600u
-XS2  A2 D2 B2 VSS sg13_lv_nmos w=24.948u l=0.13u ng=21
-XR2A N2 A2 VSS rhigh w=0.5u l=12.15u
-XR2B N2 B2 VSS rhigh w=0.5u l=12.15u
+XS2  A2 D2 B2 VSS sg13_lv_nmos w=27.324u l=0.13u ng=23
+XR2A N2 A2 VSS rhigh w=0.5u l=11.04u
+XR2B N2 B2 VSS rhigh w=0.5u l=11.04u
 XP2 N2 D2 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN2 N2 D2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 3: 8 units plus a trim MIM of 3.722 um (4.225 um in the first drawing; Cu 91 fF), pad 2.6 um
-* (11 fF, 2.95 um before): Cn 70 fF, s = 0.56. Switch 28 fingers (19 ohm; 23 before), so that
-* its on-state loss per fF of weight matches the other bits at this Cu and s. Rk 0.5/8.98 um
-* (24 kOhm, tau 4.94 ns).
+* bit 3: 8 units plus a trim MIM of 3.508 um (third cut; 3.722 um in the second, 4.225 um in the
+* first drawing; Cu 96 fF with 16 fF of wiring to TP, 7 fF of it the tank-node shields beside its
+* row), pad 2.6 um (11 fF): Cn 82 fF, s = 0.54. The trim is smaller by what the row's shield adds
+* to Cu. Switch 30 fingers (18 ohm; 28 before), so that its on-state loss per fF of weight matches
+* the other bits at this Cu and s (g/c -0.032 uS/fF). Rk 0.5/8.42 um (23 kOhm, tau 4.95 ns; 8.98 um
+* before).
 XC3A0 TP A3 VSS bank_c8
-XC3AT TP A3 VSS bank_ct w=3.722u
+XC3AT TP A3 VSS bank_ct w=3.508u
 XC3AP A3 VSS cap_cmim w=2.600u l=2.600u
 XC3B0 TN B3 VSS bank_c8
-XC3BT TN B3 VSS bank_ct w=3.722u
+XC3BT TN B3 VSS bank_ct w=3.508u
 XC3BP B3 VSS cap_cmim w=2.600u l=2.600u
-XS3  A3 D3 B3 VSS sg13_lv_nmos w=33.264u l=0.13u ng=28
-XR3A N3 A3 VSS rhigh w=0.5u l=8.98u
-XR3B N3 B3 VSS rhigh w=0.5u l=8.98u
+XS3  A3 D3 B3 VSS sg13_lv_nmos w=35.640u l=0.13u ng=30
+XR3A N3 A3 VSS rhigh w=0.5u l=8.42u
+XR3B N3 B3 VSS rhigh w=0.5u l=8.42u
 XP3 N3 D3 VM VM sg13_lv_pmos w=4u l=0.13u ng=2
 XN3 N3 D3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-* bit 4: 15 units plus a trim MIM of 5.399 um (4.18 um in the first drawing) and a pad MIM of 4.7 um
-* (34 fF, none before) to VSS: the pad makes part of Cn a MIM, so the weight follows the MIM's
-* corner spread as the MSB's does (without it the bank's DNL at 63-64 moved -0.36 LSB from tt to
-* ss_cold); Cu 175 fF, Cn 126 fF, s = 0.58. Switch 52 x 1.188 um (10 ohm, 32 before: the pad's
-* lower s raises Cu / s, and the on-state loss per fF with it), two rows of 26. Rk rhigh
-* 0.5/4.84 um (about 13 kOhm, tau 4.97 ns); PMOS 7/0.13 um, NMOS 2.5/0.13 um.
+* bit 4: 15 units plus a trim MIM of 5.195 um (third cut; 5.399 um in the second, 4.18 um in the
+* first drawing) and a pad MIM of 4.7 um (34 fF) to VSS: the pad makes part of Cn a MIM, so the
+* weight follows the MIM's corner spread as the MSB's does (without it the bank's DNL at 63-64
+* moved -0.36 LSB from tt to ss_cold); Cu 187 fF with 30 fF of wiring to TP (15 fF of it the
+* tank-node shields beside its two rows, so the trim is smaller), Cn 150 fF, s = 0.55. Switch
+* 56 x 1.188 um (9.5 ohm; 52 before: the shields raised Cu, and the on-state loss per fF with it),
+* two rows of 28. Rk rhigh 0.5/4.41 um (about 12 kOhm, tau 4.93 ns; 4.84 um before); PMOS
+* 7/0.13 um, NMOS 2.5/0.13 um.
 XC4A0 TP A4 VSS bank_cu
 XC4A1 TP A4 VSS bank_c2
 XC4A2 TP A4 VSS bank_c4
 XC4A3 TP A4 VSS bank_c8
-XC4AT TP A4 VSS bank_ct w=5.399u
+XC4AT TP A4 VSS bank_ct w=5.195u
 XC4AP A4 VSS cap_cmim w=4.700u l=4.700u
 XC4B0 TN B4 VSS bank_cu
 XC4B1 TN B4 VSS bank_c2
 XC4B2 TN B4 VSS bank_c4
 XC4B3 TN B4 VSS bank_c8
-XC4BT TN B4 VSS bank_ct w=5.399u
+XC4BT TN B4 VSS bank_ct w=5.195u
 XC4BP B4 VSS cap_cmim w=4.700u l=4.700u
-XS4  A4 D4 B4 VSS sg13_lv_nmos w=61.776u l=0.13u ng=52
-XR4A N4 A4 VSS rhigh w=0.5u l=4.84u
-XR4B N4 B4 VSS rhigh w=0.5u l=4.84u
+XS4  A4 D4 B4 VSS sg13_lv_nmos w=66.528u l=0.13u ng=56
+XR4A N4 A4 VSS rhigh w=0.5u l=4.41u
+XR4B N4 B4 VSS rhigh w=0.5u l=4.41u
 XP4 N4 D4 VM VM sg13_lv_pmos w=7u l=0.13u ng=2
 XN4 N4 D4 VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=1
-* bit 5: 31 units plus a trim MIM of 6.432 um (4.17 um in the first drawing) and a pad MIM of 6.2 um
-* (59 fF, none before), as bit 4; Cu 327 fF, Cn 199 fF, s = 0.62. Switch 89 x 1.188 um (6 ohm,
-* 64 before), two rows. Rk rhigh 0.5/2.76 um (about 7.5 kOhm, tau 4.95 ns); PMOS 14/0.13 um,
-* NMOS 5/0.13 um.
+* bit 5: 31 units plus a trim MIM of 5.911 um (third cut; 6.432 um in the second, 4.17 um in the
+* first drawing) and a pad MIM of 6.2 um (59 fF), as bit 4; Cu 336 fF with 44 fF of wiring to TP
+* (19 fF of it the tank-node shields beside its rows, nearer to them than to the MSB's rows: its
+* trim has the room to give it back), Cn 213 fF, s = 0.61. Switch 92 x 1.188 um (5.8 ohm; 89
+* before), two rows. Rk rhigh 0.5/2.70 um (about 7.3 kOhm, tau 4.95 ns; 2.76 um before); PMOS
+* 14/0.13 um, NMOS 5/0.13 um.
 XC5A0 TP A5 VSS bank_cu
 XC5A1 TP A5 VSS bank_c2
 XC5A2 TP A5 VSS bank_c4
 XC5A3 TP A5 VSS bank_c8
 XC5A4 TP A5 VSS bank_c16
-XC5AT TP A5 VSS bank_ct w=6.432u
+XC5AT TP A5 VSS bank_ct w=5.911u
 XC5AP A5 VSS cap_cmim w=6.200u l=6.200u
 XC5B0 TN B5 VSS bank_cu
 XC5B1 TN B5 VSS bank_c2
 XC5B2 TN B5 VSS bank_c4
 XC5B3 TN B5 VSS bank_c8
 XC5B4 TN B5 VSS bank_c16
-XC5BT TN B5 VSS bank_ct w=6.432u
+XC5BT TN B5 VSS bank_ct w=5.911u
 XC5BP B5 VSS cap_cmim w=6.200u l=6.200u
-XS5  A5 D5 B5 VSS sg13_lv_nmos w=105.732u l=0.13u ng=89
-XR5A N5 A5 VSS rhigh w=0.5u l=2.76u
-XR5B N5 B5 VSS rhigh w=0.5u l=2.76u
+XS5  A5 D5 B5 VSS sg13_lv_nmos w=109.296u l=0.13u ng=92
+XR5A N5 A5 VSS rhigh w=0.5u l=2.70u
+XR5B N5 B5 VSS rhigh w=0.5u l=2.70u
 XP5 N5 D5 VM VM sg13_lv_pmos w=14u l=0.13u ng=4
 XN5 N5 D5 VSS VSS sg13_lv_nmos w=5u l=0.13u ng=2
-* bit 6: 63 units plus a trim MIM of 2.586 um (2.33 um in the first drawing; sets the bank's DNL at
-* 63-64 to -0.03 LSB at tt, which centres it between ss_cold and ff_hot: -0.32 and +0.30);
-* Cu 552 fF with 55 fF of wiring to TP, Cn 197 fF, s = 0.74. Switch 127 x 1.188 um (4.2 ohm, 121
-* before), three rows of 42-43. Rk rhigh 1/4.41 um (about 6 kOhm, tau 4.94 ns); PMOS 26/0.13 um
-* (about 0.2 kOhm), NMOS 9/0.13 um.
+* bit 6: 61 units plus a trim MIM of 4.215 um (third cut: 63 units and 2.586 um in the second,
+* 2.33 um in the first drawing). Two units fewer: with the couplings cut, the bits below the MSB
+* lose less capacitance at code 63, and the MSB, which gained 8 fF from the shields beside its rows
+* and the VSS wiring it lost, was 20 fF heavier than the carry 63-64 wants, more than its trim could
+* give back. The trim sets the bank's DNL at the carry 63-64 from its totals to -0.01 LSB at tt
+* (-0.02 at ss_cold, ss_hot and ff_hot: bank_ac.dnl_carry_6, design notes, bank layout 10).
+* Cu 552 fF with 55 fF of wiring to TP, Cn 192 fF, s = 0.74. Switch 125 x 1.188 um (4.2 ohm; 127
+* before: g/c -0.030 uS/fF), three rows of 41-42. Rk rhigh 1/4.47 um (about 6 kOhm, tau 4.96 ns;
+* 4.41 um before); PMOS 26/0.13 um (about 0.2 kOhm), NMOS 9/0.13 um.
 XC6A0 TP A6 VSS bank_cu
-XC6A1 TP A6 VSS bank_c2
 XC6A2 TP A6 VSS bank_c4
 XC6A3 TP A6 VSS bank_c8
 XC6A4 TP A6 VSS bank_c16
 XC6A5 TP A6 VSS bank_c32
-XC6AT TP A6 VSS bank_ct w=2.586u
+XC6AT TP A6 VSS bank_ct w=4.215u
 XC6B0 TN B6 VSS bank_cu
-XC6B1 TN B6 VSS bank_c2
 XC6B2 TN B6 VSS bank_c4
 XC6B3 TN B6 VSS bank_c8
 XC6B4 TN B6 VSS bank_c16
 XC6B5 TN B6 VSS bank_c32
-XC6BT TN B6 VSS bank_ct w=2.586u
-XS6  A6 D6 B6 VSS sg13_lv_nmos w=150.876u l=0.13u ng=127
-XR6A N6 A6 VSS rhigh w=1u l=4.41u
-XR6B N6 B6 VSS rhigh w=1u l=4.41u
+XC6BT TN B6 VSS bank_ct w=4.215u
+XS6  A6 D6 B6 VSS sg13_lv_nmos w=148.500u l=0.13u ng=125
+XR6A N6 A6 VSS rhigh w=1u l=4.47u
+XR6B N6 B6 VSS rhigh w=1u l=4.47u
 XP6 N6 D6 VM VM sg13_lv_pmos w=26u l=0.13u ng=8
 XN6 N6 D6 VSS VSS sg13_lv_nmos w=9u l=0.13u ng=4
 

@@ -13,15 +13,23 @@
 #     tank node covers each array (the units' top plates), each unit's Metal5 bottom plate is its
 #     bit node. Rows are grouped by bit and mirrored about the array's centre (MSB 4 + 4 rows at
 #     the ends, bit 5 2 + 2, bit 4 1 + 1, bits 3-0 one row each in the middle), 1.2 um between
-#     rows of different bits. Each row leaves toward the axis on Metal4 under its own units to its
-#     bit's Metal3 bus; each bus runs only between its lowest and highest tap, with a VSS shield
-#     between neighbouring buses. Between the buses, per bit, the two rhigh resistors and the
-#     switch rows (at most 48 fingers each, centred on the axis; A fed from the left, B from the
-#     right, each on a 1.7 um tall Metal2 feed, doubled on Metal3 past the buses); above them the
-#     rail's decoupling and VIN's capacitor.
-#   below (y 0-40): the fixed MIMs (under each array), the trim MIMs (x 22 um) and the pad MIMs of
-#     bits 0-5 (x 31.4 um), and in the centre the bit bias devices (one n-well on VM with M1), the
-#     mid rail (M2, M3, resistors).
+#     rows of different bits with a shield on the tank node in that space (Metal5 and Metal4,
+#     joined to the dummy ring) except between bits 0-1 and 1-2. Neighbouring rows of one bit are
+#     bridged on Metal5 and each group leaves toward the axis once, on a Metal4 line under its
+#     middle row, to its bit's Metal3 bus; each bus runs only between its lowest and highest tap,
+#     with a VSS shield between neighbouring buses, and narrows to 0.4 um where another bit's line
+#     crosses it. Between the buses, per bit, the two rhigh resistors and the switch rows (at most
+#     48 fingers each, centred on the axis; A fed from the left, B from the right, each on a 1.7 um
+#     tall Metal2 feed, 0.5 um tall under the other bits' buses, doubled on Metal3 past them), a
+#     VSS strip (Metal1-Metal3) between neighbouring bits' slices; above them the rail's
+#     decoupling and VIN's capacitor.
+#   below (y 0-40): the fixed MIMs (under each array), the trim MIMs (x 22 um, a VSS shield on
+#     Metal5 and Metal4 between neighbouring trims) and the pad MIMs of bits 0-5 (x 31.4 um,
+#     stacked so that no two bits next to each other in weight are neighbours), and in the centre
+#     the bit bias devices (one n-well on VM with M1), the mid rail (M2, M3, resistors).
+#   Every shield is there to keep one bit's node from another's: a coupling C between two bit
+#     nodes on one side takes about 2 C s_j s_k from every code with both bits on (design notes,
+#     bank layout 8-9).
 #   above (y 124-154): the varactor's coupling MIMs (bottom plate on the tank node's dummy ring),
 #     the varactor pair, its gate feed and the VG0 divider.
 import os
@@ -310,10 +318,10 @@ D_ = None                                   # a dummy unit inside a row
 # each in the middle, their units centred in the row); one unit short of 8 per row is a dummy
 ROWS = [[6] * 8, [6] * 8, [6] * 8, [6] * 7 + [D_], [5] * 8, [5] * 7 + [D_], [4] * 8,
         [3] * 8, [D_, D_] + [2] * 5 + [D_], [D_, D_] + [1] * 4 + [D_, D_], [D_] * 3 + [0] * 2 + [D_] * 3,
-        [4] * 7 + [D_], [5] * 8, [5] * 8, [6] * 8, [6] * 8, [6] * 8, [6] * 8]
+        [4] * 7 + [D_], [5] * 8, [5] * 8, [6] * 7 + [D_], [6] * 8, [6] * 8, [6] * 7 + [D_]]
 NR = len(ROWS)
 COUNT = {b: sum(r.count(b) for r in ROWS) for b in range(7)}
-NEED = {0: 2, 1: 4, 2: 5, 3: 8, 4: 15, 5: 31, 6: 63}
+NEED = {0: 2, 1: 4, 2: 5, 3: 8, 4: 15, 5: 31, 6: 61}
 assert COUNT == NEED, COUNT
 
 
@@ -328,10 +336,7 @@ for r, row in enumerate(ROWS):
     else:
         GROUPS.append((r, r))
 NEAR = {(5, 6): 5, (4, 5): 5, (3, 4): 4, (0, 4): 4, (2, 3): 3}   # shielded row boundaries (below)
-TRIM_GAP = 2.2       # MIM to MIM between the trims (Metal5 plates 1.0 um apart, a VSS shield between)
-# the pads stacked so that no two bits next to each other in weight are neighbours (their top
-# plates' TopMetal1 faced each other across 2 um: 0.4-0.7 fF between neighbouring bits)
-PAD_ORDER = [3, 0, 5, 1, 4, 2]
+TRIM_GAP = 2.0       # MIM to MIM between the trims (Metal5 plates 0.8 um apart, a VSS shield between)
 GAP = 1.2                                   # Metal5 space between rows of different bits
 RY = [Y0]                                   # MIM y of each row: the dummy row, the rows, the dummy row
 for r, row in enumerate(ROWS):
@@ -454,10 +459,39 @@ for mir in (False, True):
     box("Metal1", PTAP_X + 0.14, 0.36, PTAP_X + 0.64, 1.6, mir)
 label("Metal1", "VSS", PTAP_X + 0.14, 50.0, PTAP_X + 0.64, 52.0)
 
+def pad_line(y, p, lines):
+    """The level of a pad's Metal4 line (within the pad's height) farthest from the other lines."""
+    cands = [g5(y + 1.0 + 0.05 * m) for m in range(int((p - 2.0) / 0.05) + 1)]
+    return max(cands, key=lambda v: min(abs(v - c) for c in lines))
+
+
+def pad_order(trim_lines):
+    """The pads' stacking order, bottom up: no two bits next to each other in weight side by side
+    (their top plates' TopMetal1 faced each other across 2 um: 0.4-0.7 fF between neighbouring
+    bits), and of those orders the one whose Metal4 lines lie farthest from the others'."""
+    import itertools
+    pads = [k for k in range(7) if ("bank", f"XC{k}AP") in SZ]
+    best = None
+    for order in itertools.permutations(pads):
+        if any(abs(a - b) == 1 for a, b in zip(order, order[1:])):
+            continue
+        y, lines, gap = 2.1, list(trim_lines), 1e9
+        for k in order:
+            p = g5(dev(f"XC{k}AP")["w"])
+            yl = pad_line(y, p, lines)
+            gap = min(gap, min(abs(yl - c) for c in lines))
+            lines.append(yl)
+            y += p + 2.0
+        if gap >= 0.85 and y - 2.0 + 0.6 < Y0 - 0.9 and (best is None or gap > best[0] + 1e-9):
+            best = (gap, order)
+    assert best, "no stacking order of the pads clears the trims' lines"
+    return list(best[1])
+
+
 for side, mir in (("A", False), ("B", True)):
     # trims: top plate on the tank node (TopMetal1 strip up to the array's sheet), bottom plate
     # (Metal5) on the bit node, joined by a Metal4 line to the bit's bus; stacked upward
-    y, lines, gaps = 1.9, [], []
+    y, lines, gaps = 1.85, [], []       # plates 0.25 um above the VSS band
     for k in range(7):
         t = g5(dev(f"XC{k}AT")["w"])
         cmim(22.0, y, t, mir)
@@ -472,20 +506,20 @@ for side, mir in (("A", False), ("B", True)):
         if not mir:
             GEOM[k]["trim"] = (yc, t)
         if k < 6:
-            gaps.append(y + t + 0.6 + 0.35)     # the shield centred between the plates (0.35 um each side)
+            gaps.append(y + t + 0.6 + 0.25)     # the shield centred between the plates (0.25 um each side)
         y += t + TRIM_GAP
-    assert y - TRIM_GAP + 2.0 < Y0 - 0.9, y
-    box("TopMetal1", 22.1, 1.9, 23.9, Y0 - 0.5, mir)
+    assert y - TRIM_GAP + 0.6 + 0.5 < Y0 - 0.6, y       # 0.5 um of Metal5 space below the array
+    box("TopMetal1", 22.1, 1.85, 23.9, Y0 - 0.5, mir)
     # pads (bits 0-5): bottom plates on VSS (one Metal5 plate down to the VSS band), top plates
     # (TopMetal1) out to a Metal5 island, then Metal4 to the bit's bus, on a level clear of the
     # trims' lines
     y, top5 = 2.1, 0
-    PADS = [k for k in PAD_ORDER if ("bank", f"XC{k}AP") in SZ]
+    PADS = pad_order(lines)
+    if not mir:
+        print("pads, bottom up:", PADS)
     for k in PADS:
         p = g5(dev(f"XC{k}AP")["w"])
-        cands = [g5(y + 1.0 + 0.05 * m) for m in range(int((p - 2.0) / 0.05) + 1)]
-        yl = max(cands, key=lambda v: min(abs(v - c) for c in lines))
-        assert min(abs(yl - c) for c in lines) >= 0.85, (k, yl)
+        yl = pad_line(y, p, lines)
         lines.append(yl)
         cmim(31.4, y, p, mir)
         top5 = y + p + 0.6
@@ -508,7 +542,7 @@ for side, mir in (("A", False), ("B", True)):
     # VSS shields between neighbouring trims: Metal5 between the plates (out to the pads' VSS
     # plate) and Metal4 under it out to the bus region, between the trims' lines. The trims'
     # plates 0.6 um apart coupled 0.5-0.7 fF between neighbouring bits. On VSS, a shield only
-    # adds to each bit's off-node capacitance, a little (design notes, bank layout 16).
+    # adds to each bit's off-node capacitance, a little (design notes, bank layout 9).
     for yg in gaps:
         box("Metal5", 21.0, yg, 31.0, yg + 0.3, mir)
         box("Metal4", 21.0, yg, 37.6, yg + 0.3, mir)
@@ -582,7 +616,7 @@ for k in (6, 5, 4, 3, 2, 1, 0):
         # under the other bits' buses (between its own bus and xm3) each feed is 0.5 um tall: a
         # 1.7 um feed coupled 0.54 fF to bus 6 where it passed under it (bus 6's edges over the
         # feed's height and the feed's edges under the bus's width both count), and those
-        # couplings between bits are what the carries lose (design notes, bank layout 16)
+        # couplings between bits are what the carries lose (design notes, bank layout 9)
         xo = BUS[k][1] + 0.3
         box("Metal2", BUS[k][0], fa[0], xo, fa[1])
         box("Metal2", xm3, fa[0], e[0] - 0.4, fa[1])
@@ -833,7 +867,7 @@ for mir in (False, True):
         stack("Metal1", "Metal3", x0, 0.3, x1, 0.9, mir)
 # No Metal4 or Metal5 twin over the big bits' buses: with no shield on those levels a twin over
 # bus 6 raised A5-A6 from 6.7 to 7.5-8.3 fF and A6 to VSS by 5-9 fF; over bus 5 it raised A5-A6
-# to 12.4 fF (design notes, bank layout 10).
+# to 12.4 fF (design notes, bank layout 7).
 print("bus spans:", {k: (round(a, 1), round(b, 1)) for k, (a, b) in SPAN.items()})
 
 # ==== the bundle: Metal5 lines up the axis (bits' N and D, VDD, VSS, VMC) =====================

@@ -371,15 +371,19 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    -18.8 and -17.2 dB, osc_settle 78.5-80.1 ns, power 3.85-3.96 mW, largest device voltage
    1.23-1.24 V.
 
-## bank layout (first drawing, not in this tree)
+## bank layout
 
-A first drawing of the bank (a KLayout script with the kit's PCells: two mirrored unit arrays of
-8 x 18 units with dummy rings, one multi-finger switch a bit, each bit's bus shielded, the rail,
-the varactor and the fixed MIMs beside them; a configuration of kind analog with the row
-bank_dnl_msb, the bank alone's DNL at 63-64 within the architecture's 0.37 LSB) was made and
-judged on 2026-12-20 between 10:40 and 13:40 UTC, and is not in this tree: on its extraction
-the tank reads steps twice the row, and its tank runs cost too much for the sign-off budget.
-What it showed:
+The bank is drawn: layout/bank.py (a KLayout script with the kit's PCells: two mirrored unit
+arrays of 8 x 18 units with dummy rings, one multi-finger switch a bit, each bit's bus shielded,
+the rail, the varactor and the fixed MIMs beside them), `make layout pex`, and signoff/bank.toml
+(kind analog: DRC, LVS, extraction and the row bank_dnl_msb, the bank alone's DNL at 63-64 within
+the architecture's 0.37 LSB). Its first and second cuts were made and judged on 2026-12-20
+between 10:40 and 13:40 UTC (notes 1-7; their detailed notes are in the project's history); the
+third cut (notes 8-11) keeps the bit nodes apart. Runs of the third cut are in the run folder
+named with each note: `make layout pex`, `signoff run signoff/bank.toml`, the bank alone
+(`signoff sim signoff/bank.toml bank_ac --corner X --out FOLDER`) and the tank bench on the
+extracted bank (`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2 -j 2 --out FOLDER`).
+What the first two cuts showed:
 
 1. **DRC clean and LVS matched (332 devices, 12 ports) after three kinds of fault**: MOS PCells
    whose repeated strip shapes put straps on the wrong strips (every PMOS shorted to its well);
@@ -417,6 +421,73 @@ What it showed:
    the geometry at 0.2-0.35 of half the switch resistance for bits 0-3 and 0.5-0.8 for bits 4-6,
    which would spread the loss per fF in silicon by about 0.1 uS/fF; an RC extraction of the
    bank is needed to see it.
+
+Third cut (2026-12-20, run folder /work/runs/bank2; `bank_ac` runs named ac_NAME, the layout
+variants and the split extractions in its scratch folder):
+
+8. **The bank alone did not read the bits' interaction; now it does** (15:39 UTC, ac_base_tt:
+   bank_ac at tt on the second cut). What failed: bank_ac read one bit at a time, so its DNL
+   (-0.01 to -0.05 LSB at every carry) could not show what the tank bench read (note 4). Cause:
+   a coupling between two bit nodes on one side loads each node differently when the other bit
+   is on (its node an AC ground) than when it is off, so the bank's C at a code is not the sum of
+   its bits' one-hot weights, and codes with two bits on are never read one bit at a time. Fix: benches/bank_ac.sp also reads the per-side C at
+   the codes 2^K - 1 (bits 0..K-1 on) and prints dnl_carry_K from the totals at 2^K - 1 and 2^K,
+   over the LSB of the totals (C(127) - C(0)) / 127, and step_carry_mhz from them. On the second
+   cut: +0.01, +0.03, +0.17, +0.42, +0.98, +1.80 LSB at K = 1..6 (predicted from the couplings
+   +0.00 to +1.97; the tank read -0.01 to +1.74), LSB of the totals 6.195 fF against 6.358 fF
+   from the one-hot weights, step_carry_mhz 4.80 MHz (the tank read 5.56-5.72). About 25 s a run.
+9. **Where the couplings sat, and the third cut that keeps the bit nodes apart** (15:40-16:00
+   UTC). How it was found: `make layout pex` on variants of layout/bank.py (rows, trims, pads and
+   slices moved apart one at a time), then a split extraction: Magic on the flattened GDS with the
+   A side's Via2 and Via3 joints in the bus region cut and the buses labelled, so that every row,
+   trim, pad, feed and bus is its own net and each coupling between two bits is split by piece.
+   Of the 2.6-6.9 fF between neighbouring bits: the rows of different bits 1.2 um apart (their
+   Metal5 plates and the Metal4 strips under them) 0.6-1.3 fF a boundary, two boundaries for
+   the pairs 4-5 and 5-6; the trims stacked 1.8 um apart (Metal5 plates 0.6 um apart) 0.5-0.7 fF;
+   the pads' TopMetal1 plates and strips 2 um apart 0.4-0.7 fF; each switch feed (1.7 um of
+   Metal2) under another bit's bus 0.1-0.2 fF, 0.54 fF under the MSB's 1.6 um bus (its Metal3
+   0.3 um beside that bus 0.25 of it); neighbouring slices 0.2-0.35 fF; each Metal4 line over
+   another bit's bus 0.06-0.12 fF. The VSS shields between the buses hold (without them 3.5-4
+   fF more). Fix (layout/bank.py; DRC clean and LVS matched, `signoff run signoff/bank.toml
+   --only drc,lvs`, 16:06): shields on the tank node in the 1.2 um between rows of different bits
+   (Metal5 0.3 um wide, 0.3 um from the row of the bit with the larger trim, and a Metal4 strip
+   under it: Metal5 alone still let 0.4-0.6 fF through the Metal4 lines), between bits 2-3, 3-4,
+   0-4, 4-5 and 5-6; the rows of one bit bridged on Metal5 with one exit per group (the MSB
+   crosses the other buses twice per side instead of eight times); the switch feeds 0.5 um tall
+   under other bits' buses and their Metal3 1 um clear of the MSB's bus; each bus 0.4 um wide
+   where another bit's line crosses it; a VSS strip (Metal1-Metal3) on each tie row between
+   slices; the trims 2.0 um apart with a VSS shield (Metal5 between the plates, Metal4 under it
+   out to the bus region); the pads stacked so that no two bits next to each other in weight are
+   neighbours (the script takes, of those orders, the one whose lines lie farthest from the
+   trims' lines). Same-side couplings between neighbouring bits on the final extraction (A side;
+   B within 0.1 fF): 0-1 2.62 -> 0.94, 1-2 3.14 -> 1.34, 2-3 3.38 -> 0.31, 3-4 4.56 -> 0.72, 4-5
+   6.18 -> 0.77, 5-6 6.93 -> 0.79 fF; between any two bits at most 1.34 fF (the rows of bits 0-1
+   and 1-2 are not shielded: their units and s are small). The price: the shields add to the
+   bit nodes' capacitance to the tank node (bits 3, 4, 5: +8, +15, +19 fF) and to VSS (+2 to +8
+   fF), so every size was re-set (note 10); and the narrow feeds (up to 9 um at 0.5 um: about
+   1.6 ohm for bit 0, 0.4 ohm for bit 5) and the bus necks add wiring resistance in series with
+   the switches, which no simulation holds (note 7). Area unchanged, 150 x 153.7 um.
+10. **Sizes re-set on the totals; the MSB two units lighter; the row reads the totals** (16:00-16:07
+   UTC, ac_r0 to ac_r8 at tt; ac_r8_ss_cold, ac_r8_ss_hot, ac_r8_ff_hot). What failed first: on
+   the third cut with the second cut's sizes the carries read -0.14 to +1.32 LSB, and the MSB was
+   about 20 fF heavier than the carry 63-64 wants (about 5 fF from the shields beside its rows,
+   3 fF from the VSS wiring it lost, and the bits below it lose less at code 63 now), more than
+   its 10 fF trim could give back. Fix: the MSB 61 units (a dummy at the end of two of its rows);
+   each trim set for its carry's DNL on the totals (aimed at the schematic's -0.011, -0.032,
+   -0.043, -0.037, -0.075 below the MSB and -0.03 at 63-64), each Rk for tau 4.95 ns, each switch
+   for -0.031 uS/fF, the fixed MIM for C0 985 fF (the second cut's tank run put code 0 at
+   1702.8-1710.8 MHz: 8.5 fF less for 1711 MHz) and the LSB of the totals near 6.4 fF (the second
+   cut's 6.195 fF gave 264 MHz of range; 1711 to 1436 MHz needs about 6.45, and the largest step
+   near code 0 grows with it). Eight steps of the bank alone. Result (ac_r8, tt): dnl_carry
+   +0.016, -0.003, -0.017, -0.011, -0.055, -0.009 LSB; C0 985.0 fF; LSB of the totals 6.391 fF;
+   tau 4.93-5.00 ns; g/c -0.028 to -0.032 uS/fF (the second cut 4.94-4.99 ns and -0.029 to
+   -0.036). Over the corners: dnl_carry_6 -0.020, -0.020, -0.021 LSB at ss_cold, ss_hot, ff_hot;
+   dnl_carry_5 -0.22 at both ss corners and +0.12 at ff_hot, dnl_carry_4 -0.12 and +0.11 (bits
+   4-5 still follow the MIM's corner spread less than the bits below them; within the step
+   budget at ff_hot, 0.12 and 0.2 LSB). The interaction left, about 3.5 fF (0.55 LSB) at 63-64,
+   puts the one-hot figure dnl_63_64 at -0.55 to -0.61 LSB at every corner while the carry from
+   the totals is -0.01 to -0.02, so no trim holds both within 0.37 LSB: the row bank_dnl_msb now
+   reads bank_ac.dnl_carry_6, with the same limit.
 
 ## bias and startup
 
