@@ -425,69 +425,97 @@ What the first two cuts showed:
 Third cut (2026-12-20, run folder /work/runs/bank2; `bank_ac` runs named ac_NAME, the layout
 variants and the split extractions in its scratch folder):
 
-8. **The bank alone did not read the bits' interaction; now it does** (15:39 UTC, ac_base_tt:
-   bank_ac at tt on the second cut). What failed: bank_ac read one bit at a time, so its DNL
-   (-0.01 to -0.05 LSB at every carry) could not show what the tank bench read (note 4). Cause:
-   a coupling between two bit nodes on one side loads each node differently when the other bit
-   is on (its node an AC ground) than when it is off, so the bank's C at a code is not the sum of
-   its bits' one-hot weights, and codes with two bits on are never read one bit at a time. Fix: benches/bank_ac.sp also reads the per-side C at
-   the codes 2^K - 1 (bits 0..K-1 on) and prints dnl_carry_K from the totals at 2^K - 1 and 2^K,
-   over the LSB of the totals (C(127) - C(0)) / 127, and step_carry_mhz from them. On the second
-   cut: +0.01, +0.03, +0.17, +0.42, +0.98, +1.80 LSB at K = 1..6 (predicted from the couplings
-   +0.00 to +1.97; the tank read -0.01 to +1.74), LSB of the totals 6.195 fF against 6.358 fF
-   from the one-hot weights, step_carry_mhz 4.80 MHz (the tank read 5.56-5.72). About 25 s a run.
-9. **Where the couplings sat, and the third cut that keeps the bit nodes apart** (15:40-16:00
-   UTC). How it was found: `make layout pex` on variants of layout/bank.py (rows, trims, pads and
-   slices moved apart one at a time), then a split extraction: Magic on the flattened GDS with the
-   A side's Via2 and Via3 joints in the bus region cut and the buses labelled, so that every row,
-   trim, pad, feed and bus is its own net and each coupling between two bits is split by piece.
-   Of the 2.6-6.9 fF between neighbouring bits: the rows of different bits 1.2 um apart (their
-   Metal5 plates and the Metal4 strips under them) 0.6-1.3 fF a boundary, two boundaries for
-   the pairs 4-5 and 5-6; the trims stacked 1.8 um apart (Metal5 plates 0.6 um apart) 0.5-0.7 fF;
-   the pads' TopMetal1 plates and strips 2 um apart 0.4-0.7 fF; each switch feed (1.7 um of
-   Metal2) under another bit's bus 0.1-0.2 fF, 0.54 fF under the MSB's 1.6 um bus (its Metal3
-   0.3 um beside that bus 0.25 of it); neighbouring slices 0.2-0.35 fF; each Metal4 line over
-   another bit's bus 0.06-0.12 fF. The VSS shields between the buses hold (without them 3.5-4
-   fF more). Fix (layout/bank.py; DRC clean and LVS matched, `signoff run signoff/bank.toml
-   --only drc,lvs`, 16:06): shields on the tank node in the 1.2 um between rows of different bits
-   (Metal5 0.3 um wide, 0.3 um from the row of the bit with the larger trim, and a Metal4 strip
-   under it: Metal5 alone still let 0.4-0.6 fF through the Metal4 lines), between bits 2-3, 3-4,
-   0-4, 4-5 and 5-6; the rows of one bit bridged on Metal5 with one exit per group (the MSB
-   crosses the other buses twice per side instead of eight times); the switch feeds 0.5 um tall
-   under other bits' buses and their Metal3 1 um clear of the MSB's bus; each bus 0.4 um wide
-   where another bit's line crosses it; a VSS strip (Metal1-Metal3) on each tie row between
-   slices; the trims 2.0 um apart with a VSS shield (Metal5 between the plates, Metal4 under it
-   out to the bus region); the pads stacked so that no two bits next to each other in weight are
-   neighbours (the script takes, of those orders, the one whose lines lie farthest from the
-   trims' lines). Same-side couplings between neighbouring bits on the final extraction (A side;
-   B within 0.1 fF): 0-1 2.62 -> 0.94, 1-2 3.14 -> 1.34, 2-3 3.38 -> 0.31, 3-4 4.56 -> 0.72, 4-5
-   6.18 -> 0.77, 5-6 6.93 -> 0.79 fF; between any two bits at most 1.34 fF (the rows of bits 0-1
-   and 1-2 are not shielded: their units and s are small). The price: the shields add to the
+8. **The bank alone did not read the bits' interaction; now it does** (15:37 UTC, ac_base_tt:
+   bank_ac at tt on the second cut). What failed: bank_ac read one bit at a time, so its DNL (-0.01
+   to -0.05 LSB at every carry) could not show what the tank bench read (note 4). Cause: a coupling
+   between two bit nodes on one side loads each node differently when the other bit is on (its node
+   an AC ground) than when it is off, so the bank's C at a code is not the sum of its bits' one-hot
+   weights, and codes with two bits on are never read one bit at a time. Fix: benches/bank_ac.sp
+   also reads the per-side C at the codes 2^K - 1 (bits 0..K-1 on) and prints dnl_carry_K from the
+   totals at 2^K - 1 and 2^K, over the LSB of the totals (C(127) - C(0)) / 127, and step_carry_mhz
+   from them. On the second cut: +0.01, +0.03, +0.17, +0.42, +0.98, +1.80 LSB at K = 1..6
+   (predicted from the couplings +0.00 to +1.97; the tank read -0.01 to +1.74), LSB of the totals
+   6.195 fF against 6.358 fF from the one-hot weights, step_carry_mhz 4.80 MHz (the tank read
+   5.56-5.72). About 25 s a run.
+9. **Where the couplings sat, and the third cut that keeps the bit nodes apart** (15:38-15:56 UTC).
+   How it was found: `make layout pex` on variants of layout/bank.py (rows, trims, pads and slices
+   moved apart one at a time), then a split extraction: Magic on the flattened GDS with the A
+   side's Via2 and Via3 joints in the bus region cut and the buses labelled, so that every row,
+   trim, pad, feed and bus is its own net and each coupling between two bits is split by piece. Of
+   the 2.6-6.9 fF between neighbouring bits: the rows of different bits 1.2 um apart (their Metal5
+   plates and the Metal4 strips under them) 0.6-1.3 fF a boundary, two boundaries for the pairs 4-5
+   and 5-6; the trims stacked 1.8 um apart (Metal5 plates 0.6 um apart) 0.5-0.7 fF; the pads'
+   TopMetal1 plates and strips 2 um apart 0.4-0.7 fF; each switch feed (1.7 um of Metal2) under
+   another bit's bus 0.1-0.2 fF, 0.54 fF under the MSB's 1.6 um bus (its Metal3 0.3 um beside that
+   bus 0.25 of it); neighbouring slices 0.2-0.35 fF; each Metal4 line over another bit's bus
+   0.06-0.12 fF. The VSS shields between the buses hold (without them 3.5-4 fF more). Fix
+   (layout/bank.py; DRC clean and LVS matched, `signoff run signoff/bank.toml --only drc,lvs`,
+   15:55; with the final sizes in signoff_bank_final, 16:45): shields on the tank node in the 1.2
+   um between rows of different bits (Metal5 0.3 um wide, 0.3 um from the row of the bit with the
+   larger trim, and a Metal4 strip under it: Metal5 alone still let 0.4-0.6 fF through the Metal4
+   lines), between bits 2-3, 3-4, 0-4, 4-5 and 5-6; the rows of one bit bridged on Metal5 with one
+   exit per group (the MSB crosses the other buses twice per side instead of eight times); the
+   switch feeds 0.5 um tall under other bits' buses and their Metal3 1 um clear of the MSB's bus;
+   each bus 0.4 um wide where another bit's line crosses it; a VSS strip (Metal1-Metal3) on each
+   tie row between slices; the trims 2.0 um apart with a VSS shield (Metal5 between the plates,
+   Metal4 under it out to the bus region); the pads stacked so that no two bits next to each other
+   in weight are neighbours (the script takes, of those orders, the one whose lines lie farthest
+   from the trims' lines). Same-side couplings between neighbouring bits on the final extraction (A
+   side; B within 0.1 fF): 0-1 2.62 -> 0.94, 1-2 3.14 -> 1.34, 2-3 3.38 -> 0.31, 3-4 4.56 -> 0.72,
+   4-5 6.18 -> 0.77, 5-6 6.93 -> 0.79 fF; between any two bits at most 1.34 fF (the rows of bits
+   0-1 and 1-2 are not shielded: their units and s are small). The price: the shields add to the
    bit nodes' capacitance to the tank node (bits 3, 4, 5: +8, +15, +19 fF) and to VSS (+2 to +8
-   fF), so every size was re-set (note 10); and the narrow feeds (up to 9 um at 0.5 um: about
-   1.6 ohm for bit 0, 0.4 ohm for bit 5) and the bus necks add wiring resistance in series with
-   the switches, which no simulation holds (note 7). Area unchanged, 150 x 153.7 um.
-10. **Sizes re-set on the totals; the MSB two units lighter; the row reads the totals** (16:00-16:07
-   UTC, ac_r0 to ac_r8 at tt; ac_r8_ss_cold, ac_r8_ss_hot, ac_r8_ff_hot). What failed first: on
-   the third cut with the second cut's sizes the carries read -0.14 to +1.32 LSB, and the MSB was
-   about 20 fF heavier than the carry 63-64 wants (about 5 fF from the shields beside its rows,
-   3 fF from the VSS wiring it lost, and the bits below it lose less at code 63 now), more than
-   its 10 fF trim could give back. Fix: the MSB 61 units (a dummy at the end of two of its rows);
-   each trim set for its carry's DNL on the totals (aimed at the schematic's -0.011, -0.032,
+   fF), so every size was re-set (note 10); and the narrow feeds (up to 9 um at 0.5 um: about 1.6
+   ohm for bit 0, 0.4 ohm for bit 5) and the bus necks add wiring resistance in series with the
+   switches, which no simulation holds (note 7). Area unchanged, 150 x 153.7 um.
+10. **Sizes re-set on the totals; the MSB two units lighter; the row reads the totals**
+   (15:57-16:06 UTC, ac_r0 to ac_r8 at tt; ac_r8_ss_cold, ac_r8_ss_hot, ac_r8_ff_hot). What failed
+   first: on the third cut with the second cut's sizes the carries read -0.14 to +1.32 LSB, and the
+   MSB was about 20 fF heavier than the carry 63-64 wants (about 5 fF from the shields beside its
+   rows, 3 fF from the VSS wiring it lost, and the bits below it lose less at code 63 now), more
+   than its 10 fF trim could give back. Fix: the MSB 61 units (a dummy at the end of two of its
+   rows); each trim set for its carry's DNL on the totals (aimed at the schematic's -0.011, -0.032,
    -0.043, -0.037, -0.075 below the MSB and -0.03 at 63-64), each Rk for tau 4.95 ns, each switch
    for -0.031 uS/fF, the fixed MIM for C0 985 fF (the second cut's tank run put code 0 at
    1702.8-1710.8 MHz: 8.5 fF less for 1711 MHz) and the LSB of the totals near 6.4 fF (the second
    cut's 6.195 fF gave 264 MHz of range; 1711 to 1436 MHz needs about 6.45, and the largest step
-   near code 0 grows with it). Eight steps of the bank alone. Result (ac_r8, tt): dnl_carry
-   +0.016, -0.003, -0.017, -0.011, -0.055, -0.009 LSB; C0 985.0 fF; LSB of the totals 6.391 fF;
-   tau 4.93-5.00 ns; g/c -0.028 to -0.032 uS/fF (the second cut 4.94-4.99 ns and -0.029 to
-   -0.036). Over the corners: dnl_carry_6 -0.020, -0.020, -0.021 LSB at ss_cold, ss_hot, ff_hot;
-   dnl_carry_5 -0.22 at both ss corners and +0.12 at ff_hot, dnl_carry_4 -0.12 and +0.11 (bits
-   4-5 still follow the MIM's corner spread less than the bits below them; within the step
-   budget at ff_hot, 0.12 and 0.2 LSB). The interaction left, about 3.5 fF (0.55 LSB) at 63-64,
-   puts the one-hot figure dnl_63_64 at -0.55 to -0.61 LSB at every corner while the carry from
-   the totals is -0.01 to -0.02, so no trim holds both within 0.37 LSB: the row bank_dnl_msb now
-   reads bank_ac.dnl_carry_6, with the same limit.
+   near code 0 grows with it). Eight steps of the bank alone. Result (ac_r8, tt): dnl_carry +0.016,
+   -0.003, -0.017, -0.011, -0.055, -0.009 LSB; C0 985.0 fF; LSB of the totals 6.391 fF; tau
+   4.93-5.00 ns; g/c -0.028 to -0.032 uS/fF (the second cut 4.94-4.99 ns and -0.029 to -0.036).
+   Over the corners: dnl_carry_6 -0.020, -0.020, -0.021 LSB at ss_cold, ss_hot, ff_hot; dnl_carry_5
+   -0.22 at both ss corners and +0.12 at ff_hot, dnl_carry_4 -0.12 and +0.11 (bits 4-5 still follow
+   the MIM's corner spread less than the bits below them; within the step budget at ff_hot, 0.12
+   and 0.2 LSB). The interaction left, about 3.5 fF (0.55 LSB) at 63-64, puts the one-hot figure
+   dnl_63_64 at -0.55 to -0.61 LSB at every corner while the carry from the totals is -0.01 to
+   -0.02, so no trim holds both within 0.37 LSB: the row bank_dnl_msb now reads
+   bank_ac.dnl_carry_6, with the same limit. `signoff run -j 2 signoff/bank.toml`
+   (signoff_bank_final, 16:44-16:45 UTC): SIGNOFF PASS, DRC clean, LVS matched, bank_dnl_msb
+   -0.009, -0.020, -0.020, -0.021 LSB at tt, ss_cold, ss_hot, ff_hot.
+11. **Tank bench on the third cut: steps and DNL back within the row on sample 1; sample 2's code
+   63 still does not settle** (`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2 -j 2`,
+   tank_tt_1, 16:07-16:40 UTC). Sample 1: code 0 at 1706.4 MHz, code 127 at 1435.6 MHz, largest
+   step 2.83 MHz (the second cut 5.56-5.72 MHz), C0 1740 fF, LSB 5.63 fF, DNL +0.015, +0.041,
+   +0.043, -0.020, -0.176, +0.088 LSB at the carries (the second cut -0.01 to +1.77), the fit's
+   misfit 174 kHz (761-771 kHz before), VTUNE +3.11 / -6.05 MHz, largest device voltage 1.24 V.
+   Sample 2: code 0 at 1715.2 MHz, code 127 at 1441.1 MHz; code 63 did not pass (its LO halves 38.6
+   kHz apart after 8 extensions), so its steps, DNL and VTUNE were not measured, as in both runs of
+   the second cut. Rows: tank_top and tank_bottom met (1706.4 and 1441.1 MHz, centred within 0.2
+   MHz of 1711 MHz at code 0 and 2.4 MHz of 1436 MHz at code 127 on the two samples' mean, so the
+   fixed MIM stays), device_voltage_codes met; tank_step and vtune_range met on sample 1 and not
+   measured on sample 2. What sample 2 shows (LO over 10 ns windows of its tank.raw): after 127 ->
+   63 the LO dips to 1560.50 MHz and then creeps up 0.85 MHz with a time constant of about 100 ns,
+   still 17-20 kHz per 10 ns 220 ns after the step, while the amplitude settles to within 3 mV in
+   20 ns; on sample 1 the same creep has a time constant of about 30 ns and passes. The node behind
+   it is not found (the bit nodes settle in 5 ns, the rail in 22-29 ns, the varactor's gate feed in
+   15 ns; the varactor gates' common mode through the VG0 divider, about 35 ns, and the channel's
+   IF nodes are candidates); open. Cost: sample 1 1430 ns, 360,426 time points, 1555 CPU-s, 6 hold
+   extensions; sample 2 1810 ns, 454,026 points, 1965 CPU-s, 20 extensions (8 of them on code 63
+   and the rest spread). The same bench with the schematic bank at the same sizes, on the same
+   machine with two runs at once as before (tank_tt_schbank, 16:45-16:57 UTC: its range and steps
+   mean nothing, the wiring is missing): 1450-1470 ns, 363,740-368,160 points, 652-654 CPU-s. So
+   the time points per simulated ns are the same (251-252), and the extracted bank's cost is a
+   dearer time point: 4.31-4.33 ms against 1.78-1.79 ms of CPU, 2.4 times; sample 2's unsettled
+   code 63 adds 25% more simulated time on top.
 
 ## bias and startup
 
