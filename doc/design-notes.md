@@ -515,7 +515,16 @@ variants and the split extractions in its scratch folder):
    mean nothing, the wiring is missing): 1450-1470 ns, 363,740-368,160 points, 652-654 CPU-s. So
    the time points per simulated ns are the same (251-252), and the extracted bank's cost is a
    dearer time point: 4.31-4.33 ms against 1.78-1.79 ms of CPU, 2.4 times; sample 2's unsettled
-   code 63 adds 25% more simulated time on top.
+   code 63 adds 25% more simulated time on top. Why a time point costs more (the first 250 ns of
+   sample 1's deck in plain ngspice, two runs at once, 17:02-17:15 UTC, scratch/cost of the run
+   folder): the extracted bank 210.6 s for 62,803 points (3.35 ms), 95 s of it factoring the matrix
+   and 95 s loading it; without the shorted dummy MIMs 203.6 s; with its 595 couplings under 0.1 fF
+   (of 841 between two nodes other than VSS) moved to VSS at both ends 128.3 s (factoring 16.6 s);
+   with the 755 under 1 fF moved 100.0 s (8.6 s); with all 841 moved 99.1 s (8.0 s); the schematic
+   bank 76.8 s (5.5 s). So the cost is the matrix: the couplings tie the bank's 138 nodes together
+   and the factorization fills in. Not changed here: moving the small couplings to VSS in
+   tools/pexmerge.py would take most of it back, once a tank run shows that the LO and the steps do
+   not move with it; open.
 
 ## bias and startup
 
