@@ -506,25 +506,29 @@ variants and the split extractions in its scratch folder):
    63 the LO dips to 1560.50 MHz and then creeps up 0.85 MHz with a time constant of about 100 ns,
    still 17-20 kHz per 10 ns 220 ns after the step, while the amplitude settles to within 3 mV in
    20 ns; on sample 1 the same creep has a time constant of about 30 ns and passes. The node behind
-   it is not found (the bit nodes settle in 5 ns, the rail in 22-29 ns, the varactor's gate feed in
-   15 ns; the varactor gates' common mode through the VG0 divider, about 35 ns, and the channel's
-   IF nodes are candidates); open. Cost: sample 1 1430 ns, 360,426 time points, 1555 CPU-s, 6 hold
-   extensions; sample 2 1810 ns, 454,026 points, 1965 CPU-s, 20 extensions (8 of them on code 63
-   and the rest spread). The same bench with the schematic bank at the same sizes, on the same
-   machine with two runs at once as before (tank_tt_schbank, 16:45-16:57 UTC: its range and steps
-   mean nothing, the wiring is missing): 1450-1470 ns, 363,740-368,160 points, 652-654 CPU-s. So
-   the time points per simulated ns are the same (251-252), and the extracted bank's cost is a
-   dearer time point: 4.31-4.33 ms against 1.78-1.79 ms of CPU, 2.4 times; sample 2's unsettled
-   code 63 adds 25% more simulated time on top. Why a time point costs more (the first 250 ns of
-   sample 1's deck in plain ngspice, two runs at once, 17:02-17:15 UTC, scratch/cost of the run
-   folder): the extracted bank 210.6 s for 62,803 points (3.35 ms), 95 s of it factoring the matrix
-   and 95 s loading it; without the shorted dummy MIMs 203.6 s; with its 595 couplings under 0.1 fF
-   (of 841 between two nodes other than VSS) moved to VSS at both ends 128.3 s (factoring 16.6 s);
-   with the 755 under 1 fF moved 100.0 s (8.6 s); with all 841 moved 99.1 s (8.0 s); the schematic
-   bank 76.8 s (5.5 s). So the cost is the matrix: the couplings tie the bank's 138 nodes together
-   and the factorization fills in. Not changed here: moving the small couplings to VSS in
-   tools/pexmerge.py would take most of it back, once a tank run shows that the LO and the steps do
-   not move with it; open.
+   it (each watched node's mean over windows of 32 LO periods, 41 ns, of the same tank.raw): the
+   bank's nodes A6, B6, N6 and VM settle within the first window, the varactor's gates within about
+   30 ns (+0.38, +0.11, +0.02 mV in the next windows); the IF nodes IFP and IFN creep -1.12, -0.64,
+   -0.26 mV in the windows where the LO moves -0.31, -0.18, -0.08 MHz, and the lmv cell's X and G3
+   with them. So the slow part is the channel's IF-node level (the virtual ground's common mode),
+   not the bank; on sample 1 the IF nodes settle within the second window. Open: it belongs to the
+   channel or to the bench's extension budget, not to this cut. Cost: sample 1 1430 ns, 360,426
+   time points, 1555 CPU-s, 6 hold extensions; sample 2 1810 ns, 454,026 points, 1965 CPU-s, 20
+   extensions (8 of them on code 63 and the rest spread). The same bench with the schematic bank at
+   the same sizes, on the same machine with two runs at once as before (tank_tt_schbank,
+   16:45-16:57 UTC: its range and steps mean nothing, the wiring is missing): 1450-1470 ns,
+   363,740-368,160 points, 652-654 CPU-s. So the time points per simulated ns are the same
+   (251-252), and the extracted bank's cost is a dearer time point: 4.31-4.33 ms against 1.78-1.79
+   ms of CPU, 2.4 times; sample 2's unsettled code 63 adds 25% more simulated time on top. Why a
+   time point costs more (the first 250 ns of sample 1's deck in plain ngspice, two runs at once,
+   17:02-17:15 UTC, scratch/cost of the run folder): the extracted bank 210.6 s for 62,803 points
+   (3.35 ms), 95 s of it factoring the matrix and 95 s loading it; without the shorted dummy MIMs
+   203.6 s; with its 595 couplings under 0.1 fF (of 841 between two nodes other than VSS) moved to
+   VSS at both ends 128.3 s (factoring 16.6 s); with the 755 under 1 fF moved 100.0 s (8.6 s); with
+   all 841 moved 99.1 s (8.0 s); the schematic bank 76.8 s (5.5 s). So the cost is the matrix: the
+   couplings tie the bank's 138 nodes together and the factorization fills in. Not changed here:
+   moving the small couplings to VSS in tools/pexmerge.py would take most of it back, once a tank
+   run shows that the LO and the steps do not move with it; open.
 
 ## bias and startup
 
