@@ -151,19 +151,20 @@ XB top bot VSS bank_c16
 
 .subckt bank TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD VSS
 
-* ---- fixed MIM, the centring knob: 17.38 um square, 456 fF. 16.796 um (426 fF) gives the extracted
-* bank alone the schematic's C0 (963.5 fF, benches/bank_ac.sp at tt: 21.78 um on the schematic,
-* less the 289 fF per side that the drawn bank's wiring, plates and pads add at code 0); 30 fF
-* more re-centres the tank bench at tt, where the drawn bank put code 0 at 1716.3-1724.5 MHz and
-* code 127 at 1447.9-1453.3 MHz (design notes, bank layout 4). Set first at 18.1 um
-* (495 fF) on
-* the tank bench at tt with the lmv schematic and the constant-gm bias: code 0 at 1705-1712 MHz,
-* C0 1728-1742 fF (budget 1.72-1.75 pF); at ff_hot code 0 at 1687-1693 MHz (bank notes 16, 17).
-* The extracted lmv cell and the summed bias take about 220 fF from each tank node (the first
-* cut's bank moved from 1718.6 to 1742.3 MHz at code 0 with 184 fF added: bank note 19), so
-* 220 fF more here. One plate from each tank node to VSS (bottom plate on VSS), not one
-* plate between TP and TN: the tank's common mode at 2 f_LO sees it, which keeps the
-* common-mode resonance with the 5 nH inductors well below 2 f_LO (bank note 9).
+* ---- fixed MIM, the centring knob: 16.857 um square, 429 fF (third cut; 17.38 um, 456 fF, in
+* the second). On the third cut's extraction the bank alone reads C0 985 fF with it (benches/
+* bank_ac.sp at tt), 8.5 fF under the second cut's 993 fF: the second cut's tank run put code 0 at
+* 1702.8-1710.8 MHz, and 8.5 fF less per side moves it to about 1711 MHz. The tank bench at tt on
+* the third cut reads code 0 at 1706.4-1715.2 MHz and code 127 at 1435.6-1441.1 MHz (design
+* notes, bank layout 11), so it stays. Before the drawing: 21.78 um on the schematic (C0 963.5
+* fF; the drawn bank's wiring, plates and pads add about 290 fF per side at code 0), set first at
+* 18.1 um (495 fF) on the tank bench at tt with the lmv schematic and the constant-gm bias: code 0
+* at 1705-1712 MHz, C0 1728-1742 fF (budget 1.72-1.75 pF); at ff_hot code 0 at 1687-1693 MHz
+* (bank notes 16, 17). The extracted lmv cell and the summed bias take about 220 fF from each tank
+* node (the first cut's bank moved from 1718.6 to 1742.3 MHz at code 0 with 184 fF added: bank
+* note 19). One plate from each tank node to VSS (bottom plate on VSS), not one plate between TP
+* and TN: the tank's common mode at 2 f_LO sees it, which keeps the common-mode resonance with
+* the 5 nH inductors well below 2 f_LO (bank note 9).
 XCF1 TP VSS cap_cmim w=16.857u l=16.857u
 XCF2 TN VSS cap_cmim w=16.857u l=16.857u
 
