@@ -490,7 +490,11 @@ variants and the split extractions in its scratch folder):
    -0.02, so no trim holds both within 0.37 LSB: the row bank_dnl_msb now reads
    bank_ac.dnl_carry_6, with the same limit. `signoff run -j 2 signoff/bank.toml`
    (signoff_bank_final, 16:44-16:45 UTC): SIGNOFF PASS, DRC clean, LVS matched, bank_dnl_msb
-   -0.009, -0.020, -0.020, -0.021 LSB at tt, ss_cold, ss_hot, ff_hot.
+   -0.009, -0.020, -0.020, -0.021 LSB at tt, ss_cold, ss_hot, ff_hot. Device voltages with these
+   sizes (benches/bank_swing.sp on the schematic, A = 0.65 V per side, codes 0, 85 and 127; a
+   scratch configuration in the run folder, swing_sch, 17:10-17:11 UTC): every MOS within 1.37-1.44
+   V at the four corners, as before (bound 1.6 V); the extracted bank is read only by the tank
+   bench at tt (1.24 V, note 11).
 11. **Tank bench on the third cut: steps and DNL back within the row on sample 1; sample 2's code
    63 still does not settle** (`signoff sim signoff/ramlmv.toml tank --corner tt --samples 2 -j 2`,
    tank_tt_1, 16:07-16:40 UTC). Sample 1: code 0 at 1706.4 MHz, code 127 at 1435.6 MHz, largest
