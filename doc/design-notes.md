@@ -492,7 +492,7 @@ variants and the split extractions in its scratch folder):
    (signoff_bank_final, 16:44-16:45 UTC): SIGNOFF PASS, DRC clean, LVS matched, bank_dnl_msb
    -0.009, -0.020, -0.020, -0.021 LSB at tt, ss_cold, ss_hot, ff_hot. Device voltages with these
    sizes (benches/bank_swing.sp on the schematic, A = 0.65 V per side, codes 0, 85 and 127; a
-   scratch configuration in the run folder, swing_sch, 17:10-17:11 UTC): every MOS within 1.37-1.44
+   scratch configuration in the run folder, swing_sch, 17:15-17:16 UTC): every MOS within 1.37-1.44
    V at the four corners, as before (bound 1.6 V); the extracted bank is read only by the tank
    bench at tt (1.24 V, note 11).
 11. **Tank bench on the third cut: steps and DNL back within the row on sample 1; sample 2's code
