@@ -894,3 +894,15 @@ its two 200 ns IF windows (channel 7). The vgstab, startup and headroom decks ta
    (the trim's first LO at 210 ns, the long run's fit from 370-430 ns after the ramp at tt) and
    its windows (two IF windows of 200 ns, one IF period of fit): 607-618 CPU-s a channel run at
    tt with four runs on the machine, 710-903 under CI's load (signoff/pending, channel-cpu).
+3. **A drawn bank's extraction made each time point 2.4 times dearer, in the matrix's
+   factoring (ngspice's default sparse solver), not in its devices.** What was seen: 200 ns of the
+   tank bench's deck at tt with the drawn bank's third cut extracted, in plain ngspice (2026-12-20
+   17:00 UTC, outside CI, scratch): 171.8 s for 50,052 time points, of which 78.7 s loading the
+   matrix and 75.6 s factoring it (1280 equations, 7,179 non-zeroes and 6,824 fill-ins, where the
+   schematic's 850 equations take 685 fill-ins); merging the bank's parallel unit MIMs and dropping
+   its shorted dummies took it only to 159.4 s. Cause: the extraction's couplings tie the bank's
+   nodes together and the default solver's ordering fills the factor in. Fix: KLU
+   (`.options klu`, in signoff/ramlmv.toml's [spice] options): the same deck 76.5 s (load 57.4 s,
+   factor 9.6 s, 2,269 fill-ins). On the schematic bank the tank bench at tt reads the same
+   figures with and without it (two samples: every figure within the fit's noise, tank_step
+   2.8566 / 2.9241 MHz both ways) at 534-557 CPU-s against 572-608 (signoff sim, 17:00 UTC).
