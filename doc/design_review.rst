@@ -166,28 +166,27 @@ sign-off; the worst figure of each:
 ======================  ==================  ========================  ===================  ======================================  =========================
 crossing                vgstab DM/CM (deg)  bias_settle_ns (row 150)  headroom mV (row 0)  channel: lo_error MHz, gain dB, s11 dB  tank: step MHz (row 3)
 ======================  ==================  ========================  ===================  ======================================  =========================
-ss, 1.26 V, -20 C       see below           0                         86.3                 0.89, 31.9, -13.7                       2.99
-ff, 1.14 V, 85 C        see below           0                         33.6                 0.79, 33.0, -19.1                       2.81
-ff, 1.14 V, -20 C       see below           0                         60.3                 0.81, 32.0, -22.8                       2.73
-ss, bcs, 1.14 V, -20 C  61.8 / 62.4         0                         41.4                 0.81, 32.2, -24.2                       2.77
-ff, wcs, 1.26 V, 85 C   see below           0                         48.0                 0.69, 32.3, -11.7                       3.04 (missed, X3)
-sf, 1.2 V, 27 C         see below           0                         64.0                 0.51, 32.9, -20.4                       2.89
-fs, 1.2 V, 27 C         see below           0                         56.1                 0.24, 32.6, -17.8                       2.94
+ss, 1.26 V, -20 C       74.6 / 78.6         0                         87.1                 0.98, 31.5, -13.0                       2.98
+ff, 1.14 V, 85 C        68.6 / 69.9         0                         36.3                 0.85, 33.0, -17.4                       2.81
+ff, 1.14 V, -20 C       66.3 / 73.2         0                         61.7                 0.76, 31.7, -20.0                       2.72
+ss, bcs, 1.14 V, -20 C  61.8 / 78.7         0                         43.2                 0.78, 31.8, -22.8                       2.77
+ff, wcs, 1.26 V, 85 C   78.8 / 62.4         0                         51.4                 0.61, 32.1, -11.1                       3.02 (missed, X3)
+sf, 1.2 V, 27 C         71.2 / 75.9         0                         65.6                 1.05, 32.5, -18.6                       2.88
+fs, 1.2 V, 27 C         71.7 / 74.3         0                         58.2                 0.60, 32.3, -16.2                       2.93
 ======================  ==================  ========================  ===================  ======================================  =========================
 
-vgstab at the six other crossings after the amplifier's fix: DM 66.3-78.9 deg, CM 62.4-78.7 deg
-(make crossed in the amplifier's worktree, 2026-12-20, two samples). startup and headroom ran
-with the first cut's bank (make crossed, 2026-12-20): the bank does not enter the bias's
-start-up and enters the operating point only through its DC, which the bank change leaves at
-VDD on the tank nodes. The channel (trim and long run) and the tank bench ran at the seven
-crossings on two samples each (`make crossed CROSSED_BENCHES="tank channel" JOBS=4` on a clean
-clone of 9b387eb, 2026-12-20 10:34-12:30 UTC, lmv extracted, the bank's schematic with the 8 um
-varactor and the first VM rail): every channel row is met at every crossing (lo_error at most
-0.89 MHz, conv_gain at least 31.9 dB, s11 at most -11.7 dB, osc_settle at most 116 ns, power at
-most 4.36 mW, largest device voltage at most 1.35 V), the worst of the two samples in the table;
-the tank rows judged at every corner are met except tank_step at ff, wcs, 1.26 V, 85 C (X3);
-vtune_range 2.19-3.73 MHz, device voltage over the codes at most 1.37 V. Not rerun after the
-varactor and VM rail changes that followed (design notes, bank 22 and 23).
+The run: `make crossed JOBS=3` (every bench: vgstab, startup, headroom, tank, channel) on a
+clean clone of fa94bb9, 2026-12-20 15:59-18:20 UTC, two samples each, the lmv cell extracted and
+the bank's schematic (the varactor of 10 um, the VM rail with its 0.2 pF and 40 um decoupling,
+fixed MIMs of 22.15 um; the drawn bank landed after this run and the crossed runs were not
+repeated on it). Every channel row is met at every crossing (lo_error at most 1.05 MHz,
+conv_gain at least 31.5 dB, s11 at most -11.1 dB, osc_settle at most 114 ns, power at most
+4.23 mW, largest device voltage at most 1.33 V), the worst of the two samples in the table; the
+tank rows judged at every corner are met except tank_step at ff, wcs, 1.26 V, 85 C on one sample
+(X3); vtune_range 2.64-4.73 MHz, device voltage over the codes at most 1.37 V, the amplifier's
+margins at least 61.8 deg (DM) and 62.4 deg (CM). The first crossed runs (clean clone of 9b387eb,
+10:34-12:30 UTC, the 8 um varactor and the first VM rail) gave the same picture: tank_step 3.04
+MHz at that crossing, lo_error at most 0.89 MHz.
 
 X1. The amplifier's differential margin at slow transistors with fast passives, cold
    Failing case: vgstab at ss, 1.14 V, -20 C, rppd and MIM at bcs: 54.5-55.0 deg against the
@@ -206,13 +205,13 @@ X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast
 
 X3. The largest LO step with slow MIMs at the hot, fast, high-supply crossing
    Failing case: tank bench at ff, wcs passives, 1.26 V, 85 C: tank_step 3.00-3.04 MHz against
-   3 MHz (make crossed, 2026-12-20, two samples). Cause, as at ss_hot (design notes, bank 21):
+   3 MHz (make crossed on 9b387eb, 2026-12-20, two samples); 2.95-3.02 MHz in the run of fa94bb9. Cause, as at ss_hot (design notes, bank 21):
    at wcs the bank's MIM LSB reads 10% larger (6.21-6.23 fF against 5.68 at tt) while C0 grows
    only 4% (the lmv cell's share does not follow the MIM corner), so the step at the top of the
    range is 4-6% over tt's 2.85-2.91 MHz (clean-clone CI run of a7fdb65). Status: listed with the row tank_step in
    signoff/pending (three attempts recorded there), not mended.
 
 X4. Amplitude over the architecture's 0.6 V at slow transistors with fast passives, cold
-   Seen: the channel's long run at ss, bcs, 1.14 V, -20 C: 0.64-0.65 V per side (make crossed,
-   2026-12-20); the largest device voltage there is 1.34-1.35 V, under the 1.6 V row, and every
-   channel row is met. Status: recorded; no row rests on the amplitude budget itself.
+   Seen: the channel's long run at ss, bcs, 1.14 V, -20 C: 0.64-0.65 V per side (make crossed on
+   9b387eb, 2026-12-20), 0.60-0.63 V in the run of fa94bb9; the largest device voltage there is
+   1.29-1.35 V, under the 1.6 V row, and every channel row is met. Status: recorded; no row rests on the amplitude budget itself.
