@@ -65,3 +65,21 @@ def test_mos_capacitors_and_varactors_stay():
     assert params(" ".join(dev[0]))["w"] == "10u" and params(" ".join(dev[0]))["ng"] == "2"
     assert dev[1][1:6] == ["VTUNE", "gvp", "VTUNE", "VDD", "sg13_lv_pmos"]
     assert params(" ".join(dev[1]))["w"] == "4u"
+
+
+def test_a_floating_net_goes_by_its_capacitive_divider():
+    """F carries only capacitors (2 fF to A, 2 fF to B, 1 fF to VSS) and Magic's Rfloat: it goes,
+    and A-B gets 2 x 2 / 5 = 0.8 fF more, A-VSS and B-VSS 0.4 fF each; a net on a device stays."""
+    lines, n = pexmerge.drop_floating([
+        ".subckt t A B VSS\n", "X1 A G VSS VSS sg13_lv_nmos w=1u l=0.13u\n",
+        "C0 A F 2e-15\n", "C1 B F 2e-15\n", "C2 F VSS 1e-15\n", "C3 A B 1e-15\n",
+        "C4 G VSS 3e-15\n", "Rfloat0 F 0 1e15\n", "Rfloat1 G 0 1e15\n", ".ends t\n"])
+    assert n == 1
+    caps = {tuple(ln.split()[1:3]): pexmerge.value(ln.split()[3]) for ln in lines if ln.startswith("Cw")}
+    assert caps[("A", "B")] == pytest.approx(1.8e-15)
+    assert caps[("A", "VSS")] == pytest.approx(0.4e-15)
+    assert caps[("B", "VSS")] == pytest.approx(0.4e-15)
+    assert caps[("G", "VSS")] == pytest.approx(3e-15)
+    assert not any("F" in ln.split()[1:3] for ln in lines if ln.startswith("C"))
+    assert any(ln.startswith("Rfloat1 G") for ln in lines)
+    assert lines[-1].startswith(".ends")

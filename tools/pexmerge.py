@@ -15,6 +15,14 @@ as it is, so the output holds all of the extraction's capacitance.
 
 It changes no size: the merged device's w, l and ng are the schematic's, and signoff's
 `extracted` check matches the output against the schematic.
+
+Floating nets: Magic ties each net that no device touches (a dummy unit's plate, a shield piece
+left unconnected) to ground through a 1e15 ohm resistor (Rfloat) and keeps its coupling
+capacitors. Such a net holds no charge path, so its voltage is the capacitive divider of its
+neighbours, V_f = sum(C_i V_i) / sum(C_i), and it is removed exactly: each pair of its neighbours
+gets C_i C_j / sum(C) more between them (Gaussian elimination of the net from the capacitance
+matrix), and the capacitors are written one per pair of nets. The drawn bank's extraction has 60
+such nets; without them the simulator's matrix has no rows that only capacitors hold.
 """
 import re
 import sys
@@ -71,6 +79,53 @@ def merge(lines):
     return [x for x in merged if x is not None], len(groups)
 
 
+CAP = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+RFLOAT = re.compile(r"^rfloat\S*\s+(\S+)\s+0\s+\S+\s*$", re.I)
+
+
+def drop_floating(lines):
+    """Remove the nets that Magic ties off with Rfloat and that only capacitors touch, each by its
+    capacitive divider (C_ij += C_i C_j / sum C), and write the capacitors one per pair of nets.
+    Returns the lines and the number of nets removed."""
+    floating = {RFLOAT.match(ln.strip()).group(1) for ln in lines if RFLOAT.match(ln.strip())}
+    ports = set()
+    for ln in lines:
+        words = ln.split()
+        if ln.lower().startswith(".subckt"):
+            ports.update(words[2:])
+        elif words and not CAP.match(ln.strip()) and not RFLOAT.match(ln.strip()) and words[0][0] not in "*.":
+            ports.update(words[1:])       # a net on any device or resistor stays
+    floating -= ports
+    if not floating:
+        return lines, 0
+    cap, first, rest = {}, None, []
+    for ln in lines:
+        mt = CAP.match(ln.strip())
+        if mt:
+            a, b = sorted((mt.group(2), mt.group(3)))
+            if a != b:
+                cap[(a, b)] = cap.get((a, b), 0.0) + value(mt.group(4))
+            first = len(rest) if first is None else first
+            continue
+        rf = RFLOAT.match(ln.strip())
+        if rf and rf.group(1) in floating:
+            continue
+        rest.append(ln)
+    for net in sorted(floating):
+        nb = {}
+        for (a, b) in [k for k in cap if net in k]:
+            other = b if a == net else a
+            nb[other] = nb.get(other, 0.0) + cap.pop((a, b))
+        total = sum(nb.values())
+        names = sorted(nb)
+        for i, ni in enumerate(names):
+            for nj in names[i + 1:]:
+                cap[(ni, nj)] = cap.get((ni, nj), 0.0) + nb[ni] * nb[nj] / total
+    caps = [f"Cw{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(cap.items()))]
+    at = first if first is not None else next(k for k, ln in enumerate(rest) if ln.lower().startswith(".ends"))
+    return rest[:at] + caps + rest[at:], len(floating)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__.split("\n\n")[1])
@@ -81,10 +136,13 @@ def main():
     if n_in == 0:
         sys.exit(f"pexmerge: no MOS in {src}")
     merged, n_out = merge(lines)
+    merged, n_float = drop_floating(merged)
     with open(dst, "w") as f:
-        f.write(f"* {dst}: written by tools/pexmerge.py from {src} ({n_in} MOS fingers into {n_out} devices)\n")
+        f.write(f"* {dst}: written by tools/pexmerge.py from {src} ({n_in} MOS fingers into {n_out} devices, "
+                f"{n_float} floating nets removed)\n")
         f.write("\n".join(merged) + "\n")
-    print(f"pexmerge: {n_in} MOS fingers in {src} into {n_out} devices in {dst}")
+    print(f"pexmerge: {n_in} MOS fingers in {src} into {n_out} devices in {dst}; "
+          f"{n_float} floating nets removed by their capacitive divider")
 
 
 if __name__ == "__main__":
