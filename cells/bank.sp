@@ -377,8 +377,10 @@ XMVN VTUNE GVN VTUNE VDD sg13_lv_pmos w=10u l=0.5u ng=5
 * is one more fixed capacitance and not a divider loss before the varactor (from extraction)
 XCVP GVP TP cap_cmim w=12.9u l=12.9u
 XCVN GVN TN cap_cmim w=12.9u l=12.9u
-* gate DC to VG0 through 50 kOhm rppd (w 0.5 um, l 96.5 um: 193 squares): tau 50k x 0.3 pF
-* = 15 ns, the tank bench's VTUNE hold; loads each tank node by about 14 uS
+* gate DC to VG0 through 50 kOhm rppd (w 0.5 um, l 96.5 um: 193 squares): the gate node holds
+* the coupling MIM's 0.25 pF and the varactor, so it settles with about 35 ns after a VTUNE step
+* (tank bench at tt, design notes, CPU time 1), which sets the tank bench's VTUNE hold; loads
+* each tank node by about 14 uS
 XRVP GVP VG0 VSS rppd w=0.5u l=96.5u
 XRVN GVN VG0 VSS rppd w=0.5u l=96.5u
 * VG0 = VDD x 160 / 800 squares from an rppd divider: 42 kOhm + 166 kOhm, 5.8 uA at tt. VG0 is a
