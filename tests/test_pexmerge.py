@@ -83,3 +83,19 @@ def test_a_floating_net_goes_by_its_capacitive_divider():
     assert not any("F" in ln.split()[1:3] for ln in lines if ln.startswith("C"))
     assert any(ln.startswith("Rfloat1 G") for ln in lines)
     assert lines[-1].startswith(".ends")
+
+
+def test_mim_units_merge_by_their_nets_with_area_and_perimeter_kept():
+    """Three 2 x 2 um units TP-A6 become one cap_cmim of 12 um2 and 24 um of perimeter (w + l =
+    12, w l = 12); a dummy with both plates on TN goes; a unit on other nets stays apart."""
+    lines, n = pexmerge.merge_mims([
+        "X0 TN TN cap_cmim l=2u w=2u\n", "X1 TP a6 cap_cmim l=2u w=2u\n",
+        "X2 TP a6 cap_cmim l=2u w=2u\n", "X3 TN b6 cap_cmim l=2u w=2u\n",
+        "X4 TP a6 cap_cmim l=2u w=2u\n"])
+    assert n == (4, 2)
+    mims = [ln.split() for ln in lines if "cap_cmim" in ln]
+    assert [m[1:3] for m in mims] == [["TP", "a6"], ["TN", "b6"]]
+    p = dict(x.split("=") for x in mims[0][4:])
+    w, l = pexmerge.value(p["w"]), pexmerge.value(p["l"])
+    assert w * l == pytest.approx(12e-12)
+    assert 2 * (w + l) == pytest.approx(24e-6)

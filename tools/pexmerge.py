@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the fingers of each MOS in a Magic-extracted netlist back into one multi-finger device.
+"""Merge the fingers of each MOS in a Magic-extracted netlist back into one multi-finger device,
+merge the MIM units of each pair of nets, and remove the nets that only capacitors hold.
 
     python3 tools/pexmerge.py IN.spice OUT.spice
 
@@ -16,6 +17,16 @@ as it is, so the output holds all of the extraction's capacitance.
 It changes no size: the merged device's w, l and ng are the schematic's, and signoff's
 `extracted` check matches the output against the schematic.
 
+MIM units: the bank's arrays are drawn as unit capacitors, each extracted as a cap_cmim of its
+own, and each is a subcircuit with its own internal node (its 55 mohm plate resistance), so the
+bank's 431 units add 431 rows to the simulator's matrix. Units with the same two nets are merged
+into one cap_cmim whose area and perimeter are the sum of theirs (a w x l rectangle with that
+area and perimeter: the kit's model is area and perimeter capacitance, so the capacitance is the
+same; the kit's mismatch of a unit scales as 1/sqrt(area), so the merged device's spread is that
+of the units' sum), and units with both plates on one net (the arrays' dummies) go. The merged
+plate resistance is one unit's, 55 mohm, where the units in parallel had 55 mohm / n: under 1 uS
+of loss on the largest bit at 1.6 GHz against the tank's 1.5 mS.
+
 Floating nets: Magic ties each net that no device touches (a dummy unit's plate, a shield piece
 left unconnected) to ground through a 1e15 ohm resistor (Rfloat) and keeps its coupling
 capacitors. Such a net holds no charge path, so its voltage is the capacitive divider of its
@@ -24,6 +35,7 @@ gets C_i C_j / sum(C) more between them (Gaussian elimination of the net from th
 matrix), and the capacitors are written one per pair of nets. The drawn bank's extraction has 60
 such nets; without them the simulator's matrix has no rows that only capacitors hold.
 """
+import math
 import re
 import sys
 from collections import OrderedDict
@@ -77,6 +89,39 @@ def merge(lines):
                                f"ng={grp['ng']} ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p "
                                f"pd={grp['pd'] * 1e6:.6g}u ps={grp['ps'] * 1e6:.6g}u {tail}").rstrip()
     return [x for x in merged if x is not None], len(groups)
+
+
+MIM = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", re.I)
+
+
+def merge_mims(lines):
+    """Merge cap_cmim instances with the same two nets into one with their summed area and
+    perimeter; drop those with both plates on one net. Returns the lines and the number of
+    instances kept and of the devices they make."""
+    out, groups = [], OrderedDict()
+    for line in lines:
+        mt = MIM.match(line.strip())
+        if not mt:
+            out.append(line)
+            continue
+        _, top, bot, rest = mt.groups()
+        p = {k.lower(): v for k, v in PARAM.findall(rest)}
+        if set(p) - {"w", "l"}:
+            raise ValueError(f"cap_cmim with other parameters is not merged: {line.strip()}")
+        if top == bot:
+            continue
+        w, l = value(p["w"]), value(p["l"])
+        grp = groups.setdefault((top, bot), {"line": len(out), "a": 0.0, "p": 0.0, "n": 0})
+        if grp["n"] == 0:
+            out.append(None)
+        grp["a"] += w * l
+        grp["p"] += 2 * (w + l)
+        grp["n"] += 1
+    for n, ((top, bot), grp) in enumerate(groups.items()):
+        half = grp["p"] / 2                      # w + l of the rectangle, w l = a
+        w = (half + math.sqrt(max(half * half - 4 * grp["a"], 0.0))) / 2
+        out[grp["line"]] = f"XC{n} {top} {bot} cap_cmim w={w * 1e6:.9g}u l={grp['a'] / w * 1e6:.9g}u"
+    return [x for x in out if x is not None], (sum(g["n"] for g in groups.values()), len(groups))
 
 
 CAP = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
@@ -136,13 +181,14 @@ def main():
     if n_in == 0:
         sys.exit(f"pexmerge: no MOS in {src}")
     merged, n_out = merge(lines)
+    merged, n_mim = merge_mims(merged)
     merged, n_float = drop_floating(merged)
     with open(dst, "w") as f:
         f.write(f"* {dst}: written by tools/pexmerge.py from {src} ({n_in} MOS fingers into {n_out} devices, "
                 f"{n_float} floating nets removed)\n")
         f.write("\n".join(merged) + "\n")
     print(f"pexmerge: {n_in} MOS fingers in {src} into {n_out} devices in {dst}; "
-          f"{n_float} floating nets removed by their capacitive divider")
+          f"{n_mim[0]} MIM units into {n_mim[1]} by their nets, {n_float} floating nets removed by their capacitive divider")
 
 
 if __name__ == "__main__":
