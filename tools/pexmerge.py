@@ -11,8 +11,8 @@ circuit. This writes the same netlist with the fingers of each device merged: fi
 same model, gate, bulk, length and the same pair of source/drain nets become one instance with
 their widths added, ng their count, and their junction areas and perimeters added on the side
 each diffusion lies on. Fingers with every terminal on one net (dummies tied off) are dropped,
-as LVS drops them. Every other line (resistors, MIMs, the extracted wiring capacitors) is kept
-as it is, so the output holds all of the extraction's capacitance.
+as LVS drops them. Resistors and the other devices are kept as they are; the MIMs and the
+extracted wiring capacitors as below, so the output holds all of the extraction's capacitance.
 
 It changes no size: the merged device's w, l and ng are the schematic's, and signoff's
 `extracted` check matches the output against the schematic.
