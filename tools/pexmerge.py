@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the fingers of each MOS in a Magic-extracted netlist back into one multi-finger device.
+"""Merge the fingers of each MOS in a Magic-extracted netlist back into one multi-finger device,
+merge the MIM units of each pair of nets, and remove the nets that only capacitors hold.
 
     python3 tools/pexmerge.py IN.spice OUT.spice
 
@@ -10,12 +11,31 @@ circuit. This writes the same netlist with the fingers of each device merged: fi
 same model, gate, bulk, length and the same pair of source/drain nets become one instance with
 their widths added, ng their count, and their junction areas and perimeters added on the side
 each diffusion lies on. Fingers with every terminal on one net (dummies tied off) are dropped,
-as LVS drops them. Every other line (resistors, MIMs, the extracted wiring capacitors) is kept
-as it is, so the output holds all of the extraction's capacitance.
+as LVS drops them. Resistors and the other devices are kept as they are; the MIMs and the
+extracted wiring capacitors as below, so the output holds all of the extraction's capacitance.
 
 It changes no size: the merged device's w, l and ng are the schematic's, and signoff's
 `extracted` check matches the output against the schematic.
+
+MIM units: the bank's arrays are drawn as unit capacitors, each extracted as a cap_cmim of its
+own, and each is a subcircuit with its own internal node (its 55 mohm plate resistance), so the
+bank's 431 units add 431 rows to the simulator's matrix. Units with the same two nets are merged
+into one cap_cmim whose area and perimeter are the sum of theirs (a w x l rectangle with that
+area and perimeter: the kit's model is area and perimeter capacitance, so the capacitance is the
+same; the kit's mismatch of a unit scales as 1/sqrt(area), so the merged device's spread is that
+of the units' sum), and units with both plates on one net (the arrays' dummies) go. The merged
+plate resistance is one unit's, 55 mohm, where the units in parallel had 55 mohm / n: under 1 uS
+of loss on the largest bit at 1.6 GHz against the tank's 1.5 mS.
+
+Floating nets: Magic ties each net that no device touches (a dummy unit's plate, a shield piece
+left unconnected) to ground through a 1e15 ohm resistor (Rfloat) and keeps its coupling
+capacitors. Such a net holds no charge path, so its voltage is the capacitive divider of its
+neighbours, V_f = sum(C_i V_i) / sum(C_i), and it is removed exactly: each pair of its neighbours
+gets C_i C_j / sum(C) more between them (Gaussian elimination of the net from the capacitance
+matrix), and the capacitors are written one per pair of nets. The drawn bank's extraction has 60
+such nets; without them the simulator's matrix has no rows that only capacitors hold.
 """
+import math
 import re
 import sys
 from collections import OrderedDict
@@ -71,6 +91,86 @@ def merge(lines):
     return [x for x in merged if x is not None], len(groups)
 
 
+MIM = re.compile(r"^(x\S*)\s+(\S+)\s+(\S+)\s+cap_cmim\s+(.*)$", re.I)
+
+
+def merge_mims(lines):
+    """Merge cap_cmim instances with the same two nets into one with their summed area and
+    perimeter; drop those with both plates on one net. Returns the lines and the number of
+    instances kept and of the devices they make."""
+    out, groups = [], OrderedDict()
+    for line in lines:
+        mt = MIM.match(line.strip())
+        if not mt:
+            out.append(line)
+            continue
+        _, top, bot, rest = mt.groups()
+        p = {k.lower(): v for k, v in PARAM.findall(rest)}
+        if set(p) - {"w", "l"}:
+            raise ValueError(f"cap_cmim with other parameters is not merged: {line.strip()}")
+        if top == bot:
+            continue
+        w, l = value(p["w"]), value(p["l"])
+        grp = groups.setdefault((top, bot), {"line": len(out), "a": 0.0, "p": 0.0, "n": 0})
+        if grp["n"] == 0:
+            out.append(None)
+        grp["a"] += w * l
+        grp["p"] += 2 * (w + l)
+        grp["n"] += 1
+    for n, ((top, bot), grp) in enumerate(groups.items()):
+        half = grp["p"] / 2                      # w + l of the rectangle, w l = a
+        w = (half + math.sqrt(max(half * half - 4 * grp["a"], 0.0))) / 2
+        out[grp["line"]] = f"XC{n} {top} {bot} cap_cmim w={w * 1e6:.9g}u l={grp['a'] / w * 1e6:.9g}u"
+    return [x for x in out if x is not None], (sum(g["n"] for g in groups.values()), len(groups))
+
+
+CAP = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+RFLOAT = re.compile(r"^rfloat\S*\s+(\S+)\s+0\s+\S+\s*$", re.I)
+
+
+def drop_floating(lines):
+    """Remove the nets that Magic ties off with Rfloat and that only capacitors touch, each by its
+    capacitive divider (C_ij += C_i C_j / sum C), and write the capacitors one per pair of nets.
+    Returns the lines and the number of nets removed."""
+    floating = {RFLOAT.match(ln.strip()).group(1) for ln in lines if RFLOAT.match(ln.strip())}
+    ports = set()
+    for ln in lines:
+        words = ln.split()
+        if ln.lower().startswith(".subckt"):
+            ports.update(words[2:])
+        elif words and not CAP.match(ln.strip()) and not RFLOAT.match(ln.strip()) and words[0][0] not in "*.":
+            ports.update(words[1:])       # a net on any device or resistor stays
+    floating -= ports
+    if not floating:
+        return lines, 0
+    cap, first, rest = {}, None, []
+    for ln in lines:
+        mt = CAP.match(ln.strip())
+        if mt:
+            a, b = sorted((mt.group(2), mt.group(3)))
+            if a != b:
+                cap[(a, b)] = cap.get((a, b), 0.0) + value(mt.group(4))
+            first = len(rest) if first is None else first
+            continue
+        rf = RFLOAT.match(ln.strip())
+        if rf and rf.group(1) in floating:
+            continue
+        rest.append(ln)
+    for net in sorted(floating):
+        nb = {}
+        for (a, b) in [k for k in cap if net in k]:
+            other = b if a == net else a
+            nb[other] = nb.get(other, 0.0) + cap.pop((a, b))
+        total = sum(nb.values())
+        names = sorted(nb)
+        for i, ni in enumerate(names):
+            for nj in names[i + 1:]:
+                cap[(ni, nj)] = cap.get((ni, nj), 0.0) + nb[ni] * nb[nj] / total
+    caps = [f"Cw{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted(cap.items()))]
+    at = first if first is not None else next(k for k, ln in enumerate(rest) if ln.lower().startswith(".ends"))
+    return rest[:at] + caps + rest[at:], len(floating)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__.split("\n\n")[1])
@@ -81,10 +181,14 @@ def main():
     if n_in == 0:
         sys.exit(f"pexmerge: no MOS in {src}")
     merged, n_out = merge(lines)
+    merged, n_mim = merge_mims(merged)
+    merged, n_float = drop_floating(merged)
     with open(dst, "w") as f:
-        f.write(f"* {dst}: written by tools/pexmerge.py from {src} ({n_in} MOS fingers into {n_out} devices)\n")
+        f.write(f"* {dst}: written by tools/pexmerge.py from {src} ({n_in} MOS fingers into {n_out} devices, "
+                f"{n_float} floating nets removed)\n")
         f.write("\n".join(merged) + "\n")
-    print(f"pexmerge: {n_in} MOS fingers in {src} into {n_out} devices in {dst}")
+    print(f"pexmerge: {n_in} MOS fingers in {src} into {n_out} devices in {dst}; "
+          f"{n_mim[0]} MIM units into {n_mim[1]} by their nets, {n_float} floating nets removed by their capacitive divider")
 
 
 if __name__ == "__main__":
