@@ -533,6 +533,28 @@ variants and the split extractions in its scratch folder):
    couplings tie the bank's 138 nodes together and the factorization fills in. Not changed here:
    moving the small couplings to VSS in tools/pexmerge.py would take most of it back, once a tank
    run shows that the LO and the steps do not move with it; open.
+12. **The extracted bank in the channel: cost and sample 2's code 63 mended without touching a
+   coupling** (signoff sim of the tank and the channel at tt, two samples each, 2026-12-20
+   17:18-18:31 UTC, outside CI, four to seven runs on the machine). What failed: with KLU alone
+   (CPU time 3) a tank run cost 767-977 CPU-s and sample 2's code 63 still did not settle (its LO
+   halves 54.9 kHz apart after 16 extensions of 10 ns), and the channel's long run on sample 2
+   settled its LO only 680 ns after the ramp (the LO dipped to 1571.22 MHz and crept 0.77 MHz up
+   with the IF nodes' mean, 1.2 mV, over 400 ns); channel runs cost 887-1009 CPU-s. Cause, as far
+   as it was separated: the extraction's 431 unit MIMs (148 of them dummies with both plates on
+   one tank node), each a kit subcircuit with its own 55 mohm internal node, and 60 floating nets
+   that only capacitors touch. Removing the floating nets alone (exactly, by their capacitive
+   divider) left sample 2's code 63 unsettled as before (the same run on that netlist); merging the
+   units of each pair of nets into one cap_cmim of the same area and perimeter and dropping the
+   dummies as well settled it. Which of the two (the 400 stiff internal nodes, or the units'
+   mismatch draws, which the merge changes) removed the creep was not separated. Fix:
+   tools/pexmerge.py does both for every drawn cell (the bank: 283 units into 31 devices, 60
+   floating nets; lmv: 3 floating nets, c_par_ifp unchanged at 271.1-280.1 fF, signoff sim of
+   lmv_cpar at the four corners), and `signoff run signoff/bank.toml` still matches the
+   extraction to the schematic (SIGNOFF PASS on the merged netlist). Result at tt (tank_tt_pm,
+   chan_tt_pm): tank_top 1703.9 MHz, tank_bottom 1440.4 MHz, tank_step 2.816-2.827 MHz, DNL at
+   the carries -0.147 to +0.046 LSB, vtune_range 3.133 MHz, device voltages 1.245 V, both samples
+   settled (1279-1389 simulated ns, 769-819 CPU-s); channel: lo_error 0.53-1.00 MHz, conv_gain
+   33.54-33.83 dB, s11 -17.39 dB at worst, power 4.15 mW, osc_settle 82.5 ns, every row met.
 
 ## bias and startup
 
