@@ -46,11 +46,16 @@ R5. The trim picks the wrong side (binding)
    side); every channel run. Status: handled: the trim wrote codes 42-74 with the LO 0.04-1.23 MHz from 1571 MHz in all eight channel runs, after the check at the solved code.
 
 R6. Tank bench shorter than the bank's settling (binding)
-   Fix: each code held at least 5 tau of the slowest node that moves the LO plus the 40 ns
-   measurement, and held on in 20 ns steps (at most four) until the LO's halves agree within
-   20 kHz; 0.3 V floor. The slowest node was the lmv cell's M3-M4 gate feed (20 kOhm, 28 ns),
-   now 5 kOhm (7 ns). Covered by: benches/tank.py; tests/test_measure.py (halves that disagree
-   fail). Status: handled in the bench: every code held 80 ns (5 x 8 ns plus 40 ns) and extended in 20 ns steps until its halves agree within 20 kHz (5-15 extensions of 20 ns per run in this CI run; every code of every corner and sample passed the halves test).
+   Fix: each code measured over the last 40 ns of its hold, its two 20 ns halves agreeing within
+   20 kHz, which bounds what is left of a step by itself (1 kHz for a 7 ns settling, 26 kHz for
+   35 ns); the hold first ends 51 ns after the step (the edge, two time constants of the bank's
+   bit nodes, the window) and is extended in 10 ns steps (at most sixteen) until the halves agree;
+   0.3 V floor. The slowest node was the lmv cell's M3-M4 gate feed (20 kOhm, 28 ns), now 5 kOhm
+   (7 ns); after large code steps the IF nodes' common mode leaves a tail of about 35 ns (design
+   notes, CPU time 1). Covered by: benches/tank.py; tests/test_measure.py (halves that disagree
+   fail). Status: handled in the bench; on the drawn bank's extraction before the MIM units were
+   merged, sample 2's code 63 at tt crept for 400 ns and was not measured (design notes, bank
+   layout 11 and 12); the CI run's extensions are in its tank logs.
 
 R7. A dead oscillator must never pass (binding)
    Fix: every oscillator measurement needs 0.3 V per side. Covered by: tests/test_measure.py
@@ -127,8 +132,8 @@ C3. No n-well junction on the bank's tank-node wells (binding for the tank rows)
    junction in any netlist. Fix: the bank no longer has any well on a tank node (its off-bit
    bias is resistors from a mid rail; the varactor's well is on VDD), so there is no such
    junction to model; the fixed MIM re-centred. Covered by: cells/bank.sp (design notes, bank
-   18); the bank's extraction when it is drawn (signoff/pending, layout-bank). Status: handled
-   on the schematic.
+   18); the drawn bank (layout/bank.py, signoff/bank.toml: LVS matched, extracted) has no well on
+   a tank node either, and the tank and channel rows run on its extraction. Status: handled.
 
 C4. The stability bench biased the amplifier from an ideal 20 uA (binding)
    Fix: vgstab takes VBN from the bias cell and its start-up, and prints the bias current.
