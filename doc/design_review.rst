@@ -141,8 +141,8 @@ C4. The stability bench biased the amplifier from an ideal 20 uA (binding)
 
 C5. Two MIMs with their bottom plate on the sensitive node (binding)
    Fix: C_b's and the varactor's coupling MIMs' terminals swapped, bottom plates on G0 and on
-   the tank nodes. Covered by: cells/lmv.sp, cells/bank.sp; the lmv layout matches this
-   netlist (LVS). Status: handled.
+   the tank nodes. Covered by: cells/lmv.sp, cells/bank.sp; the lmv and bank layouts match
+   these netlists (LVS, signoff/lmv.toml and signoff/bank.toml). Status: handled.
 
 C6. Sign-off costs more than a small machine holds (process)
    Fix: the tank bench in one run with each code switched in once the one before is measured
