@@ -79,10 +79,14 @@ item, with its best figure, is in signoff/pending.
 The design failures met so far and their fixes are in doc/design-notes.md; every review finding,
 with what shows it handled or open, is in the review table doc/design_review.rst.
 
-The lmv cell is drawn by script (layout/lmv.py, `make layout`; doc/lmv_layout.png) and judged
-alone by signoff/lmv.toml (DRC, LVS, extraction and its IF-node capacitance). Every bench of
-signoff/ramlmv.toml simulates its extraction with each MOS's fingers merged back into one device
-(`make pex`, tools/pexmerge.py; doc/design-notes.md, lmv layout 7).
+The lmv cell and the bank are drawn by script (layout/lmv.py and layout/bank.py, `make layout`;
+doc/lmv_layout.png, doc/bank_layout.png) and each is judged alone: signoff/lmv.toml (DRC, LVS,
+extraction and the IF-node capacitance) and signoff/bank.toml (DRC, LVS, extraction and the
+bank's DNL at the MSB carry). Every bench of signoff/ramlmv.toml simulates their extractions with
+each MOS's fingers merged back into one device, the MIM units of each pair of nets merged into
+one of the same area and perimeter and the floating nets removed by their capacitive divider
+(`make pex`, tools/pexmerge.py; doc/design-notes.md, lmv layout 7 and bank layout 12), with
+ngspice's KLU solver (CPU time 3).
 
 Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
 
@@ -114,11 +118,11 @@ installs what it uses, runs `make test`, prints signoff/pending and its own CPU 
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
-| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); lmv_block.sp, lmv_bias.sp (the channel oscillating on its own bias, no tone) and bank_ac.sp (block benches for design work) |
+| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); bank_ac.sp (the bank alone: its capacitance, weights, DNL at each carry from the totals and bit-node settling, signoff/bank.toml); bank_swing.sp, lmv_block.sp, lmv_bias.sp (block benches for design work) |
 | ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control |
-| tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted fingers), readme_table.py (writes the results table above from signoff's run) |
-| layout/ | lmv.py (the lmv cell's layout, KLayout with the kit's PCells), png.py (layout pictures) |
-| signoff/ | ramlmv.toml (kind models), lmv.toml (kind analog: the drawn lmv cell), the locked limits ramlmv.limits.toml, the open items pending |
+| tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted MOS fingers and MIM units, removes floating nets), readme_table.py (writes the results table above from signoff's run) |
+| layout/ | lmv.py and bank.py (the drawn cells, KLayout with the kit's PCells), png.py (layout pictures) |
+| signoff/ | ramlmv.toml (kind models), lmv.toml and bank.toml (kind analog: the drawn lmv cell and bank), the locked limits ramlmv.limits.toml, the open items pending |
 | crossed/ | ramlmv_crossed.toml: the benches at the crossed corners (`make crossed`, outside sign-off) |
 | tests/ | pytest cases; tests/cases/ holds inputs the project writes; tests/faults/ the planted faults' patches |
 | doc/ | design notes, the review table design_review.rst, layout pictures |
