@@ -2,6 +2,8 @@ bank_vm: loop gain, output impedance and step response of the bank's VM rail
 * Sign-off bench "bank_vm" (row vm_phase_margin). The run adds the corner models, .temp,
 * .param vdd and the cells; this deck instantiates the bank alone and reaches the rail's inner
 * nodes (xdut.vm, xdut.x, xdut.g2) by name, so the rail is the cell's own and nothing is copied.
+* It runs on the bank's extraction (tools/pexmerge.py names each MOS by its drain, gate and
+* source nets): M1 is xm_x_vin_vm, M2 xm_vm_g2_vdd, M3 xm_g2_x_vss.
 *
 * The rail (cells/bank.sp, "VM rail"): a flipped voltage follower. One loop: VM -> M1's source
 * -> X (R_B) -> M3 (follower) -> G2 -> M2 -> VM. Its load range has two ends: code 0, every
@@ -112,10 +114,10 @@ foreach code 0 127
   let vx = v(xdut.x)
   let vg2 = v(xdut.g2)
   let idd = -1e6 * i(vdd0)
-  let i1 = 1e6 * abs(@n.xdut.xm1.nsg13_lv_pmos[ids])
-  let i2 = 1e6 * abs(@n.xdut.xm2.nsg13_lv_pmos[ids])
-  let i3 = 1e6 * abs(@n.xdut.xm3.nsg13_lv_pmos[ids])
-  let m1 = 1000 * (abs(@n.xdut.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm1.nsg13_lv_pmos[vdss]))
+  let i1 = 1e6 * abs(@n.xdut.xm_x_vin_vm.nsg13_lv_pmos[ids])
+  let i2 = 1e6 * abs(@n.xdut.xm_vm_g2_vdd.nsg13_lv_pmos[ids])
+  let i3 = 1e6 * abs(@n.xdut.xm_g2_x_vss.nsg13_lv_pmos[ids])
+  let m1 = 1000 * (abs(@n.xdut.xm_x_vin_vm.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm_x_vin_vm.nsg13_lv_pmos[vdss]))
   echo "bank_vm: code $code op vm $&vmv x $&vx g2 $&vg2 idd_ua $&idd i_m1_ua $&i1 i_m2_ua $&i2 i_m3_ua $&i3 m1_sat_mv $&m1"
   if $code = 0
     set vm0 = "$&vmv"

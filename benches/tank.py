@@ -71,7 +71,11 @@ HOLD = 1e-9 + 2 * 5e-9 + MEAS
 FIRST_MIN = 200e-9
 FIRST_TRIES = 23         # then every EXTEND: up to 220 ns more
 EXTEND = 10e-9           # half a MEAS half: a hold ends at most 10 ns after it would pass
-EXTENSIONS = 16          # a later code's hold is extended at most this many times (160 ns more)
+# a later code's hold is extended at most this many times (300 ns more): on the drawn bank's
+# extraction the LO creeps with the IF nodes' common mode for up to about 100 ns after 127 -> 63
+# (design notes, bank layout 11 and 12); 16 (160 ns) left code 63 at ff_hot, sample 2 at 26.8 kHz
+# (clean-clone CI run of 81e68af)
+EXTENSIONS = 30
 # varactor gate feed: 50 kOhm rppd into the gate node's coupling MIM and varactor (0.25 pF plus
 # the varactor): the gate nodes settle with about 35 ns after a VTUNE step (same run), not the
 # 15 ns that 0.3 pF alone gives. First measured after 2 x 35 ns plus MEAS, extended as above.

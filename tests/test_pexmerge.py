@@ -21,8 +21,9 @@ def params(line):
 def test_fingers_merge_with_areas_on_their_own_side():
     lines, n = merged()
     assert n == 2
-    dev = [ln for ln in lines if ln.startswith("XM")]
+    dev = [ln for ln in lines if ln.lower().startswith("xm_")]
     first = dev[0].split()
+    assert first[0] == "xm_a_g_b"             # named by its drain, gate and source nets
     assert first[1:6] == ["A", "G", "B", "VSS", "sg13_lv_nmos"]
     p = params(dev[0])
     assert (p["w"], p["l"], p["ng"]) == ("12u", "0.13u", "3")
@@ -35,7 +36,7 @@ def test_fingers_merge_with_areas_on_their_own_side():
 
 def test_a_device_of_another_gate_or_length_stays_apart_and_dummies_go():
     lines, _ = merged()
-    dev = [ln for ln in lines if ln.startswith("XM")]
+    dev = [ln for ln in lines if ln.lower().startswith("xm_")]
     assert len(dev) == 2 and dev[1].split()[1:4] == ["B", "A", "VSS"]
     assert not any(ln.startswith("X4 ") for ln in lines)
 
@@ -59,7 +60,7 @@ def test_mos_capacitors_and_varactors_stay():
         "X2 VSS vmc VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=5u l=10u\n",
         "X3 VTUNE gvp VTUNE VDD sg13_lv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=2u l=0.5u\n",
         "X4 VTUNE gvp VTUNE VDD sg13_lv_pmos ad=0.4p pd=3u as=0.4p ps=3u w=2u l=0.5u\n"])
-    dev = [ln.split() for ln in lines if ln.startswith("XM")]
+    dev = [ln.split() for ln in lines if ln.lower().startswith("xm_")]
     assert n == 2
     assert dev[0][1:6] == ["VSS", "vmc", "VSS", "VSS", "sg13_lv_nmos"]
     assert params(" ".join(dev[0]))["w"] == "10u" and params(" ".join(dev[0]))["ng"] == "2"

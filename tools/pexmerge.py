@@ -81,11 +81,19 @@ def merge(lines):
             src_a, src_p = (a_key, p_key) if same else (("as", "ps") if side == "d" else ("ad", "pd"))
             grp[a_key] += value(p.get(src_a, "0"))
             grp[p_key] += value(p.get(src_p, "0"))
-    merged = list(out)
-    for n, (key, grp) in enumerate(groups.items()):
+    merged, names = list(out), set()
+    for key, grp in groups.items():
         model, g, b, l_text, _, extra = key
         tail = " ".join(f"{k}={v}" for k, v in extra)
-        merged[grp["line"]] = (f"XM{n} {grp['d']} {g} {grp['s']} {b} {model} w={grp['w'] * 1e6:.6g}u l={l_text} "
+        # named by its drain, gate and source nets (a bench can probe it whatever the extraction's
+        # order), with a count where two devices share them
+        name = base = f"XM_{grp['d']}_{g}_{grp['s']}".lower()
+        k = 1
+        while name in names:
+            k += 1
+            name = f"{base}_{k}"
+        names.add(name)
+        merged[grp["line"]] = (f"{name} {grp['d']} {g} {grp['s']} {b} {model} w={grp['w'] * 1e6:.6g}u l={l_text} "
                                f"ng={grp['ng']} ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p "
                                f"pd={grp['pd'] * 1e6:.6g}u ps={grp['ps'] * 1e6:.6g}u {tail}").rstrip()
     return [x for x in merged if x is not None], len(groups)
