@@ -28,11 +28,14 @@ Rd5 d5 0 1k
 Xdut rfin outp outn lop lon vtune d0 d1 d2 d3 d4 d5 d6 vdd 0 ramlmv
 .control
 op
-let m1 = @n.xdut.xlmv.xm1.nsg13_lv_nmos[vds] - @n.xdut.xlmv.xm1.nsg13_lv_nmos[vdss]
-let m2 = @n.xdut.xlmv.xm2.nsg13_lv_nmos[vds] - @n.xdut.xlmv.xm2.nsg13_lv_nmos[vdss]
-let m3 = @n.xdut.xlmv.xm3.nsg13_lv_nmos[vds] - @n.xdut.xlmv.xm3.nsg13_lv_nmos[vdss]
-let m4 = @n.xdut.xlmv.xm4.nsg13_lv_nmos[vds] - @n.xdut.xlmv.xm4.nsg13_lv_nmos[vdss]
-let m0 = @n.xdut.xlmv.xm0.nsg13_lv_nmos[vds] - @n.xdut.xlmv.xm0.nsg13_lv_nmos[vdss]
+* lmv is extracted: tools/pexmerge.py names each MOS by its drain, gate and source nets as the
+* extraction orders them (M1 xm_tp_tn_ifp, M2 xm_ifn_tp_tn, M3 xm_ifp_g3_x, M4 xm_x_g4_ifn, M0
+* xm_s0_g_x; some with drain and source swapped), so each margin is |Vds| - |Vdsat|
+let m1 = abs(@n.xdut.xlmv.xm_tp_tn_ifp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlmv.xm_tp_tn_ifp.nsg13_lv_nmos[vdss])
+let m2 = abs(@n.xdut.xlmv.xm_ifn_tp_tn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlmv.xm_ifn_tp_tn.nsg13_lv_nmos[vdss])
+let m3 = abs(@n.xdut.xlmv.xm_ifp_g3_x.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlmv.xm_ifp_g3_x.nsg13_lv_nmos[vdss])
+let m4 = abs(@n.xdut.xlmv.xm_x_g4_ifn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlmv.xm_x_g4_ifn.nsg13_lv_nmos[vdss])
+let m0 = abs(@n.xdut.xlmv.xm_s0_g_x.nsg13_lv_nmos[vds]) - abs(@n.xdut.xlmv.xm_s0_g_x.nsg13_lv_nmos[vdss])
 let pa = @n.xdut.xvg.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xvg.xcore.xm1.nsg13_lv_nmos[vdss]
 let pb = @n.xdut.xvg.xcore.xm2.nsg13_lv_nmos[vds] - @n.xdut.xvg.xcore.xm2.nsg13_lv_nmos[vdss]
 let tl = @n.xdut.xvg.xcore.xmt.nsg13_lv_nmos[vds] - @n.xdut.xvg.xcore.xmt.nsg13_lv_nmos[vdss]
