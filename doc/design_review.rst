@@ -145,12 +145,20 @@ C5. Two MIMs with their bottom plate on the sensitive node (binding)
    these netlists (LVS, signoff/lmv.toml and signoff/bank.toml). Status: handled.
 
 C6. Sign-off costs more than a small machine holds (process)
-   Fix: the tank bench in one run with each code switched in once the one before is measured
-   and held 5 x 8 ns plus its window (was 5 x 24 ns, two runs, each from its own start-up);
-   every run goes on until its LO has settled rather than waiting a fixed 350-500 ns; the
-   extracted lmv keeps the schematic's device count (tools/pexmerge.py); each run prints its
-   simulated ns, time points and CPU, and .ci/run its CPU total. Covered by: the CI run's
-   figures. Status: this CI run's `.ci/run` took 190.8 CPU-minutes in all (the first cut's 406), its wall time about 28 minutes on eight cores; each channel run 551-714 CPU-s (trim 361-410 s, long run 190-318 s) and each tank run 654-803 CPU-s, sixteen runs sharing the eight cores; the spec check of signoff/ramlmv.toml 1542 s. Within the 200 CPU-minute bound, over the 150 aimed at; one channel run over its 10 CPU-minutes in seven of the eight runs under this load (signoff/pending, channel-cpu). The clean-clone CI run of ff67a74 (2026-12-20 13:58 UTC, nothing else on the machine, the same sign-off figures as the README's run) took 230.2 CPU-minutes and 32 minutes: each tank run 818-927 CPU-s, each channel run 710-903 CPU-s, 2.2-2.4 ms of CPU a time point; over the 200 CPU-minute bound again (signoff/pending, ci-cpu). Status: open.
+   Fix: the tank bench in one run with each code switched in once the one before is measured,
+   first measured 51 ns after its step and extended in 10 ns steps while its halves disagree
+   (design notes, CPU time 1); every run goes on until its LO has settled rather than waiting a
+   fixed 350-500 ns; the extracted cells keep the schematic's device count, their MIM units
+   merged and floating nets removed (tools/pexmerge.py); KLU for the extracted netlists'
+   factoring (CPU time 3); each run prints its simulated ns, time points and CPU, and .ci/run its
+   CPU total. Covered by: the CI run's figures. Status: the clean-clone CI run of 0d3a104
+   (2026-12-20 19:56 UTC, nothing else on the machine, the drawn bank extracted in every tank and
+   channel run) took (running when this was written; the run of aff50d8 just before it took 235.2 CPU-minutes and 34 minutes on eight cores) (the first cut's 406;
+   199.2-230.2 on the bank's schematic in the runs of 4b9a48c and ff67a74); in the run of aff50d8
+   just before it each tank run took 743-999 CPU-s and each channel run 752-880 CPU-s, sixteen
+   runs sharing the eight cores. Over the 200 CPU-minute bound (signoff/pending, ci-cpu) and one
+   channel run over its 10 CPU-minutes (channel-cpu): the start-ups, held by four slow nodes
+   together (CPU time 2), and the extracted bank's dearer time point are what is left. Status: open.
 
 C7. The review table misstated three findings (process)
    Fix: this table, in one documentation folder (doc/), each status from a named run.

@@ -49,7 +49,7 @@ def main():
     table = with_row_names(table)
     head = (f"Figures from {run or 'the last `signoff run signoff/ramlmv.toml`'}; its verdict: "
             f"{verdict or 'not recorded'}. Its status says whether a figure rests on an extracted "
-            "cell, the schematic or the model (the whole channel's rows run the extracted lmv cell "
+            "cell, the schematic or the model (the whole channel's rows run the extracted lmv cell and bank "
             "with the other cells' schematics); worst over the corners and mismatch samples of "
             "each row (Where). Open items: signoff/pending.")
     block = f"{BEGIN}\n{head}\n\n{table}\n{END}"

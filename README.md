@@ -62,20 +62,19 @@ Figures from `.ci/run` on a clean clone of commit a7fdb65 (`signoff run signoff/
 
 ## Status
 
-The whole channel runs in transistors with the lmv cell drawn and extracted; the bank, the
+The whole channel runs in transistors with the lmv cell and the bank drawn and extracted; the
 amplifier, the bias and the start-up are schematics. On the CI run above (sign-off verdict
-OPEN, 223.1 CPU-minutes for the whole `.ci/run`; a second clean-clone run, of ff67a74 with
-nothing else on the machine, gave the same figures in 230.2 CPU-minutes and 32 minutes on eight
-cores), over the 200 CPU-minutes that the architecture allows (signoff/pending, ci-cpu), every locked row with a bench is met at every corner on two
-mismatch samples but tank_step (3.02-3.07 MHz at ss_hot against 3 MHz); the project's own rows
-are met (the VTUNE range, 2.20 MHz at least, since the varactor grew to 10 um; the bank's mid-rail
-loop, 82.2 deg at least; every MOS of lmv and bank within 1.16-1.31 V against the kit's 1.6 V)
-but the lmv cell's IF-node capacitance (signoff/lmv.toml: 271-280 fF against 250 fF, three
-attempts recorded). Each channel and tank row was also run at seven crossed corners outside
-sign-off (`make crossed`; the review table). Not built yet: the model and its rows
-(noise_figure, model_agreement, the stretch rows), the noise fault and the datasheet; a first
-drawing of the bank was judged and kept out of this tree (design notes, bank layout). Each open
-item, with its best figure, is in signoff/pending.
+OPEN; 235.2 CPU-minutes for the whole `.ci/run` of aff50d8, 34 minutes on eight cores; the table above is still from the run of a7fdb65, over the 200
+CPU-minutes that the architecture allows: signoff/pending, ci-cpu), every locked row with a
+bench is met at every corner on two mismatch samples but tank_step (3.06-3.16 MHz at ss_cold and ss_hot against 3 MHz); the project's own
+rows are met (the VTUNE range, 2.04 MHz at least; the bank's mid-rail loop, 84.3 deg at least;
+every MOS of lmv and bank within 1.16-1.31 V against the kit's 1.6 V) but the lmv cell's IF-node
+capacitance (signoff/lmv.toml: 271-280 fF against 250 fF, three attempts recorded). The bank
+alone (signoff/bank.toml) passes: DRC, LVS, extraction and its DNL at the MSB carry. Each block's
+shortest bench was also run at seven crossed corners outside sign-off (`make crossed`, on the
+bank's schematic before the drawn bank landed; the review table). Not built yet: the model and
+its rows (noise_figure, model_agreement, the stretch rows), the noise fault and the datasheet.
+Each open item, with its best figure, is in signoff/pending.
 The design failures met so far and their fixes are in doc/design-notes.md; every review finding,
 with what shows it handled or open, is in the review table doc/design_review.rst.
 

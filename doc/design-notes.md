@@ -555,6 +555,16 @@ variants and the split extractions in its scratch folder):
    the carries -0.147 to +0.046 LSB, vtune_range 3.133 MHz, device voltages 1.245 V, both samples
    settled (1279-1389 simulated ns, 769-819 CPU-s); channel: lo_error 0.53-1.00 MHz, conv_gain
    33.54-33.83 dB, s11 -17.39 dB at worst, power 4.15 mW, osc_settle 82.5 ns, every row met.
+13. **Two faults of the first whole sign-off on the drawn bank** (clean-clone CI runs of 81e68af,
+   18:47 UTC, and aff50d8, 19:21 UTC, both SIGNOFF FAIL). What failed: bank_vm found none of the
+   rail's devices (it probed the schematic's names, xm1-xm3, which the extraction does not have),
+   and then headroom found none of the lmv cell's devices once the merged devices were renamed;
+   and at ff_hot, sample 2 the tank's code 63 crept past its 160 ns of extensions (its halves
+   26.8 kHz apart), so tank_step and vtune_range had no figure there. Fix: tools/pexmerge.py
+   names each merged MOS by its drain, gate and source nets, and the two decks probe those names
+   (margins as |Vds| - |Vdsat|, since the extraction may swap drain and source); the tank's
+   extensions go up to 300 ns (in aff50d8's run that sample settled with 54 extensions in all,
+   tank_step 2.73 MHz, vtune_range 4.54 MHz).
 
 ## bias and startup
 
