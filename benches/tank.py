@@ -187,6 +187,14 @@ def main():
         for c in CARRIES:
             du = tankfit.bits(c + 1) @ w - tankfit.bits(c) @ w
             fig[f"dnl_{c}_{c + 1}"] = du / lsb_u - 1.0
+        # the datasheet's LO-against-code curve: each bit's weight (fF per side) and the fit's LO
+        # at every code follow from u0, w and kappa; the measured codes' LO are printed beside them
+        for k in range(7):
+            fig[f"weight_{k}_ff"] = w[k] / k2 * 1e15
+        fig["fit_kappa_per_ff"] = fit["kappa"] * k2 * 1e-15   # C(code) = c0 + S + kappa S^2, in fF
+    for c, fc in lo.items():
+        if fc is not None:
+            fig[f"lo_code_{c}_mhz"] = fc / 1e6
     if lo[63] is not None and all(x is not None for x in f_vt):
         d_lo, d_hi = (f_vt[0] - lo[63]) / 1e6, (f_vt[1] - lo[63]) / 1e6
         sign = 1.0 if d_hi > d_lo else -1.0
