@@ -1,68 +1,10 @@
-* bank_ac: the tank bank alone. Small-signal capacitance and parallel resistance per side at
-* 1.571 GHz, bit weights, DNL at each carry, the largest LO step of a 5 nH tank, the varactor's
-* tuning and the settling time constant of every bit node.
-*
-* Both tank nodes sit at VDD (as through the tank inductors) and are driven by ideal AC sources
-* in antiphase (the oscillator's differential mode). Per side, from the differential current,
-* Y = (I(TP) - I(TN)) / 2 for V(TP) = +1, V(TN) = -1: C = Im(Y) / omega, Rpar = 1 / Re(Y), so
-* that a bit whose two off-nodes differ (drain and source of its switch) counts as the tank sees
-* it. Codes through 1 kOhm; VTUNE = vdd/2 through 10 kOhm for the code runs.
-*
-* Figures:
-*   c0_ff, c127_ff                 per-side C at codes 0 and 127
-*   c_bitK_ff, w_bitK_lsb          one-hot weight of bit K (over code 0), and over 2^K LSB
-*   lsb_ff                         sum of the seven one-hot weights / 127 (as the tank bench fits)
-*   dnl_1_2 ... dnl_63_64          DNL at each carry, in LSB: (W_K - sum_{j<K} W_j) / LSB - 1
-*                                  from the one-hot weights (blind to the bits' interaction)
-*   dnl_carry_K (K = 1..6)         DNL at the carry 2^K - 1 -> 2^K from the totals: per-side C at
-*                                  code 2^K (one-hot) less C at code 2^K - 1 (bits 0..K-1 all on),
-*                                  over the LSB of the totals, (C(127) - C(0)) / 127, less 1
-*   lsb_total_ff                   that LSB
-*   step_carry_mhz                 the largest LO step of the 5 nH tank (CADD, KCH below) from
-*                                  those totals
-*   step_mhz, step_min_mhz         largest and smallest LO step over all 127 codes of a 5 nH
-*                                  tank with C = CADD + c0 + KCH x (the bank's change from
-*                                  code 0) (below): an estimate of the tank bench at tt
-*   fmax_mhz, fmin_mhz             LO of that tank at codes 0 and 127, VTUNE = vdd/2
-*   rpar0_ohm, rpar127_ohm         per-side parallel resistance at codes 0 and 127
-*   cvar_02_ff, cvar_06_ff, cvar_10_ff   C at VTUNE 0.2 / 0.6 / 1.0 V less C at vdd/2 (code 0)
-*   cvar_ff                        C at 1.0 V less C at 0.2 V
-*   lo_vt02_mhz, lo_vt10_mhz       LO shift at code 63 from VTUNE = vdd/2 to 0.2 V and to 1.0 V
-*   vtune_sign                     +1 if LO rises with VTUNE, -1 if it falls
-*   tau_bitK_ns, tau_ns            settling time constant of bit K's nodes (worst of A/B, of
-*                                  turning off and turning on) and the worst of all bits
-*   g_bitK_us                      change of the per-side conductance when bit K alone turns on
-*                                  (negative: the bit is lossier off than on)
-*   idd0_ua, idd127_ua             the bank's DC supply current at codes 0 and 127
-*
-* The carries from the totals: two bit nodes j and k coupled by C on one side (A_j to A_k) load
-* each other while both are off (each follows its own share s of the swing), and an on node is an
-* AC ground. So the bank's C is not the sum of one-hot weights: with both bits on the side has
-* about 2 C s_j s_k less than the two one-hot weights add up to, and the carry 2^K - 1 -> 2^K
-* loses every such pair below K. The one-hot figures cannot see that; the tank bench reads the
-* codes themselves. dnl_carry_K reads the codes 2^K - 1 and 2^K of the bank alone, as the tank
-* bench's carries do.
-*
-* The steps: between code c and c+1 the capacitance moves by W_K - sum_{j<K} W_j where K is the
-* lowest set bit of c+1, so there are seven distinct steps; each is largest in MHz at its lowest
-* capacitance, code 2^K - 1, so the largest of the 127 steps is the largest of those seven.
-* CADD: the LMV cell's devices and the top cell's wires on each tank node as the oscillating
-* channel shows them: the tank bench's C at code 0 at tt (1/((2 pi f)^2 5 nH)) less this bank's
-* small-signal c0 at tt, held fixed at every corner.
-* KCH: the share of the bank's own capacitance steps that the oscillating channel shows at tt
-* (tank bench against this bench, 2026-12-20: LSB 5.61 fF against 6.36 fF, 0.88; the LMV
-* cell's large-signal capacitance falls with the LO frequency). The c_bit, w_bit, lsb and dnl
-* figures are the bank's own, without KCH: its DNL sits at -0.01 to -0.16 LSB on purpose, the
-* offsets that the channel adds back (see cells/bank.sp).
-*
-* Settling: one transient from code 127 (every bit node at 0 V) to code 0 (nodes at their off
-* level) and back. Each node's final value is its value at the end of each half (159 ns and
-* 309 ns); its tail is taken between the last crossings of 30 mV and of 3 mV from that value:
-* tau = (t(3 mV) - t(30 mV)) / ln 10. The tank bench holds each code 5 tau + 20 ns.
-* A figure is printed only if every measurement behind it was found and is sane.
+* bank_ac: the tank bank alone at 1.571 GHz: per-side C and Rpar, bit weights and DNL, the LO steps
+* of a 5 nH tank, varactor tuning, bit-node settling (signoff sim signoff/bank.toml bank_ac)
 .options method=gear reltol=1e-4
 
 VDD  VDD 0 {vdd}
+* tank nodes at VDD, driven in antiphase; per side Y = (I(TP) - I(TN)) / 2, C = Im(Y) / omega,
+* Rpar = 1 / Re(Y), so a bit whose two off nodes differ counts as the tank sees it
 VTP  TP  0 dc {vdd} ac 1 0
 VTN  TN  0 dc {vdd} ac 1 180
 VVT  VT  0 {vdd/2}
@@ -104,7 +46,7 @@ let t = imag(y)/$w0*1e15
 set c0 = "$&t"
 let t = real(y)
 set g0 = "$&t"
-* one-hot codes
+* one-hot codes: weight and change of per-side conductance (negative: the bit is lossier off)
 set k = 0
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   alter $src dc = $hi
@@ -118,7 +60,7 @@ foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   let kk = $k + 1
   set k = "$&kk"
 end
-* code 127
+* code 127; the bank's supply current at codes 0 and 127
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   alter $src dc = $hi
 end
@@ -134,7 +76,9 @@ set g127 = "$&t"
 foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
   alter $src dc = 0
 end
-* codes 2^K - 1 (bits 0..K-1 on), K = 1..6: C per side in cm1 .. cm6
+* codes 2^K - 1 (bits 0..K-1 on), K = 1..6: C per side in cm1 .. cm6. Two bit nodes coupled by C
+* on one side give about 2 C s_j s_k less with both bits on than their one-hot weights add up to,
+* so each carry 2^K - 1 -> 2^K loses every such pair below K; the one-hot figures cannot see it
 set k = 1
 foreach src vc0 vc1 vc2 vc3 vc4 vc5
   alter $src dc = $hi
@@ -161,7 +105,9 @@ foreach vt 0.2 0.6 1.0
 end
 alter vvt dc = $vmid
 
-* settling: code 127 -> 0 at 10 ns, 0 -> 127 at 160 ns
+* settling: code 127 -> 0 at 10 ns, 0 -> 127 at 160 ns; each node's final value at the end of
+* each half (159 and 309 ns), tau = (t(3 mV) - t(30 mV)) / ln 10 between the last crossings of
+* 30 mV and 3 mV from it, the worst of A/B and of turning off and on
 destroy all
 delete all
 save v(xdut.a0) v(xdut.b0) v(xdut.a1) v(xdut.b1) v(xdut.a2) v(xdut.b2) v(xdut.a3) v(xdut.b3)
@@ -203,7 +149,7 @@ foreach b 0 1 2 3 4 5 6
 end
 let taumax = vecmax(taub)
 
-* figures
+* figures, printed only when every measurement is found and sane
 let c0 = $c0
 let c127 = $c127
 let g0 = $g0
@@ -219,6 +165,9 @@ let wb[6] = $cb6
 let lsb = mean(wb)*7/127
 * CADD: code 0 of the tank bench at tt, sample 1 (1705.5 MHz: 1742 fF) less this bank's c0 (743 fF)
 let cadd = 999
+* KCH: the share of the bank's own steps that the oscillating channel shows at tt (tank bench
+* against this bench: LSB 5.61 fF against 6.36 fF); the c_bit, w_bit, lsb and dnl figures are the
+* bank's own, without it
 let kch = 0.88
 let ctk = 2*pi*sqrt(5e-9*1e-15)
 let rp0 = 1/g0
@@ -238,6 +187,9 @@ if (c0 > 100) & (c0 < 5000) & (c127 > c0) & (g0 > 0) & (g127 > 0) & (lsb > 0) & 
   let f127 = 1/(ctk*sqrt(c0 + kch*mean(wb)*7 + cadd))/1e6
   echo "fmax_mhz = $&f0"
   echo "fmin_mhz = $&f127"
+  * one-hot weights over code 0; dnl_{2^K-1}_{2^K} = (W_K - sum_{j<K} W_j) / LSB - 1. Between codes
+  * c and c+1 C moves by W_K - sum_{j<K} W_j, K the lowest set bit of c+1, so the largest of the
+  * 127 steps is the largest of seven, each taken at its lowest capacitance, code 2^K - 1
   let below = 0
   let smax = 0
   let smin = 1e9
@@ -266,6 +218,7 @@ if (c0 > 100) & (c0 < 5000) & (c127 > c0) & (g0 > 0) & (g127 > 0) & (lsb > 0) & 
     set k = "$&kk"
   end
   echo "step_mhz = $&smax"
+  * from the totals: dnl_carry_K over the LSB of the totals, (C(127) - C(0)) / 127
   let lsbt = (c127 - c0)/127
   echo "lsb_total_ff = $&lsbt"
   let cmk = vector(7)
@@ -306,6 +259,7 @@ if (c0 > 100) & (c0 < 5000) & (c127 > c0) & (g0 > 0) & (g127 > 0) & (lsb > 0) & 
   if dhi < dlo
     let sgn = -1
   end
+  * +1 if LO rises with VTUNE, -1 if it falls
   echo "vtune_sign = $&sgn"
   foreach b 0 1 2 3 4 5 6
     let tb = taub[$b]

@@ -1,38 +1,14 @@
-* bank_swing: the tank bank alone at the oscillation's amplitude. Largest device voltages of every
-* MOS in the bank, and the bank's loss and capacitance per side at amplitude.
-*
-* The tank nodes are driven by ideal sources at VDD + A sin(wt) (TP) and VDD - A sin(wt) (TN),
-* f = 1.571 GHz, plus a common mode -KCM A cos(2wt) on both: with KCM = 0.2 each node peaks at
-* VDD + 1.2 A and dips to VDD - 0.8 A, the shape of the tank nodes in the tank bench at tt (the
-* second harmonic's common mode rises at both extremes of the fundamental). The envelope ramps
-* over the first 5 ns. A = 0.65 V: the top of the 0.4-0.6 V amplitude budget (ramlmv
-* architecture, Budgets, "amplitude") with margin. Codes through 1 kOhm, VTUNE = vdd/2 through
-* 10 kOhm. Each code runs 60 ns from its operating point (the rail and the bit nodes settle in
-* at most 5 x 8 ns); device voltages are taken over 10-60 ns, the loss over the last 8 periods.
-*
-* Codes: 0 (every bit off), 127 (every bit on) and 85 (bits 0, 2, 4, 6 on: on and off bits side
-* by side).
-*
-* Figures (X = 0, 127, 85):
-*   vgs_max_codeX_v, vgd_max_codeX_v, vds_max_codeX_v, vgb_max_codeX_v
-*                            largest |Vgs|, |Vgd|, |Vds|, |Vgb| over every MOS of the bank; the
-*                            device that sets each is echoed on a line of its own
-*   vmax_v                   the largest of all of them over the three codes (the kit's bound for
-*                            sg13_lv is 1.6 V: VGS_MAX, VGD_MAX, VDS_MAX, VGB_MAX)
-*   rpar_codeX_ohm           per-side parallel resistance at amplitude: the fundamental of V(TP)
-*                            over the in-phase fundamental of the per-side differential current
-*                            (I(TP) - I(TN)) / 2
-*   c_codeX_ff               per-side capacitance at amplitude from the quadrature fundamental
-*   idd_codeX_ua             the bank's mean supply current over the window
-*
-* Every MOS of cells/bank.sp is in the list DEVS below by name and terminal nodes (drain, gate,
-* source, bulk); the kit's MOS are subcircuits, so terminals are probed through the nodes. A
-* MOS added to the bank must be added here.
+* bank_swing: the tank bank alone at the oscillation's amplitude: every MOS's largest voltages, the
+* loss and capacitance per side (python3 tools/sim.py benches/bank_swing.sp --corner tt)
 .options method=gear reltol=1e-4
+* A = 0.65 V per side, the top of the amplitude budget (ramlmv architecture, Budgets) with margin
 .param amp=0.65 kcm=0.2 fo=1.571e9
 
 VDD  VDD 0 {vdd}
 VZ   ZERO 0 0
+* tank nodes: VDD +- A sin(wt) - KCM A cos(2wt), peaks at VDD + 1.2 A and dips to VDD - 0.8 A,
+* the shape of the tank bench at tt (the 2 f_LO common mode rises at both extremes); the envelope
+* ramps over the first 5 ns. Codes through 1 kOhm, VTUNE = vdd/2 through 10 kOhm.
 BTP  TPX 0 V = {vdd} + min(time/5e-9, 1)*{amp}*(sin(2*pi*{fo}*time) - {kcm}*cos(4*pi*{fo}*time))
 BTN  TNX 0 V = {vdd} + min(time/5e-9, 1)*{amp}*(-sin(2*pi*{fo}*time) - {kcm}*cos(4*pi*{fo}*time))
 VMP  TPX TP 0
@@ -57,7 +33,8 @@ XDUT TP TN VTUNE D0 D1 D2 D3 D4 D5 D6 VDD 0 bank
 
 .control
 set num_threads=1
-* name drain gate source bulk, for every MOS of the bank
+* name drain gate source bulk, for every MOS of the bank: a MOS added to the bank must be added
+* here (the kit's MOS are subcircuits, so terminals are probed through their nodes)
 set devs = ( xs0 xdut.a0 d0 xdut.b0 zero )
 set devs = ( $devs xs1 xdut.a1 d1 xdut.b1 zero )
 set devs = ( $devs xs2 xdut.a2 d2 xdut.b2 zero )
@@ -94,6 +71,9 @@ set hi = "$&hi"
 set ok = 1
 set allmax = 0
 set alldev = none
+* codes 0, 127 and 85 (on and off bits side by side), 60 ns each from the operating point (the rail
+* and the bit nodes settle within 5 x 8 ns): device voltages over 10-60 ns, against the kit's 1.6 V
+* for sg13_lv (VGS_MAX, VGD_MAX, VDS_MAX, VGB_MAX)
 foreach code 0 127 85
   * the code's bits: 85 = bits 0, 2, 4, 6
   foreach src vc0 vc1 vc2 vc3 vc4 vc5 vc6
@@ -170,7 +150,8 @@ foreach code 0 127 85
     set allmax = "$&vq"
     set alldev = "$qd0 $qd1 $qd2 $qd3 (vgs vgd vds vgb) at code $code"
   end
-  * loss and capacitance at amplitude over the last 8 periods
+  * loss and capacitance at amplitude over the last 8 periods: the fundamental of V(TP) against the
+  * in-phase and quadrature fundamentals of (I(TP) - I(TN)) / 2; the supply's mean current
   let t2 = 60e-9
   let t1 = t2 - 8/$fo
   let tw = t2 - t1

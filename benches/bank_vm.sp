@@ -1,57 +1,9 @@
 bank_vm: loop gain, output impedance and step response of the bank's VM rail
-* Sign-off bench "bank_vm" (row vm_phase_margin). The run adds the corner models, .temp,
-* .param vdd and the cells; this deck instantiates the bank alone and reaches the rail's inner
-* nodes (xdut.vm, xdut.x, xdut.g2) by name, so the rail is the cell's own and nothing is copied.
-* It runs on the bank's extraction (tools/pexmerge.py names each MOS by its drain, gate and
-* source nets): M1 is xm_x_vin_vm, M2 xm_vm_g2_vdd, M3 xm_g2_x_vss.
-*
-* The rail (cells/bank.sp, "VM rail"): a flipped voltage follower. One loop: VM -> M1's source
-* -> X (R_B) -> M3 (follower) -> G2 -> M2 -> VM. Its load range has two ends: code 0, every
-* bit off, the seven bit PMOS conducting from VM into their Nk nodes (each an RC of about 5 ns
-* into the bit's MIMs: capacitance below 30 MHz, a resistive damping load above), and code 127,
-* every bit on, the bit PMOS off: VM carries only M1, the decoupling and the junctions.
-*
-* Fixture (ramlmv architecture, Benches): supply from {vdd} through 1 ohm; TP and TN at VDD (as
-* through the tank inductors); codes through 1 kOhm; VTUNE = vdd/2 through 10 kOhm.
-*
-* Loop gain: the cell has no wire to cut, so the loop is broken at a node instead. A 1 F
-* capacitor from a loop node to VSS holds that node at AC ground and leaves the DC point as it
-* is. With the rail's output impedance Z (the loop closed) and Zh (the node held), Blackman's
-* formula at VM gives the return ratio about that break, T = Zh / Z - 1 (VM held stops the loop,
-* so the short-circuit ratio is 0): the forward path's gain with every node loaded as in the
-* closed loop. The break at G2 (M2's gate, the loop's last inner node) gives the figures. The
-* break at X (M1's drain) is a cross-check, printed in the log only: it agrees within 1 deg where
-* M1 is saturated, and means nothing where M1 is at the edge of triode (ff_hot: its drain then
-* feeds back to its source, and that return ratio falls to 2.4 dB). The G2 break was checked
-* against Tian's method with a probe in series with M2's gate, in a scratch copy of the cell
-* (tt, code 127): unity gain at 33.4 MHz in both, 57.4 deg here against 55.9 deg by Tian (M2's
-* gate-drain capacitance is counted on the other side of the break); with VIN's capacitor, 82.2
-* against 79.7 deg (design notes, bank 23).
-* PM = 180 deg + arg T at |T| = 1, worst over every unity crossing and both codes.
-*
-* Figures:
-*   vm_pm_deg                 worst phase margin (both codes, every crossing; break at G2)
-*   vm_pm0_deg, vm_pm127_deg  phase margin at code 0 and at code 127
-*   vm_ugf_mhz                lowest unity-gain frequency of T (break at G2), either code
-*   vm_t0_db                  lowest low-frequency loop gain (1 kHz, break at G2)
-*   vm_zlf_ohm                largest output impedance at 1 kHz (either code)
-*   vm_zpeak_ohm, vm_zpeak_mhz, vm_zpeak_ratio
-*                             largest |Z(VM)| from 1 kHz to 3 GHz, its frequency (0.001 MHz when
-*                             |Z| never rises above its 1 kHz value), and the ratio of that peak
-*                             to the 1 kHz value (the code with the larger ratio)
-*   vm_v, vm_v127             VM's DC level at code 0 and at code 127
-*   m1_sat_mv                 M1's |Vds| - |Vdsat| (least of the two codes): the loop's gain
-*                             rests on M1 in saturation
-*   idd0_ua, idd127_ua        the bank's supply current at codes 0 and 127
-*   vm_overshoot_pct          a 2 uA load step drawn from VM (1 ns edges) at each code: largest
-*                             excursion of VM beyond its final step, in % of that step (worst
-*                             of on-step and off-step, both codes)
-*   vm_settle_ns              time after the load step for VM to stay within 10% of its final
-*                             step (worst)
-* A figure is printed only if every measurement behind it was found and is sane: the loop's
-* gain at 1 kHz positive and above 1, a unity crossing found, M1 conducting, the load step
-* settled within its window. One run takes about 30 s of CPU.
+* Row vm_phase_margin, on the bank's extraction: signoff sim signoff/ramlmv.toml bank_vm --corner tt
+* (about 30 s of CPU). A figure is printed only if every measurement behind it is found and sane.
 
+* fixture: supply through 1 ohm, TP and TN at VDD (as through the tank inductors), codes through
+* 1 kOhm, VTUNE = vdd/2 through 10 kOhm
 VDD0 vdd0 0 {vdd}
 RDD vdd0 vdd 1
 VTP TP vdd 0
@@ -76,7 +28,8 @@ XDUT TP TN VTUNE d0 d1 d2 d3 d4 d5 d6 vdd 0 bank
 * AC test current into VM, and the load step drawn from VM (transient)
 IZ 0 xdut.vm dc 0 ac 0
 IST xdut.vm 0 dc 0
-* the breaks: 1 F holds the node at AC ground when switched in (1e-21 F otherwise)
+* the breaks: 1 F holds the node at AC ground when switched in (1e-21 F otherwise) and leaves
+* the DC point as it is; the cell has no wire to cut
 CHG xdut.g2 0 1e-21
 CHX xdut.x 0 1e-21
 
@@ -98,6 +51,9 @@ op
 let hi = v(vdd0)
 set hi = "$&hi"
 destroy $curplot
+* code 0: every bit PMOS conducts from VM into its Nk (an RC of about 5 ns into the bit's MIMs:
+* capacitance below 30 MHz, a resistive damping load above); code 127: every bit on, the bit PMOS
+* off, VM carries only M1, the decoupling and the junctions
 foreach code 0 127
   if $code = 0
     set lvl = 0
@@ -108,7 +64,8 @@ foreach code 0 127
     alter $src dc = $lvl
   end
 
-  * ---- operating point
+  * operating point; the rail's devices by the names that tools/pexmerge.py gives them (drain,
+  * gate, source): M1 xm_x_vin_vm, M2 xm_vm_g2_vdd, M3 xm_g2_x_vss. M1's gain needs saturation.
   op
   let vmv = v(xdut.vm)
   let vx = v(xdut.x)
@@ -135,7 +92,8 @@ foreach code 0 127
   end
   destroy $curplot
 
-  * ---- output impedance, loop closed
+  * output impedance, loop closed; its peak over 1 kHz-3 GHz (0.001 MHz when |Z| never rises
+  * above its 1 kHz value)
   alter @iz[acmag] = 1
   ac dec 40 1k 3g
   let z = mag(v(xdut.vm))
@@ -164,7 +122,9 @@ foreach code 0 127
     set zpf_w = "$&zpf"
   end
 
-  * ---- loop gain about each break
+  * loop gain about each break, by Blackman's formula at VM: T = Zh / Z - 1, Z with the loop
+  * closed and Zh with the node held (VM held stops the loop); PM = 180 deg + arg T at |T| = 1,
+  * worst over every crossing and both codes
   foreach b 1 2
     if $b = 1
       set brk = chg
@@ -237,7 +197,8 @@ foreach code 0 127
   destroy $pz
   alter @iz[acmag] = 0
 
-  * ---- load step: 2 uA drawn from VM at 20 ns, released at 120 ns (1 ns edges)
+  * load step: 2 uA drawn from VM at 20 ns, released at 120 ns (1 ns edges); overshoot beyond the
+  * final step in % of it, settling to within 10% of it, each the worst of both steps and codes
   alter @ist[pwl] = [ 0 0 20n 0 21n 2u 120n 2u 121n 0 ]
   tran 10p 220n
   alter @ist[pwl] = [ 0 0 1 0 ]
@@ -280,7 +241,7 @@ foreach code 0 127
   destroy $curplot
 end
 
-* ---- figures (each printed only when every measurement behind it was made)
+* figures (each printed only when every measurement behind it was made)
 if $ok = 1
   let vm_pm_deg = $pm_w
   let vm_pm0_deg = $pm0

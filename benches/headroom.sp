@@ -1,13 +1,13 @@
 ramlmv headroom: operating point of the whole channel at the balanced point
-* Sign-off bench 'headroom' (row headroom, ss_cold): .op of the whole channel with DC supplies,
-* no RF tone, code 64, VTUNE at vdd/2, and no mismatch sample, so the cell sits at its balanced
-* point (a symmetric oscillator does not start). notrop: an op that fails its Newton, gmin and
-* source stepping is an error, never a transient stand-in.
-* Prints Vds - Vdsat of M1-M4, of the amplifier's input pair and of its tail (mV), and the least.
+* Row headroom: signoff sim signoff/ramlmv.toml headroom --corner ss_cold. Vds - Vdsat of M0-M4,
+* of the amplifier's input pair and of its tail (mV); the row takes the least, M0 left out.
 .include $ROOT/cells/ramlmv.sp
+* an op that fails its Newton, gmin and source stepping is an error, never a transient stand-in
 .options notrop
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
+* DC supplies, no RF tone and no mismatch sample: the symmetric cell does not start and sits at
+* its balanced point
 Rrf rfin 0 50
 Vvt vts 0 {vdd/2}
 Rvt vts vtune 10k

@@ -1,29 +1,10 @@
 lmv_bias: the whole channel oscillating on its own bias, start-up and amplifier, no RF tone
-* Block bench for design work (not a sign-off bench): the top cell ramlmv as the channel bench
-* builds it (bias and start-up feeding VB0, VB3 and VBN from the same supply, the real virtual
-* ground, the bank), with no RF tone, at code 64 (.param code) and VTUNE = vdd/2, from a 100 ns
-* supply ramp through 1 ohm. It answers one question: the LO amplitude and the stress of M0-M4
-* that the bias current gives at each corner (design review C1: the amplitude's spread). Run it
-* with a mismatch sample, since a symmetric circuit does not start:
-*     python3 tools/sim.py benches/lmv_bias.sp --corner ss_cold --seed 1
-* Figures over the window 300-400 ns (the oscillation settles within 230 ns at every corner in
-* the channel's runs):
-*   i_m0_ma      M0's mean current (the mean voltage on lsrc's series resistance over that
-*                resistance: the inductor carries no mean voltage)
-*   amp_tp_v, amp_tn_v, amp_v   half of TP's and TN's peak-to-peak, and the larger of the two
-*   amp_min_v    the smaller of the two
-*   amp_drift    the differential amplitude's change between the window's halves (fraction)
-*   osc_settle_ns  the time after the ramp's end at which TP - TN first reaches 90% of its
-*                final peak
-*   vmax_dev_v   the largest |Vgs|, |Vgd| or |Vds| of M0-M4; vmax_dev_*_v each device's
-*   vmax_gb_v    the largest |Vgb| or |Vdb| of M0-M4 (bodies at VSS): the tank peak on M1-M2
-*   lo_mhz, if_cm_v (IF-node mean), x_v (M0's drain), idd_ma (supply's mean), i_bias_ua (the
-*   reference's current from V(RS) and the kit's R_S at this corner)
-* Nothing is printed under a figure's name unless the channel oscillates with at least 0.3 V per
-* side on both sides at the end of the run and the bias reference runs (over 5 uA).
+* Design bench for the LO amplitude and the stress of M0-M4 at each corner, not sign-off; a mismatch
+* sample starts it: python3 tools/sim.py benches/lmv_bias.sp --corner ss_cold --seed 1
 .include $ROOT/cells/ramlmv.sp
 .options method=gear reltol=1e-4
 
+* the top cell as the channel bench builds it, from a 100 ns supply ramp through 1 ohm
 VSUP vsup 0 pwl(0 0 100n {vdd})
 RSUP vsup vdd 1
 * RF: 50 ohm at 0 V, DC-coupled, no tone
@@ -67,6 +48,7 @@ XRR rr 0 0 rppd w=1u l=23.3u
 .control
 set num_threads=1
 tran 5p 400n 0 10p
+* window 300-400 ns: the oscillation settles within 230 ns at every corner in the channel's runs
 let tp = v(lop)
 let tn = v(lon)
 let ip = v(xdut.ifp)
@@ -77,7 +59,8 @@ let s0 = v(xdut.s0)
 let g3 = v(xdut.xlmv.g3)
 let g4 = v(xdut.xlmv.g4)
 let vd = tp - tn
-* lsrc's series resistance: 2 pi 1.5754 GHz x 1.7 nH / 13
+* M0's mean current: the mean voltage on lsrc's series resistance over that resistance (the
+* inductor carries no mean voltage); that resistance is 2 pi 1.5754 GHz x 1.7 nH / 13
 let rls = 2 * 3.14159265 * 1.5754e9 * 1.7e-9 / 13
 let n = length(time)
 let rref = v(rr)[n-1] / 10e-6
@@ -123,7 +106,7 @@ let m3v = (a3 + b3 + abs(a3 - b3)) / 2
 let m3v = (m3v + c3 + abs(m3v - c3)) / 2
 let m4v = (a4 + b4 + abs(a4 - b4)) / 2
 let m4v = (m4v + c4 + abs(m4v - c4)) / 2
-* gate and drain to body (VSS): the tank nodes carry M1-M2's gates and drains
+* gate and drain to body (VSS), M0-M4: the tank nodes carry M1-M2's gates and drains
 let gb = (abs(tp) + abs(tn) + abs(abs(tp) - abs(tn))) / 2
 meas tran vm0 max m0v from=300n to=400n
 meas tran vm1 max m1v from=300n to=400n
@@ -146,12 +129,16 @@ let amin = (ampp + ampn - abs(ampp - ampn)) / 2
 let a1w = (d1max - d1min) / 2
 let a2w = (d2max - d2min) / 2
 let drift = (a2w - a1w) / a2w
+* amplitude per side, half the peak-to-peak; drift, the differential amplitude's change between
+* the window's halves (fraction)
 * start: the first time the differential voltage reaches 90% of its final peak, after the
 * ramp's end (0 when it was already there)
 let thr = 0.9 * d2max
 meas tran t90 when vd=$&thr rise=1
 let tst = (t90 - 100e-9) * 1e9
 let tst = (tst gt 0) * tst
+* nothing under a figure's name unless both sides oscillate with at least 0.3 V and the bias
+* reference runs (over 5 uA)
 if (amin >= 0.3) & (t2 > t1) & (ibias > 5e-6)
   let lo = 120 / (t2 - t1) / 1e6
   let cm = (cmp + cmn) / 2

@@ -1,22 +1,12 @@
-* lmv_block: the LMV cell oscillating alone at one corner, with a mismatch seed to start it.
-* lgate from a 50 ohm source (DC 0 V, no tone), lsrc, the two ltank, the bank at code 64 (pins
-* through 1 kOhm), VTUNE = vdd/2 through 10 kOhm, 20 fF of prescaler load on each tank node and the
-* top cell's estimated wire loads (30 fF per tank node, 13 fF per IF node,
-* 20 fF on G0 and S0). Stand-ins for the blocks built elsewhere: VB0 and VB3 from ideal DC sources,
-* and an ideal virtual ground at IFP/IFN (transconductor-integrator of DC gain 1e4 and 300 MHz
-* gain-bandwidth, Rf = 1 kOhm and Cf = 6 pF each side, output common mode held at the input
-* common mode, so Rf and Cf carry no DC). Supply: ramp 0 -> vdd in 100 ns through 1 ohm.
-* Figures over the last 100 ns (400-500 ns): lo_mhz (rising zero crossings of TP - TN), amp_v
-* (per side, half of TP's peak-to-peak), if_cm_v (IF-node common mode), x_v (M0's drain),
-* i_m0_ma (M0's mean current, through lsrc), settle_ns (after the ramp's end, to 90% of the final
-* differential amplitude; t90_ns from the ramp's start). Nothing is printed under a figure's name unless the cell oscillates
-* with at least 0.3 V per side at the end of the run.
+* lmv_block: the LMV cell oscillating alone at one corner, with a mismatch seed to start it
+* python3 tools/sim.py benches/lmv_block.sp --corner tt --seed 1
 .include $ROOT/cells/inductors.sp
 .options method=gear reltol=1e-4
 .param vb0v=0.550 vb3v=1.000 vtf=0.5
 * vb0v: M0 at 1.8 mA at the balanced point (tt), 2.05 mA mean while oscillating; vb3v: X at
 * 0.454 V at the balanced point (tt), M3's Vds - Vdsat 60 mV; vtf: VTUNE as a fraction of VDD
 
+* supply: ramp 0 -> vdd in 100 ns through 1 ohm
 VSUP VS 0 pwl(0 0 100n {vdd})
 RSUP VS VDD 1
 
@@ -43,7 +33,8 @@ RD6 D6 VDD 1k
 EVT VTH 0 VDD 0 {vtf}
 RVT VTH VTUNE 10k
 
-* prescaler load and the top cell's wire loads
+* prescaler load (20 fF) and the top cell's wire loads (30 fF per tank node, 13 fF per IF node,
+* 20 fF on G0 and S0)
 CLP TP 0 20f
 CLN TN 0 20f
 CWP TP 0 30f
@@ -53,11 +44,12 @@ CWIN IFN 0 13f
 CWG G0 0 20f
 CWS S0 0 20f
 
-* bias stand-ins
+* bias stand-ins: ideal DC sources
 VB0 VB0 0 {vb0v}
 VB3 VB3 0 {vb3v}
 
-* virtual-ground stand-in
+* virtual-ground stand-in: transconductor-integrator of DC gain 1e4 and 300 MHz gain-bandwidth,
+* Rf = 1 kOhm and Cf = 6 pF each side, output CM at the input CM, so Rf and Cf carry no DC
 GA   0 NA IFP IFN 1m
 RA   NA 0 10meg
 CA   NA 0 0.53p
@@ -72,6 +64,8 @@ CFN  OUTN IFP 6p
 .control
 set num_threads=1
 tran 5p 500n 0 10p
+* over the last 100 ns: LO from rising zero crossings of TP - TN, amplitude per side (half the
+* peak-to-peak; amp_v the smaller side's), IF-node CM, M0's drain, M0's mean current through lsrc
 let vd = v(tp) - v(tn)
 meas tran t1 when vd=0 rise=1 from=400n
 meas tran t2 when vd=0 rise=121 from=400n
@@ -113,6 +107,7 @@ while tw < 495e-9
   end
   let tw = tw + 5e-9
 end
+* nothing under a figure's name unless the cell oscillates with at least 0.3 V per side
 if (amp >= 0.3) & (t2 > t1) & (tset >= 0)
   let lo = 120/(t2 - t1)/1e6
   let cm = (cmp + cmn)/2

@@ -1,16 +1,7 @@
 lmv_cpar: capacitance to ground at the lmv cell's IF nodes at the balanced point
-* Sign-off bench 'lmv_cpar' (signoff/lmv.toml), the lmv cell alone. C_par per IF node is the
-* capacitance that the commutated RF current sees at the sources of M1-M2 (the LMV cell paper,
-* equation 13); its budget (ramlmv architecture, Budgets) is 250 fF with the amplifier's input.
-* The cell sits at its balanced point: tank nodes at VDD (the tank inductors' DC), G0 and S0 at
-* 0 V (lgate from a 50 ohm source at 0 V, lsrc to ground), VB0 and VB3 from ideal sources at the
-* values of benches/lmv_block.sp (M0 at 1.8 mA at tt; 0.5-4.5 mA over the corners, which
-* moves the figure by a few fF). IFP and IFN float at DC, where M1-M2 set
-* them; the same AC current is injected into both, so C_diff carries none, and each node's
-* admittance Y = I / V gives C = Im(Y) / (2 pi f) at the LO frequency. The tank nodes, G0, S0 and
-* the bias pins are AC ground; X and the M3-M4 gates keep their own networks.
-* Prints c_par_ifp_ff and c_par_ifn_ff (fF), their difference, the IF nodes' DC (V) and M0's
-* current (mA).
+* Row c_par_ifp, the lmv cell alone: signoff sim signoff/lmv.toml lmv_cpar --corner tt
+* the balanced point: VB0 and VB3 as in the lmv_block bench (M0 at 1.8 mA at tt; 0.5-4.5 mA over
+* the corners, which moves the figure by a few fF); tank nodes at VDD, G0 and S0 at 0 V
 .param vb0v=0.550 vb3v=1.000
 VDD VDD 0 {vdd}
 VTP TP 0 {vdd}
@@ -19,6 +10,9 @@ VG0 G0 0 0
 VS0 S0 0 0
 VB0 VB0 0 {vb0v}
 VB3 VB3 0 {vb3v}
+* IFP and IFN float at DC, where M1-M2 set them; the same AC current into both, so C_diff carries
+* none. The tank nodes, G0, S0 and the bias pins are AC ground; X and the M3-M4 gates keep their
+* own networks.
 IIP 0 IFP dc 0 ac 1
 IIN 0 IFN dc 0 ac 1
 XDUT G0 S0 TP TN IFP IFN VB0 VB3 VDD 0 lmv
@@ -30,6 +24,9 @@ let im0 = i(vs0) * 1e3
 echo "ifp_dc_v = $&vifp"
 echo "ifn_dc_v = $&vifn"
 echo "i_m0_ma = $&im0"
+* C = Im(Y) / (2 pi f), Y = I / V, at the LO frequency: the capacitance that the commutated RF
+* current sees at the sources of M1-M2 (the LMV cell paper, equation 13; ramlmv architecture,
+* Budgets: 250 fF)
 ac lin 1 1.571e9 1.571e9
 let cp = imag(1 / v(ifp)) / (2 * pi * 1.571e9) * 1e15
 let cn = imag(1 / v(ifn)) / (2 * pi * 1.571e9) * 1e15

@@ -1,47 +1,24 @@
-* startup: the bias (constant-gm reference plus threshold-referenced branch) and its start-up from a 100 ns and a 100 us supply ramp, with their loads
-*
-* Figures (one run of the deck, two transients through alterparam):
-*   bias_settle_ns   worst over both ramps of the time after the ramp's end at which the bias
-*                    current enters and stays within 5% of its final value. The bias's output
-*                    line sums the constant-gm reference's current and a threshold-referenced
-*                    current V_A / R_A; each is read as the voltage on its resistor over that
-*                    resistor (V(xbias.rs) / R_S, V(xbias.a) / R_A), so that it still reads once
-*                    the cells are extracted, and the later of the two settling times counts:
-*                    when both parts are within 5%, so is their sum. ref_settle_ns and
-*                    vth_settle_ns are the two parts' own times
-*   vb0_settle_ns    the same for M0's gate, behind the G0 network, within 4 mV (5% of M0's
-*                    current at gm/ID 12); m0_settle_ns for the stand-in M0's current within 5%
-*   i_bias_ua        the reference current at the end of the fast-ramp run, i_vth_ua the
-*                    threshold-referenced current's
-*   i_supply_ua      the supply current of bias and start-up together, start-up_ua the start-up's
-*   zero_state_ua    a second bias with no start-up on the same ramp: its reference current at
-*                    the end of each run, and nostartup_settle_*_ns its settling time against the
-*                    first bias's final current (the run's length when it has not started)
-*   vb0_v vb3_v vbn_v, m0_ma, x_v, vs_v, m3_margin_mv, m0_margin_mv: the interface at the end
-* The deck prints no figure when the bias never starts, a run does not settle by its end, or a
-* measurement cannot be made.
-*
-* Loads: the cells themselves. VB0 drives the G0 network of the lmv cell (R_b, C_b, M0, Cex,
-* behind the gate and source inductors and the 50 ohm source), VB3 the rppd feeds and coupling
-* MIMs of M3-M4, VBN the amplifier's mirrors (the vgamp cell, with its outputs loaded as in the
-* channel). The lmv cell's tank nodes are tied to VDD, the tank's DC, so the cell holds its DC
-* point and cannot oscillate over the 100 us ramp; the tank and the bank are no load of the bias.
+* startup: the bias and its start-up from a 100 ns and a 100 us supply ramp, with their loads
+* Row bias_startup: signoff sim signoff/ramlmv.toml startup --corner tt. No figure is printed when
+* the bias never starts, a run does not settle by its end, or a measurement cannot be made.
 
 .include $ROOT/cells/inductors.sp
 .options method=gear reltol=1e-4
 .param tramp=100n
 
-* ---- supply: a ramp from 0 through 1 ohm; the bias's and the start-up's pins through 0 V sensors
+* supply: a ramp from 0 through 1 ohm; the bias's and the start-up's pins through 0 V sensors
 VSUP vsup 0 PWL(0 0 {tramp} {vdd})
 RSUP vsup vdd 1
 VIB vdd vddb 0
 VIS vdd vdds 0
 
-* ---- the blocks
+* the blocks
 XBIAS vb0 vb3 vbn pg ng vddb 0 bias
 XSU pg ng vdds 0 startup
 
-* ---- their loads
+* their loads, the cells themselves: lmv's G0 network behind the inductors and the 50 ohm source
+* on VB0, M3-M4's feeds on VB3, the amplifier's mirrors on VBN. The tank nodes sit at VDD, the
+* tank's DC, so the cell holds its DC point and cannot oscillate; the bank is no load of the bias.
 * RF source: 50 ohm at 0 V, DC-coupled, into the gate inductor
 RSRC rfin 0 50
 XLG rfin g0 lgate l=14.5n q=30
@@ -53,11 +30,11 @@ COP outp 0 1p
 CON outn 0 1p
 ROD outp outn 10k
 
-* ---- the zero-current state: a second bias, no start-up, same ramp
+* the zero-current state: a second bias, no start-up, same ramp
 VIBZ vdd vddz 0
 XBZ vb0z vb3z vbnz pgz ngz vddz 0 bias
 
-* ---- read-out of R_S at this corner and temperature: the same rppd at a known 10 uA
+* read-out of R_S at this corner and temperature: the same rppd at a known 10 uA
 IRR 0 rr 10u
 XRR rr 0 0 rppd w=1u l=23.3u
 * and of R_A (1 um x 72 um), the threshold-referenced branch's resistor
@@ -95,7 +72,9 @@ foreach k 1 2
   let imf = im[n-1]
   meas tran v_rs_late find v(xbias.rs) at=$&tlate
   let drift = abs(v_rs_late / rref - ibf) / ibf
-  * last time out of the band, less the ramp's end; settled before the end counts as 0
+  * last time out of the band, less the ramp's end; settled before the end counts as 0. The bias
+  * current is read on its two resistors (V / R_S, V / R_A), which still read once the cells are
+  * extracted; the later of the two parts' times within 5% counts, since then their sum is too
   let bad = abs(ib - ibf) gt 0.05 * ibf
   let str = vecmax(bad * time) - tend
   let str = abs((str gt 0) * str * 1e9)
@@ -107,12 +86,15 @@ foreach k 1 2
   let st = (str gt stv) * str + (str le stv) * stv
   set str_$run = "$&str"
   set stv_$run = "$&stv"
+  * M0's gate within 4 mV (5% of M0's current at gm/ID 12); the stand-in M0's current within 5%
   let badg = abs(ig - igf) gt 4e-3
   let stg = vecmax(badg * time) - tend
   let stg = abs((stg gt 0) * stg * 1e9)
   let badm = abs(im - imf) gt 0.05 * abs(imf)
   let stm = vecmax(badm * time) - tend
   let stm = abs((stm gt 0) * stm * 1e9)
+  * the second bias, no start-up: its reference current at the end, its settling time against the
+  * first bias's final current (the run's length when it has not started)
   let zf = v(xbz.rs)[n-1] / rref * 1e6
   let izb = v(xbz.rs) / rref
   let badz = abs(izb - ibf) gt 0.05 * ibf

@@ -1,37 +1,5 @@
 vgstab: loop gain of the vgamp differential and common-mode loops by Tian's method
-* Sign-off bench "vgstab" (rows vg_phase_margin, cmfb_phase_margin). The run adds the corner
-* models, .temp, .param vdd and the cells; this deck instantiates vgamp_core with a loop-gain
-* probe between its output stage (OA, OB) and everything the loops feed (FBP, FBN), and a whole
-* vgamp for the input impedance.
-*
-* Bias (design review of the first cut, C4): VBN comes from the bias cell with its start-up,
-* fed from the same supply as the amplifiers, so each amplifier runs at this corner's and
-* temperature's real current; the IF-node CM is the bias cell's own V_S replica. Every .op
-* prints the reference's current (V(xbias.rs) over the same rppd at a known 10 uA) and the VBN
-* line's; a reference under 5 uA (the zero-current state) withholds every figure.
-*
-* Loads (architecture, stability budget): C_diff 4.5 / 5.5 pF between INP and INN, C_par 0.1 /
-* 0.5 pF from each input to VSS, the LMV output resistance 300 Ohm / 5 kOhm from each input to a
-* DC source at the IF-node CM; outputs 1 pF each and 10 kOhm between them. All 8 corners of the
-* load box are run; the worst phase margin is printed.
-*
-* Tian's method, per loop: a voltage source (VIP, VIN) in series between the driver node a
-* (OA, OB) and the load node b (FBP, FBN), and a current source (IIP, IIN) into b. Run 1
-* injects voltage, run 2 current, with +-0.5 on the two sides for the differential loop and
-* +0.5 on both for the common-mode loop. With D and S the difference or sum over the two sides:
-*   Tv = -D/S(v(a)) / D/S(v(b))   (run 1),   Ti = -X / (1 + X), X = D/S(i(V))   (run 2),
-*   T  = (Tv Ti - 1) / (Tv + Ti + 2),  closed loop 1/(1+T); PM = 180 deg + arg T at |T| = 1.
-* Figures: dm_pm_deg, cm_pm_deg (worst over the load box and over every unity crossing),
-* dm_ugf_mhz (lowest DM crossover), dc_gain_db (lowest loaded open-loop DM gain at 100 Hz,
-* v(OA-OB)/v(INP-INN) in run 1), zin_ohm (per side, 4.42 MHz, differential drive), pair and
-* tail Vds - Vdsat at the balanced point (mV), pair_osc_sat_mv with the IF-node mean 0.2 V up,
-* ocm_err_mv (output CM minus input CM), idd_ma (the amplifier's supply current), i_bias_ua
-* (the reference's current) and i_vbn_ua (the VBN diode's current).
-* The bias point is checked at both LMV resistance ends (output CM within 50 mV of the input CM,
-* input pair conducting); pair_sat_mv, tail_sat_mv are the least of the two, ocm_err_mv the
-* larger; the oscillating case holds the IF nodes at V_S + 0.2 V (through 1 Ohm). When the bias
-* point is wrong at either end, or a crossing is not found, no figure is printed (the loop
-* figures need all 8 load corners); a wrong bias point also withholds the DC figures.
+* Rows vg_phase_margin and cmfb_phase_margin: signoff sim signoff/ramlmv.toml vgstab --corner tt
 
 * supply: one source through 1 Ohm feeds the amplifier under test, the bias cell and its
 * start-up, and the impedance amplifier, each through its own 0 V sensor
@@ -60,13 +28,14 @@ VIP ap bp dc 0 ac 0
 VIN an bn dc 0 ac 0
 IIP 0 bp dc 0 ac 0
 IIN 0 bn dc 0 ac 0
-* LMV side of the inputs
+* LMV side of the inputs (ramlmv architecture, Budgets, stability): C_diff 4.5 / 5.5 pF, C_par
+* 0.1 / 0.5 pF, 300 Ohm / 5 kOhm to the IF-node CM; every corner of that box is run
 CDIF inp inn 5p
 CPP inp 0 0.1p
 CPN inn 0 0.1p
 RLP inp vs 300
 RLN inn vs 300
-* outputs
+* outputs: 1 pF each, 10 kOhm between them
 COP bp 0 1p
 CON bn 0 1p
 ROUT bp bn 10k
@@ -85,8 +54,9 @@ RZO zop zon 10k
 .control
 set num_threads=1
 
-* ---- balanced point at both LMV resistance ends; the bias point is right when the output CM
-* is within 50 mV of the input CM and the first stage conducts with its pair above its tail
+* balanced point at both LMV resistance ends; the bias point is right when the output CM is within
+* 50 mV of the input CM and the first stage conducts with its pair above its tail. A wrong bias
+* point or a reference under 5 uA (the zero-current state) withholds every figure.
 set bad = 0
 set ocm_w = 0
 set pair_w = 1000
@@ -157,7 +127,7 @@ foreach rl 300 5k
   destroy $curplot
 end
 
-* ---- the IF nodes' mean 0.2 V up (the LMV oscillating): IF nodes held at V_S + 0.2 V
+* the IF nodes' mean 0.2 V up (the LMV oscillating): IF nodes held at V_S + 0.2 V through 1 Ohm
 alter rlp = 1
 alter rln = 1
 alter vofs dc = 0.2
@@ -181,7 +151,7 @@ alter vofs dc = 0
 alter rlp = 300
 alter rln = 300
 
-* ---- input impedance at 4.42 MHz (per side)
+* input impedance at 4.42 MHz (per side, differential drive)
 alter @izp[acmag] = 0.5
 alter @izn[acmag] = 0.5
 alter @izn[acphase] = 180
@@ -191,7 +161,9 @@ set zplot = $curplot
 alter @izp[acmag] = 0
 alter @izn[acmag] = 0
 
-* ---- loop gains over the load box
+* loop gains over the load box, Tian's method: a voltage source in series between the driver node
+* a (OA, OB) and the load node b (FBP, FBN), a current source into b; +-0.5 on the two sides for
+* the differential loop, +0.5 on both for the common-mode loop; D/S the difference or sum
 set dm_pm_w = 1000
 set cm_pm_w = 1000
 set ugf_w = 1e12
@@ -212,7 +184,8 @@ foreach rl 300 5k
         else
           set ph2 = 0
         end
-        * run 1: voltage injection
+        * run 1: voltage injection, Tv = -D/S(v(a)) / D/S(v(b)); the DM run also gives the
+        * loaded DC gain, v(OA-OB)/v(INP-INN) at 100 Hz
         alter @vip[acmag] = 0.5
         alter @vin[acmag] = 0.5
         alter @vin[acphase] = $ph2
@@ -228,7 +201,7 @@ foreach rl 300 5k
         set p1 = $curplot
         alter @vip[acmag] = 0
         alter @vin[acmag] = 0
-        * run 2: current injection
+        * run 2: current injection, Ti = -X / (1 + X), X = D/S(i(V))
         alter @iip[acmag] = 0.5
         alter @iin[acmag] = 0.5
         alter @iin[acphase] = $ph2
@@ -243,6 +216,7 @@ foreach rl 300 5k
         let ti = -x / (1 + x)
         let tv = {$p1}.tv
         let a0 = {$p1}.a0
+        * T = (Tv Ti - 1) / (Tv + Ti + 2); PM = 180 deg + arg T at |T| = 1, the worst crossing
         let t = (tv * ti - 1) / (tv + ti + 2)
         let mg = mag(t)
         let phd = cph(t) * 180 / pi
@@ -307,7 +281,9 @@ foreach rl 300 5k
   end
 end
 
-* ---- figures (each printed only when its measurement was made)
+* figures, each printed only when its measurement was made: margins worst over the load box,
+* dm_ugf_mhz the lowest DM crossover, dc_gain_db the lowest loaded gain; pair and tail margins the
+* least of the two LMV resistance ends, ocm_err_mv the larger
 if $bad = 0
   if $ndm = 8
     let dm_pm_deg = $dm_pm_w

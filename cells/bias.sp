@@ -1,39 +1,12 @@
 * bias: the LMV core's bias. A constant-gm (beta-multiplier) reference with an rppd resistor and a
-* threshold-referenced branch are summed into one output line PO; every replica and the amplifier's
-* unit mirror PO: VB0 (M0's gate, through R_b in lmv), VB3 (M3-M4's gates, through their rppd
-* feeds) and VBN (the virtual-ground amplifier's mirror unit). PG and NG are the PMOS and NMOS gate
-* lines of the constant-gm reference, shared with the start-up cell.
-*
-* Why a sum (design review of the first cut, C1). The LO amplitude follows M0's current: with M0 on
-* the constant-gm current alone, M0 ran 1.31 mA at ss_cold, 1.98 at tt, 2.03 at ss_hot and 3.11 mA
-* at ff_hot (.op), and the tank 0.55 to 0.82 V per side (benches/lmv_bias.sp). A constant-gm
-* current rises with temperature (mobility) and with the fast resistor corner (1/R^2). A current
-* V_A / R_A, with V_A the gate voltage of a wide NMOS near weak inversion, falls with temperature
-* (about -0.5 mV/K on V_A) and is higher at the slow corner (V_A 0.254 V at ss_hot against 0.198 V
-* at ff_hot, though R_A is 20% higher at ss_hot). The sum takes about 30% of the constant-gm
-* current (tt) and 70% threshold-referenced: PO carries u = 18.5 / 19.3 / 17.8 / 21.4 uA at ss_cold
-* / tt / ss_hot / ff_hot (.op), M0 1.21 / 1.31 / 1.21 / 1.52 mA at the balanced point and 1.43 /
-* 1.51 / 1.40 / 1.67 mA while the channel oscillates (0.53-0.58 V per side). The weights are a
-* compromise measured on the whole channel: the amplitude at a given current is about 0.05 V higher
-* at ss_cold than at the hot corners, and S11 (Re Zin = gm lsrc / (Cgs + Cex), reactance +21 ohm at
-* the slow corners) and the start-up margin (gm1 x R_T) want current at ss_hot, while ff_hot's
-* amplitude wants less. No mix of these two currents removes both the temperature slope at ss and
-* the process slope at 85 C: the threshold-referenced current is only 1.05x higher at ss_hot than
-* at ff_hot (12.3 against 11.7 uA), while the constant-gm current is 1.48x lower (23.2 against 34.2
-* uA).
-*
-* Current unit u (the PO line): every output branch is one PMOS unit of PO or a stated number of
-* them. One M1/M3 finger at the balanced point carries I_M0 / 96, about 0.7 u; the replicas run at
-* u (their Vgs error, about 10 mV, is common to M1R and M3R and cancels in X, see R3).
-* Supply current of bias and start-up: 0.22-0.31 mA over the corners at -20 and 85 C (start-up
-* bench) of the 0.5 mA budget for bias + replicas + start-up.
-*
-* Sizes cite the project's gm/ID tables (W = 10 um, |Vds| = 0.6 V): "gmid CORNER DEV L=.. gm/ID=..".
-* Junction areas (as, ad, ps, pd) are left at 0, so the kit computes them from w and ng.
+* threshold-referenced current are summed into one line PO, which every replica and the amplifier's
+* unit mirror. PG and NG, the reference's gate lines, are shared with the start-up cell. Bias and
+* start-up draw 0.22-0.31 mA over the corners at -20 and 85 C. Sizes cite the gm/ID tables
+* (W = 10 um, |Vds| = 0.6 V) as "gmid CORNER DEV L=.. gm/ID=.."; junction areas are left to the kit.
 
 .subckt bias VB0 VB3 VBN PG NG VDD VSS
 
-* ---- beta-multiplier reference: gm(MN1) = 2 (1 - 1/sqrt(K)) / R_S = 1 / R_S with K = 4
+* beta-multiplier reference: gm(MN1) = 2 (1 - 1/sqrt(K)) / R_S = 1 / R_S with K = 4
 * MN1: 2 um / 1 um; at 20.8 uA it runs 10.4 uA/um, gmid tt nmos L=1.0 gm/ID=7.6 (strong inversion,
 * where the square law behind 1/R_S holds; L = 1 um for output resistance: gm/gds 32)
 XMN1 NG NG VSS VSS sg13_lv_nmos w=2u l=1u ng=1
@@ -53,7 +26,12 @@ XMP1 NG PG VDD VDD sg13_lv_pmos w=28u l=0.5u ng=4
 XWPG PG VSS cparasitic c=10f
 XWNG NG VSS cparasitic c=10f
 
-* ---- the output line PO: u = (constant-gm share through MNC) + V_A / R_A (through MB)
+* the output line PO: u = (constant-gm share through MNC) + V_A / R_A (through MB), about 30% and
+* 70% at tt. The constant-gm current rises with temperature and at the fast resistor corner; V_A,
+* the gate voltage of a wide NMOS near weak inversion, falls with temperature and is higher at the
+* slow corner. So M0, whose current sets the LO amplitude, holds the tank at 0.53-0.58 V per side
+* (design notes, bias 7 and 8). u is one PMOS unit of PO; one M1/M3 finger at the balanced point
+* carries I_M0 / 96, about 0.7 u.
 * MNC: a quarter of MN1's unit on NG: 0.26 of the reference's current (3.4 / 5.8 / 5.5 / 9.7 uA)
 XMNC PO NG VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * MPA: a quarter of a PMOS unit from PG, about 5.7 uA at tt, into MA
@@ -73,12 +51,13 @@ XRA A VSS VSS rppd w=1u l=72u
 XMPO PO PO VDD VDD sg13_lv_pmos w=28u l=0.5u ng=4
 XWPO PO VSS cparasitic c=10f
 
-* ---- VBN: 20 uA at tt (18.8 / 20.0 / 18.2 / 22.5 uA over the corners) for the amplifier's
+* VBN: 20 uA at tt (18.8 / 20.0 / 18.2 / 22.5 uA over the corners) for the amplifier's
 * mirrors: one PMOS unit of PO into a 2 um / 1 um diode, the amplifier's unit device
 XMPN VBN PO VDD VDD sg13_lv_pmos w=28u l=0.5u ng=4
 XMNB VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
-* ---- VB3: stack replica of M1 and M3 (one finger each, at u)
+* VB3: stack replica of M1 and M3 (one finger each, at u; their Vgs error, about 10 mV, is common to
+* M1R and M3R and cancels in X)
 * M1R: an M1 finger, gate and drain at VDD like M1 on the tank's DC, body at VSS: its source VSR
 * is V_S = VDD - Vgs1 (gmid tt nmos L=0.13 at 5.2 uA/um: gm/ID 15.9, plus body effect)
 XM1R VDD VDD VSR VSS sg13_lv_nmos w=4u l=0.13u ng=1
@@ -96,7 +75,7 @@ XMP3 VB3 PO VDD VDD sg13_lv_pmos w=28u l=0.5u ng=4
 * X of 0.35-0.55 V)
 XMS3 XR VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2
 
-* ---- VB0: stack replica of M0 under M3, drain held at X (not a diode: M0 runs at Vds = X)
+* VB0: stack replica of M0 under M3, drain held at X (not a diode: M0 runs at Vds = X)
 * MC: 8 M3 fingers with the gate on VB3; at M0R's current each carries about 0.7 u, as M3 does
 * (a twelfth of M0's current over 8 of M3's 96 fingers), so its source Y sits at X (20 mV above
 * at ss_cold, .op)

@@ -1,7 +1,7 @@
 * ramlmv lumped inductor models (off layout). The kit has no inductor model, so each inductor is
 * an L with the series R that gives its quality factor at 1.5754 GHz: R = 2 pi f L / Q.
-* Values from the architecture's budgets: the 5 nH tank at Q 13, the gate inductor at Q 30 and
-* the source inductor at Q 13.
+* Values from the ramlmv architecture, Budgets: the 5 nH tank at Q 13, the gate inductor at Q 30
+* and the source inductor at Q 13.
 
 * tank inductor, one per side, VDD to TP and VDD to TN
 .subckt ltank a b l=5n q=13

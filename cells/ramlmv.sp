@@ -1,15 +1,12 @@
-* ramlmv: GPS L1 front-end macro, top cell (not a sign-off cell: decks .include it).
-* Ports: RFIN OUTP OUTN LOP LON VTUNE D0..D6 (D6 MSB, static, 0 V or VDD) VDD VSS.
-* It holds the five cells, the lumped inductor models, the supply decoupling and estimated
-* loads of the wires between cells. The estimates stay after lmv and bank are extracted: an
-* extracted cell carries only its own wiring, and the wires below join the cells.
-* LOP and LON are the tank nodes (TP, TN): the LO outputs to the PLL's prescaler.
+* ramlmv: GPS L1 front-end macro, top cell (not a sign-off cell: decks .include it). The wire
+* loads below stay after lmv and bank are extracted: an extracted cell carries only its own wiring.
 .include inductors.sp
 
 .subckt ramlmv RFIN OUTP OUTN LOP LON VTUNE D0 D1 D2 D3 D4 D5 D6 VDD VSS
 * inductors, off layout (cells/inductors.sp)
 XLG   RFIN G0  lgate l=14.5n q=30
 XLS   S0   VSS lsrc  l=1.7n  q=13
+* LOP, LON: the tank nodes, the LO outputs to the PLL's prescaler
 XLTP  VDD  LOP ltank l=5n    q=13
 XLTN  VDD  LON ltank l=5n    q=13
 

@@ -1,67 +1,37 @@
-* vgamp: virtual-ground IF amplifier. Fully differential two-stage Miller amplifier with an NMOS
-* long-channel input pair in weak inversion, rsil Rf = 1 kOhm with Cf = 6 pF across each, OUTP to
-* INN and OUTN to INP, and a continuous CMFB that holds the output CM at the LMV's V_S, so that
-* Rf and Cf carry no DC at the balanced point. The inputs sit at V_S = VDD - Vgs1 (about 0.6 V at
-* ss_cold, 0.9 V at ff_hot); the amplifier does not set them.
-*
-* Two levels, so that the stability bench can put a loop-gain probe between the output stage and
-* everything the loops feed:
-*   vgamp_core INP INN OA OB FBP FBN VBN VDD VSS   the output stage drives OA/OB; Rf, Cf, the CMFB
-*                                                   sense and the output pins hang on FBP/FBN
-*   vgamp      INP INN OUTP OUTN VBN VDD VSS        OA = FBP = OUTP, OB = FBN = OUTN
-*
-* Signal path (side P; side N mirrors it): INP -> M1 (drain D1) -> M9A (PMOS common source,
-* drain OA) -> Rf/Cf -> INN.
-* First stage, local CM control: the PMOS loads M11A/B take their gates from DCM, the resistive
-* average of D1 and D2 (RCA, RCB, bypassed by CRA, CRB above the loop's crossover). In common mode
-* M11 is a diode, so the first-stage output CM sits at VDD - Vsg11 at a low impedance (1/gm11,
-* about 1 kOhm) whatever the input CM does; in differential mode DCM is still and M11 is a
-* current source. One cross-coupled finger M5 cancels about half of the D1/D2 conductance in
-* differential mode. M9 copies M11 (same finger, same Vsg): its current is a fixed ratio of the
-* pair's, about 70% of the sinks'.
-* CMFB, one stage and replica-referenced: the error amplifier MCO/MCR (own tail MTC, PMOS mirror
-* MCP1/MCP2) compares the output CM (OCM, two rppd sense resistors) with VREP, a replica of the
-* LMV's V_S: one LMV switching finger (sg13_lv_nmos W = 4 um, L = 0.13 um, gate and drain at VDD,
-* body VSS) at 20 uA, the LMV's current density (1.0 mA in 48 fingers, 20.8 uA a finger). Its
-* output CX drives MPCA/B, PMOS sources in parallel with M9 that supply the rest of the sinks'
-* current. The CM loop is error amplifier -> MPC -> outputs, Miller-compensated by CCMA/B from the
-* outputs to CX; it does not pass through the first stage or through Rf. Comparing with the
-* input CM instead would leave only Rf / (Rf + R_LMV) = 1/6 of the output CM error at 5 kOhm.
-* No stable wrong state: VREP, the tails and the sinks are mirrored from VBN and do not depend on
-* the input CM. If the outputs fall, MCO turns off, MCR takes the whole error tail, CX falls and
-* MPC (sized to out-source the sinks at full drive) pulls the outputs back up; if they rise, CX
-* rises to VDD, MPC turns off and the sinks (above M9's share at every corner) pull them down.
-* Bias: every current mirrors VBN (a diode-connected 2 um / 1 um NMOS at 20 uA in the bias cell).
-* MB1 (same unit) copies 20 uA into the PMOS diode MB2; MB3 copies it into MB4, a low-density
-* NMOS diode (1.25 uA/um, W/L = 32) that the two tails mirror, so that the input tail keeps its
-* Vdsat near the weak-inversion floor (0.106 V at ss_cold) with only about 0.15 V across it.
-* Current at tt (VBN 20 uA): MB1 20 + MB3 20 + tail 140 + CMFB tail 10 + replica 20
-* + sinks 2 x 640 = 1.49 mA (the bench measured 1.54-1.57 mA at tt, 1.46-1.67 mA over corners).
-*
-* Device notes: W is the total width, ng the fingers (each W/ng). Junction areas and perimeters
-* are left at 0, so the kit computes as/ad/ps/pd from W and ng. Table points cite
-* build/gmid (W = 10 um, |Vds| = 0.6 V) as "gmid CORNER DEV L=.. gm/ID=..".
+* vgamp: virtual-ground IF amplifier, fully differential two-stage Miller, NMOS long-channel input
+* pair in weak inversion; rsil Rf = 1 kOhm with Cf = 6 pF across each, OUTP to INN and OUTN to INP.
+* The inputs sit at the LMV's V_S (about 0.6 V at ss_cold, 0.9 V at ff_hot), which the amplifier
+* does not set; a CMFB holds the output CM at a replica of V_S, so Rf and Cf carry no DC at the
+* balanced point. Supply 1.49 mA at tt by design (VBN 20 uA); measured 1.54-1.57 mA at tt,
+* 1.46-1.67 mA over the corners. W is the total width, ng the fingers; junction areas are left to
+* the kit. Table points cite build/gmid (W = 10 um, |Vds| = 0.6 V): "gmid CORNER DEV L=.. gm/ID=..".
 
+* core: the output stage drives OA/OB; Rf, Cf, the CMFB sense and the output pins hang on FBP/FBN,
+* so that the stability bench can put a loop-gain probe between them
 .subckt vgamp_core INP INN OA OB FBP FBN VBN VDD VSS
-* ---- bias: VBN -> 20 uA -> PMOS diode -> low-density NMOS diode for the tails
+* bias: every current mirrors VBN (a 2 um / 1 um NMOS diode at 20 uA in the bias cell); MB1 copies
+* 20 uA into the PMOS diode MB2, MB3 into the low-density diode MB4 that the two tails mirror
 * MB1: the VBN unit (2 um / 1 um, 10 uA/um, gmid tt nmos L=1.0 gm/ID=8: 9.4 uA/um), 20 uA
 XMB1 NB1 VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 * MB2, MB3: PMOS L=0.5, 20 uA in 12 um (gmid tt pmos L=0.5 gm/ID=12: 1.63 uA/um); L=0.5 for
 * gm/gds near 100, so that MB3 copies MB2 within about 1% across its Vds
 XMB2 NB1 NB1 VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
 XMB3 NT  NB1 VDD VDD sg13_lv_pmos w=12u l=0.5u ng=6
-* MB4: tail reference diode, 4 fingers of 4 um / 0.5 um, 20 uA = 1.25 uA/um (gmid ss_cold
+* MB4: tail reference diode, 4 fingers of 4 um / 0.5 um, 20 uA = 1.25 uA/um, W/L = 32, so that the
+* input tail keeps its Vdsat near the weak-inversion floor with about 0.15 V across it (gmid ss_cold
 * nmos L=0.5 near gm/ID=24: about 1 uA/um, Vdsat 0.10 V; L = 0.5 rather than 1 halves the tail's
 * drain and gate capacitance on ST, which carries the pair's CM current at high frequency)
 XMB4 NT NT VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
 
-* ---- V_S replica: one LMV switching finger at the LMV's current density
+* V_S replica: one LMV switching finger at the LMV's current density
 * MRP: sg13_lv_nmos 4 um / 0.13 um, gate and drain at VDD as M1-M2 (tank DC at VDD), body VSS
 XMRP VDD VDD VREP VSS sg13_lv_nmos w=4u l=0.13u ng=1
 * MRS: the VBN unit, 20 uA (the LMV runs 20.8 uA a finger: 1 mV of Vgs at gm/ID 12)
 XMRS VREP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
-* ---- first stage
+* first stage: the loads M11 take their gates from DCM, the resistive average of D1 and D2. In CM
+* M11 is a diode (output CM at VDD - Vsg11, 1/gm11 about 1 kOhm, whatever the input CM does); in DM
+* DCM is still and M11 a current source. Signal path (side P): INP, M1, D1, M9A, OA, Rf/Cf, INN.
 * MT: input-pair tail, 28 fingers of the MB4 finger: 140 uA at 1.25 uA/um, Vdsat 0.106 V at
 * ss_cold (measured), tail node 0.148 V there
 XMT  ST NT VSS VSS sg13_lv_nmos w=112u l=0.5u ng=28
@@ -94,7 +64,7 @@ XCRB D2 DCM cap_cmim w=8u l=8u
 XWD1 D1 VSS cparasitic c=5f
 XWD2 D2 VSS cparasitic c=5f
 
-* ---- second stage
+* second stage
 * M9: PMOS common source, 176 fingers of M11's finger: 176/28 x 70 uA = 440 uA at 2.5 uA/um
 * (gmid tt pmos L=0.25 gm/ID=13), gm about 5.7 mS, Cgg about 0.23 pF; measured 477 uA at tt,
 * 370 uA at ss_cold, always below the sinks' 640 uA so that MPC keeps a share to control
@@ -122,7 +92,9 @@ XRZB CZB OB VSS rppd w=2u l=12u
 XWCA CZA VSS cparasitic c=15f
 XWCB CZB VSS cparasitic c=15f
 
-* ---- CMFB
+* CMFB, one stage: MCO/MCR compare the output CM (OCM) with VREP; CX drives MPCA/B beside M9. The
+* loop (error amplifier, MPC, outputs; Miller-compensated by CCMA/B) passes neither the first stage
+* nor Rf. VREP, the tails and the sinks are mirrored from VBN and do not depend on the input CM.
 * MTC: error-amplifier tail, 2 fingers of the MB4 finger: 10 uA; the small gm of MCO sets the
 * CM crossover (5-11 MHz) with CCM
 XMTC SC NT VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
@@ -136,7 +108,9 @@ XMCR CX VREP SC VSS sg13_lv_nmos w=10u l=1u ng=5
 XMCP1 CY CY VDD VDD sg13_lv_pmos w=2u l=0.25u ng=2
 XMCP2 CX CY VDD VDD sg13_lv_pmos w=2u l=0.25u ng=2
 * MPCA/B: CM sources, 80 fingers of the same finger: at balance (CX = CY) 40 x 5 uA = 200 uA,
-* the sinks' 640 uA less M9's 440 uA; up to several mA with CX near VSS
+* the sinks' 640 uA less M9's 440 uA; up to several mA with CX near VSS, which out-sources the
+* sinks: with the outputs low CX falls and MPC pulls them up; high, CX rises to VDD and the sinks
+* (above M9's share at every corner) pull them down. No stable wrong state.
 XMPCA OA CX VDD VDD sg13_lv_pmos w=80u l=0.25u ng=80
 XMPCB OB CX VDD VDD sg13_lv_pmos w=80u l=0.25u ng=80
 * CCMA/B: CM Miller compensation from the outputs to CX, 1.18 pF each (28 um square), each with
@@ -153,7 +127,7 @@ XRCMB CMB OB VSS rppd w=1u l=4u
 XRSA FBP OCM VSS rppd w=0.5u l=49u
 XRSB FBN OCM VSS rppd w=0.5u l=49u
 
-* ---- feedback: Rf rsil 1 kOhm (2 um x 287 um), Cf 6 pF (63.2 um square, IF pole 26.5 MHz,
+* feedback: Rf rsil 1 kOhm (2 um x 287 um), Cf 6 pF (63.2 um square, IF pole 26.5 MHz,
 * 0.12 dB at 4.42 MHz). The MIM bottom plate (MINUS) is on the output side, away from the
 * virtual ground, where it is about 60 fF of estimated parasitic.
 XRFA FBP INN VSS rsil w=2u l=287u

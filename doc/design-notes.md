@@ -208,8 +208,11 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    by 50 mV at ff_hot. Fix: every off node at a mid level VM (0.72-0.77 V) through an rhigh resistor
    from a per-bit node that a PMOS (from a VM rail) or an NMOS (to VSS), gated by the bit's pin,
    drives; on nodes at 0 V. Only MIMs touch the tank nodes, only resistors, MIMs and the switch
-   touch the bit nodes. The varactor's gate DC at VDD / 5. Largest device voltage 1.37-1.44 V over
-   the four corners and codes 0, 85, 127 (bank_swing, A = 0.65 V).
+   touch the bit nodes. The tank nodes run from VDD - 0.8 A to VDD + 1.2 A, 0.74-2.04 V at ff_hot
+   for A = 0.65 V; an off node swings s x (-0.8 A .. +1.2 A) about VM, so the off switch (gate at
+   0 V) sees at most about VM + 0.68 V across its gate and its junctions stay reverse-biased. The
+   varactor's gate DC at VDD / 5. Largest device voltage 1.37-1.44 V over the four corners and
+   codes 0, 85, 127 (bank_swing, A = 0.65 V).
 14. **rppd bias resistors would have been lines, not resistors.** The bias conductance of a bit
    node is C_node / tau, so with one tau for all bits (which keeps the bias loss in proportion to
    weight: loss per side s^2 / R = W / tau) bits 0-3 need 70-450 kOhm. A poly resistor carries
@@ -218,9 +221,10 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    whatever its length (checked with a 10-segment rhigh line against the formula). That is 9-20 uS
    of loss per small bit, out of all proportion to its weight. Fix: rhigh (5x less capacitance per
    ohm), every R at most 40 kOhm (omega R C at most 0.5), and bits 0-3 padded with a MIM to VSS to
-   a node of about 100 fF (larger Cu, s 0.26-0.71, same weight); their switches sized for an
-   on-state loss in proportion to weight (about 24 ohm). The price of rhigh is its spread: tau 5.0
-   ns at tt, 7.4 ns at ss_cold, 6.0 ns at ss_hot, 3.6 ns at ff_hot (bank_ac).
+   a node of about 100 fF (larger Cu, s 0.26-0.71 instead of 0.85, same weight); their switches
+   sized for an on-state loss in proportion to weight (about 24 ohm). The price of rhigh is its
+   spread (+-25% at the res corners, -2300 ppm/K): tau 5.0 ns at tt, 7.4 ns at ss_cold, 6.0 ns at
+   ss_hot, 3.6 ns at ff_hot (bank_ac).
 15. **The VM rail: its output impedance set the nodes' tails** (benches/bank_ac.sp, every bit
    switched at once, 127 -> 0). A flipped voltage follower with M2's gate on M1's drain had M1 in
    triode (its drain sits at VDD - |Vgs2|, at or above VM): tau 25 ns at tt. A PMOS follower
@@ -240,7 +244,8 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    0.01-0.08 LSB at the carries below the MSB (0.16 at 63-64), and it reads 0.88 of the bank's
    capacitance steps instead of 0.84. Fix: unit MIM 7.39 fF (2.167 um; LSB 6.36 fF in the bank
    alone), trims set for the bank's own DNL at -0.011, -0.032, -0.043, -0.037, -0.075, -0.162 (the
-   offsets the channel added), bit 0 at 1.03 LSB, the fixed MIM for a bank C0 of 743 fF (+22 fF).
+   offsets the channel added), bit 0 at 1.03 LSB, the fixed MIM for a bank C0 of 743 fF (+22 fF;
+   18.1 um square, 495 fF).
    Tank bench at tt after it (samples 1-2): code 0 at 1705.5-1712.4 MHz, code 127 at 1435.0-1438.7
    MHz, C0 1728-1742 fF, LSB 5.61 fF, largest step 2.77-2.88 MHz, DNL -0.017 to -0.012 (1-2),
    0.024-0.055 (3-4), 0.015-0.018 (7-8), 0.058-0.061 (15-16), -0.015 to 0.035 (31-32), -0.091 to
@@ -261,13 +266,14 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    worktree, lmv schematic, constant-gm bias; the tank rows tank_top and tank_bottom are judged at
    tt alone.)
 17. **The bias loses more than the first cut's.** Per side at code 0: 4.7 kOhm (211 uS) at tt, 6.3
-   kOhm at ss_cold, 3.3 kOhm (303 uS) at ff_hot, against 44 kOhm at tt before (the tank's own loss
-   is 1.56 mS); code 127 is as before (8.5 kOhm, the on switches). Cause: W / tau per bit with tau
-   about 5 ns at tt, which rhigh's spread and the 8 ns ceiling at ss_cold impose. Not fixed; a
-   longer tau (the tank bench holds each code 5 x 24 ns anyway) or a resistor with a tighter spread
-   would halve it. The net loss per fF of weight (g_bitK_us / c_bitK_ff) is the same for every bit
-   within 0.01 uS/fF at each corner (-0.11 at tt, -0.28 at ff_hot, -0.01 at ss_cold), so it does
-   not show as DNL.
+   kOhm (159 uS) at ss_cold, 3.3 kOhm (303 uS) at ff_hot, against 44 kOhm (23 uS) at tt before (the
+   tank's own loss is 1.56 mS); code 127 is as before (8.5 kOhm, about 118 uS, the on switches).
+   Cause: W / tau per bit with tau about 5 ns at tt, which rhigh's spread and the 8 ns ceiling at
+   ss_cold impose. Not fixed; a longer tau (the tank bench holds each code 5 x 24 ns anyway) or a
+   resistor with a tighter spread would halve it. The net loss per fF of weight (g_bitK_us /
+   c_bitK_ff) is the same for every bit within 0.01 uS/fF at each corner (-0.107 to -0.115 over the
+   seven bits at tt, -0.267 to -0.280 at ff_hot, -0.006 to -0.014 at ss_cold), so it does not show
+   as DNL.
 18. **No well on a tank node** (design review C3). The first cut's fourteen bias PMOS wells on
    TP/TN are gone with the devices; the varactor's well stays on VDD; the new PMOS wells sit on
    VDD, VM and the rail's G2, DC nodes. No well-to-substrate junction is on the tank, so none is
@@ -276,12 +282,13 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
 
 19. **The range moved up about 45 MHz on the extracted lmv cell and the summed bias** (tank bench,
    every corner, two samples, the first cut's bank with +184 fF and the LSB scaled 0.977,
-   2026-12-20, build/so/all1): code 0 at 1738.2-1742.3 MHz at tt (1710.9-1763.7 over the
-   corners), code 127 at 1459.6-1461.8 (1422.9-1497.8); largest step 3.11-3.17 MHz at tt,
-   3.27-3.38 at ss_cold and ss_hot, 2.96 at ff_hot; VTUNE shift 3.08-4.23 MHz, now measured at
-   ss_cold too. Cause: the merged extraction's smaller device capacitance (lmv layout 7) and the
-   lower amplitude of the summed bias (bias 15). Fix: the new bank's fixed MIM +220 fF per side,
-   the environment's share of both moves (about -0.22 pF at code 0 and at code 127).
+   2026-12-20, build/so/all1): code 0 at 1738.2-1742.3 MHz at tt (1710.9-1763.7 over the corners;
+   the first cut's bank moved from 1718.6 to 1742.3 MHz at code 0 with the 184 fF added), code 127
+   at 1459.6-1461.8 (1422.9-1497.8); largest step 3.11-3.17 MHz at tt, 3.27-3.38 at ss_cold and
+   ss_hot, 2.96 at ff_hot; VTUNE shift 3.08-4.23 MHz, now measured at ss_cold too. Cause: the merged
+   extraction's smaller device capacitance (lmv layout 7) and the lower amplitude of the summed bias
+   (bias 15). Fix: the new bank's fixed MIM +220 fF per side, the environment's share of both moves
+   (about -0.22 pF at code 0 and at code 127): 21.78 um square, a bank-alone C0 of 963.5 fF.
 
 20. **VTUNE range 1.85-1.87 MHz at ss_cold, under the project's 2 MHz row; not fixed** (tank
    bench, clean-clone CI run of ec6009e, 2026-12-20 06:57 UTC; 2.23 MHz at ss_hot, 2.80-2.81 at
@@ -301,23 +308,27 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    (0.57 V) sits at the depleted foot of the C-V curve, where 0.2 V moves the small-signal C by
    only -0.36 fF against +25.7 fF at 1.0 V; the oscillation's swing spreads the transition, and
    the LO's shift toward 0.2 V is the smaller one. A gate DC nearer VDD/10 would centre it but
-   brings the gate-to-bulk voltage back to the kit's bound at ff_hot (note 13). Fix: the
-   varactor 10 um instead of 8 um (5 fingers of 2 um), which scales both shifts by 1.25, its
-   coupling MIMs 0.25 pF (12.9 um square) to stay about 5x its largest C, and its gate feed
-   50 kOhm so that the gate's time constant stays 15 ns (the tank bench's VTUNE hold). The same
-   run: tank_step 2.94-2.97 MHz at ss_cold (2.95-2.98 before), code 0 at 1677.7-1682.6 MHz; the
-   largest device voltages 1.29-1.31 V; benches/bank_swing.sp at ff_hot, A = 0.65 V: |Vgb| at
-   most 1.44 V, as before.
+   brings the gate-to-bulk voltage back to the kit's bound at ff_hot (note 13; at VDD/10 |Vgb|
+   reached about 1.56 V at ff_hot, A = 0.65 V). Fix: the varactor 10 um instead of 8 um (5 fingers
+   of 2 um), which scales both shifts by 1.25, its coupling MIMs 0.25 pF (12.9 um square) to stay
+   about 5x its largest C, and its gate feed 50 kOhm so that the gate's time constant stays 15 ns
+   (the tank bench's VTUNE hold). The same run: tank_step 2.94-2.97 MHz at ss_cold (2.95-2.98
+   before), code 0 at 1677.7-1682.6 MHz; the largest device voltages 1.29-1.31 V;
+   benches/bank_swing.sp at ff_hot, A = 0.65 V: |Vgb| at most 1.44 V, as before.
 23. **The VM rail rang: phase margin 57-67 deg, under the project's 75 deg row** (benches/bank_vm.sp,
    the rail alone at codes 0 and 127, `signoff sim signoff/ramlmv.toml bank_vm --corner X`, run
-   folders tt_2, ss_cold_2, ss_hot_2, ff_hot_2, 2026-12-20). Worst margin 57.4 deg at tt (code
-   127; 64.2 at code 0), 67.1 at ss_cold, 66.6 at ss_hot, 92.0 at ff_hot; crossover 14-33 MHz;
-   loop gain 16-19 dB; |Z(VM)| 0.38-0.86 kOhm at 1 kHz, peaking 2.04x at 38 MHz at tt (1.37x and
-   1.45x at ss_cold and ss_hot); a 2 uA load step overshot 61% at tt and 31-32% at ss_cold and
-   ss_hot, and rang with a 28 ns period. Cause: VIN was no reference at the loop's crossover. M1's
-   gate capacitance to VM (cgs plus cgb, well on VM: 64 fF at tt) against the divider's 36 kOhm
-   made its gate follow its source by 30-45% at 20-35 MHz, a pole near 70 MHz inside the loop:
-   with VIN held by an ideal 1 pF (scratch run) the margin at tt rose from 57 to 95 deg.
+   folders tt_2, ss_cold_2, ss_hot_2, ff_hot_2, 2026-12-20). Worst margin 57.4 deg at tt (code 127;
+   64.2 at code 0; Tian's method with a probe in series with M2's gate, in a scratch copy of the
+   cell, gave 55.9 deg, unity gain at 33.4 MHz in both: M2's gate-drain capacitance falls on the
+   other side of the bench's break), 67.1 at ss_cold, 66.6 at ss_hot, 92.0 at ff_hot (where the
+   bench's cross-check, the loop broken at X, reads only 2.4 dB: M1 at the edge of triode feeds its
+   drain back to its source); crossover 14-33 MHz; loop gain 16-19 dB; |Z(VM)| 0.38-0.86 kOhm at
+   1 kHz, peaking 2.04x at 38 MHz at tt (1.37x and 1.45x at ss_cold and ss_hot); a 2 uA load step
+   overshot 61% at tt and 31-32% at ss_cold and ss_hot, and rang with a 28 ns period. Cause: VIN was
+   no reference at the loop's crossover. M1's gate capacitance to VM (cgs plus cgb, well on VM:
+   64 fF at tt) against the divider's 36 kOhm made its gate follow its source by 30-45% at 20-35
+   MHz, a pole near 70 MHz inside the loop: with VIN held by an ideal 1 pF (scratch run) the margin
+   at tt rose from 57 to 95 deg.
    Fix: a 0.2 pF MIM (11.5 um square) from VIN to VSS, which turns that pole into a pole-zero
    pair at 17 and 22 MHz, and the decoupling NMOS from 60/10 to 40/10 um (runs tt_4, ss_cold_4,
    ss_hot_4, ff_hot_4; benches/bank_ac.sp through tools/sim.py at the four corners). Margin 82.2 /
@@ -370,6 +381,13 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    same tree (two samples, 12:48 UTC): lo_error 0.59-0.65 MHz, conv_gain 32.4-32.8 dB, s11
    -18.8 and -17.2 dB, osc_settle 78.5-80.1 ns, power 3.85-3.96 mW, largest device voltage
    1.23-1.24 V.
+25. **The unit MIMs' bottom plates on the tank side did not suit the drawn array.** What failed:
+   the schematic first had each unit's bottom plate (MINUS) on the tank node, which needs each
+   unit's top plate routed out on TopMetal1, 1.64 um wide and spaced. Fix: the top plate (PLUS,
+   TopMetal1) on the tank node and the bottom plate (MINUS, Metal5) on the bit node: one TopMetal1
+   sheet per tank node covers its whole half-array, and the bit nodes run on Metal5 and Metal4
+   under it. The bottom plate's parasitic (about 1% of Cu) now adds to Cn, and comes from
+   extraction, as do the plates' and wires' other parasitics.
 
 ## bank layout
 
@@ -389,15 +407,30 @@ What the first two cuts showed:
    whose repeated strip shapes put straps on the wrong strips (every PMOS shorted to its well);
    no gate contact at L = 0.13 um; rule faults at gate-bar ends, well spacings and via arrays.
 2. **Extraction adds about 285 fF to each tank node** (TopMetal1 sheets over the arrays, the
-   buses, the fixed MIMs' surroundings): the fixed MIMs went from 22.15 to 17.38 um square to
-   keep the range centred at tt (tank bench at tt, two samples, 13:01-13:40 UTC: code 0 at
-   1702.8-1710.8 MHz, code 127 at 1439.7-1445.2 MHz).
+   buses, the fixed MIMs' surroundings): the fixed MIMs went from 22.15 to 17.38 um square
+   (456 fF) to keep the range centred at tt (tank bench at tt, two samples, 13:01-13:40 UTC: code 0
+   at 1702.8-1710.8 MHz, code 127 at 1439.7-1445.2 MHz). Against the schematic bank's C0 of 963.5
+   fF the drawn bank's wiring, plates and pads add about 290 fF per side at code 0. The schematic's
+   wiring estimates (10 fF per tank node, 2 fF per coupling plate, 70 aF per unit plate) left the
+   netlist with the layout, whose extraction carries the wiring.
 3. **Unequal settling and loss per fF on the bit nodes** (benches/bank_ac.sp on the extracted
    bank at tt): the wiring on each bit node raised tau from 4.8-5.0 ns to 5.4-8.1 ns and turned
-   the loss change per fF of weight from -0.11 uS/fF on every bit into +0.022 to +0.112. Fixed in
-   a second cut (each bus only as long as its taps, pads on bits 4-5, trims, switch widths and
-   the bias resistors re-set on the extraction): tau 4.94-4.99 ns, -0.029 to -0.036 uS/fF, the
-   bank alone's DNL at 63-64 -0.32 to +0.30 LSB over the four corners (-0.63 to +0.33 before).
+   the loss change per fF of weight from -0.11 uS/fF on every bit into +0.022 to +0.112. Cause:
+   the extracted bank adds to every bit node 30-43 fF of wiring to VSS (buses, their VSS shields,
+   the switch feeds), 6-43 fF across each switch (Cn grows by twice that) and 6-55 fF to its tank
+   node (the TopMetal1 sheet over the plates). Fixed in a second cut (each bus only as long as its
+   taps, pads on bits 4-5, trims, switch widths and the bias resistors re-set on the extraction):
+   tau 4.94-4.99 ns, -0.029 to -0.036 uS/fF, the bank alone's DNL at 63-64 -0.32 to +0.30 LSB over
+   the four corners (-0.63 to +0.33 before). The sizes were set on the extracted bank alone
+   (benches/bank_ac.sp at tt) for the schematic's three rules: its weights (C0 963.5 fF, LSB
+   6.36 fF, DNL -0.01 to -0.06 below the MSB), one tau and one net loss change per fF of weight (the
+   schematic's -0.11 uS/fF would need on switches about twice as wide, since the wiring raises each
+   bit's Cu / s). Per bit the pad sets Cn, the trim the weight, Rk the tau and the switch the
+   on-state loss. The unit MIM went from 2.167 um (7.39 fF) to 2.215 um (7.71 fF), which gives back
+   the MSB's weight. Bits 4 and 5 got pads because their nodes had the most fixed wiring per fF of
+   plate, so their weights grew faster with the MIM's corner spread than the MSB's: without the
+   pads the bank alone's DNL at 63-64 was -0.53 LSB at ss_cold (without bit 4's, it moved -0.36 LSB
+   from tt to ss_cold).
 4. **The oscillating tank still reads a DNL that grows with the bit: the largest step 5.6-6.2
    MHz at tt against 3 MHz** (tank bench at tt: -0.01, 0.17, 0.44, 0.60, 1.01, 1.74 LSB at the
    carries on sample 1 of the second cut, 5.56 MHz; the first cut 6.18-6.24 MHz; on sample 2 code
@@ -473,15 +506,33 @@ variants and the split extractions in its scratch folder):
    first: on the third cut with the second cut's sizes the carries read -0.14 to +1.32 LSB, and the
    MSB was about 20 fF heavier than the carry 63-64 wants (about 5 fF from the shields beside its
    rows, 3 fF from the VSS wiring it lost, and the bits below it lose less at code 63 now), more
-   than its 10 fF trim could give back. Fix: the MSB 61 units (a dummy at the end of two of its
-   rows); each trim set for its carry's DNL on the totals (aimed at the schematic's -0.011, -0.032,
-   -0.043, -0.037, -0.075 below the MSB and -0.03 at 63-64), each Rk for tau 4.95 ns, each switch
-   for -0.031 uS/fF, the fixed MIM for C0 985 fF (the second cut's tank run put code 0 at
-   1702.8-1710.8 MHz: 8.5 fF less for 1711 MHz) and the LSB of the totals near 6.4 fF (the second
-   cut's 6.195 fF gave 264 MHz of range; 1711 to 1436 MHz needs about 6.45, and the largest step
-   near code 0 grows with it). Eight steps of the bank alone. Result (ac_r8, tt): dnl_carry +0.016,
-   -0.003, -0.017, -0.011, -0.055, -0.009 LSB; C0 985.0 fF; LSB of the totals 6.391 fF; tau
-   4.93-5.00 ns; g/c -0.028 to -0.032 uS/fF (the second cut 4.94-4.99 ns and -0.029 to -0.036).
+   than its 10 fF trim could give back. Fix: the MSB 61 units (63 before; a dummy at the end of two
+   of its rows); each trim set for its carry's DNL on the totals (aimed at the schematic's -0.011,
+   -0.032, -0.043, -0.037, -0.075 below the MSB and -0.03 at 63-64), each Rk for tau 4.95 ns, each
+   switch for -0.031 uS/fF, the fixed MIM for C0 985 fF (16.857 um square, 429 fF; the second cut's
+   17.38 um, 456 fF, gave 993 fF, and its tank run put code 0 at 1702.8-1710.8 MHz: 8.5 fF less for
+   1711 MHz) and the LSB of the totals near 6.4 fF (the second cut's 6.195 fF gave 264 MHz of range;
+   1711 to 1436 MHz needs about 6.45, and the largest step near code 0 grows with it). Eight steps
+   of the bank alone; the sizes per side (a blank where no earlier size is recorded):
+
+   | bit | trim (um): first drawing / second / third cut | pad (um): first drawing / third | switch fingers: second / third | Rk length (um): second / third |
+   |---|---|---|---|---|
+   | 0 | 2.085 / 1.656 / 1.993 | 6.17 / 5.2 | 18 / 20 | 12.66 / 12.14 |
+   | 1 | 2.175 / 1.619 / 2.170 | 5.55 / 5.05 | 24 / 24 | 10.29 / 9.81 |
+   | 2 | 3.64 / 2.562 / 2.949 | 4.63 / 2.6 | 21 / 23 | 12.15 / 11.04 |
+   | 3 | 4.225 / 3.722 / 3.508 | / 2.6 | 28 / 30 | 8.98 / 8.42 |
+   | 4 | 4.18 / 5.399 / 5.195 | / 4.7 | 52 / 56 | 4.84 / 4.41 |
+   | 5 | 4.17 / 6.432 / 5.911 | / 6.2 | 89 / 92 | 2.76 / 2.70 |
+   | 6 | 2.33 / 2.586 / 4.215 | no pad | 127 / 125 | 4.41 / 4.47 (1 um wide) |
+
+   The trims of bits 0-2 grew to give back the weight that the added VSS shields between the trims
+   and the slices took from their nodes (bit 0 by 0.34 um); those of bits 3-5 shrank by what the
+   tank-node shields beside their rows add to Cu (the shields between bits 5 and 6 sit nearer to bit
+   5's rows than to the MSB's, since bit 5's trim has the room to give back their 19 fF); each
+   switch was re-set for the other bits' on-state loss per fF at its new Cu and s, and each Rk for
+   its node's new Cn. Result (ac_r8, tt): dnl_carry +0.016, -0.003, -0.017, -0.011, -0.055, -0.009
+   LSB; C0 985.0 fF; LSB of the totals 6.391 fF; tau 4.93-5.00 ns; g/c -0.028 to -0.032 uS/fF (the
+   second cut 4.94-4.99 ns and -0.029 to -0.036).
    Over the corners: dnl_carry_6 -0.020, -0.020, -0.021 LSB at ss_cold, ss_hot, ff_hot; dnl_carry_5
    -0.22 at both ss corners and +0.12 at ff_hot, dnl_carry_4 -0.12 and +0.11 (bits 4-5 still follow
    the MIM's corner spread less than the bits below them; within the step budget at ff_hot, 0.12
@@ -602,11 +653,13 @@ variants and the split extractions in its scratch folder):
    and the amplitude follows M0's current, about 0.19 V per mA at each corner. Fix: the bias
    sums about 30% (tt) of the constant-gm current and 70% of a threshold-referenced current
    V_A / R_A (a 10 um / 1 um NMOS in weak inversion, 72 squares of rppd), whose temperature and
-   slow-corner slopes oppose the constant-gm current's, into one output line PO that every
-   replica and VBN mirror; M0's replica feed at 6.75 PMOS units (MP0, 27 fingers, against 9
-   units before). Now M0
-   oscillates at 1.43 / 1.51 / 1.40 / 1.67 mA and the tank at 0.575 / 0.564 / 0.529 / 0.561 V
-   per side, M0-M4 up to 1.15 / 1.13 / 1.06 / 1.13 V (same bench and seed,
+   slow-corner slopes oppose the constant-gm current's (V_A falls about 0.5 mV/K and is 0.254 V at
+   ss_hot against 0.198 V at ff_hot, though R_A is 20% higher at ss_hot), into one output line PO
+   that every replica and VBN mirror; M0's replica feed at 6.75 PMOS units (MP0, 27 fingers,
+   against 9 units before). PO then carries u = 18.5 / 19.3 / 17.8 / 21.4 uA and M0 runs 1.21 /
+   1.31 / 1.21 / 1.52 mA at the balanced point (.op). Now M0 oscillates at 1.43 / 1.51 / 1.40 /
+   1.67 mA and the tank at 0.575 / 0.564 / 0.529 / 0.561 V per side, M0-M4 up to 1.15 / 1.13 /
+   1.06 / 1.13 V (same bench and seed,
    build/lmvb/f27_ss_cold, f27b_tt, f27c_ss_hot, f27_ff_hot). At code 127 and ss_hot the channel
    starts and reaches 90% of its amplitude 110 ns after the ramp's end, 0.474 V per side
    (build/lmvb/c127_ss_hot).
