@@ -1,6 +1,7 @@
 # ramlmv: GPS L1 front-end macro in IHP SG13G2.
 #   make sim CORNER=tt     the whole channel (trim, then the long run), two mismatch samples
 #   make trim CORNER=tt    the trim alone (outside sign-off), writes build/trim/CORNER_s1/code
+#   make model CORNER=tt   the model's figures at one corner, each with its source
 #   make test              measurement tests (pytest), then `signoff run` on each configuration
 #   make gmid              gm/ID tables and thresholds in build/gmid (generated, not committed)
 #   make bench BENCH=vgstab CORNER=tt   one sign-off bench at one corner
@@ -29,13 +30,17 @@ JOBS ?= 4
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed
+.PHONY: sim trim model test pytest signoff gmid bench layout layout-png pex clean crossed
 
 sim:
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
 
-trim:
+trim: layout pex
 	$(PYTHON) benches/channel.py --trim-only --corner $(CORNER) --seed $(SEED)
+
+model: layout pex
+	signoff sim signoff/ramlmv.toml model --corner $(CORNER) --out build/model
+	@cat build/model/spec/model/$(CORNER)/command.log
 
 bench:
 	signoff sim signoff/ramlmv.toml $(BENCH) --corner $(CORNER)
@@ -55,7 +60,8 @@ build/gmid/vth.txt: tools/gmid.py
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+# the drawing scripts read their devices' sizes from the cells' netlists
+build/gds/%.gds: layout/%.py cells/%.sp
 	$(KLAYOUT_ENV) $(KLAYOUT) -zz -r $<
 
 # Magic's extraction (signoff extract, which also runs the LVS match) with each MOS's fingers
