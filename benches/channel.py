@@ -29,6 +29,8 @@ points (trim_steps, long_steps) and CPU seconds (trim_cpu_s, long_cpu_s). Exits 
 measurement fails.
 """
 import os
+import re
+import subprocess
 import sys
 import numpy as np
 
@@ -36,6 +38,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ramlmv import measure as m          # noqa: E402
+from ramlmv import model                 # noqa: E402
+from ramlmv import modelruns             # noqa: E402
 from ramlmv import raw                   # noqa: E402
 from ramlmv.bench import (DEVICE_NODES, FAR, SAVES, T_RAMP, Z0, alter_codes, cpu_children,  # noqa: E402
                           device_voltages, env, read_raw, resume, tran, write_deck)
@@ -227,6 +231,9 @@ def analyse_long(t, v, t0, t1):
         raise m.MeasureError(f"output fit residual {fo['resid_rms'] * 1e3:.3f} mV rms is over 10% of "
                              f"the IF ({a_if * 1e3:.3f} mV)")
     freqs = dict(fo["freqs"])      # the refined LO and its harmonics
+    # the LO that the outputs carry: differential at f_LO and 3 f_LO, single-ended at 2 f_LO
+    _, outp = m.window(t, v["v(outp)"], t0, t1, DT)
+    fp = m.fit_tones(tu, outp, freqs)
     _, vin = m.window(t, v["v(rfin)"], t0, t1, DT)
     _, vsrc = m.window(t, v["v(rfs)"], t0, t1, DT)
     fv = m.fit_tones(tu, vin, freqs)
@@ -250,8 +257,36 @@ def analyse_long(t, v, t0, t1):
         "lo_mhz": f_lo / 1e6, "lo_error_mhz": abs(f_lo - m.F_LO) / 1e6, "osc_settle_ns": ts * 1e9,
         "conv_gain_db": gain_db, "s11_db": s11_db, "power_mw": power * 1e3,
         "if_cm_v": float(np.mean(0.5 * (ip + inn))), "amp_v": float(min(ap, an)),
+        "out_if_mv": a_if * 1e3, "out_lo_mv": abs(fo["phasor"]["lo"]) * 1e3,
+        "out_3lo_mv": abs(fo["phasor"]["lo3"]) * 1e3, "out_2lo_mv": abs(fp["phasor"]["lo2"]) * 1e3,
         "if_mhz": abs(f_if) / 1e6, "fit_start_ns": t0 * 1e9, "fit_resid_rel": fo["resid_rms"] / (a_if / np.sqrt(2)),
     }
+
+
+def trim_step_error(work, fig, code):
+    """The model's trim-step error at the written code: the bank's bit weights from its own AC
+    run (benches/bank_ac.sp, the bank alone at this corner), the tank's inductance and the rest
+    of its capacitance solved from the LO at the trim's two codes (1/f^2 is linear in the bank's
+    capacitance), then half the larger of the code's two steps (ramlmv/model.py)."""
+    with open(os.path.join(ROOT, "benches", "bank_ac.sp")) as f:
+        lines = f.read().splitlines()
+    with open(os.path.join(work, "bank_ac.sp"), "w") as f:
+        f.write("\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                           f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n")
+    res = subprocess.run(["ngspice", "-b", "bank_ac.sp"], cwd=work, capture_output=True, text=True)
+    w = [re.findall(rf"^c_bit{k}_ff = (\S+)", res.stdout, re.M) for k in range(7)]
+    if res.returncode != 0 or not all(w):
+        sys.exit(f"trim: the bank's AC run gave no bit weights; see {work}/bank_ac.sp")
+    weights = [float(x[-1]) * 1e-15 for x in w]
+
+    def c_bank(c):
+        return sum(wk for k, wk in enumerate(weights) if (c >> k) & 1)
+
+    u1, u2 = 1 / (fig["trim_lo1_mhz"] * 1e6) ** 2, 1 / (fig["trim_lo2_mhz"] * 1e6) ** 2
+    c1, c2 = CODE_FIRST, int(fig["trim_code2"])
+    k2l = (u1 - u2) / (c_bank(c1) - c_bank(c2))           # (2 pi)^2 L
+    c_rest = u1 / k2l - c_bank(c1)
+    return model.trim_step_error(c_rest, weights, code, l_tank=k2l / (2 * np.pi) ** 2)
 
 
 def standalone(corner, seed):
@@ -262,8 +297,14 @@ def standalone(corner, seed):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "header.spice"), "w") as f:
         f.write(sim.header(corner, seed) + f".option {sim.spice_options()}\n")
+    # the netlists that sign-off simulates: the drawn cells' merged extractions (make pex), the
+    # others' schematics
+    drawn = {c: os.path.join(ROOT, "build", "pex", f"{c}.spice") for c in ("lmv", "bank")}
+    missing = [p for p in drawn.values() if not os.path.exists(p)]
+    if missing:
+        sys.exit(f"trim: no extraction {missing}: run `make layout pex` (make trim does)")
     with open(os.path.join(work, "cells.spice"), "w") as f:
-        f.write("".join(f".include {ROOT}/cells/{c}.sp\n" for c in sim.CELLS))
+        f.write("".join(f".include {drawn.get(c, os.path.join(ROOT, 'cells', c + '.sp'))}\n" for c in sim.CELLS))
     sim.write_spiceinit(work)
     os.environ.update(SIGNOFF_DIR=work, SIGNOFF_VDD=str(sim.ALL_CORNERS[corner]["vdd"]),
                       SIGNOFF_HEADER=os.path.join(work, "header.spice"),
@@ -293,6 +334,10 @@ def main():
         for k, val in {"code": code, **fig}.items():
             print(f"{k} = {val:.6g}")
         print(f"trim: code {code} written to {os.path.join(work, 'code')}")
+        err = trim_step_error(work, fig, code)
+        print(f"trim_step_error_mhz = {err / 1e6:.6g}")
+        print(f"trim: the model's quantization error at code {code} is {err / 1e6:.3f} MHz "
+              "(half the larger of its two steps, from the bank's bit weights and the two trim codes' LO)")
         return
     try:
         c0 = cpu_children()
@@ -305,7 +350,12 @@ def main():
         fig["code"] = code
         fig.update(long_run(work, vdd, code))
         c2 = cpu_children()
-    except (m.MeasureError, SimError, raw.RawError) as e:
+        # the model's gain at this corner, sample, code and LO, from its own block runs
+        g = modelruns.gain_blocks(work, code, fig["lo_mhz"] * 1e6)
+        fig["gain_model_db"] = g["gain_model_db"]
+        fig["gain_model_error_db"] = abs(g["gain_model_db"] - fig["conv_gain_db"])
+        fig["model_cpu_s"] = cpu_children() - c2
+    except (m.MeasureError, SimError, raw.RawError, ValueError) as e:
         print(f"channel: failed: {e}", file=sys.stderr)
         sys.exit(1)
     fig["trim_cpu_s"] = c1 - c0
