@@ -36,7 +36,7 @@ SOURCES = [
     ("nf_term_harmonics", "model_input .noise at 3 and 5 f_LO +- f_IF, equation 13 at each harmonic with the fitted tank"),
     ("nf_term", "model_input .noise at f_RF and f_image, through equation 13"),
     ("nf_dsb_db", "Friis over the terms above (an estimate: ngspice has no periodic noise analysis)"),
-    ("gain_model_db", "model_input AC x equation 13 (model_node C_par, model_tank R_T) x model_vg transimpedance"),
+    ("gain_model_db", "model_input AC x equation 13 (the cell's C_par, model_tank R_T) x model_vg transimpedance"),
     ("pn_leeson", "Leeson: model_tank Q and loss, model_osc amplitude, model_input M1-M2 noise"),
     ("pn_push", "model_osc K_I x model_input .noise of M0's current at 1 MHz"),
     ("pn_", "Leeson and pushing, summed"),
@@ -45,7 +45,8 @@ SOURCES = [
     ("k_i", "model_osc: two runs at M0 currents 2% apart"),
     ("lo_mhz", "model_osc"), ("amp_v", "model_osc"), ("i_m0_osc", "model_osc"),
     ("tank_q", "model_tank AC fit"), ("r_t", "model_tank AC fit"), ("k_gate", "model_tank AC"),
-    ("c_par", "model_node AC, common-mode injection"), ("k_c", "equation 13"),
+    ("c_par_cell", "lmv_cpar AC (the lmv cell alone at the same bias) and the top cell's IF wire: equation 13's C_par"),
+    ("c_par", "model_node AC, common-mode injection: the assembled IF node"), ("k_c", "equation 13"),
     ("g_in", "model_input AC"), ("z_t", "model_vg AC"), ("r_lmv", "equation 5 and Appendix I (A.6)"),
     ("overlap", "model_dc pair sweeps and model_osc amplitude"), ("i_", "model_node op"),
 ]
@@ -69,7 +70,7 @@ def split_pairs(pairs, i0):
     return {t: (b[:, 0], b[:, 1], b[:, 2]) for t, b in zip(tails, blocks)}
 
 
-def noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp):
+def noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp, i_osc):
     """Each source's IF-current noise (A^2/Hz of (I_IFP - I_IFN) / 2) and the source's own, at
     the reference temperature, in both sidebands. Returns (terms, n_src)."""
     f_lo, kc = fig["f_lo"], fig["k_c"]
@@ -89,7 +90,7 @@ def noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp):
     # noise), at n f_LO +- f_IF, through equation 13 at that harmonic
     h = 0.0
     for n, tags in ((3, ("h3a", "h3b")), (5, ("h5a", "h5b"))):
-        kn = mdl.harmonic_current_gain(n, fig["c_par_2lo_f"], mdl.tank_impedance(tank, n * f_lo), f_lo)
+        kn = mdl.harmonic_current_gain(n, fig["c_par_cell_f"], mdl.tank_impedance(tank, n * f_lo), f_lo)
         for tag in tags:
             for dev, s in sec_in[tag].items():
                 if dev == "spectrum" or dev.startswith("flicker:"):
@@ -100,7 +101,6 @@ def noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp):
     # the switches at the IF: white over the part of the period in which a pair conducts
     # together, flicker through their switching instants; the gate feed likewise
     sif = sec_in["if"]
-    i_osc = fig["i_m0_a"]
     for pair, role, a_p in (("m12", "m12", 2 * amp), ("m34", "m34", 2 * amp * fig["k_gate"])):
         vd, g = pairs_at[pair]
         g0 = float(np.interp(0.0, vd, g))
@@ -153,7 +153,8 @@ def main():
     i_mid = min(blocks, key=lambda t: abs(t - fig["i_m0_a"]))
     vd, i34, i12 = blocks[i_mid]
     pairs_at = {"m34": (vd, np.abs(np.gradient(i34, vd))), "m12": (vd, np.abs(np.gradient(i12, vd)))}
-    terms, n_src = noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp)
+    # the switches steer M0's mean current while oscillating
+    terms, n_src = noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp, osc["i_m0_ma"] * 1e-3)
     rf_terms = ("match", "m0", "r_b", "bias", "vgamp_rf", "other", "harmonics")
     f_front = 1 + sum(terms[k] for k in rf_terms if k in terms) / n_src
     # the back end (switches, gate feed, amplifier, Rf) referred through the front's gain
@@ -195,7 +196,7 @@ def main():
     out["iip3_dbm"] = mdl.dbm_from_pin_amplitude(1 / np.sqrt(inv2))
     out["iip3_m0_dbm"] = mdl.dbm_from_pin_amplitude(v_m0)
     out.update(tank_q=tank["q"], r_t_ohm=tank["r_t"], c_par_lo_ff=fig["c_par_lo_f"] * 1e15,
-               c_par_2lo_ff=fig["c_par_2lo_f"] * 1e15, k_c_pi=fig["k_c"] * np.pi, g_in_ms=fig["g_in_s"] * 1e3,
+               c_par_2lo_ff=fig["c_par_2lo_f"] * 1e15, c_par_cell_ff=fig["c_par_cell_f"] * 1e15, k_c_pi=fig["k_c"] * np.pi, g_in_ms=fig["g_in_s"] * 1e3,
                z_t_ohm=fig["z_t_ohm"], r_lmv_ohm=fig["r_lmv_ohm"], k_gate=fig["k_gate"],
                lo_mhz=osc["lo_mhz"], amp_v=amp, i_m0_osc_ma=osc["i_m0_ma"],
                overlap_m12=fig["overlap_m12"], overlap_m34=fig["overlap_m34"],

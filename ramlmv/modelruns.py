@@ -25,6 +25,10 @@ def deck(name, params=None):
     named .param or .csparam value replaced."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as f:
         text = f.read()
+    if "$SIGNOFF_HEADER" not in text:
+        # a sign-off deck, which signoff feeds itself: the corner and the cells after its title
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n{rest}"
     text = (text.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
                 .replace("$SIGNOFF_NETLIST", os.environ["SIGNOFF_NETLIST"])
                 .replace("$ROOT", ROOT))
@@ -173,23 +177,36 @@ def classify_rf(dev, roles):
     return "other"
 
 
+def if_wire():
+    """The top cell's estimated wire load on IFP (cells/ramlmv.sp, XWIP), in farads."""
+    with open(os.path.join(ROOT, "cells", "ramlmv.sp")) as f:
+        m = re.search(r"^XWIP\s+IFP\s+VSS\s+cparasitic\s+c=([\d.]+)f\b", f.read(), re.M | re.I)
+    if not m:
+        raise SimError("cells/ramlmv.sp has no XWIP wire estimate on IFP")
+    return float(m.group(1)) * 1e-15
+
+
 def gain_blocks(work, code, f_lo=F_LO):
     """The runs that the conversion gain rests on, and the gain: M0's stage (RF current per pin
     volt), the assembled IF node (C_par at f_LO and 2 f_LO), the passive tank (R_T), the
     amplifier with the cell's output resistance at its inputs (z_t). Returns a dict of every
     figure, the logs of the input and amplifier runs under 'log_input' and 'log_vg'."""
     log_in = run("model_input", work, {"flo": f_lo})
-    fig = values(log_in, ["i_m0_a", "gm1_s", "gm3_s", "gm0_s", "v_if_v", "v_x_v", "v_b3_v",
+    fig = values(log_in, ["i_m0_a", "gm1_s", "gm3_s", "gm0_s", "v_if_v", "v_x_v", "v_b3_v", "v_b0_v",
                           "g_in_s", "a_gs", "zin_re_ohm", "zin_im_ohm"])
     log_node = run("model_node", work, {"flo": f_lo, "code": code})
     fig.update(values(log_node, ["i_total_a", "i_vgamp_a", "c_par_lo_f", "c_par_2lo_f"]))
+    # the cell's side of the IF node: the lmv cell alone at the same bias (the sign-off deck of
+    # its own row) and the top cell's wire to the amplifier
+    log_cell = run("lmv_cpar", work, {"vb0v": fig["v_b0_v"], "vb3v": fig["v_b3_v"]})
+    fig["c_par_cell_f"] = values(log_cell, ["c_par_ifp_ff"])["c_par_ifp_ff"] * 1e-15 + if_wire()
     log_tank = run("model_tank", work, {"code": code, "vb3v": fig["v_b3_v"]})
     t = table(log_tank, "@@table", 5)
     tank = mdl.tank_fit(t[:, 0], t[:, 1] + 1j * t[:, 2])
     fig.update(tank_f0_hz=tank["f0"], tank_q=tank["q"], r_t_ohm=tank["r_t"], tank_g_s=tank["g"],
                tank_c_f=tank["c"], tank_l_h=tank["l"],
                k_gate=float(np.interp(f_lo, t[:, 0], t[:, 3])))
-    fig["k_c"] = mdl.current_gain(fig["c_par_lo_f"], tank["r_t"], f_lo)
+    fig["k_c"] = mdl.current_gain(fig["c_par_cell_f"], tank["r_t"], f_lo)
     fig["r_x5_ohm"] = mdl.r_x_switching(tank["r_t"])
     fig["r_xa6_ohm"] = mdl.r_x_switched_cap(fig["c_par_2lo_f"], tank["r_t"], f_lo)
     fig["r_lmv_ohm"] = mdl.parallel(fig["r_x5_ohm"], fig["r_xa6_ohm"])
