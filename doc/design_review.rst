@@ -228,3 +228,59 @@ X4. Amplitude over the architecture's 0.6 V at slow transistors with fast passiv
    Seen: the channel's long run at ss, bcs, 1.14 V, -20 C: 0.64-0.65 V per side (make crossed on
    9b387eb, 2026-12-20), 0.60-0.63 V in the run of fa94bb9; the largest device voltage there is
    1.29-1.35 V, under the 1.6 V row, and every channel row is met. Status: recorded; no row rests on the amplitude budget itself.
+
+Findings of the review of the drawn cells
+-----------------------------------------
+
+D1-D6 of "Review of the drawn cells" (lmv and bank extracted, held on 67bf458).
+
+D1. The sign-off netlist leaves out a large part of the devices' capacitance (binding for the tank rows, lo_error and the trim)
+   Failing case: tools/pexmerge.py writes the merged devices with pre_layout=0, for which the
+   kit's parameters shorten the overlap and divide the outer fringe by ng; Magic's extraction does
+   not supply what they drop. A tank node of the lmv cell at its balanced point (AC, 1.571 GHz,
+   tt) carries 156.5 fF per side on the merged netlist, 357.7 fF with pre_layout=1, 412.0 fF on
+   Magic's own netlist, 251.7 fF on the schematic; with pre_layout=1 on both cells code 0 falls
+   from 1703.9-1714.5 to 1612.3-1622.9 MHz at tt. Fix: none in this tree yet: the netlist that
+   sign-off simulates is unchanged, so every LO figure and the bank's centring still rest on the
+   outlier reading. Status: open (signoff/pending, netlist-device-capacitance).
+
+D2. The IF-node capacitance row measures a third of the node (binding for model_agreement)
+   Failing case: lmv_cpar simulates the lmv cell alone (271-280 fF), while the assembled IF node
+   (extracted lmv, the top cell's wires, vgamp with Cf into its loaded outputs) carries 845 fF at
+   f_LO and 1568 fF at 2 f_LO at tt. Fix: the model reads the assembled node at both frequencies in
+   every run (benches/model_node.sp; printed as c_par_lo_ff and c_par_2lo_ff) and uses the 2 f_LO
+   figure in the switched-capacitor loss (Appendix I). Equation 13 with the assembled node's f_LO
+   figure read the gain 2.0-3.0 dB under the channel's; 500 fF added to ground on each IF node
+   cost the channel 2.58 dB at tt, as equation 13 predicts for about 263 fF, not for 845 fF
+   (design notes, model 1). So equation 13 takes the cell's side of the node (lmv_cpar at the
+   channel's bias plus the top cell's wire); the row c_par_ifp stays as it is, with its attempts.
+   Covered by: the channel's gain_model_error_db at every corner and sample; the model bench.
+   Status: RUNREF_D2
+
+D3. The LO's spread between mismatch samples, probably from M0's current (binding for tank_step)
+   Failing case: M0 a 12:1 copy of three minimum-length fingers (about 4% of its current in
+   mismatch), the two samples 10.6 MHz apart at code 0 at tt, so the range is centred with that
+   guard band (range ratio 1.188-1.190 against 1.174). Fix: none in this tree yet (M0's current
+   matched at its source, the range re-centred). Status: open (signoff/pending, lo-spread; and
+   tank_step).
+
+D4. The tank bench's settling test lets a slow tail through, in the passing direction of vtune_range (binding for vtune_range)
+   Failing case: after 127 -> 63 the LO creeps up about 0.85 MHz with a time constant near
+   100 ns; the halves test passes with about 90 kHz of it left, so the VTUNE = 0.2 V shift reads
+   about 0.08 MHz high against vtune_range's 2.04 MHz at ss_cold. Fix: none in this tree yet (the
+   VTUNE steps bracketed by a second vdd/2 reading). Status: open (signoff/pending,
+   tank-vtune-reference).
+
+D5. The phase-noise plan left out the LO's pushing by M0's current noise (stretch row phase_noise)
+   Fix: the model carries it: K_I from two short oscillator runs at M0 currents 2% apart
+   (benches/model_osc.sp) and M0's current noise at 1 MHz from .noise of M0 with R_b and the bias
+   (benches/model_input.sp), L = K_I^2 S_i / (2 df^2), summed with Leeson's term. Covered by: the
+   model bench at every corner (pn_push_dbc_hz, pn_leeson_dbc_hz, pn_1mhz_dbc_hz). Status:
+   RUNREF_D5
+
+D6. The device-voltage rows leave out the kit's bounds to the bulk (open item, the project's rows)
+   Failing case: the benches' vmax_bulk_v, 1.66-1.86 V in the channel and 1.71-1.90 V in the tank
+   bench at every corner (CI of 67bf458), against the kit's VGB, VDB and VSB bounds of 1.6 V:
+   M1-M2's drains and gates on the tank at VDD + A, bulk at VSS. Fix in this tree: the README and
+   the datasheet state the bulk figures beside the other three bounds; the rows for the bulk
+   bounds are not written yet. Status: RUNREF_D6

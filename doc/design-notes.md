@@ -921,6 +921,42 @@ variants and the split extractions in its scratch folder):
    consecutive 20 ns windows of LO (80 ns) lie within 60 kHz; on the same run's traces that is
    at 450 ns, with 15 kHz of drift left over the fit window.
 
+## model
+
+ramlmv/model.py is the LMV cell paper's equations; benches/model.py and the channel bench take
+its parameters from the block runs benches/model_*.sp (and lmv_cpar.sp) at their own corner and
+sample. The runs named are scratch runs in build/ of this tree with the headers and netlists of the
+channel runs of `signoff sim signoff/ramlmv.toml channel --corner tt,ss_cold --samples 2` at commit
+e05bb7a (started 2026-12-21 02:03 UTC, build/ref/channel; lmv and bank extracted).
+
+1. **Equation 13 with the assembled IF node's C_par read the gain 2-3 dB low** (first model,
+   the review's plan, design review D2). Block runs at the channel runs' codes and LO: 30.88 dB at
+   tt, sample 1 (code 54) against the channel's 33.83 dB; 30.10 against 32.09 dB at ss_cold,
+   sample 1 (code 43). C_par at f_LO 845 fF (model_node: common-mode injection into the whole
+   channel at its balanced point; 1568 fF at 2 f_LO), R_T 558 ohm (model_tank: the passive tank,
+   Q 10.8), so w C_par R_T = 4.7 and k_c = 1.07/pi; M0's stage gives 54.3 mS of RF current per pin
+   volt and the amplifier 1903 ohm (z_t) with the cell's 1.09 kOhm at its inputs. The channel's
+   figure needs k_c = 1.50/pi. A test of equation 13 itself: 500 fF more to ground on each IF node
+   (a scratch copy of cells/ramlmv.sp, the long run at code 54, tt, sample 1): 31.25 dB, 2.58 dB
+   down, where equation 13 with the assembled node predicts 0.31 dB and with C_par = 263 fF and
+   R_T = 465 ohm predicts 2.58 dB. In the same channel's long run (fit window, tt, sample 1) the IF
+   nodes carry 2.50 times the pin's RF voltage, in common mode, and the outputs 2.07 times, in
+   phase: Cf does carry RF current into the outputs' loads (about 1 pF a node, as the AC run says),
+   yet the gain does not fall with it as with a capacitor to ground. Cause: not separated (the
+   amplifier's feedback path returns RF current that the cell's switches still commutate, or a
+   second conversion path through the tank's common mode; neither was isolated by a run). Fix:
+   equation 13 takes C_par from the cell's side of the node: the lmv cell alone at the channel's
+   bias (the deck of its own row, lmv_cpar: 270 fF) and the top cell's 13 fF wire; the assembled
+   node's C at 2 f_LO stays in Appendix I's loss. Model against channel: 33.07 / 33.83 dB (tt,
+   sample 1), 32.93 / 33.54 (tt, sample 2), 32.24 / 32.09 (ss_cold, sample 1), 30.93 / 31.25 dB
+   with the 500 fF added: within 0.8 dB.
+2. **The amplifier's output stage reaches the IF nodes at RF.** Seen in model_input's .noise of the
+   IF nodes' common-mode current at f_RF and at 3 and 5 f_LO +- f_IF (tt, no mismatch sample): the
+   output devices M9A/B, MSA/B, MPCA/B and the tail MT give 1.2 of the noise factor at the
+   fundamental and most of the harmonics' term, through Cf (17 ohm at 1.571 GHz) into the IF nodes,
+   where the switches commutate it with the signal. The run shorts the IF nodes, so the term is an
+   upper bound. Kept as its own term (nf_term_vgamp_rf); not mended.
+
 ## CPU time of the benches (design review R10, C6)
 
 From the clean-clone CI run of commit ec6009e (2026-12-20, started 06:57 UTC), sixteen
