@@ -956,6 +956,29 @@ e05bb7a (started 2026-12-21 02:03 UTC, build/ref/channel; lmv and bank extracted
    fundamental and most of the harmonics' term, through Cf (17 ohm at 1.571 GHz) into the IF nodes,
    where the switches commutate it with the signal. The run shorts the IF nodes, so the term is an
    upper bound. Kept as its own term (nf_term_vgamp_rf); not mended.
+Notes 3-5 name runs of benches/model_osc.sp in plain ngspice with the header and netlist of
+`signoff sim ... headroom --samples 2` (sample 1), code 64, outside sign-off.
+
+3. **K_I 5-6% high from a window soon after the start-up.** What was seen: windows of 10-20 ns
+   starting 20-30 ns after the operating point read K_I 5.4-6.5% above its value over 200-300 ns
+   at tt (against -46.90 to -46.93 MHz/mA, 4 ps ceiling, deck and raw file) and 5.4-6.1% above it over 180-200 ns at ss_cold;
+   the LO difference between the two runs was -1.38 MHz at 30-40 ns against -1.30 MHz settled
+   (tt). Cause: the start-up moves M0's gate (1.6 mV up by 15 ns, back by about 100 ns at tt), and
+   the two runs' LO difference relaxes with M0's gate network (R_b into C_b + Cgs + Cex, 24 ns).
+   Fix: the window at 50-70 ns, K_I 2.2% high at tt (-47.94 against -46.90 MHz/mA) and 2.5-2.8%
+   at ss_cold (-46.75 against -45.50 over 180-200 ns from the deck, -45.60 from the raw file's
+   exact crossings; note 4), at 11,800 time points a run under the 6 ps ceiling; the 6 ps
+   ceiling itself moves K_I by 0.01% against 4 ps over the same window (tt).
+4. **The LO read 3 kHz off the raw file's own crossings in a window at 180-200 ns, and K_I 0.24%**
+   (ss_cold). Cause: `meas` returns its times to 7 digits, 0.1 ps at 180 ns, and over 20 ns that
+   moves each LO by up to 8 kHz and K_I by up to 1.3%. Fix: the window at 50-70 ns, where the
+   digits hold 0.01 ps; there the deck's K_I agrees with the raw file's exact crossings and
+   integral within 0.02% (ss_cold).
+5. **rusage's analysis time is no CPU time.** What was seen: a run sharing its core with a busy
+   loop printed 44.7 s of analysis time for 9.2 s of user time (ngspice 45). Cause: the count
+   reads the wall clock. Fix: none in the deck; it prints rusage's counts for each run, which
+   equal the CPU time only on a free core, and the process's own CPU time is the caller's to take.
+
 
 ## CPU time of the benches (design review R10, C6)
 
@@ -1027,28 +1050,3 @@ its two 200 ns IF windows (channel 7). The vgstab, startup and headroom decks ta
    factor 9.6 s, 2,269 fill-ins). On the schematic bank the tank bench at tt reads the same
    figures with and without it (two samples: every figure within the fit's noise, tank_step
    2.8566 / 2.9241 MHz both ways) at 534-557 CPU-s against 572-608 (signoff sim, 17:00 UTC).
-
-## model
-
-The runs named are benches/model_osc.sp in plain ngspice with the header and netlist of
-`signoff sim ... headroom --samples 2` (sample 1), code 64, outside sign-off.
-
-1. **K_I 5-6% high from a window soon after the start-up.** What was seen: windows of 10-20 ns
-   starting 20-30 ns after the operating point read K_I 5.4-6.5% above its value over 200-300 ns
-   at tt (against -46.90 to -46.93 MHz/mA, 4 ps ceiling, deck and raw file) and 5.4-6.1% above it over 180-200 ns at ss_cold;
-   the LO difference between the two runs was -1.38 MHz at 30-40 ns against -1.30 MHz settled
-   (tt). Cause: the start-up moves M0's gate (1.6 mV up by 15 ns, back by about 100 ns at tt), and
-   the two runs' LO difference relaxes with M0's gate network (R_b into C_b + Cgs + Cex, 24 ns).
-   Fix: the window at 50-70 ns, K_I 2.2% high at tt (-47.94 against -46.90 MHz/mA) and 2.5-2.8%
-   at ss_cold (-46.75 against -45.50 over 180-200 ns from the deck, -45.60 from the raw file's
-   exact crossings; note 2), at 11,800 time points a run under the 6 ps ceiling; the 6 ps
-   ceiling itself moves K_I by 0.01% against 4 ps over the same window (tt).
-2. **The LO read 3 kHz off the raw file's own crossings in a window at 180-200 ns, and K_I 0.24%**
-   (ss_cold). Cause: `meas` returns its times to 7 digits, 0.1 ps at 180 ns, and over 20 ns that
-   moves each LO by up to 8 kHz and K_I by up to 1.3%. Fix: the window at 50-70 ns, where the
-   digits hold 0.01 ps; there the deck's K_I agrees with the raw file's exact crossings and
-   integral within 0.02% (ss_cold).
-3. **rusage's analysis time is no CPU time.** What was seen: a run sharing its core with a busy
-   loop printed 44.7 s of analysis time for 9.2 s of user time (ngspice 45). Cause: the count
-   reads the wall clock. Fix: none in the deck; it prints rusage's counts for each run, which
-   equal the CPU time only on a free core, and the process's own CPU time is the caller's to take.
