@@ -49,6 +49,7 @@ SOURCES = [
     ("c_par", "model_node AC, common-mode injection: the assembled IF node"), ("k_c", "equation 13"),
     ("g_in", "model_input AC"), ("z_t", "model_vg AC"), ("r_lmv", "equation 5 and Appendix I (A.6)"),
     ("overlap", "model_dc pair sweeps and model_osc amplitude"), ("i_", "model_node op"),
+    ("osc_steps", "model_osc: time points of its two runs"),
 ]
 
 
@@ -136,7 +137,7 @@ def main():
         roles = mr.lmv_devices(netlist)
         # the LO, its amplitude and the pushing by M0's current, from the oscillator's own runs
         log_osc = mr.run("model_osc", work, {"code": CODE})
-        osc = mr.values(log_osc, ["lo_mhz", "amp_v", "i_m0_ma", "k_i_mhz_per_ma"])
+        osc = mr.values(log_osc, ["lo_mhz", "amp_v", "i_m0_ma", "k_i_mhz_per_ma", "points_1", "points_2"])
         f_lo = osc["lo_mhz"] * 1e6
         fig = mr.gain_blocks(work, CODE, f_lo)
         fig["f_lo"] = f_lo
@@ -202,7 +203,7 @@ def main():
                overlap_m12=fig["overlap_m12"], overlap_m34=fig["overlap_m34"],
                i_lmv_ma=fig["i_m0_a"] * 1e3, i_vgamp_ma=fig["i_vgamp_a"] * 1e3,
                i_bias_ma=(fig["i_total_a"] - fig["i_m0_a"] - fig["i_vgamp_a"]) * 1e3,
-               cpu_s=cpu_children() - c0)
+               osc_steps=osc["points_1"] + osc["points_2"], cpu_s=cpu_children() - c0)
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     for k, v in out.items():

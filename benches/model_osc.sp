@@ -40,10 +40,11 @@ Ik 0 xdut.xlmv.g dc 0
 
 .control
 set num_threads=1
-* step ceiling 6 ps: trap runs an LC oscillator slow by (omega h)^2/12, 0.26 MHz more than at
-* the channel's 4 ps; the ceiling, not the error control, sets the steps, so both runs carry the
-* same error, and K_I moves by 0.01% against 4 ps (tt)
-set tmax = 6p
+* step ceiling 8 ps, for the model bench's 3 CPU-minutes a corner: trap runs an LC oscillator slow
+* by (omega h)^2/12, about 0.55 MHz more than at the channel's 4 ps, in both runs alike; K_I reads
+* 1.8% above its 4 ps, 200-300 ns value at tt (6 ps: 2.2%; design notes, model 3), and the LO
+* printed here is the model's, not a row's
+set tmax = 8p
 * window 50-70 ns: the LO is up 12-14 ns after the op (tt, ss_cold); the two runs' LO
 * difference then relaxes with M0's gate network (R_b into C_b + Cgs + Cex, 24 ns), and from
 * 50 ns on K_I reads 2.2-2.8% above its value 200 ns on. Early is also exact: meas returns its
