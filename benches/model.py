@@ -43,7 +43,7 @@ SOURCES = [
     ("iip3", "model_dc: cubic terms of M0 and both pairs, referred to the pin by model_input AC"),
     ("i_n_m0", "model_input .noise of M0's current at 1 MHz (M0, R_b, the bias)"),
     ("k_i", "model_osc: two runs at M0 currents 2% apart"),
-    ("lo_mhz", "model_osc"), ("amp_v", "model_osc"), ("i_m0_osc", "model_osc"),
+    ("lo_code64", "model_osc: the LO at code 64"), ("amp_v", "model_osc"), ("i_m0_osc", "model_osc"),
     ("tank_q", "model_tank AC fit"), ("r_t", "model_tank AC fit"), ("k_gate", "model_tank AC"),
     ("c_par_cell", "lmv_cpar AC (the lmv cell alone at the same bias) and the top cell's IF wire: equation 13's C_par"),
     ("c_par", "model_node AC, common-mode injection: the assembled IF node"), ("k_c", "equation 13"),
@@ -138,7 +138,8 @@ def main():
         # the LO, its amplitude and the pushing by M0's current, from the oscillator's own runs
         log_osc = mr.run("model_osc", work, {"code": CODE})
         osc = mr.values(log_osc, ["lo_mhz", "amp_v", "i_m0_ma", "k_i_mhz_per_ma", "points_1", "points_2"])
-        f_lo = osc["lo_mhz"] * 1e6
+        # the trimmed LO: the oscillator runs' code 64 gives the amplitude and K_I, not the LO
+        f_lo = mr.F_LO
         fig = mr.gain_blocks(work, CODE, f_lo)
         fig["f_lo"] = f_lo
         fig["vb0_v"] = mr.values(fig["log_input"], ["v_b0_v"])["v_b0_v"]
@@ -199,7 +200,7 @@ def main():
     out.update(tank_q=tank["q"], r_t_ohm=tank["r_t"], c_par_lo_ff=fig["c_par_lo_f"] * 1e15,
                c_par_2lo_ff=fig["c_par_2lo_f"] * 1e15, c_par_cell_ff=fig["c_par_cell_f"] * 1e15, k_c_pi=fig["k_c"] * np.pi, g_in_ms=fig["g_in_s"] * 1e3,
                z_t_ohm=fig["z_t_ohm"], r_lmv_ohm=fig["r_lmv_ohm"], k_gate=fig["k_gate"],
-               lo_mhz=osc["lo_mhz"], amp_v=amp, i_m0_osc_ma=osc["i_m0_ma"],
+               lo_code64_mhz=osc["lo_mhz"], amp_v=amp, i_m0_osc_ma=osc["i_m0_ma"],
                overlap_m12=fig["overlap_m12"], overlap_m34=fig["overlap_m34"],
                i_lmv_ma=fig["i_m0_a"] * 1e3, i_vgamp_ma=fig["i_vgamp_a"] * 1e3,
                i_bias_ma=(fig["i_total_a"] - fig["i_m0_a"] - fig["i_vgamp_a"]) * 1e3,

@@ -44,8 +44,9 @@ HDP hd 0 VIP 0.5
 HDN nd hd VIN -0.5
 
 .control
-let fif = frf - flo
-let fimg = flo - fif
+* the IF and the other sideband, on either side of the LO
+let fif = abs(frf - flo)
+let fimg = 2 * flo - frf
 let f3a = 3 * flo + fif
 let f3b = 3 * flo - fif
 let f5a = 5 * flo + fif
