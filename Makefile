@@ -31,13 +31,13 @@ space := $(empty) $(empty)
 
 .PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed
 
-sim:
+sim: layout pex
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
 
 trim:
 	$(PYTHON) benches/channel.py --trim-only --corner $(CORNER) --seed $(SEED)
 
-bench:
+bench: layout pex
 	signoff sim signoff/ramlmv.toml $(BENCH) --corner $(CORNER)
 
 crossed: layout pex
