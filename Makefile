@@ -9,6 +9,7 @@
 #   make layout            the drawn cells' GDS in build/gds (layout/NAME.py, KLayout with the kit's PCells)
 #   make layout-png        doc/NAME_layout.png of each drawn cell (committed)
 #   make pex               each drawn cell's extracted netlist with its fingers merged (build/pex)
+#   make mc JOBS=3         mismatch samples outside CI (build/mc/BENCH), summarised in doc/mc.md
 CORNER ?= tt
 SEED ?= 1
 BENCH ?= vgstab
@@ -26,10 +27,15 @@ CROSSED_CORNERS := x_ss_hv_cold x_ff_lv_hot x_ff_lv_cold x_ss_bcs_cold x_ff_wcs_
 CROSSED_BENCHES := vgstab startup headroom tank channel
 CROSSED_SAMPLES := 2
 JOBS ?= 4
+# mismatch samples (make mc): the short benches at two corners, the whole channel at tt
+MC_SHORT := vgstab startup headroom
+MC_SHORT_CORNERS := tt,ss_cold
+MC_SHORT_SAMPLES := 30
+MC_CHANNEL_SAMPLES := 8
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed
+.PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed mc
 
 sim: layout pex
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
@@ -47,6 +53,22 @@ crossed: layout pex
 	    --samples $(CROSSED_SAMPLES) -j $(JOBS) --out build/crossed/$$b > build/crossed/$$b.log 2>&1 \
 	    || echo "   $$b: signoff sim exited non-zero"; \
 	  grep -E "^$$b |rror|fail" build/crossed/$$b.log || true; done
+
+# each sim's exit status is recorded and the summary is still written; it fails on any failed sample
+mc: layout pex
+	@mkdir -p build/mc
+	@dirty=$$(git status --porcelain --untracked-files=no | awk '{print $$2}' | xargs); \
+	  echo "$$(git rev-parse --short HEAD)$${dirty:+ with uncommitted changes to $$dirty}" > build/mc/commit; \
+	  date -u "+%Y-%m-%d %H:%M UTC" > build/mc/started
+	@status=0; for b in $(MC_SHORT); do \
+	  echo "== mc: $$b at $(MC_SHORT_CORNERS), $(MC_SHORT_SAMPLES) samples"; \
+	  signoff sim signoff/ramlmv.toml $$b --corner $(MC_SHORT_CORNERS) --samples $(MC_SHORT_SAMPLES) -j $(JOBS) \
+	    --out build/mc/$$b > build/mc/$$b.log 2>&1 || { echo "   $$b: signoff sim exited non-zero"; status=1; }; done; \
+	echo "== mc: channel at tt, $(MC_CHANNEL_SAMPLES) samples"; \
+	signoff sim signoff/ramlmv.toml channel --corner tt --samples $(MC_CHANNEL_SAMPLES) -j $(JOBS) \
+	  --out build/mc/channel > build/mc/channel.log 2>&1 || { echo "   channel: signoff sim exited non-zero"; status=1; }; \
+	$(PYTHON) tools/mc_summary.py --command "make mc JOBS=$(JOBS)" \
+	  $(foreach b,$(MC_SHORT),$(b):$(MC_SHORT_CORNERS):$(MC_SHORT_SAMPLES)) channel:tt:$(MC_CHANNEL_SAMPLES) && exit $$status
 
 gmid: build/gmid/vth.txt
 
