@@ -9,6 +9,7 @@
 #   make layout            the drawn cells' GDS in build/gds (layout/NAME.py, KLayout with the kit's PCells)
 #   make layout-png        doc/NAME_layout.png of each drawn cell (committed)
 #   make pex               each drawn cell's extracted netlist with its fingers merged (build/pex)
+#   make datasheet         doc/datasheet.md and its plots from the last `signoff run` (build/signoff/ramlmv)
 #   make mc JOBS=3         mismatch samples outside CI (build/mc/BENCH), summarised in doc/mc.md
 CORNER ?= tt
 SEED ?= 1
@@ -35,7 +36,7 @@ MC_CHANNEL_SAMPLES := 8
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed mc
+.PHONY: sim trim test pytest signoff gmid bench layout layout-png pex clean crossed datasheet mc
 
 sim: layout pex
 	signoff sim signoff/ramlmv.toml channel --corner $(CORNER) --samples 2
@@ -69,6 +70,10 @@ mc: layout pex
 	  --out build/mc/channel > build/mc/channel.log 2>&1 || { echo "   channel: signoff sim exited non-zero"; status=1; }; \
 	$(PYTHON) tools/mc_summary.py --command "make mc JOBS=$(JOBS)" \
 	  $(foreach b,$(MC_SHORT),$(b):$(MC_SHORT_CORNERS):$(MC_SHORT_SAMPLES)) channel:tt:$(MC_CHANNEL_SAMPLES) && exit $$status
+
+# the datasheet reads a whole sign-off run: `make signoff` or `signoff run signoff/ramlmv.toml` first
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/ramlmv --doc doc
 
 gmid: build/gmid/vth.txt
 

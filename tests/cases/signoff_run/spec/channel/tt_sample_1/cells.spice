@@ -1,0 +1,8 @@
+* The cells of bench channel
+* lmv, extracted by the project
+* lmv
+* bank, extracted by the project
+* bank
+* vgamp
+* bias
+* startup

@@ -103,6 +103,8 @@ Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
 
     make sim CORNER=tt      # the whole channel: trim, then the long run; prints its figures
     make test               # pytest, make layout and pex, then signoff run on every configuration
+    make datasheet          # doc/datasheet.md and its plots from the last whole signoff run
+    make mc JOBS=3          # mismatch samples outside CI (about 2 CPU-hours): doc/mc.md
 
 `make sim` prints every figure of both samples and then signoff's judgement of the channel's
 rows; it exits 1 while a row has no figure (model_agreement, until the model lands).
@@ -118,10 +120,10 @@ installs what it uses, runs `make test`, prints signoff/pending and its own CPU 
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
 | benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); bank_ac.sp (the bank alone: its capacitance, weights, DNL at each carry from the totals and bit-node settling, signoff/bank.toml); bank_swing.sp, lmv_block.sp, lmv_bias.sp (block benches for design work) |
-| ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control |
-| tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted MOS fingers and MIM units, removes floating nets), readme_table.py (writes the results table above from signoff's run) |
+| ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control; the reader of signoff's run folders (runfolder.py) |
+| tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted MOS fingers and MIM units, removes floating nets), readme_table.py (writes the results table above from signoff's run), datasheet.py (doc/datasheet.md and its plots from signoff's run), mc_summary.py (doc/mc.md from `make mc`) |
 | layout/ | lmv.py and bank.py (the drawn cells, KLayout with the kit's PCells), png.py (layout pictures) |
 | signoff/ | ramlmv.toml (kind models), lmv.toml and bank.toml (kind analog: the drawn lmv cell and bank), the locked limits ramlmv.limits.toml, the open items pending |
 | crossed/ | ramlmv_crossed.toml: the benches at the crossed corners (`make crossed`, outside sign-off) |
 | tests/ | pytest cases; tests/cases/ holds inputs the project writes; tests/faults/ the planted faults' patches |
-| doc/ | design notes, the review table design_review.rst, layout pictures |
+| doc/ | design notes, the review table design_review.rst, the datasheet (datasheet.md, generated, with its plots), the mismatch summary mc.md (generated), layout pictures |
