@@ -181,8 +181,9 @@ def main():
         "Each bench is one `signoff sim signoff/ramlmv.toml BENCH --corner CORNERS --samples N -j JOBS "
         "--out build/mc/BENCH` with signoff's fixed seeds (sample k has seed k, so samples 1 and 2 are "
         "those of sign-off). Mean, sigma (n - 1) and worst over the mismatch samples alone, worst in "
-        "the direction of the rows that judge the figure; the nominal runs are not counted. "
-        "A figure printed more than once in a run (vgstab's load points) counts with its worst.",
+        "the direction of the rows that judge the figure; the nominal runs are not counted. The samples "
+        "run at each corner's own supply and temperature (a row's `at` temperatures apply to its nominal "
+        "runs). A figure printed more than once in a run counts with its worst.",
         "",
     ]
     with open(opts["--out"], "w") as f:
