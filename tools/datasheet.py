@@ -48,6 +48,26 @@ class DatasheetError(RuntimeError):
     pass
 
 
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def axes_labels(ax, x, y, **legend):
+    ax.set_xlabel(x)
+    ax.set_ylabel(y)
+    ax.grid(alpha=0.3)
+    ax.legend(**legend)
+
+
+def last(run, name):
+    """A bench run's last printed value of a figure, or None where it printed none or no number."""
+    v = run.values.get(name)
+    return v[-1] if v and not math.isnan(v[-1]) else None
+
+
 def g(x, d=4):
     return f"{x:.{d}g}"
 
@@ -464,19 +484,17 @@ class Sheet:
     # plots
 
     def figure_file(self, fig, name, caption):
-        import matplotlib
         path = os.path.join(self.doc, name)
+        fig.tight_layout(rect=(0, 0.04, 1, 1))
         fig.text(0.01, 0.005, self.stamp(), fontsize=6, color="0.4")
         fig.savefig(path, dpi=100)
-        matplotlib.pyplot.close(fig)
+        pyplot().close(fig)
         self.plots.append(name)
         return [f"![{caption}]({name})", "", f"{caption}. From the run above ({self.stamp()}); "
                 f"plotted by `make datasheet`.", ""]
 
     def plot_gain_s11(self):
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
+        plt = pyplot()
         lines = ["## Conversion gain and S11 against corner", ""]
         rows = [("conv_gain", "conversion gain (dB)", "min"), ("s11", "S11 (dB)", "max")]
         data = {r: [x for x in self.values if x["row"] == r] for r, _, _ in rows}
@@ -500,7 +518,6 @@ class Sheet:
             ax.set_ylabel(label)
             ax.grid(alpha=0.3)
             ax.legend(fontsize=7)
-        fig.tight_layout(rect=(0, 0.04, 1, 1))
         return lines + self.figure_file(fig, "gain_s11.png", "Conversion gain and S11 of the whole channel at each corner, "
                                         "both mismatch samples (rows conv_gain and s11)")
 
@@ -513,9 +530,7 @@ class Sheet:
         return codes, 1.0 / (2 * np.pi * np.sqrt(L_TANK * c_ff * 1e-15)) / 1e6
 
     def plot_lo_code(self):
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
+        plt = pyplot()
         lines = ["## LO against code", ""]
         if not self.have("tank"):
             return lines + [self.absent("tank").capitalize() + ".", ""]
@@ -523,7 +538,7 @@ class Sheet:
         runs = [r for r in self.run.runs("tank") if r.point.corner == "tt"]
         usable, why = [], []
         for r in runs:
-            lack = [n for n in need if not r.values.get(n) or math.isnan(r.values[n][-1])]
+            lack = [n for n in need if last(r, n) is None]
             if lack:
                 why.append(f"{r.point}: no {', '.join(lack[:3])}" + (f" and {len(lack) - 3} more" if len(lack) > 3 else "")
                            + (f" ({r.reason})" if r.reason else ""))
@@ -541,16 +556,12 @@ class Sheet:
                          + f" | {v['fit_kappa_per_ff']:.3g} |")
             codes, f = self.tank_curve(v)
             line, = ax.plot(codes, f, lw=1, label=f"fit, {r.point}")
-            pts = sorted((int(m[1]), r.values[k][-1]) for k in r.values
-                         if (m := re.fullmatch(r"lo_code_(\d+)_mhz", k)) and not math.isnan(r.values[k][-1]))
+            pts = sorted((int(m[1]), last(r, k)) for k in r.values
+                         if (m := re.fullmatch(r"lo_code_(\d+)_mhz", k)) and last(r, k) is not None)
             if pts:
                 ax.plot(*zip(*pts), "o", ms=4, color=line.get_color(), label=f"measured, {r.point}")
         ax.axhline(1571.0, color="k", lw=0.6, ls=":")
-        ax.set_xlabel("code D6..D0")
-        ax.set_ylabel("LO (MHz), VTUNE at mid-rail")
-        ax.grid(alpha=0.3)
-        ax.legend(fontsize=7)
-        fig.tight_layout(rect=(0, 0.04, 1, 1))
+        axes_labels(ax, "code D6..D0", "LO (MHz), VTUNE at mid-rail", fontsize=7)
         lines.append("")
         if why:
             lines += ["Not measured: " + "; ".join(why) + ".", ""]
@@ -558,9 +569,7 @@ class Sheet:
                                         "and the measured codes (points)")
 
     def plot_vtune(self):
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
+        plt = pyplot()
         lines = ["## LO against VTUNE", ""]
         if not self.have("tank"):
             return lines + [self.absent("tank").capitalize() + ".", ""]
@@ -568,7 +577,7 @@ class Sheet:
         n, why = 0, []
         for r in self.run.runs("tank"):
             k = ["lo_code_63_mhz", "lo_vtune_lo_mhz", "lo_vtune_hi_mhz"]
-            if not all(r.values.get(x) and not math.isnan(r.values[x][-1]) for x in k):
+            if any(last(r, x) is None for x in k):
                 why.append(f"{r.point}: " + (r.reason or "no " + ", ".join(x for x in k if not r.values.get(x))))
                 continue
             f63, dlo, dhi = (r.values[x][-1] for x in k)
@@ -578,28 +587,21 @@ class Sheet:
         if not n:
             plt.close(fig)
             return lines + ["Not plotted, not measured: " + "; ".join(why) + ".", ""]
-        ax.set_xlabel("VTUNE (V)")
-        ax.set_ylabel("LO at code 63 (MHz)")
-        ax.grid(alpha=0.3)
-        ax.legend(fontsize=6, ncol=2)
-        fig.tight_layout(rect=(0, 0.04, 1, 1))
+        axes_labels(ax, "VTUNE (V)", "LO at code 63 (MHz)", fontsize=6, ncol=2)
         if why:
             lines += ["Not measured: " + "; ".join(why) + ".", ""]
         return lines + self.figure_file(fig, "vtune.png", "LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V "
                                         "(tank bench), every corner and sample")
 
     def plot_model(self):
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
+        plt = pyplot()
         lines = ["## Noise figure by source and phase noise against corner (model)", ""]
         if not self.have("model"):
             return lines + [f"Not plotted: {self.absent('model')}.", ""]
         runs = self.run.runs("model")
         terms = sorted({k for r in runs for k in r.values if k.startswith("nf_term_")})
-        ok = [r for r in runs if terms and all(r.values.get(t) and not math.isnan(r.values[t][-1]) for t in terms)]
-        pn = [(r, r.values["pn_1mhz_dbc_hz"][-1]) for r in runs
-              if r.values.get("pn_1mhz_dbc_hz") and not math.isnan(r.values["pn_1mhz_dbc_hz"][-1])]
+        ok = [r for r in runs if terms and all(last(r, t) is not None for t in terms)]
+        pn = [(r, last(r, "pn_1mhz_dbc_hz")) for r in runs if last(r, "pn_1mhz_dbc_hz") is not None]
         if not ok and not pn:
             return lines + ["Not plotted, not measured: the model bench printed neither nf_term_ lines nor "
                             "pn_1mhz_dbc_hz.", ""]
@@ -622,7 +624,6 @@ class Sheet:
             axes[1].grid(alpha=0.3)
         else:
             axes[1].text(0.5, 0.5, "not measured", ha="center", transform=axes[1].transAxes)
-        fig.tight_layout(rect=(0, 0.04, 1, 1))
         return lines + self.figure_file(fig, "model_noise.png", "Added noise factor by source and LO phase noise "
                                         "at 1 MHz at each corner (model)")
 
