@@ -578,7 +578,7 @@ class Sheet:
         for r in self.run.runs("tank"):
             k = ["lo_code_63_mhz", "lo_vtune_lo_mhz", "lo_vtune_hi_mhz"]
             if any(last(r, x) is None for x in k):
-                why.append(f"{r.point}: " + (r.reason or "no " + ", ".join(x for x in k if not r.values.get(x))))
+                why.append(f"{r.point}: " + (r.reason or "no " + ", ".join(x for x in k if last(r, x) is None)))
                 continue
             f63, dlo, dhi = (r.values[x][-1] for x in k)
             vmid = self.run.corners[r.point.corner]["vdd"] / 2
