@@ -176,3 +176,16 @@ def test_mc_lists_a_failed_sample(tmp_path):
     body, failures = mc_summary.summarise(str(tmp_path), [("headroom", ["tt"], 3)])
     assert "| sat_margin_mv | headroom | at least 0 | tt | 2 of 3, 1 failed | 65 | 7.071 | 60 | sample 1 |" in body
     assert failures and "tt sample 3" in failures[0] and "no log" in failures[0]
+
+
+def test_mc_a_figure_that_no_sample_prints(tmp_path):
+    spec = tmp_path / "startup" / "spec" / "startup"
+    for k in (1, 2):
+        d = spec / f"tt_sample_{k}"
+        d.mkdir(parents=True)
+        (d / "cells.spice").write_text("* The cells of bench startup\n* bias\n")
+        (d / "run.log").write_text("i_bias_ua = 22\n")
+    body, failures = mc_summary.summarise(str(tmp_path), [("startup", ["tt"], 2)])
+    assert "| bias_settle_ns | bias_startup | at most 150 | tt | 0 of 2, 2 failed |  |  |  | not measured |" in body
+    assert "- tt, bias_settle_ns: not measured: no sample printed a line 'bias_settle_ns = number'" in body
+    assert failures == ["startup tt bias_settle_ns: no sample printed it"]

@@ -120,19 +120,24 @@ def summarise(mc, plan, config_path="signoff/ramlmv.toml"):
                     got.append((k, max(vals, key=lambda v: sign * v)))
                 if got:
                     mean, sigma, worst, i = stats([v for _, v in got], sign)
-                    where = f"sample {got[i][0]}"
+                    where = "every sample" if len({v for _, v in got}) == 1 else f"sample {got[i][0]}"
                 else:
                     mean = sigma = worst = math.nan
                     where = "not measured"
                 count = f"{len(got)} of {n}" + (f", {len(bad)} failed" if bad else "")
                 lines.append(f"| {name} | {', '.join(r['name'] for r in rows)} | {limit_text(rows)} | {corner} | "
                              f"{count} | {fmt(mean)} | {fmt(sigma)} | {fmt(worst)} | {where} |")
+                if not got and all(why == f"no line '{name} = number'" for _, why in bad):
+                    # the bench ran and printed its other figures, but never this one
+                    notes.append(f"- {corner}, {name}: not measured: no sample printed a line '{name} = number'")
+                    failures.append(f"{bench} {corner} {name}: no sample printed it")
+                    continue
                 for k, why in bad:
                     notes.append(f"- {corner} sample {k}, {name}: failed: {why}")
                     failures.append(f"{bench} {corner} sample {k} {name}: {why}")
         lines.append("")
         if notes:
-            lines.append("Failed samples:\n")
+            lines.append("Failed samples and figures not measured:\n")
             lines += list(dict.fromkeys(notes))
             lines.append("")
         cost = [(r.point, r.values.get(k)) for r in runs if r.point.sample for k in ("trim_cpu_s", "long_cpu_s", "cpu_s")]
