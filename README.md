@@ -104,7 +104,7 @@ Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
     make sim CORNER=tt      # the whole channel: trim, then the long run; prints its figures
     make test               # pytest, make layout and pex, then signoff run on every configuration
     make datasheet          # doc/datasheet.md and its plots from the last whole signoff run
-    make mc JOBS=3          # mismatch samples outside CI (about 2 CPU-hours): doc/mc.md
+    make mc JOBS=3          # mismatch samples outside CI (about 4 CPU-hours, 1.5 h on 3 cores): doc/mc.md
 
 `make sim` prints every figure of both samples and then signoff's judgement of the channel's
 rows; it exits 1 while a row has no figure (model_agreement, until the model lands).
