@@ -189,3 +189,13 @@ def test_mc_a_figure_that_no_sample_prints(tmp_path):
     assert "| bias_settle_ns | bias_startup | at most 150 | tt | 0 of 2, 2 failed |  |  |  | not measured |" in body
     assert "- tt, bias_settle_ns: not measured: no sample printed a line 'bias_settle_ns = number'" in body
     assert failures == ["startup tt bias_settle_ns: no sample printed it"]
+
+
+def test_no_plot_stands_from_an_earlier_run(case):
+    run, doc = case
+    shutil.rmtree(run / "spec" / "model")
+    (doc / "model_noise.png").write_bytes(b"an earlier run's plot")
+    subprocess.run([sys.executable, os.path.join(ROOT, "tools", "datasheet.py"), str(run), "--doc", str(doc)],
+                   check=True, capture_output=True)
+    assert not (doc / "model_noise.png").exists()
+    assert (doc / "lo_code.png").exists() and (doc / "datasheet.md").exists()
