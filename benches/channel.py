@@ -1,32 +1,8 @@
 #!/usr/bin/env python3
-"""Whole-channel bench of ramlmv (sign-off bench 'channel', a command).
-
-One corner and one mismatch sample a call, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR. Two ngspice runs, each on one thread:
-
-1. Trim, one short run after a single start-up (design review R5, R10): supply ramp 0-100 ns,
-   code 64; the run goes on until the LO has settled (settle_lo: its halves over 40 ns agree
-   within 100 kHz, checked every 20 ns from 150 ns after the ramp); LO by zero crossings of
-   LOP-LON and the IF at the output (searched within 1.5 MHz of |RF - LO|) over 200 ns from the
-   settled LO's window on; a second code chosen from that LO to land about 8 MHz below 1571 MHz
-   (low side, IF in band), switched in within the same run by altering the code pins; after
-   40 ns, LO and IF again over 200 ns; the side from the IF change, cross-checked against the
-   zero-crossing LO; 1/f^2 solved for the code; then the solved code switched in and its LO
-   checked over 60 ns after 40 ns, moving the written code by a code where the LO misses
-   1571 MHz by more than half a step. A disagreement, a dead oscillator, a miss of more than two
-   steps or a code outside 0-127 fails with no code written.
-2. The long run at that code from a 100 ns supply ramp with a -70 dBm tone at 1575.42 MHz from
-   50 ohm: the oscillation's settling (osc_settle_ns) and the LO's (settle_lo, here until four
-   consecutive 20 ns windows of LO lie within 60 kHz), then a least-squares fit, from 100 ns
-   after the oscillation settled and never before the LO did,
-   over one period of the measured IF, of DC, drift and cos/sin at LO (refined), RF and IF (R4):
-   of the differential output, and of the voltage and current at RFIN for S11 from incident and
-   reflected waves. A residual above 10% of the IF fails the run.
-
-Prints (name = number): code, lo_mhz, lo_error_mhz, osc_settle_ns, conv_gain_db, s11_db,
-power_mw, if_cm_v, amp_v, the trim's figures, and each run's cost: simulated ns, ngspice time
-points (trim_steps, long_steps) and CPU seconds (trim_cpu_s, long_cpu_s). Exits non-zero when a simulation or a
-measurement fails.
+"""Whole-channel bench of ramlmv (sign-off bench 'channel', a command): the trim, then the long
+run at the code that it writes, then the model's gain from its own block runs at the same corner,
+sample, code and LO (gain_model_error_db). `--trim-only --corner C` is `make trim`. Exits non-zero
+when a simulation or a measurement fails.
 """
 import os
 import re
@@ -190,6 +166,8 @@ def trim(work, vdd):
 
 
 def long_run(work, vdd, code):
+    """From a 100 ns supply ramp with the -70 dBm tone: the oscillation's and the LO's settling,
+    then the fit over one measured IF period from 100 ns after the oscillation settled (R4)."""
     deck = os.path.join(work, "long.sp")
     write_deck(deck, vdd, [code], tone_dbm=TONE_DBM, extra_saves=TAIL)
     rawf = os.path.join(work, "long.raw")

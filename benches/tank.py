@@ -1,41 +1,10 @@
 #!/usr/bin/env python3
-"""Tank bench of ramlmv (sign-off bench 'tank', a command): the bank's range, steps and VTUNE.
-
-One corner and one mismatch sample a call, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR. One ngspice run of the whole channel (no RF tone) from a 100 ns supply ramp, held
-in ngspice's pipe mode so that each code is switched in (by altering the code pins' PWL) as soon
-as the one before it has been measured:
-
-- the first code (0) is measured once the start-up has settled: from FIRST_MIN after the ramp,
-  every EXTEND until its LO passes the measurement below, at most FIRST_TRIES times;
-- every later code (the one-hot codes, 127, then 63) is first measured HOLD after its step (the
-  switch's edge and two time constants of the bank's bit nodes, then the MEAS window; design
-  review R6 asks for at least 20 ns), and its hold is extended by EXTEND, at most EXTENSIONS
-  times, while the measurement does not pass. The halves test is the settling criterion: for
-  a settling time constant tau it passes only once what is left of the step is under about
-  20 kHz x exp(-MEAS/2/tau) / (1 - exp(-MEAS/2/tau)) (1 kHz for the 7 ns of the lmv cell's
-  gate feed, 26 kHz for the 35 ns tails below, 0.01 LSB);
-- then, at code 63, VTUNE steps from vdd/2 to 0.2 V and to 1.0 V, each first measured VT_HOLD
-  after its step, extended likewise.
-
-The measurement: LO by zero crossings of LOP-LON over the last MEAS of the hold, its two halves
-agreeing within 20 kHz (R6), at least 0.3 V per side (R7). A code that never passes leaves its
-figures unprinted, so that its rows fail, and the reason goes to the log.
-
-From the ten codes, 1/f^2 = u0 + S + kappa S^2, with S the sum of the set bits' weights, is
-fitted by least squares (an offset, seven weights and the channel's curvature: ramlmv/tankfit.py),
-and all 127 steps between adjacent codes come from it. The DNL at each carry is taken on the
-bank's own weights, with the channel's curvature removed.
-
-Prints: fmax_mhz (code 0), fmin_mhz (code 127), step_mhz (largest step of the 127),
-c0_ff and lsb_ff (per side, from the 5 nH tank), dnl_<k> at each carry (in LSB), the fit's
-largest misfit, lo_vtune_lo_mhz / lo_vtune_hi_mhz (LO shift at 0.2 V and 1.0 V from vdd/2),
-vtune_shift_min_mhz (the smaller of the two shifts, each counted in the direction of tuning, so
-a one-sided or dead varactor gives a small or negative figure), vtune_sign (+1 if LO rises
-with VTUNE), and the run's cost: simulated ns, ngspice time points and CPU seconds, and the
-number of hold extensions. Each figure is printed only from the measurements it rests on (fmax:
-code 0; fmin: code 127; steps, C0, LSB, DNL: all ten codes; VTUNE: code 63 and both levels).
-Exits non-zero when a simulation fails.
+"""Tank bench of ramlmv (sign-off bench 'tank', a command): the LO at code 0, the one-hot codes,
+127 and 63 in one run of the whole channel with no tone, each code switched in once the one
+before it is measured (LO by zero crossings, halves within 20 kHz, 0.3 V per side: design review
+R6, R7); the bank's weights and all 127 steps from a fit (ramlmv/tankfit.py); VTUNE at 0.2 V and
+1.0 V at code 63. A code that never passes leaves the figures that rest on it unprinted, so that
+their rows fail.
 """
 import os
 import sys

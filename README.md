@@ -103,12 +103,15 @@ Sign of tuning: the LO falls as VTUNE rises (the tank bench's vtune_sign = -1).
 
     make sim CORNER=tt      # the whole channel: trim, then the long run; prints its figures
     make test               # pytest, make layout and pex, then signoff run on every configuration
+    make model CORNER=tt    # the model's figures at one corner, each with the block run it comes from
     make datasheet          # doc/datasheet.md and its plots from the last whole signoff run
     make mc JOBS=3          # mismatch samples outside CI (about 4 CPU-hours, 1.5 h on 3 cores): doc/mc.md
 
 `make sim` prints every figure of both samples and then signoff's judgement of the channel's
-rows; it exits 1 while a row has no figure (model_agreement, until the model lands).
-Also: `make trim CORNER=ss_cold` (the trim alone, writes build/trim/CORNER_s1/code),
+rows, model_agreement among them (the channel runs the model's gain blocks at its own corner,
+sample, code and LO). Also: `make trim CORNER=ss_cold` (the trim alone on the same netlists, the
+drawn cells extracted; writes build/trim/CORNER_s1/code and prints the model's trim-step error at
+that code),
 `make bench BENCH=vgstab CORNER=ff_hot` (one sign-off bench), `make gmid` (gm/ID tables),
 `make layout`, `make pex`, `make layout-png`, and `make crossed` (each block's shortest bench at
 the crossed corners, outside sign-off: crossed/ramlmv_crossed.toml). CI is .ci/run, which
@@ -119,8 +122,8 @@ installs what it uses, runs `make test`, prints signoff/pending and its own CPU 
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
-| benches/ | channel.py and tank.py (command benches), vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); bank_ac.sp (the bank alone: its capacitance, weights, DNL at each carry from the totals and bit-node settling, signoff/bank.toml); bank_swing.sp, lmv_block.sp, lmv_bias.sp (block benches for design work) |
-| ramlmv/ | measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control; the reader of signoff's run folders (runfolder.py) |
+| benches/ | channel.py, tank.py and model.py (command benches); model_input.sp, model_node.sp, model_tank.sp, model_vg.sp, model_dc.sp and model_osc.sp (the model's block runs, which the model bench and the channel run through ramlmv/modelruns.py); vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); bank_ac.sp (the bank alone: its capacitance, weights, DNL at each carry from the totals and bit-node settling, signoff/bank.toml); bank_swing.sp, lmv_block.sp, lmv_bias.sp (block benches for design work) |
+| ramlmv/ | the model (model.py: the LMV cell paper's equations; modelruns.py: its block runs and their parsing); measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control; the reader of signoff's run folders (runfolder.py) |
 | tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted MOS fingers and MIM units, removes floating nets), readme_table.py (writes the results table above from signoff's run), datasheet.py (doc/datasheet.md and its plots from signoff's run), mc_summary.py (doc/mc.md from `make mc`) |
 | layout/ | lmv.py and bank.py (the drawn cells, KLayout with the kit's PCells), png.py (layout pictures) |
 | signoff/ | ramlmv.toml (kind models), lmv.toml and bank.toml (kind analog: the drawn lmv cell and bank), the locked limits ramlmv.limits.toml, the open items pending |
