@@ -4,7 +4,8 @@ ramlmv review table
 Every finding of the reviews of ramlmv, with its failing case, its severity, what the design does
 about it and the test or run that covers it. The findings are those of "ramlmv design review of
 the plan" (R1-R12), of a second reading of the plan (S1-S2; S3 is a case found while building the bank) and of
-"Review of the first cut" (C1-C8, in the same document), and the cases found at the crossed corners (X1-X4). Severity:
+"Review of the first cut" (C1-C8, in the same document), the cases found at the crossed corners (X1-X4), and
+"Review of the drawn cells" (D1-D6, same document). Severity:
 *binding* where a row of the specification fails without the fix, *open item* where a part or a
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
 finding is about the sign-off itself.
@@ -255,7 +256,8 @@ D2. The IF-node capacitance row measures a third of the node (binding for model_
    (design notes, model 1). So equation 13 takes the cell's side of the node (lmv_cpar at the
    channel's bias plus the top cell's wire); the row c_par_ifp stays as it is, with its attempts.
    Covered by: the channel's gain_model_error_db at every corner and sample; the model bench.
-   Status: RUNREF_D2
+   Status: met in the clean-clone CI run of deaa39a (2026-12-21, started 04:04 UTC): |model - channel| 0.15-1.42 dB over the four corners and two
+   samples (the model 1.07 dB under the channel at ff_hot, 1.42 dB over it at ss_hot, sample 2).
 
 D3. The LO's spread between mismatch samples, probably from M0's current (binding for tank_step)
    Failing case: M0 a 12:1 copy of three minimum-length fingers (about 4% of its current in
@@ -276,11 +278,16 @@ D5. The phase-noise plan left out the LO's pushing by M0's current noise (stretc
    (benches/model_osc.sp) and M0's current noise at 1 MHz from .noise of M0 with R_b and the bias
    (benches/model_input.sp), L = K_I^2 S_i / (2 df^2), summed with Leeson's term. Covered by: the
    model bench at every corner (pn_push_dbc_hz, pn_leeson_dbc_hz, pn_1mhz_dbc_hz). Status:
-   RUNREF_D5
+   printed in the clean-clone CI run of deaa39a (2026-12-21, started 04:04 UTC): pushing -97.5 to -94.4 dBc/Hz (K_I -46.6 to -52.4 MHz/mA; M0's current
+   noise about 0.46 nA/rtHz at 1 MHz at tt, most of it the bias cell's PMOS mirrors' flicker
+   through R_b) against Leeson's -130.5 to -128.2 dBc/Hz: the stretch row phase_noise is missed
+   and listed (signoff/pending, phase-noise-stretch); no filter on VB0 is built.
 
 D6. The device-voltage rows leave out the kit's bounds to the bulk (open item, the project's rows)
    Failing case: the benches' vmax_bulk_v, 1.66-1.86 V in the channel and 1.71-1.90 V in the tank
    bench at every corner (CI of 67bf458), against the kit's VGB, VDB and VSB bounds of 1.6 V:
    M1-M2's drains and gates on the tank at VDD + A, bulk at VSS. Fix in this tree: the README and
    the datasheet state the bulk figures beside the other three bounds; the rows for the bulk
-   bounds are not written yet. Status: RUNREF_D6
+   bounds are not written yet. Status: open (signoff/pending, device-voltage-bulk); in
+   the clean-clone CI run of deaa39a (2026-12-21, started 04:04 UTC): channel 1.66-1.86 V, tank bench 1.71-1.90 V, M1 (lmv.xm1, |Vsb| and
+   the tank-side terminals) the largest at ff_hot.

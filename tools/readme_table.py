@@ -48,10 +48,11 @@ def main():
         sys.exit(f"readme_table: {table_path} is not signoff's table")
     table = with_row_names(table)
     head = (f"Figures from {run or 'the last `signoff run signoff/ramlmv.toml`'}; its verdict: "
-            f"{verdict or 'not recorded'}. Its status says whether a figure rests on an extracted "
-            "cell, the schematic or the model (the whole channel's rows run the extracted lmv cell and bank "
-            "with the other cells' schematics); worst over the corners and mismatch samples of "
-            "each row (Where). Open items: signoff/pending.")
+            f"{verdict or 'not recorded'}. signoff's status reads 'on the schematic' for the project's "
+            "command benches: the channel's and the tank's rows run the extracted lmv cell and bank with "
+            "the other cells' schematics, noise_figure, iip3 and phase_noise are the model's (doc/datasheet.md "
+            "names each figure's source); worst over the corners and mismatch samples of each row (Where). "
+            "Open items: signoff/pending.")
     block = f"{BEGIN}\n{head}\n\n{table}\n{END}"
     readme = open("README.md").read()
     if BEGIN in readme:
