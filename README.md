@@ -72,7 +72,7 @@ noise_figure 5.60-6.94 dB (an estimate from .noise, at most 8 dB), model_agreeme
 it at ff_hot), the stretch rows IIP3 -6.7 to -4.9 dBm (met) and phase noise -97.5 to
 -94.4 dBc/Hz at 1 MHz (missed against -105: the LO's pushing by M0's current noise, most of it
 the bias cell's mirrors' flicker through R_b). The planted noise fault (tests/faults/
-lsrc_decade.patch) is caught by noise_figure. The project's own rows are met: the VTUNE range
+lsrc_decade.patch) is caught by noise_figure (15.2-16.4 dB with it). The project's own rows are met: the VTUNE range
 (2.04 MHz at least), the bank's mid-rail loop (84.3 deg at least), and every MOS of lmv and bank
 within the kit's 1.6 V for |Vgs|, |Vgd| and |Vds| (1.16-1.31 V). To the bulk the kit bounds
 |Vgb|, |Vdb| and |Vsb| at 1.6 V too, and no row watches them yet: the channel reads 1.66-1.86 V

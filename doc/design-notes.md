@@ -956,6 +956,17 @@ e05bb7a (started 2026-12-21 02:03 UTC, build/ref/channel; lmv and bank extracted
    fundamental and most of the harmonics' term, through Cf (17 ohm at 1.571 GHz) into the IF nodes,
    where the switches commutate it with the signal. The run shorts the IF nodes, so the term is an
    upper bound. Kept as its own term (nf_term_vgamp_rf); not mended.
+6. **Phase noise at 1 MHz -94.4 to -97.5 dBc/Hz against the stretch row's -105** (model bench,
+   clean-clone CI run of deaa39a, 2026-12-21, every corner). Cause: the LO's pushing by M0's
+   current noise (design review D5): K_I -46.6 to -52.4 MHz/mA from the oscillator runs, and M0's
+   current noise at 1 MHz about 0.46 nA/rtHz at tt (model_input's .noise), of which R_b alone gives
+   0.16 nA/rtHz and the bias cell's PMOS mirrors (MPO, MP1, MP2) with their flicker most of the
+   rest, through R_b into M0's gate; Leeson's own term, with the passive tank's Q of 10.4-10.7 and
+   0.50-0.55 V per side, is -128.2 to -130.5 dBc/Hz. Fix: none built. A low-pass on VB0 ahead of
+   R_b (the LMV cell paper's Section VI names a low-frequency degeneration for the same purpose)
+   or a smaller K_I (design review D3) would take the pushing down; the row is a stretch row and
+   is listed (signoff/pending, phase-noise-stretch).
+
 Notes 3-5 name runs of benches/model_osc.sp in plain ngspice with the header and netlist of
 `signoff sim ... headroom --samples 2` (sample 1), code 64, outside sign-off.
 
