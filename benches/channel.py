@@ -5,8 +5,6 @@ sample, code and LO (gain_model_error_db). `--trim-only --corner C` is `make tri
 when a simulation or a measurement fails.
 """
 import os
-import re
-import subprocess
 import sys
 import numpy as np
 
@@ -246,16 +244,8 @@ def trim_step_error(work, fig, code):
     run (benches/bank_ac.sp, the bank alone at this corner), the tank's inductance and the rest
     of its capacitance solved from the LO at the trim's two codes (1/f^2 is linear in the bank's
     capacitance), then half the larger of the code's two steps (ramlmv/model.py)."""
-    with open(os.path.join(ROOT, "benches", "bank_ac.sp")) as f:
-        lines = f.read().splitlines()
-    with open(os.path.join(work, "bank_ac.sp"), "w") as f:
-        f.write("\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
-                           f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n")
-    res = subprocess.run(["ngspice", "-b", "bank_ac.sp"], cwd=work, capture_output=True, text=True)
-    w = [re.findall(rf"^c_bit{k}_ff = (\S+)", res.stdout, re.M) for k in range(7)]
-    if res.returncode != 0 or not all(w):
-        sys.exit(f"trim: the bank's AC run gave no bit weights; see {work}/bank_ac.sp")
-    weights = [float(x[-1]) * 1e-15 for x in w]
+    log = modelruns.run("bank_ac", work)
+    weights = [modelruns.values(log, [f"c_bit{k}_ff"])[f"c_bit{k}_ff"] * 1e-15 for k in range(7)]
 
     def c_bank(c):
         return sum(wk for k, wk in enumerate(weights) if (c >> k) & 1)
@@ -312,7 +302,11 @@ def main():
         for k, val in {"code": code, **fig}.items():
             print(f"{k} = {val:.6g}")
         print(f"trim: code {code} written to {os.path.join(work, 'code')}")
-        err = trim_step_error(work, fig, code)
+        try:
+            err = trim_step_error(work, fig, code)
+        except SimError as e:
+            print(f"trim: no trim-step error: {e}", file=sys.stderr)
+            sys.exit(1)
         print(f"trim_step_error_mhz = {err / 1e6:.6g}")
         print(f"trim: the model's quantization error at code {code} is {err / 1e6:.3f} MHz "
               "(half the larger of its two steps, from the bank's bit weights and the two trim codes' LO)")
