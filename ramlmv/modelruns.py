@@ -46,7 +46,7 @@ def run(name, work, params=None):
     path = os.path.join(work, f"{name}.sp")
     with open(path, "w") as f:
         f.write(deck(name, params))
-    res = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=900)
+    res = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
     log = res.stdout + res.stderr
     with open(os.path.join(work, f"{name}.log"), "w") as f:
         f.write(log)
