@@ -101,7 +101,9 @@ def test_no_model_bench(case):
 
 def test_bulk_over_the_bound_is_stated(case):
     md = sheet(*case).markdown()
-    assert "At tt sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.700 V, over the kit's 1.6 V bound." in md
+    assert ("The channel bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at "
+            "tt sample 1 (1.700 V).") in md
+    assert "The tank bench's largest |Vgb|" not in md
     assert "channel, to the bulk: 1.700 V, bank.xsw0 vdb (tt sample 1)" in md
 
 
