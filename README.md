@@ -73,8 +73,12 @@ capacitance (signoff/lmv.toml: 271-280 fF against 250 fF, three attempts recorde
 alone (signoff/bank.toml) passes: DRC, LVS, extraction and its DNL at the MSB carry. Each block's
 shortest bench was also run at seven crossed corners outside sign-off (`make crossed`, on the
 bank's schematic before the drawn bank landed; the review table). Not built yet: the model and
-its rows (noise_figure, model_agreement, the stretch rows), the noise fault and the datasheet.
+its rows (noise_figure, model_agreement, the stretch rows) and the noise fault.
 Each open item, with its best figure, is in signoff/pending.
+The datasheet, doc/datasheet.md (`make datasheet`), prints every figure of the last whole sign-off
+run with its source, the pins and what each needs from its neighbour, device voltages and plots;
+its model entries read "not measured" until the model bench lands. Mismatch over 30 samples of the
+short benches and 8 of the whole channel, outside CI, is in doc/mc.md (`make mc`).
 The design failures met so far and their fixes are in doc/design-notes.md; every review finding,
 with what shows it handled or open, is in the review table doc/design_review.rst.
 
