@@ -249,13 +249,14 @@ def _git(root, *args, stdin=None):
     return subprocess.run(["git", "-C", root, *args], input=stdin, capture_output=True, check=True).stdout
 
 
-def commit_of_inputs(inputs, root=".", depth=400):
-    """The newest commit (short hash) whose files equal the run's inputs that git tracks (report.json
-    'inputs': path -> sha256), and how many tracked inputs were compared; (None, n) where none of the
-    last `depth` commits does."""
+def commit_of_inputs(inputs, root=".", depth=400, before=None):
+    """The newest commit (short hash), made before the time `before` (seconds since the epoch) where
+    it is given, whose files equal the run's inputs that git tracks (report.json 'inputs': path ->
+    sha256), and how many tracked inputs were compared; (None, n) where none of `depth` commits does."""
     try:
         tracked = set(_git(root, "ls-files").decode().split("\n"))
-        revs = _git(root, "rev-list", f"--max-count={depth}", "HEAD").decode().split()
+        until = [f"--before=@{int(before)}"] if before else []
+        revs = _git(root, "rev-list", f"--max-count={depth}", *until, "HEAD").decode().split()
     except (subprocess.CalledProcessError, FileNotFoundError):
         return None, 0
     paths = sorted(p for p in inputs if p in tracked)

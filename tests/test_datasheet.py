@@ -155,6 +155,11 @@ def test_commit_from_the_inputs():
     commit, n = runfolder.commit_of_inputs({"README.md": hashlib.sha256(blob).hexdigest()}, ROOT, depth=1)
     assert (commit, n) == (head, 1)
     assert runfolder.commit_of_inputs({"README.md": "0" * 64}, ROOT, depth=1) == (None, 1)
+    # a run that started before the commit was made is not that commit's
+    made = int(subprocess.run(["git", "-C", ROOT, "log", "-1", "--format=%ct"], capture_output=True, check=True,
+                              text=True).stdout)
+    assert runfolder.commit_of_inputs({"README.md": hashlib.sha256(blob).hexdigest()}, ROOT, depth=1,
+                                      before=made - 1)[0] != head
 
 
 @pytest.mark.parametrize("values", [[60.0, 70.0, 80.0], [80.0, 70.0, 60.0]])

@@ -99,13 +99,14 @@ class Sheet:
     # the run
 
     def run_line(self):
-        commit, n = commit_of_inputs(self.rep.get("inputs", {}), ROOT)
+        commit, n = commit_of_inputs(self.rep.get("inputs", {}), ROOT, before=self.rep.get("_started"))
         if commit:
-            which = (f"commit {commit}, the newest whose files equal the {n} tracked inputs that report.json "
-                     "lists (the decks, the cells and the fault's patch; a command bench's script is not among them)")
+            which = (f"commit {commit}: the last commit before the run started, whose files equal the {n} tracked "
+                     "inputs that report.json lists (the decks, the cells and the fault's patch; a command bench's "
+                     "script is not among them)")
         else:
-            which = (f"commit not identified: its {n} tracked inputs equal no commit's files among the "
-                     "last 400" if n else "commit not identified: report.json names no tracked input")
+            which = (f"commit not identified: its {n} tracked inputs equal the files of no commit made before "
+                     "it started" if n else "commit not identified: report.json names no tracked input")
         t = lambda s: datetime.datetime.fromtimestamp(s, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         started = f"started {t(self.rep['_started'])}, " if self.rep.get("_started") else ""
         self.commit = commit or "unidentified"
