@@ -3,7 +3,7 @@
 
 GPS L1 receiver front-end macro in IHP SG13G2: one current-mode LNA-mixer-VCO (LMV) cell, a 7-bit MIM tank bank with a PMOS varactor, a virtual-ground IF amplifier, a constant-gm bias and its start-up. RF 1575.42 MHz, LO 1571.00 MHz (low side), IF 4.42 MHz.
 
-Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv), commit 27fe0fc, the newest whose files equal the 12 tracked inputs that report.json lists (the decks, the cells and the fault's patch; a command bench's script is not among them); started 2026-12-21 03:33 UTC, ended 2026-12-21 05:35 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
+Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv), commit 6213843: the last commit before the run started, whose files equal the 12 tracked inputs that report.json lists (the decks, the cells and the fault's patch; a command bench's script is not among them); started 2026-12-21 03:33 UTC, ended 2026-12-21 05:35 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
 
 ## Operating conditions
 
@@ -115,7 +115,7 @@ Noise figure and every source: not measured: no model bench in this run.
 
 ![Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11)](gain_s11.png)
 
-Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 27fe0fc, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
+Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 6213843, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
 
 ## LO against code
 
@@ -128,13 +128,13 @@ Bit weights at tt, fF per side (tank bench, fitted from the measured codes: C(co
 
 ![LO against code at tt: the fit from the bit weights (line) and the measured codes (points)](lo_code.png)
 
-LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 27fe0fc, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
+LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 6213843, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
 
 ## LO against VTUNE
 
 ![LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample](vtune.png)
 
-LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 27fe0fc, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
+LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 6213843, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
 
 ## Noise figure by source and phase noise against corner (model)
 
