@@ -1,34 +1,12 @@
 #!/usr/bin/env python3
-"""Whole-channel bench of ramlmv (sign-off bench 'channel', a command).
-
-One corner and one mismatch sample a call, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR. Two ngspice runs, each on one thread:
-
-1. Trim, one short run after a single start-up (design review R5, R10): supply ramp 0-100 ns,
-   code 64; the run goes on until the LO has settled (settle_lo: its halves over 40 ns agree
-   within 100 kHz, checked every 20 ns from 150 ns after the ramp); LO by zero crossings of
-   LOP-LON and the IF at the output (searched within 1.5 MHz of |RF - LO|) over 200 ns from the
-   settled LO's window on; a second code chosen from that LO to land about 8 MHz below 1571 MHz
-   (low side, IF in band), switched in within the same run by altering the code pins; after
-   40 ns, LO and IF again over 200 ns; the side from the IF change, cross-checked against the
-   zero-crossing LO; 1/f^2 solved for the code; then the solved code switched in and its LO
-   checked over 60 ns after 40 ns, moving the written code by a code where the LO misses
-   1571 MHz by more than half a step. A disagreement, a dead oscillator, a miss of more than two
-   steps or a code outside 0-127 fails with no code written.
-2. The long run at that code from a 100 ns supply ramp with a -70 dBm tone at 1575.42 MHz from
-   50 ohm: the oscillation's settling (osc_settle_ns) and the LO's (settle_lo, here until four
-   consecutive 20 ns windows of LO lie within 60 kHz), then a least-squares fit, from 100 ns
-   after the oscillation settled and never before the LO did,
-   over one period of the measured IF, of DC, drift and cos/sin at LO (refined), RF and IF (R4):
-   of the differential output, and of the voltage and current at RFIN for S11 from incident and
-   reflected waves. A residual above 10% of the IF fails the run.
-
-Prints (name = number): code, lo_mhz, lo_error_mhz, osc_settle_ns, conv_gain_db, s11_db,
-power_mw, if_cm_v, amp_v, the trim's figures, and each run's cost: simulated ns, ngspice time
-points (trim_steps, long_steps) and CPU seconds (trim_cpu_s, long_cpu_s). Exits non-zero when a simulation or a
-measurement fails.
+"""Whole-channel bench of ramlmv (sign-off bench 'channel', a command): the trim, then the long
+run at the code that it writes, then the model's gain from its own block runs at the same corner,
+sample, code and LO (gain_model_error_db). `--trim-only --corner C` is `make trim`. Exits non-zero
+when a simulation or a measurement fails.
 """
 import os
+import re
+import subprocess
 import sys
 import numpy as np
 
@@ -36,6 +14,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from ramlmv import measure as m          # noqa: E402
+from ramlmv import model                 # noqa: E402
+from ramlmv import modelruns             # noqa: E402
 from ramlmv import raw                   # noqa: E402
 from ramlmv.bench import (DEVICE_NODES, FAR, SAVES, T_RAMP, Z0, alter_codes, cpu_children,  # noqa: E402
                           device_voltages, env, read_raw, resume, tran, write_deck)
@@ -186,6 +166,8 @@ def trim(work, vdd):
 
 
 def long_run(work, vdd, code):
+    """From a 100 ns supply ramp with the -70 dBm tone: the oscillation's and the LO's settling,
+    then the fit over one measured IF period from 100 ns after the oscillation settled (R4)."""
     deck = os.path.join(work, "long.sp")
     write_deck(deck, vdd, [code], tone_dbm=TONE_DBM, extra_saves=TAIL)
     rawf = os.path.join(work, "long.raw")
@@ -227,6 +209,9 @@ def analyse_long(t, v, t0, t1):
         raise m.MeasureError(f"output fit residual {fo['resid_rms'] * 1e3:.3f} mV rms is over 10% of "
                              f"the IF ({a_if * 1e3:.3f} mV)")
     freqs = dict(fo["freqs"])      # the refined LO and its harmonics
+    # the LO that the outputs carry: differential at f_LO and 3 f_LO, single-ended at 2 f_LO
+    _, outp = m.window(t, v["v(outp)"], t0, t1, DT)
+    fp = m.fit_tones(tu, outp, freqs)
     _, vin = m.window(t, v["v(rfin)"], t0, t1, DT)
     _, vsrc = m.window(t, v["v(rfs)"], t0, t1, DT)
     fv = m.fit_tones(tu, vin, freqs)
@@ -250,8 +235,36 @@ def analyse_long(t, v, t0, t1):
         "lo_mhz": f_lo / 1e6, "lo_error_mhz": abs(f_lo - m.F_LO) / 1e6, "osc_settle_ns": ts * 1e9,
         "conv_gain_db": gain_db, "s11_db": s11_db, "power_mw": power * 1e3,
         "if_cm_v": float(np.mean(0.5 * (ip + inn))), "amp_v": float(min(ap, an)),
+        "out_if_mv": a_if * 1e3, "out_lo_mv": abs(fo["phasor"]["lo"]) * 1e3,
+        "out_3lo_mv": abs(fo["phasor"]["lo3"]) * 1e3, "out_2lo_mv": abs(fp["phasor"]["lo2"]) * 1e3,
         "if_mhz": abs(f_if) / 1e6, "fit_start_ns": t0 * 1e9, "fit_resid_rel": fo["resid_rms"] / (a_if / np.sqrt(2)),
     }
+
+
+def trim_step_error(work, fig, code):
+    """The model's trim-step error at the written code: the bank's bit weights from its own AC
+    run (benches/bank_ac.sp, the bank alone at this corner), the tank's inductance and the rest
+    of its capacitance solved from the LO at the trim's two codes (1/f^2 is linear in the bank's
+    capacitance), then half the larger of the code's two steps (ramlmv/model.py)."""
+    with open(os.path.join(ROOT, "benches", "bank_ac.sp")) as f:
+        lines = f.read().splitlines()
+    with open(os.path.join(work, "bank_ac.sp"), "w") as f:
+        f.write("\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
+                           f".include {os.environ['SIGNOFF_NETLIST']}"] + lines[1:]) + "\n")
+    res = subprocess.run(["ngspice", "-b", "bank_ac.sp"], cwd=work, capture_output=True, text=True)
+    w = [re.findall(rf"^c_bit{k}_ff = (\S+)", res.stdout, re.M) for k in range(7)]
+    if res.returncode != 0 or not all(w):
+        sys.exit(f"trim: the bank's AC run gave no bit weights; see {work}/bank_ac.sp")
+    weights = [float(x[-1]) * 1e-15 for x in w]
+
+    def c_bank(c):
+        return sum(wk for k, wk in enumerate(weights) if (c >> k) & 1)
+
+    u1, u2 = 1 / (fig["trim_lo1_mhz"] * 1e6) ** 2, 1 / (fig["trim_lo2_mhz"] * 1e6) ** 2
+    c1, c2 = CODE_FIRST, int(fig["trim_code2"])
+    k2l = (u1 - u2) / (c_bank(c1) - c_bank(c2))           # (2 pi)^2 L
+    c_rest = u1 / k2l - c_bank(c1)
+    return model.trim_step_error(c_rest, weights, code, l_tank=k2l / (2 * np.pi) ** 2)
 
 
 def standalone(corner, seed):
@@ -262,8 +275,14 @@ def standalone(corner, seed):
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, "header.spice"), "w") as f:
         f.write(sim.header(corner, seed) + f".option {sim.spice_options()}\n")
+    # the netlists that sign-off simulates: the drawn cells' merged extractions (make pex), the
+    # others' schematics
+    drawn = {c: os.path.join(ROOT, "build", "pex", f"{c}.spice") for c in ("lmv", "bank")}
+    missing = [p for p in drawn.values() if not os.path.exists(p)]
+    if missing:
+        sys.exit(f"trim: no extraction {missing}: run `make layout pex` (make trim does)")
     with open(os.path.join(work, "cells.spice"), "w") as f:
-        f.write("".join(f".include {ROOT}/cells/{c}.sp\n" for c in sim.CELLS))
+        f.write("".join(f".include {drawn.get(c, os.path.join(ROOT, 'cells', c + '.sp'))}\n" for c in sim.CELLS))
     sim.write_spiceinit(work)
     os.environ.update(SIGNOFF_DIR=work, SIGNOFF_VDD=str(sim.ALL_CORNERS[corner]["vdd"]),
                       SIGNOFF_HEADER=os.path.join(work, "header.spice"),
@@ -293,6 +312,10 @@ def main():
         for k, val in {"code": code, **fig}.items():
             print(f"{k} = {val:.6g}")
         print(f"trim: code {code} written to {os.path.join(work, 'code')}")
+        err = trim_step_error(work, fig, code)
+        print(f"trim_step_error_mhz = {err / 1e6:.6g}")
+        print(f"trim: the model's quantization error at code {code} is {err / 1e6:.3f} MHz "
+              "(half the larger of its two steps, from the bank's bit weights and the two trim codes' LO)")
         return
     try:
         c0 = cpu_children()
@@ -305,7 +328,12 @@ def main():
         fig["code"] = code
         fig.update(long_run(work, vdd, code))
         c2 = cpu_children()
-    except (m.MeasureError, SimError, raw.RawError) as e:
+        # the model's gain at this corner, sample, code and LO, from its own block runs
+        g = modelruns.gain_blocks(work, code, fig["lo_mhz"] * 1e6)
+        fig["gain_model_db"] = g["gain_model_db"]
+        fig["gain_model_error_db"] = abs(g["gain_model_db"] - fig["conv_gain_db"])
+        fig["model_cpu_s"] = cpu_children() - c2
+    except (m.MeasureError, SimError, raw.RawError, ValueError) as e:
         print(f"channel: failed: {e}", file=sys.stderr)
         sys.exit(1)
     fig["trim_cpu_s"] = c1 - c0

@@ -3,7 +3,7 @@
 
 GPS L1 receiver front-end macro in IHP SG13G2: one current-mode LNA-mixer-VCO (LMV) cell, a 7-bit MIM tank bank with a PMOS varactor, a virtual-ground IF amplifier, a constant-gm bias and its start-up. RF 1575.42 MHz, LO 1571.00 MHz (low side), IF 4.42 MHz.
 
-Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv), commit 6213843: the last commit before the run started, whose files equal the 12 tracked inputs that report.json lists (the decks, the cells and the fault's patch; a command bench's script is not among them); started 2026-12-21 03:33 UTC, ended 2026-12-21 05:35 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
+Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit deaa39a (the checkout that the run was made in, with no uncommitted change); started 2026-12-21 04:05 UTC, ended 2026-12-21 05:24 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
 
 ## Operating conditions
 
@@ -24,7 +24,7 @@ The project's configuration adds x_ss_bcs_cold for its own rows (below).
 |---|---|---|---|
 | RFIN | input | a 50 ohm source, DC-coupled at 0 V (M0's gate is fed through C_b inside the cell); benched with a -70 dBm tone | S11 at 1575.42 MHz while oscillating (row s11): -20.04 to -12.08 dB, worst -12.077 at ss_hot sample 2<br>conversion gain to OUTP-OUTN (row conv_gain): 32.09 to 34.1 dB, worst 32.088 at ss_cold sample 1 |
 | LOP, LON | tank nodes, LO to the PLL | DC at VDD through the tank inductors (5 nH, Q 13, off layout); a prescaler must AC-couple to them and load each with at most 20 fF, the load every bench applies | swing per side (the smaller side's peak, amp_v): 0.493 to 0.57 V (8 runs)<br>peak VDD + amplitude: 1.633 to 1.8 V, highest at ff_hot sample 1<br>LO at the trimmed code: 1570.21 to 1572.17 MHz (8 runs) |
-| OUTP, OUTN | IF output | a load of at most 1 pF on each and at least 10 kOhm between them, as benched; the LO that they carry (right) must be filtered after them | IF, differential peak (out_if_mv): not measured: no line 'out_if_mv = number' (tt sample 1, and 7 more runs)<br>LO, differential peak at f_LO (out_lo_mv): not measured: no line 'out_lo_mv = number' (tt sample 1, and 7 more runs)<br>differential peak at 3 f_LO (out_3lo_mv): not measured: no line 'out_3lo_mv = number' (tt sample 1, and 7 more runs)<br>single-ended peak at 2 f_LO on OUTP (out_2lo_mv): not measured: no line 'out_2lo_mv = number' (tt sample 1, and 7 more runs) |
+| OUTP, OUTN | IF output | a load of at most 1 pF on each and at least 10 kOhm between them, as benched; the LO that they carry (right) must be filtered after them | IF, differential peak (out_if_mv): 3.865 to 4.81 mV (8 runs)<br>LO, differential peak at f_LO (out_lo_mv): 25.93 to 37.21 mV (8 runs)<br>differential peak at 3 f_LO (out_3lo_mv): 4.589 to 7.827 mV (8 runs)<br>single-ended peak at 2 f_LO on OUTP (out_2lo_mv): 13.27 to 21.25 mV (8 runs)<br>out_lo_mv against the IF peak: 16.1 to 17.8 dB<br>out_3lo_mv against the IF peak: 1.43 to 4.58 dB<br>out_2lo_mv against the IF peak: 10.7 to 13.6 dB |
 | D0..D6 | tank code, D6 the MSB | static 0 V or VDD (benched through 1 kOhm with 1 ns edges); set by the trim | trimmed code (channel): 43 to 70 (8 runs) |
 | VTUNE | varactor, from the PLL | 0.2 to 1 V; mid-rail (VDD/2, through 10 kOhm) in every row | tuning gain 0.2 to 1 V: -12.6 to -10.2 MHz/V (8 runs); -10.6 to -5.52 MHz/V below mid-rail, -15.7 to -14.1 MHz/V above<br>LO shift at 0.2 V from mid-rail: 2.04 to 4.54 MHz; at 1 V: -6.45 to -5.49 MHz<br>sign -1: the LO falls as VTUNE rises |
 | VDD, VSS | supply | 1.14 to 1.26 V; benched as a 100 ns ramp from 0 through 1 ohm, with 20 pF of decoupling inside the macro | supply power while converting (channel power_mw): 3.286 to 5.053 mW (8 runs) |
@@ -48,10 +48,10 @@ signoff's judgement of every row (its spec/table.md), with the bench and netlist
 | cmfb_phase_margin | at least 55 | 64.964 | deg | ff_hot temp=85 | 64.964 | 80.064 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
 | bias_startup | at most 150 | 0 | ns | tt temp=-20 | 0 | 0 | met on the schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | headroom | at least 0 | 60.48 | mV | ss_cold | 60.48 | 60.48 | met on the schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
-| noise_figure | at most 8 |  | dB |  |  |  | not measured | model |
-| model_agreement | at most 1.5 |  | dB |  |  |  | not measured | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| iip3 | at least -22 |  | dBm |  |  |  | not measured (stretch) | model |
-| phase_noise | at most -105 |  | dBc/Hz |  |  |  | not measured (stretch) | model |
+| noise_figure | at most 8 | 6.944 | dB | ss_hot | 5.601 | 6.944 | met on the schematic | model |
+| model_agreement | at most 1.5 | 1.4219 | dB | ss_hot sample 2 | 0.15343 | 1.4219 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| iip3 | at least -22 | -6.6807 | dBm | tt | -6.6807 | -4.9049 | met on the schematic (stretch) | model |
+| phase_noise | at most -105 | -94.449 | dBc/Hz | ff_hot | -97.54 | -94.449 | missed on the schematic (stretch) | model |
 | vtune_range | at least 2 | 2.0413 | MHz | ss_cold sample 2 | 2.0413 | 4.5414 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
 | device_voltage | at most 1.6 | 1.304 | V | ff_hot sample 1 | 1.1576 | 1.304 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
 | device_voltage_codes | at most 1.6 | 1.3111 | V | ff_hot sample 1 | 1.1686 | 1.3111 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
@@ -76,8 +76,14 @@ Largest device in each bench's worst run, as its log names it:
 - tank, to its terminals: 1.311 V, bank.xn6 vgs (ff_hot sample 1)
 - tank, to the bulk: 1.898 V, lmv.xm1 vsb (ff_hot sample 1)
 
-The channel bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.800 V), ss_cold sample 1 (1.755 V), ss_hot sample 1 (1.698 V), ff_hot sample 1 (1.861 V).
-The tank bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.847 V), ss_cold sample 1 (1.805 V), ss_hot sample 1 (1.748 V), ff_hot sample 1 (1.898 V).
+At tt sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.800 V, over the kit's 1.6 V bound.
+At tt sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.847 V, over the kit's 1.6 V bound.
+At ss_cold sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.755 V, over the kit's 1.6 V bound.
+At ss_cold sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.805 V, over the kit's 1.6 V bound.
+At ss_hot sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.698 V, over the kit's 1.6 V bound.
+At ss_hot sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.748 V, over the kit's 1.6 V bound.
+At ff_hot sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.861 V, over the kit's 1.6 V bound.
+At ff_hot sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.898 V, over the kit's 1.6 V bound.
 
 ## Power
 
@@ -87,35 +93,40 @@ By block, at the balanced point (model bench):
 
 | Block | Current (mA) | Power at the corner's VDD (mW) |
 |---|---|---|
-| lmv | not measured: no model bench in this run | not measured: no model bench in this run |
-| vgamp | not measured: no model bench in this run | not measured: no model bench in this run |
-| bias and start-up | not measured: no model bench in this run | not measured: no model bench in this run |
+| lmv | 1.207 to 1.518 | 1.376 to 1.913 |
+| vgamp | 1.337 to 1.833 | 1.524 to 2.309 |
+| bias and start-up | 0.2762 to 0.3911 | 0.3149 to 0.4928 |
 
 ## Noise budget (model)
 
 The DSB noise figure is an estimate from .noise runs (ngspice has no periodic noise analysis): F = 1 + the sum of each source's added noise factor (nf_term_SOURCE). For each source: its added noise factor, its share of F - 1, and 10 log10(1 + term), the noise figure it would give alone.
 
-Noise figure and every source: not measured: no model bench in this run.
+| Run | nf_dsb_db | bias | gate_feed | harmonics | m0 | m12_flicker | m12_white | m34_flicker | m34_white | match | other | r_b | rf | vgamp | vgamp_rf | 10 log10(1 + sum) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 5.84 dB | 0.0327, 1.2%, 0.14 dB | 0.241, 8.5%, 0.94 dB | 0.36, 12.7%, 1.33 dB | 0.19, 6.7%, 0.76 dB | 0.00177, 0.1%, 0.01 dB | 0.0317, 1.1%, 0.14 dB | 0.00289, 0.1%, 0.01 dB | 0.0325, 1.1%, 0.14 dB | 0.121, 4.3%, 0.50 dB | 3.83e-21, 0.0%, 0.00 dB | 0.0319, 1.1%, 0.14 dB | 0.0516, 1.8%, 0.22 dB | 0.581, 20.5%, 1.99 dB | 1.16, 40.9%, 3.35 dB | 5.84 dB |
+| ss_cold | 5.60 dB | 0.0312, 1.2%, 0.13 dB | 0.193, 7.3%, 0.77 dB | 0.326, 12.4%, 1.23 dB | 0.179, 6.8%, 0.71 dB | 0.00161, 0.1%, 0.01 dB | 0.0269, 1.0%, 0.12 dB | 0.00234, 0.1%, 0.01 dB | 0.0257, 1.0%, 0.11 dB | 0.101, 3.8%, 0.42 dB | 3.55e-21, 0.0%, 0.00 dB | 0.0271, 1.0%, 0.12 dB | 0.0469, 1.8%, 0.20 dB | 0.6, 22.8%, 2.04 dB | 1.07, 40.7%, 3.16 dB | 5.60 dB |
+| ss_hot | 6.94 dB | 0.0309, 0.8%, 0.13 dB | 0.381, 9.7%, 1.40 dB | 0.459, 11.6%, 1.64 dB | 0.295, 7.5%, 1.12 dB | 0.00265, 0.1%, 0.01 dB | 0.0452, 1.1%, 0.19 dB | 0.00453, 0.1%, 0.02 dB | 0.0473, 1.2%, 0.20 dB | 0.143, 3.6%, 0.58 dB | 5.09e-21, 0.0%, 0.00 dB | 0.038, 1.0%, 0.16 dB | 0.0582, 1.5%, 0.25 dB | 1.05, 26.6%, 3.12 dB | 1.39, 35.3%, 3.79 dB | 6.94 dB |
+| ff_hot | 6.15 dB | 0.0351, 1.1%, 0.15 dB | 0.333, 10.7%, 1.25 dB | 0.389, 12.5%, 1.43 dB | 0.209, 6.7%, 0.82 dB | 0.00244, 0.1%, 0.01 dB | 0.0377, 1.2%, 0.16 dB | 0.00401, 0.1%, 0.02 dB | 0.0412, 1.3%, 0.18 dB | 0.145, 4.7%, 0.59 dB | 4.02e-21, 0.0%, 0.00 dB | 0.0371, 1.2%, 0.16 dB | 0.0549, 1.8%, 0.23 dB | 0.58, 18.6%, 1.99 dB | 1.25, 40.0%, 3.52 dB | 6.15 dB |
 
 ## Model figures
 
 | Figure | What | This run |
 |---|---|---|
-| gain_model_db | conversion gain, model (equation 13 with fitted C_par and tank Q) | not measured: no model bench in this run |
-| pn_1mhz_dbc_hz | phase noise at 1 MHz offset | not measured: no model bench in this run |
-| pn_leeson_dbc_hz | its Leeson part | not measured: no model bench in this run |
-| pn_push_dbc_hz | its part from M0's current noise through the LO's pushing | not measured: no model bench in this run |
-| iip3_dbm | input third-order intercept | not measured: no model bench in this run |
-| tank_q | tank Q, fitted | not measured: no model bench in this run |
-| c_par_lo_ff | IF-node C_par at f_LO | not measured: no model bench in this run |
-| c_par_2lo_ff | IF-node C_par at 2 f_LO | not measured: no model bench in this run |
-| k_i_mhz_per_ma | LO pushing by M0's current | not measured: no model bench in this run |
+| gain_model_db | conversion gain, model (equation 13 with fitted C_par and tank Q) | 32.36 to 34.52 dB (4 runs) |
+| pn_1mhz_dbc_hz | phase noise at 1 MHz offset | -97.54 to -94.45 dBc/Hz (4 runs) |
+| pn_leeson_dbc_hz | its Leeson part | -130.5 to -128.2 dBc/Hz (4 runs) |
+| pn_push_dbc_hz | its part from M0's current noise through the LO's pushing | -97.54 to -94.45 dBc/Hz (4 runs) |
+| iip3_dbm | input third-order intercept | -6.681 to -4.905 dBm (4 runs) |
+| tank_q | tank Q, fitted | 10.43 to 10.68 (4 runs) |
+| c_par_lo_ff | IF-node C_par at f_LO | 812.9 to 921.6 fF (4 runs) |
+| c_par_2lo_ff | IF-node C_par at 2 f_LO | 1532 to 1608 fF (4 runs) |
+| k_i_mhz_per_ma | LO pushing by M0's current | -52.37 to -46.56 MHz/mA (4 runs) |
 
 ## Conversion gain and S11 against corner
 
 ![Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11)](gain_s11.png)
 
-Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 6213843, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
+Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
 
 ## LO against code
 
@@ -128,17 +139,19 @@ Bit weights at tt, fF per side (tank bench, fitted from the measured codes: C(co
 
 ![LO against code at tt: the fit from the bit weights (line) and the measured codes (points)](lo_code.png)
 
-LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 6213843, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
+LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
 
 ## LO against VTUNE
 
 ![LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample](vtune.png)
 
-LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 6213843, 2026-12-21 05:35 UTC); plotted by `make datasheet`.
+LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
 
 ## Noise figure by source and phase noise against corner (model)
 
-Not plotted: not measured: no model bench in this run.
+![Added noise factor by source and LO phase noise at 1 MHz at each corner (model)](model_noise.png)
+
+Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
 
 ## Layout
 
@@ -153,6 +166,7 @@ The drawn bank cell (layout/bank.py); picture by `make layout-png`, committed in
 ## Mismatch samples (make mc)
 
 Outside the sign-off run: from doc/mc.md, which names its own run.
+
 
 Run: `make mc JOBS=3` on commit 0f1ec9a, started 2026-12-21 02:05 UTC, summarised 2026-12-21 03:34 UTC. Each bench is one `signoff sim signoff/ramlmv.toml BENCH --corner CORNERS --samples N -j JOBS --out build/mc/BENCH` with signoff's fixed seeds (sample k has seed k, so samples 1 and 2 are those of sign-off). Mean, sigma (n - 1) and worst over the mismatch samples alone, worst in the direction of the rows that judge the figure; the nominal runs are not counted. The samples run at each corner's own supply and temperature (a row's `at` temperatures apply to its nominal runs). A figure printed more than once in a run counts with its worst.
 
@@ -285,6 +299,26 @@ Each line of the run's spec/values.csv: the row, the corner and mismatch sample,
 | bias_startup | ff_hot | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | ff_hot | temp=85 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | headroom | ss_cold |  | nominal | 60.4804 | mV | schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
+| noise_figure | tt |  | nominal | 5.84318 | dB | schematic | model |
+| noise_figure | ss_cold |  | nominal | 5.60103 | dB | schematic | model |
+| noise_figure | ss_hot |  | nominal | 6.94399 | dB | schematic | model |
+| noise_figure | ff_hot |  | nominal | 6.14537 | dB | schematic | model |
+| model_agreement | tt |  | 1 | 0.763324 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | tt |  | 2 | 0.611052 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_cold |  | 1 | 0.153435 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_cold |  | 2 | 0.472628 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_hot |  | 1 | 0.863679 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_hot |  | 2 | 1.4219 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ff_hot |  | 1 | 1.0644 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ff_hot |  | 2 | 1.06686 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| iip3 | tt |  | nominal | -6.68066 | dBm | schematic | model |
+| iip3 | ss_cold |  | nominal | -4.90491 | dBm | schematic | model |
+| iip3 | ss_hot |  | nominal | -5.89603 | dBm | schematic | model |
+| iip3 | ff_hot |  | nominal | -5.42206 | dBm | schematic | model |
+| phase_noise | tt |  | nominal | -95.9459 | dBc/Hz | schematic | model |
+| phase_noise | ss_cold |  | nominal | -97.5399 | dBc/Hz | schematic | model |
+| phase_noise | ss_hot |  | nominal | -95.446 | dBc/Hz | schematic | model |
+| phase_noise | ff_hot |  | nominal | -94.4491 | dBc/Hz | schematic | model |
 | vtune_range | tt |  | 1 | 3.13282 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
 | vtune_range | tt |  | 2 | 3.13314 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
 | vtune_range | ss_cold |  | 1 | 2.10871 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
@@ -371,13 +405,20 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | power_mw | 4.14575 | 3.87413 | 3.55457 | 3.28559 | 3.56187 | 3.33956 | 5.05345 | 4.7859 |
 | if_cm_v | 0.727447 | 0.744646 | 0.641845 | 0.659014 | 0.676076 | 0.691828 | 0.808805 | 0.827008 |
 | amp_v | 0.549324 | 0.51886 | 0.569883 | 0.538291 | 0.521776 | 0.493102 | 0.539746 | 0.509058 |
+| out_if_mv | 4.48394 | 4.21277 | 3.86476 | 3.92758 | 4.33794 | 3.89444 | 4.80965 | 4.64675 |
+| out_lo_mv | 32.3059 | 30.017 | 29.4302 | 27.2254 | 27.7371 | 25.9309 | 37.2054 | 34.704 |
+| out_3lo_mv | 7.00411 | 5.87644 | 6.55181 | 5.33408 | 5.682 | 4.58916 | 7.82698 | 6.79477 |
+| out_2lo_mv | 19.3338 | 16.8068 | 18.5698 | 15.5875 | 15.8812 | 13.2744 | 21.2499 | 19.1216 |
 | if_mhz | 3.41725 | 3.89048 | 5.21036 | 3.80375 | 3.25158 | 4.45396 | 3.92832 | 3.65692 |
 | fit_start_ns | 370 | 470 | 450 | 450 | 450 | 430 | 310 | 330 |
 | fit_resid_rel | 0.0261217 | 0.0233902 | 0.0356996 | 0.0259347 | 0.0185649 | 0.0161745 | 0.0193727 | 0.0545507 |
 | long_sim_ns | 663.769 | 727.022 | 643.242 | 713.352 | 758.676 | 655.237 | 564.207 | 597.173 |
 | long_steps | 165975 | 181803 | 160857 | 178386 | 189714 | 163851 | 141077 | 149320 |
-| trim_cpu_s | 709.42 | 720.06 | 775.07 | 671.85 | 677.51 | 684.43 | 685.45 | 713.87 |
-| long_cpu_s | 560.61 | 600.56 | 517.79 | 681.38 | 708.9 | 616.01 | 471.94 | 496.74 |
+| gain_model_db | 33.0705 | 32.9289 | 32.2414 | 32.0139 | 34.4275 | 34.2327 | 33.0403 | 32.8804 |
+| gain_model_error_db | 0.763324 | 0.611052 | 0.153435 | 0.472628 | 0.863679 | 1.4219 | 1.0644 | 1.06686 |
+| model_cpu_s | 6.99 | 4.12 | 9.51 | 9.15 | 10.87 | 2.92 | 3.6 | 4.12 |
+| trim_cpu_s | 841.25 | 818.57 | 902.41 | 910.92 | 873.28 | 898.1 | 766.22 | 808.58 |
+| long_cpu_s | 552.36 | 615.95 | 536.99 | 580.04 | 625.45 | 540.29 | 522.05 | 523.6 |
 
 ### headroom
 
@@ -397,6 +438,57 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | if_cm_v | 0.551035 |
 | idd_ma | 2.82451 |
 | sat_margin_mv | 60.4804 |
+
+### model
+
+Source: model.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| nf_dsb_db | 5.84318 | 5.60103 | 6.94399 | 6.14537 |
+| gain_model_db | 33.0895 | 32.3608 | 34.5217 | 32.9685 |
+| nf_term_other | 3.83161e-21 | 3.54928e-21 | 5.08878e-21 | 4.0248e-21 |
+| nf_term_bias | 0.0326959 | 0.0312409 | 0.030924 | 0.0350818 |
+| nf_term_r_b | 0.0319166 | 0.0271496 | 0.0380351 | 0.0371448 |
+| nf_term_m0 | 0.189982 | 0.178873 | 0.295143 | 0.208755 |
+| nf_term_vgamp_rf | 1.16249 | 1.07048 | 1.39325 | 1.24759 |
+| nf_term_match | 0.120799 | 0.101213 | 0.143164 | 0.145311 |
+| nf_term_harmonics | 0.359699 | 0.326059 | 0.458799 | 0.389183 |
+| nf_term_m12_white | 0.0317094 | 0.026871 | 0.0451794 | 0.0376844 |
+| nf_term_m12_flicker | 0.00177147 | 0.00160759 | 0.0026482 | 0.00243575 |
+| nf_term_m34_white | 0.0325294 | 0.0256786 | 0.0472651 | 0.0412493 |
+| nf_term_m34_flicker | 0.0028895 | 0.00234379 | 0.0045285 | 0.004007 |
+| nf_term_gate_feed | 0.240516 | 0.19305 | 0.381004 | 0.333251 |
+| nf_term_rf | 0.0515574 | 0.046925 | 0.0582016 | 0.0549066 |
+| nf_term_vgamp | 0.581325 | 0.600155 | 1.0495 | 0.579977 |
+| pn_1mhz_dbc_hz | -95.9459 | -97.5399 | -95.446 | -94.4491 |
+| pn_leeson_dbc_hz | -129.446 | -130.514 | -128.19 | -128.353 |
+| pn_push_dbc_hz | -95.9478 | -97.5421 | -95.4483 | -94.4509 |
+| pn_excess_factor | 1.34897 | 1.31994 | 1.31566 | 1.39359 |
+| i_n_m0_pa_rthz | 461.65 | 403.126 | 456.037 | 555.682 |
+| k_i_mhz_per_ma | -48.8438 | -46.5556 | -52.372 | -48.2107 |
+| iip3_dbm | -6.68066 | -4.90491 | -5.89603 | -5.42206 |
+| iip3_m0_dbm | -6.64725 | -4.85931 | -5.86052 | -5.39221 |
+| tank_q | 10.6823 | 10.5874 | 10.4285 | 10.6383 |
+| r_t_ohm | 543.888 | 525.327 | 517.893 | 555.304 |
+| c_par_lo_ff | 844.933 | 859.868 | 921.627 | 812.86 |
+| c_par_2lo_ff | 1567.83 | 1608.08 | 1592.62 | 1532.12 |
+| c_par_cell_ff | 285.567 | 291.028 | 287.868 | 282.149 |
+| k_c_pi | 1.37674 | 1.38396 | 1.3956 | 1.37276 |
+| g_in_ms | 54.1295 | 50.7878 | 48.6938 | 52.7438 |
+| z_t_ohm | 1902.57 | 1854.83 | 2460.39 | 1931.11 |
+| r_lmv_ohm | 1089.35 | 1052.2 | 1037.39 | 1112.22 |
+| k_gate | 0.887885 | 0.898803 | 0.89999 | 0.875042 |
+| lo_code64_mhz | 1550.87 | 1523.18 | 1529.5 | 1575.63 |
+| amp_v | 0.538023 | 0.548072 | 0.502064 | 0.534419 |
+| i_m0_osc_ma | 1.5087 | 1.42211 | 1.40498 | 1.68114 |
+| overlap_m12 | 0.0681866 | 0.0599976 | 0.0739718 | 0.0760089 |
+| overlap_m34 | 0.0760652 | 0.0648174 | 0.0826344 | 0.0869509 |
+| i_lmv_ma | 1.31399 | 1.21146 | 1.20699 | 1.51841 |
+| i_vgamp_ma | 1.53369 | 1.33682 | 1.35182 | 1.83278 |
+| i_bias_ma | 0.31982 | 0.27623 | 0.28883 | 0.39109 |
+| osc_steps | 18230 | 18222 | 18056 | 18322 |
+| cpu_s | 69.45 | 71.65 | 65.64 | 76.4 |
 
 ### startup
 
@@ -477,7 +569,7 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | hold_extensions | 24 | 40 | 29 | 35 | 28 | 36 | 21 | 54 |
 | steps | 321804 | 348031 | 350254 | 362576 | 345129 | 362457 | 301409 | 407495 |
 | rejected_steps | 1360 | 449 | 123 | 9 | 52 | 2 | 2828 | 1 |
-| cpu_s | 1167.54 | 1117.84 | 1078.58 | 1167.34 | 1152.83 | 1198.89 | 992.94 | 1144.8 |
+| cpu_s | 1135.08 | 1238.53 | 1248.41 | 1282.52 | 1231.22 | 1257.54 | 1093.06 | 1407.04 |
 
 ### vgstab
 
