@@ -101,7 +101,9 @@ def test_no_model_bench(case):
 
 def test_bulk_over_the_bound_is_stated(case):
     md = sheet(*case).markdown()
-    assert "At tt sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.700 V, over the kit's 1.6 V bound." in md
+    assert ("The channel bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at "
+            "tt sample 1 (1.700 V).") in md
+    assert "The tank bench's largest |Vgb|" not in md
     assert "channel, to the bulk: 1.700 V, bank.xsw0 vdb (tt sample 1)" in md
 
 
@@ -153,6 +155,11 @@ def test_commit_from_the_inputs():
     commit, n = runfolder.commit_of_inputs({"README.md": hashlib.sha256(blob).hexdigest()}, ROOT, depth=1)
     assert (commit, n) == (head, 1)
     assert runfolder.commit_of_inputs({"README.md": "0" * 64}, ROOT, depth=1) == (None, 1)
+    # a run that started before the commit was made is not that commit's
+    made = int(subprocess.run(["git", "-C", ROOT, "log", "-1", "--format=%ct"], capture_output=True, check=True,
+                              text=True).stdout)
+    assert runfolder.commit_of_inputs({"README.md": hashlib.sha256(blob).hexdigest()}, ROOT, depth=1,
+                                      before=made - 1)[0] != head
 
 
 @pytest.mark.parametrize("values", [[60.0, 70.0, 80.0], [80.0, 70.0, 60.0]])
