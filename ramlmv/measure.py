@@ -16,7 +16,7 @@ class MeasureError(RuntimeError):
     pass
 
 
-# ---------------------------------------------------------------- resampling
+# resampling
 
 def window(t, y, t0, t1, dt):
     """y on a uniform grid from t0 to t1 (inclusive ends) by linear interpolation."""
@@ -28,7 +28,7 @@ def window(t, y, t0, t1, dt):
     return tu, np.interp(tu, t, np.asarray(y, float))
 
 
-# ---------------------------------------------------------------- least-squares tone fit
+# least-squares tone fit
 
 def _design(t, freqs, tc, curvature=False):
     cols = [np.ones_like(t), (t - tc)] + ([(t - tc) ** 2] if curvature else [])
@@ -121,7 +121,7 @@ def tone_freq(t, y, fmin, fmax):
     return f
 
 
-# ---------------------------------------------------------------- oscillator
+# oscillator
 
 def zero_crossings(t, v):
     """Times of the rising zero crossings of v, linearly interpolated."""
@@ -203,7 +203,7 @@ def settle_time(t, vp, vn, t_ref, final_from, frac=0.9, floor=AMP_FLOOR):
     return max(0.0, float(te[k] - t_ref))
 
 
-# ---------------------------------------------------------------- input match
+# input match
 
 def s11(v_pin, i_pin, z0=50.0):
     """S11 from the phasors of the pin voltage and the current into the pin at one frequency.
@@ -218,7 +218,7 @@ def s11(v_pin, i_pin, z0=50.0):
     return g, 20 * np.log10(max(abs(g), 1e-12))
 
 
-# ---------------------------------------------------------------- trim (R5)
+# trim (R5)
 
 def second_code(c1, f1, target=F_LO, below=8e6, min_sep=3, unit_small=4.4e-15, unit_large=7.0e-15,
                 l_tank=5e-9):
@@ -309,7 +309,7 @@ def trim_solve(c1, f1, c2, f2, target=F_LO):
     return code, c
 
 
-# ---------------------------------------------------------------- worst of corners and samples
+# worst of corners and samples
 
 def worst(values, sense):
     """The worst of several figures: the largest for a 'max' limit, the smallest for a 'min'."""
