@@ -83,7 +83,7 @@ passes. The datasheet (doc/datasheet.md, `make datasheet`) gives every figure of
 source, the pins, device voltages, power by block and the noise budget; doc/mc.md the mismatch
 samples of `make mc`.
 
-That CI run took 381.4 CPU-minutes and 80 minutes on eight cores, with another whole sign-off run
+A second clean-clone `.ci/run`, of 7209a26 (2026-12-21 05:44 UTC), gave the same table, 354.5 CPU-minutes and 56 minutes with a helper's two channel runs on the machine for its first 25 minutes. The run of deaa39a took 381.4 CPU-minutes and 80 minutes on eight cores, with another whole sign-off run
 (of a branch, for the datasheet's generator) sharing the machine all along, so each run's CPU time
 is inflated: its channel runs' time points at tt (the trim 203,030 on both samples, the long run
 165,975 and 181,803) are those that the clean-clone run of 67bf458 counted (211 CPU-minutes; 235
