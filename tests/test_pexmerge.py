@@ -1,5 +1,5 @@
-"""tools/pexmerge.py: fingers of one device merge into one instance whose widths, count and
-diffusion areas add up on the side each lies on; dummies go; every other line stays."""
+"""tools/pexmerge.py: fingers of one device merge into m copies of one finger with their mean
+diffusion areas on the side each lies on; dummies go; every other line stays."""
 import importlib.util
 
 import pytest
@@ -18,7 +18,7 @@ def params(line):
     return dict(p.split("=") for p in line.split()[6:])
 
 
-def test_fingers_merge_with_areas_on_their_own_side():
+def test_fingers_merge_into_m_copies_of_one_finger_with_areas_on_their_own_side():
     lines, n = merged()
     assert n == 2
     dev = [ln for ln in lines if ln.lower().startswith("xm_")]
@@ -26,12 +26,19 @@ def test_fingers_merge_with_areas_on_their_own_side():
     assert first[0] == "xm_a_g_b"             # named by its drain, gate and source nets
     assert first[1:6] == ["A", "G", "B", "VSS", "sg13_lv_nmos"]
     p = params(dev[0])
-    assert (p["w"], p["l"], p["ng"]) == ("12u", "0.13u", "3")
-    # A carries 0.5p from each of the three fingers, B 0.4p
-    assert pexmerge.value(p["ad"]) == pytest.approx(1.5e-12)
-    assert pexmerge.value(p["as"]) == pytest.approx(1.2e-12)
-    assert pexmerge.value(p["pd"]) == pytest.approx(9e-6)
-    assert pexmerge.value(p["ps"]) == pytest.approx(6e-6)
+    assert (p["w"], p["l"], p["ng"], p["m"]) == ("4u", "0.13u", "1", "3")
+    # A carries 0.5p from each of the three fingers, B 0.4p: each copy their mean
+    assert pexmerge.value(p["ad"]) == pytest.approx(0.5e-12)
+    assert pexmerge.value(p["as"]) == pytest.approx(0.4e-12)
+    assert pexmerge.value(p["pd"]) == pytest.approx(3e-6)
+    assert pexmerge.value(p["ps"]) == pytest.approx(2e-6)
+    assert p["pre_layout"] == "0"             # as Magic wrote it
+
+
+def test_fingers_of_unequal_width_are_refused():
+    with pytest.raises(ValueError):
+        pexmerge.merge(["X1 A G B VSS sg13_lv_nmos w=4u l=0.13u\n",
+                        "X2 B G A VSS sg13_lv_nmos w=3u l=0.13u\n"])
 
 
 def test_a_device_of_another_gate_or_length_stays_apart_and_dummies_go():
@@ -63,9 +70,9 @@ def test_mos_capacitors_and_varactors_stay():
     dev = [ln.split() for ln in lines if ln.lower().startswith("xm_")]
     assert n == 2
     assert dev[0][1:6] == ["VSS", "vmc", "VSS", "VSS", "sg13_lv_nmos"]
-    assert params(" ".join(dev[0]))["w"] == "10u" and params(" ".join(dev[0]))["ng"] == "2"
+    assert params(" ".join(dev[0]))["w"] == "5u" and params(" ".join(dev[0]))["m"] == "2"
     assert dev[1][1:6] == ["VTUNE", "gvp", "VTUNE", "VDD", "sg13_lv_pmos"]
-    assert params(" ".join(dev[1]))["w"] == "4u"
+    assert params(" ".join(dev[1]))["w"] == "2u" and params(" ".join(dev[1]))["m"] == "2"
 
 
 def test_a_floating_net_goes_by_its_capacitive_divider():

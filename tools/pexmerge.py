@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the fingers of each MOS in a Magic-extracted netlist back into one multi-finger device,
-merge the MIM units of each pair of nets, and remove the nets that only capacitors hold.
+"""Merge the fingers of each MOS in a Magic-extracted netlist back into one instance, merge the
+MIM units of each pair of nets, and remove the nets that only capacitors hold.
 
     python3 tools/pexmerge.py IN.spice OUT.spice
 
@@ -8,14 +8,21 @@ Magic extracts every finger of a multi-finger MOS as a device of its own (the lm
 instances for the schematic's 5), and every instance costs the simulator a full PSP evaluation
 at each iteration: the whole channel would run about four times slower for no change in the
 circuit. This writes the same netlist with the fingers of each device merged: fingers with the
-same model, gate, bulk, length and the same pair of source/drain nets become one instance with
-their widths added, ng their count, and their junction areas and perimeters added on the side
-each diffusion lies on. Fingers with every terminal on one net (dummies tied off) are dropped,
-as LVS drops them. Resistors and the other devices are kept as they are; the MIMs and the
-extracted wiring capacitors as below, so the output holds all of the extraction's capacitance.
+same model, gate, bulk, length and the same pair of source/drain nets become one instance of
+one finger, m copies of it (m their count), with their mean junction area and perimeter on the
+side each diffusion lies on. Fingers with every terminal on one net (dummies tied off) are
+dropped, as LVS drops them. Resistors and the other devices are kept as they are; the MIMs and
+the extracted wiring capacitors as below, so the output holds all of the extraction's
+capacitance.
 
-It changes no size: the merged device's w, l and ng are the schematic's, and signoff's
-`extracted` check matches the output against the schematic.
+One finger m times, not one device of ng fingers: the kit's sg13_lv model divides the outer
+fringe capacitance by ng, so that a device of ng fingers carries one finger's fringe, where each
+of Magic's single fingers keeps a whole one (about 255 fF more per tank node of the lmv cell).
+m copies of the finger carry the capacitance of Magic's own netlist (design notes, lmv layout
+10: the tank, IF and gate nodes of both drawn cells agree within 0.01%). The total width (m w)
+and the length are the schematic's, and signoff's `extracted` check matches the output against
+the schematic (only m multiplies). The group takes one mismatch draw, whose spread the kit
+scales with the whole area (1/sqrt(m w l)), where Magic's netlist draws each finger.
 
 MIM units: the bank's arrays are drawn as unit capacitors, each extracted as a cap_cmim of its
 own, and each is a subcircuit with its own internal node (its 55 mohm plate resistance), so the
@@ -68,13 +75,13 @@ def merge(lines):
         if value(p.get("m", "1")) != 1:
             raise ValueError(f"m= is not merged: {line.strip()}")
         key = (model.lower(), g, b, p["l"], tuple(sorted((d, s))), tuple(sorted(extra.items())))
-        grp = groups.setdefault(key, {"line": len(out), "d": d, "s": s, "w": 0.0, "ng": 0,
-                                      "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
-        if grp["w"] == 0.0:
+        grp = groups.setdefault(key, {"line": len(out), "d": d, "s": s, "w": value(p["w"]), "w_text": p["w"],
+                                      "n": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
+        if grp["n"] == 0:
             out.append(None)              # the merged device takes the first finger's place
-        ng = int(value(p.get("ng", "1")))
-        grp["w"] += value(p["w"])
-        grp["ng"] += ng
+        if int(value(p.get("ng", "1"))) != 1 or abs(value(p["w"]) - grp["w"]) > 1e-3 * grp["w"]:
+            raise ValueError(f"not one finger of the group's width {grp['w_text']}: {line.strip()}")
+        grp["n"] += 1
         # areas and perimeters on the side each diffusion lies on (the group's own d and s)
         same = d == grp["d"]
         for side, a_key, p_key in (("d", "ad", "pd"), ("s", "as", "ps")):
@@ -93,9 +100,10 @@ def merge(lines):
             k += 1
             name = f"{base}_{k}"
         names.add(name)
-        merged[grp["line"]] = (f"{name} {grp['d']} {g} {grp['s']} {b} {model} w={grp['w'] * 1e6:.6g}u l={l_text} "
-                               f"ng={grp['ng']} ad={grp['ad'] * 1e12:.6g}p as={grp['as'] * 1e12:.6g}p "
-                               f"pd={grp['pd'] * 1e6:.6g}u ps={grp['ps'] * 1e6:.6g}u {tail}").rstrip()
+        n = grp["n"]
+        merged[grp["line"]] = (f"{name} {grp['d']} {g} {grp['s']} {b} {model} w={grp['w_text']} l={l_text} "
+                               f"ng=1 m={n} ad={grp['ad'] / n * 1e12:.6g}p as={grp['as'] / n * 1e12:.6g}p "
+                               f"pd={grp['pd'] / n * 1e6:.6g}u ps={grp['ps'] / n * 1e6:.6g}u {tail}").rstrip()
     return [x for x in merged if x is not None], len(groups)
 
 
