@@ -58,18 +58,22 @@ TAIL_DEV = "@n.xdut.xvg.xcore.xmt.nsg13_lv_nmos"
 TAIL = [f"{TAIL_DEV}[vds]", f"{TAIL_DEV}[vdss]"]
 
 
+IF_TOP = 80e6            # the IF search's top: the amplifier's IF pole (Rf Cf) is 20-30 MHz
+
+
 def if_freq(t, v, t0, t1, f_lo, band=1.5e6):
     """IF of the differential output between t0 and t1, searched within `band` of |RF - LO|
     (LO from the zero crossings); None if the window holds no period of the band's lowest
-    frequency. A tone found at the edge of the band, i.e. no IF where the LO puts it, raises
-    MeasureError."""
+    frequency, or if the band lies above IF_TOP (the trim then has the zero-crossing side of
+    that code alone). A tone found at the edge of the band, i.e. no IF where the LO puts it,
+    raises MeasureError."""
     tu, y = m.window(t, v, t0, t1, 200e-12)
     expect = abs(m.F_RF - f_lo)
-    if expect - band < 1.0 / (t1 - t0):
+    if expect - band < 1.0 / (t1 - t0) or expect - band >= IF_TOP:
         # the window holds no period of the band's lower part: a tone near there cannot be told
         # from the settling baseline (at tt a 5.4 MHz IF in 200 ns fitted to the band's edge)
         return None
-    return m.tone_freq(tu, y, expect - band, min(80e6, expect + band))
+    return m.tone_freq(tu, y, expect - band, min(IF_TOP, expect + band))
 
 
 def lo_spread(t, v, t_end, n, sub=LO_SUB):

@@ -1,5 +1,6 @@
 """The trim's IF search (benches/channel.py, if_freq): a tone in band is found; a band whose lower
-part has no period in the window gives no IF rather than a tone at its edge."""
+part has no period in the window, or that lies above the search, gives no IF rather than a tone
+at its edge."""
 import importlib.util
 
 import numpy as np
@@ -33,3 +34,10 @@ def test_no_tone_where_the_lo_puts_it_fails():
     t, v = _trace(16.0e6)   # the tone 3.6 MHz from where the LO says the IF is
     with pytest.raises(m.MeasureError):
         channel.if_freq(t, v, 0, 200e-9, m.F_RF - 12.4e6)
+
+
+def test_a_band_above_the_search_gives_no_if():
+    """An LO 105 MHz under RF (the bank's middle code on a tank far off centre): no IF, so that
+    the trim chooses its second code from the zero-crossing LO alone."""
+    t, v = _trace(20.0e6)
+    assert channel.if_freq(t, v, 0, 200e-9, m.F_RF - 105e6) is None

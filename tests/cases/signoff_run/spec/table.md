@@ -22,3 +22,4 @@
 | largest \|Vgs\|, \|Vgd\|, \|Vds\| of every MOS of lmv and bank over the tank bench's codes (every bit on and off) and VTUNE levels | at most 1.6 |  | V |  |  |  | not measured |
 | phase margin of the bank's VM rail loop (broken at M2's gate), worst of code 0 and code 127; bank extracted | at least 75 |  | deg |  |  |  | not measured |
 | differential loop of the virtual-ground amplifier at the crossing of slow transistors and fast passives, cold; worst over its load range; schematic | at least 55 |  | deg |  |  |  | not measured |
+| \|LO - 1571 MHz\| at the code that the trim wrote, varactor at mid-rail, at slow transistors and passives, 1.26 V, -20 C; whole channel, extracted | at most 2 |  | MHz |  |  |  | not measured |
