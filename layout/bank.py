@@ -308,7 +308,7 @@ def well(x0, y0, x1, y1, mirror=False):
 
 
 # ==== the unit arrays ============================================================================
-U = g5(SZ[("bank_cu", "XC")]["w"])         # unit MIM side (2.167 um in the netlist)
+U = g5(SZ[("bank_cu", "XC")]["w"])         # unit MIM side, from the netlist
 P = g5(U + 1.2 + 0.245)                      # unit pitch: the unit's Metal5 plate + 0.245 um
 X0, Y0 = 1.6, 42.0                          # MIM of column 0, row 0 (dummies)
 NC = 8                                      # active columns per side

@@ -84,7 +84,7 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    a whole device's fringe); the schematic (pre_layout=1, the kit's own diffusions) 251 and
    122 fF (scratch runs of one device at tt, Vgs 0.7 V, Vds 0.36 V, 1.571 GHz). The merged netlist
    is the kit's own reading of a multi-finger device after layout; which of the two is nearer
-   the silicon is not known here (signoff/pending, lmv-finger-model). Fix: the bank's fixed MIM
+   the silicon is not known here (settled for the sign-off netlist by Magic's own reading, lmv layout 10). Fix: the bank's fixed MIM
    re-centred for the merged netlist (bank notes).
 
 8. **C_par at IFP 271.1-280.1 fF after a second, layout-only attempt; still over 250 fF**
@@ -142,6 +142,28 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    that belongs to the bank now being drawn. The device change is kept in the history (the commit
    "lmv, third attempt at C_par") and reverted at once, so the cell stays at the second attempt
    (192 um, 271.1-280.1 fF) and the row stays open until both land together.
+
+10. **The merged netlist left out device capacitance that Magic's own netlist of the same layout
+   carries** (design review D1; AC at 1.571 GHz of each cell alone at its balanced point, tt,
+   run folder /work/runs/pex, 2026-12-21 14:52-15:05 UTC). What failed: tools/pexmerge.py wrote
+   each device's fingers as one instance of ng fingers (pre_layout=0, as Magic writes it), for
+   which the kit's sg13_lv parameters divide the outer fringe capacitance by ng, where each of
+   Magic's single fingers keeps a whole one. Per tank node of the lmv cell 156.6 fF merged against
+   412.0 fF on Magic's netlist, at IF 276.2 against 351.7 fF, at M0's gate net 3812 against
+   3889 fF; the bank alone C0 985.0 against 1016.6 fF and LSB 6.43 against 6.19 fF. The tank bench
+   at tt on the two cells' netlists with the capacitance (/work/runs/base/tank_tt, 14:55-15:20 UTC)
+   put code 0 at 1592.86 and 1601.61 MHz and code 127 at 1372.79 and 1378.42 MHz (samples 1, 2),
+   the bank 100 MHz under its +-8% range, where sign-off had read 1703.9-1714.5 MHz. Fix: each
+   group of fingers written as m copies of one finger, pre_layout=0, their mean junction areas
+   per copy: the lmv cell's tank, IF and gate nodes read 412.016, 351.693 and 3888.56 fF, equal to
+   Magic's netlist to the printed digits, the bank alone 1016.63 fF and LSB 6.19307 fF (Magic's
+   6.19319), at the merged netlist's cost (bank_ac 12.8 s, Magic's netlist 118 s). The row
+   pex_agreement (signoff/lmv.toml and signoff/bank.toml, benches/pex_agreement.py) holds the two
+   readings within 0.5% at every corner. pre_layout=1 on devices of ng fingers was not taken: it
+   lengthens the overlap where Magic's netlist keeps the kit's pre_layout=0 overlap, and still
+   divides the fringe by ng (357.7 fF per tank node against 412.0, design review D1). With the
+   capacitance c_par_ifp reads 351.7 fF at tt (the row stays open). The bank was re-centred on
+   this netlist (bank layout 14).
 
 ## bank
 
@@ -616,6 +638,60 @@ variants and the split extractions in its scratch folder):
    (margins as |Vds| - |Vdsat|, since the extraction may swap drain and source); the tank's
    extensions go up to 300 ns (in aff50d8's run that sample settled with 54 extensions in all,
    tank_step 2.73 MHz, vtune_range 4.54 MHz).
+14. **The bank 100 MHz under its range on the netlist with the devices' capacitance; re-centred**
+   (lmv layout 10; run folders /work/runs/base and /work/runs/bank3, 2026-12-21 14:55-18:05 UTC).
+   What failed: with each cell's fingers carrying their fringe as Magic's netlist does, the tank
+   bench at tt read code 0 at 1592.86 and 1601.61 MHz and code 127 at 1372.79 and 1378.42 MHz
+   (C0 1975-1997 fF per side, LSB 5.42 fF at amplitude), against tank_top's 1696.68 and
+   tank_bottom's 1445.32 MHz; the channel's trim at tt stopped on its first code, whose 105 MHz IF
+   lay above the IF search (channel 9). At slow transistors and passives, 1.26 V, -20 C (the new
+   row lo_error_x_ss_hv_cold, two samples, base/ch_xhv, 15:14-15:42 UTC) the trim read code 64
+   at 1444.2 and 1451.1 MHz and code 13 at 1543.4 MHz, wrote codes 1 and 5, and the long run met
+   the row at 0.62 and 1.11 MHz: 1571 MHz lay 1-2 MHz under the bank's top there (code 0 read
+   1572.1-1572.7 MHz in the trim's check window, about 770 ns after the ramp). A reading of the
+   same crossing over a 150 ns run from the operating point had put code 0 at 1567.46 MHz; the
+   bench reads after the start-up has settled (channel 6), and the two were not compared further.
+   Cause: the bank had been centred on the merged netlist that left out about 255 fF of device
+   capacitance per tank node of the lmv cell and 32 fF of the bank's own (lmv layout 10). Fix, on
+   the bank alone (benches/bank_ac.sp at tt, then the tank bench at tt, two samples): the unit
+   MIM from 2.215 to 2.26 um, which takes the bank's LSB of the totals from 6.15 back to 6.39 fF
+   (its off-state bit nodes carry the switches' fringe too, so each bit's s fell); each trim moved
+   by Newton on its carry's DNL from the totals (the MSB's 4.215 to 3.993 um, the others by
+   -0.08 to 0 um: carries -0.011 to -0.035 LSB at tt); the fixed MIM from 16.857 to 9.7 um (429 to
+   143 fF), for a bank-alone C0 of 742 fF. Steps of C0: 766 fF put code 0 at 1696.55 and 1706.11
+   MHz (top missed on sample 1 by 0.13 MHz; tank_tt_i2, 15:37-16:00 UTC), 754 fF at 1702.18 and
+   1711.85, code 127 at 1433.81 and 1439.38 MHz (tank_tt_i3, 15:48-16:12 UTC); the varactor's
+   widening (note 15) lowered the top 5-7 MHz at amplitude at ss_cold though the bank alone's C0
+   was held, so C0 742 fF: at tt code 0 at 1702.73 and 1711.00 MHz, code 127 at 1434.42 and
+   1438.94 MHz, largest step 2.77-2.79 MHz, DNL at the carries -0.042 to +0.036 LSB, fit misfit
+   167-175 kHz, VTUNE range 3.63 MHz, largest device voltage 1.25-1.26 V (v12c_tank_tt, 17:08-17:50
+   UTC), about 6 MHz inside both rows on the worse sample. The channel and the tank bench at the
+   other corners ran on the 754 fF bank with the 10 um varactor (i3_*, 16:14-18:05 UTC): tank at
+   ss_cold 1689.9/1700.0 and 1407.7/1413.3 MHz, step 3.04/3.16 MHz; ss_hot 1698.4/1708.0 and
+   1411.0/1416.1 MHz, 3.07/3.18 MHz; ff_hot 1709.7/1718.7 and 1458.1/1464.1 MHz, 2.68/2.62 MHz
+   (tank_step stays open at the slow corners, 3.06-3.16 MHz before); channel lo_error 0.23-0.85
+   MHz at tt, 0.27-0.79 at ss_cold, 0.30-0.60 at ss_hot, 0.02-0.90 at ff_hot and 0.19-1.29 at
+   x_ss_hv_cold (codes 44 and 48), conv_gain 32.04-34.60 dB, power 3.87-4.14 mW at tt. What the
+   capacitance moved beside the tank: M0's gate net carries 77 fF more, which lowered the input
+   resonance, S11 -12.6 and -13.1 dB at tt (-17.4 to -18.9 before), -9.3 to -9.9 dB at ss_cold,
+   ss_hot and x_ss_hv_cold, -17.6 and -18.8 at ff_hot, within the -8 dB row and the architecture's
+   -12 dB at tt, so lgate stays; the model read the gain 1.5-2.2 dB under the channel at tt,
+   ss_cold and ff_hot and 0.1-0.4 dB at ss_hot, through equation 13's C_par from lmv_cpar, which
+   counts the fringe to the tank side (model 10). The bit nodes' tau went from 4.93-5.00 to
+   5.15-5.29 ns and the on-state loss per fF of weight from -0.028 to -0.032 uS/fF to -0.005 to
+   -0.015 (bank_ac at tt); the tank's DNL at the carries (above) shows no cost, so the switches
+   and Rk stay. The unit's 0.045 um more pitch makes the bank 150 x 154.6 um. DRC clean, LVS
+   matched, pex_agreement 0.0006% (`signoff run signoff/bank.toml --only drc,lvs`,
+   `signoff sim signoff/bank.toml pex_agreement`).
+15. **VTUNE range at ss_cold 1.996 MHz on sample 2, under the project's 2 MHz row** (i3_tank_ss_cold,
+   16:14-16:40 UTC: 2.049 and 1.996 MHz; 2.04 MHz at least before, on the merged netlist without
+   the capacitance). Cause, not separated: the shift toward VTUNE 0.2 V, the smaller one at the
+   slow cold corner (bank 22), over a tank with more device capacitance at amplitude. Fix: the
+   varactor 12 um (6 fingers of 2 um) for 10, its coupling MIMs 0.3 pF (14.1 um square) for
+   0.25, its gate feed 42 kOhm (rppd 0.5 x 81 um) for 50, so that the gate's time constant stays
+   about 35 ns (the tank bench's VTUNE hold); the bank alone's tuning from 0.2 to 1.0 V 35.6 fF
+   against 29.5. Tank bench at ss_cold (v12_tank_ss_cold, 16:44-17:30 UTC): 2.50 and 2.45 MHz;
+   at tt 3.63 MHz (note 14).
 
 ## bias and startup
 
@@ -920,6 +996,17 @@ variants and the split extractions in its scratch folder):
    within the fit window is 8% of a 3.3 MHz IF. Fix: the long run's start waits until four
    consecutive 20 ns windows of LO (80 ns) lie within 60 kHz; on the same run's traces that is
    at 450 ns, with 15 kHz of drift left over the fit window.
+
+9. **The trim stopped on scipy's bound error when its first code's IF lay above the IF search**
+   (channel at tt and at x_ss_hv_cold, two samples each, on the netlist with the devices'
+   capacitance before the bank's re-centring, /work/runs/base, 14:55-15:10 UTC). Cause: code 64
+   read 1444-1477 MHz, an IF of 98-131 MHz, so the search band (1.5 MHz about the IF, capped at
+   80 MHz) had its lower end above its upper. Fix: benches/channel.py's if_freq gives no IF when
+   the band lies above its 80 MHz top, as it does when the window holds no period, and the trim
+   takes that code's side from its zero crossings and its second code from the LO alone (test:
+   an LO 105 MHz under RF). The same crossing now stands as a row of its own,
+   lo_error_x_ss_hv_cold (two samples): slow transistors and passives at 1.26 V and -20 C put
+   the bank's top lowest (bank layout 14).
 
 ## model
 
