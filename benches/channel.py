@@ -326,6 +326,10 @@ def main():
         g = modelruns.gain_blocks(work, code, fig["lo_mhz"] * 1e6)
         fig["gain_model_db"] = g["gain_model_db"]
         fig["gain_model_error_db"] = abs(g["gain_model_db"] - fig["conv_gain_db"])
+        # the cell's IF output resistance behind the model's z_t: model_rlmv at this code (the
+        # long run has one excitation, the RF tone, which cannot part the cell's IF current
+        # from its IF admittance)
+        fig.update(r_lmv_ohm=g["r_lmv_ohm"], rlmv_points=g["rlmv_points"], rlmv_cpu_s=g["rlmv_cpu_s"])
         fig["model_cpu_s"] = cpu_children() - c2
     except (m.MeasureError, SimError, raw.RawError, ValueError) as e:
         print(f"channel: failed: {e}", file=sys.stderr)

@@ -18,6 +18,7 @@ sys.path.insert(0, ROOT)
 from ramlmv import model as mdl          # noqa: E402
 from ramlmv import modelruns as mr       # noqa: E402
 from ramlmv.bench import cpu_children, env  # noqa: E402
+from ramlmv.measure import MeasureError  # noqa: E402
 from ramlmv.ngpipe import SimError       # noqa: E402
 
 CODE = 64          # the bank's middle: the model bench has no trim
@@ -29,14 +30,14 @@ V_SPAN = 0.04      # M0's cubic fitted over VB0 +- 40 mV
 SOURCES = [
     ("nf_term_vgamp_rf", "model_input .noise at f_RF, f_image and the LO's odd harmonics (the amplifier's output stage through Cf), equation 13"),
     ("nf_term_rf", "model_vg .noise at f_IF (Rf), over the transimpedance"),
-    ("nf_term_vgamp", "model_vg .noise at f_IF (every amplifier device but Rf, with the cell's IF output resistance at its inputs), over the transimpedance"),
+    ("nf_term_vgamp", "model_vg .noise at f_IF (every amplifier device but Rf, with model_rlmv's R_LMV at its inputs), over the transimpedance"),
     ("nf_term_gate_feed", "model_input .noise at f_IF (the M3-M4 gate feed), through the switching instants"),
     ("nf_term_m12", "model_input .noise at f_IF (M1-M2), white over the pair's overlap (model_dc), flicker through the switching instants"),
     ("nf_term_m34", "model_input .noise at f_IF (M3-M4), white over the pair's overlap (model_dc), flicker through the switching instants"),
     ("nf_term_harmonics", "model_input .noise at 3 and 5 f_LO +- f_IF, equation 13 at each harmonic with the fitted tank"),
     ("nf_term", "model_input .noise at f_RF and f_image, through equation 13"),
     ("nf_dsb_db", "Friis over the terms above (an estimate: ngspice has no periodic noise analysis)"),
-    ("gain_model_db", "model_input AC x equation 13 (the cell's C_par, model_tank R_T) x model_vg transimpedance"),
+    ("gain_model_db", "model_input AC x equation 13 (the cell's C_par, model_tank R_T) x model_vg transimpedance (model_rlmv's R_LMV)"),
     ("pn_leeson", "Leeson: model_tank Q and loss, model_osc amplitude, model_input M1-M2 noise"),
     ("pn_push", "model_osc K_I x model_input .noise of M0's current at 1 MHz"),
     ("pn_", "Leeson and pushing, summed"),
@@ -47,7 +48,17 @@ SOURCES = [
     ("tank_q", "model_tank AC fit"), ("r_t", "model_tank AC fit"), ("k_gate", "model_tank AC"),
     ("c_par_cell", "lmv_cpar AC (the lmv cell alone at the same bias) and the top cell's IF wire: equation 13's C_par"),
     ("c_par", "model_node AC, common-mode injection: the assembled IF node"), ("k_c", "equation 13"),
-    ("g_in", "model_input AC"), ("z_t", "model_vg AC"), ("r_lmv", "equation 5 and Appendix I (A.6)"),
+    ("g_in", "model_input AC"), ("z_t", "model_vg AC, model_rlmv's R_LMV at its inputs"),
+    ("r_lmv_eq5_a6", "equation 5 and Appendix I (A.6) at R_T: the former R_LMV, an upper bound"),
+    ("r_lmv", "model_rlmv: the oscillating channel at code 64, a differential tone in series with the amplifier's inputs, Re of the IF nodes' admittance, inverted"),
+    ("c_lmv", "model_rlmv: Im of the IF nodes' admittance over w, at the tone"),
+    ("g_noise_tone_measured", "model_rlmv: (1 + 2 Z_f Y) / (1 + (1 + 2 Z_f Y) / A) at the tone, Z_f, Y and A from the oscillating channel"),
+    ("g_noise_tone_model", "model_vg AC at model_rlmv's tone, the same equation, R_LMV from model_rlmv"),
+    ("g_noise_if_model", "model_vg AC at f_IF, the same equation: the noise gain behind nf_term_vgamp"),
+    ("g_noise_if_eq5_a6", "model_vg AC at f_IF, the same equation with R_LMV from equation 5 || A.6"),
+    ("t_tone_measured", "model_rlmv: the tone's gain to OUTP-OUTN in the oscillating channel"),
+    ("t_tone_model", "model_vg AC: the tone's gain to OUTP-OUTN, R_LMV from model_rlmv"),
+    ("rlmv_", "model_rlmv: its tone, its LO, the LO amplitude at the window's end, the fit's largest residual, its time points and CPU seconds"),
     ("overlap", "model_dc pair sweeps and model_osc amplitude"), ("i_", "model_node op"),
     ("osc_steps", "model_osc: time points of its two runs"),
 ]
@@ -146,7 +157,7 @@ def main():
         log_dc, m0, pairs = pair_sweeps(work, fig)
         sec_in = mr.noise_sections(fig["log_input"])
         sec_vg = mr.noise_sections(fig["log_vg"])
-    except (SimError, ValueError) as e:
+    except (SimError, MeasureError, ValueError) as e:
         print(f"model: failed: {e}", file=sys.stderr)
         sys.exit(1)
     amp = osc["amp_v"]
@@ -199,7 +210,13 @@ def main():
     out["iip3_m0_dbm"] = mdl.dbm_from_pin_amplitude(v_m0)
     out.update(tank_q=tank["q"], r_t_ohm=tank["r_t"], c_par_lo_ff=fig["c_par_lo_f"] * 1e15,
                c_par_2lo_ff=fig["c_par_2lo_f"] * 1e15, c_par_cell_ff=fig["c_par_cell_f"] * 1e15, k_c_pi=fig["k_c"] * np.pi, g_in_ms=fig["g_in_s"] * 1e3,
-               z_t_ohm=fig["z_t_ohm"], r_lmv_ohm=fig["r_lmv_ohm"], k_gate=fig["k_gate"],
+               z_t_ohm=fig["z_t_ohm"], r_lmv_ohm=fig["r_lmv_ohm"], r_lmv_eq5_a6_ohm=fig["r_lmv_eq5_a6_ohm"],
+               c_lmv_pf=fig["c_lmv_f"] * 1e12, g_noise_tone_measured=fig["g_noise_tone_measured"],
+               g_noise_tone_model=fig["g_noise_tone_model"], g_noise_if_model=fig["g_noise_if_model"],
+               g_noise_if_eq5_a6=fig["g_noise_if_eq5_a6"], t_tone_measured=fig["t_tone_measured"],
+               t_tone_model=fig["t_tone_model"], rlmv_tone_mhz=fig["rlmv_tone_hz"] / 1e6,
+               rlmv_lo_mhz=fig["rlmv_lo_hz"] / 1e6, rlmv_amp_v=fig["rlmv_amp_v"], rlmv_resid=fig["rlmv_resid"],
+               rlmv_points=fig["rlmv_points"], rlmv_cpu_s=fig["rlmv_cpu_s"], k_gate=fig["k_gate"],
                lo_code64_mhz=osc["lo_mhz"], amp_v=amp, i_m0_osc_ma=osc["i_m0_ma"],
                overlap_m12=fig["overlap_m12"], overlap_m34=fig["overlap_m34"],
                i_lmv_ma=fig["i_m0_a"] * 1e3, i_vgamp_ma=fig["i_vgamp_a"] * 1e3,

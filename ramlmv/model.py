@@ -45,6 +45,44 @@ def r_x_switched_cap(c_par, r_t, f_lo):
     return (1 + np.exp(-a)) / (1 - np.exp(-a)) / (2 * c_par * f_lo)
 
 
+def if_port(v_ifd, x, v_od, i_d):
+    """The cell's IF port and the amplifier around it from the phasors of one differential tone v_t
+    in series with the amplifier's inputs (x - v_ifd = v_t): v_ifd across the cell's IF nodes, x
+    across the amplifier's inputs, v_od across its outputs, i_d = (i_P - i_N) / 2 from the
+    amplifier's inputs into the cell. Returns
+
+        Y_LMV = i_d / v_ifd                      the cell's differential IF admittance
+        R_LMV = 1 / Re Y_LMV                     its IF output resistance, differential
+        C_LMV = Im Y_LMV / w                     its differential capacitance
+        A     = v_od / x                         the amplifier's differential gain in the loop
+        Z_f   = -(v_od + x) / (2 i_d)            the feedback impedance of one side (Rf || Cf)
+        T     = v_od / v_t                       the tone's own gain
+
+    A passive port (Re Y_LMV > 0) is required: a negative or missing real part raises
+    ValueError. w is not known here: C_LMV is returned as Im Y_LMV, to be divided by it."""
+    vals = np.array([v_ifd, x, v_od, i_d], complex)
+    if not np.all(np.isfinite(vals)) or np.any(vals == 0):
+        raise ValueError("IF port: a phasor is missing, zero or not finite")
+    y = i_d / v_ifd
+    if y.real <= 0:
+        raise ValueError(f"IF port: Re Y = {y.real:.4g} S, not a passive port (a sign swapped?)")
+    return {"y": y, "r_lmv": 1.0 / y.real, "b": y.imag, "a": v_od / x,
+            "z_f": -(v_od + x) / (2 * i_d), "t": v_od / (x - v_ifd)}
+
+
+def noise_gain(z_f, y_lmv, a):
+    """Noise gain of the amplifier's input noise (a source in series with its input pair's gate),
+    the feedback Z_f from each output to the other side's input, the cell's differential IF
+    admittance Y_LMV across the inputs, the amplifier's differential gain A:
+
+        G_n = (1 + 2 Z_f Y_LMV) / (1 + (1 + 2 Z_f Y_LMV) / A)
+
+    With Y_LMV = 1 / R_LMV and a large A, G_n = 1 + Z_f / (R_LMV / 2): Rf || Cf over half the
+    cell's differential resistance, the part of it that each input sees. Returns |G_n|."""
+    g = 1 + 2 * z_f * y_lmv
+    return float(abs(g / (1 + g / a)))
+
+
 def parallel(*r):
     return 1.0 / sum(1.0 / x for x in r)
 

@@ -9,8 +9,11 @@ import re
 import subprocess
 
 import numpy as np
+from scipy import linalg
 
+from ramlmv import measure as ms
 from ramlmv import model as mdl
+from ramlmv import raw
 from ramlmv.ngpipe import ERRORS, SimError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -18,11 +21,41 @@ F_RF = 1575.42e6
 F_LO = 1571.00e6
 F_PUSH = 1e6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# model_rlmv: a differential tone in series with the amplifier's inputs of the oscillating
+# channel, one tone period fitted from RLMV_T0 after the operating point (the LO is up 12-14 ns
+# after it, model_osc). At 40 MHz, R_LMV reads 1.0% under its value at the 4.42 MHz IF at tt, in
+# 13% of the time points (design notes, model 8).
+RLMV_TONE = 40e6
+RLMV_VT = 2e-3            # differential peak; 8 mV moves R_LMV by 0.07%
+RLMV_T0 = 30e-9
+RLMV_HARMONICS = 25       # the IF nodes carry the LO's odd harmonics to about the 21st
+RLMV_SIDEBANDS = 3        # the tone commutated: k f_LO +- f_t
+RLMV_RESID = 0.3          # largest residual rms of a fit, over its tone's amplitude
+RLMV_DT = 2e-12           # the fit's grid (the run's step ceiling is 8 ps)
+
+
+def top_split():
+    """cells/ramlmv.sp's top cell as `ramlmv_if`, its amplifier's inputs on ports of their own
+    (VGP, VGN after the cell's, with IFP and IFN), so that a model deck can put its test sources
+    between the lmv cell's IF nodes and the amplifier. Every other line is the top cell's own."""
+    with open(os.path.join(ROOT, "cells", "ramlmv.sp")) as f:
+        text = f.read()
+    m = re.search(r"^\.subckt\s+ramlmv\b(.*?)$(.*?)^\.ends\b.*?$", text, re.M | re.S | re.I)
+    if not m:
+        raise SimError("cells/ramlmv.sp holds no ramlmv cell")
+    body, n = re.subn(r"^(XVG\s+)IFP\s+IFN\b", r"\1VGP VGN", m.group(2), flags=re.M | re.I)
+    if n != 1:
+        raise SimError("cells/ramlmv.sp: no amplifier XVG on IFP IFN")
+    inc = "".join(f".include {os.path.join(ROOT, 'cells', k)}\n"
+                  for k in re.findall(r"^\.include\s+(\S+)", text[:m.start()], re.M | re.I))
+    return (f"* cells/ramlmv.sp, its amplifier's inputs on ports VGP, VGN\n{inc}"
+            f".subckt ramlmv_if{m.group(1)} IFP IFN VGP VGN\n{body.lstrip(chr(10))}.ends ramlmv_if\n")
 
 
 def deck(name, params=None):
-    """benches/NAME.sp with the header, the netlist and the project's folder filled in, and each
-    named .param or .csparam value replaced."""
+    """benches/NAME.sp with the header, the netlist and the project's folder filled in, the top
+    cell split at the amplifier's inputs where it names $RAMLMV_IF (top_split), and each named
+    .param or .csparam value replaced."""
     with open(os.path.join(ROOT, "benches", f"{name}.sp")) as f:
         text = f.read()
     if "$SIGNOFF_HEADER" not in text:
@@ -32,6 +65,8 @@ def deck(name, params=None):
     text = (text.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
                 .replace("$SIGNOFF_NETLIST", os.environ["SIGNOFF_NETLIST"])
                 .replace("$ROOT", ROOT))
+    if "$RAMLMV_IF" in text:
+        text = text.replace("$RAMLMV_IF", top_split())
     for key, val in (params or {}).items():
         pat = re.compile(rf"^(\.(?:cs)?param\b.*?\b{key}=)(\S+)", re.M | re.I)
         if not pat.search(text):
@@ -186,11 +221,109 @@ def if_wire():
     return float(m.group(1)) * 1e-15
 
 
+def _tone_design(t, f_t, f_lo, harmonics, sidebands):
+    tc = 0.5 * (t[0] + t[-1])
+    fs = [f_t] + [h * f_lo for h in range(1, harmonics + 1)]
+    fs += [k * f_lo + s * f_t for k in range(1, sidebands + 1) for s in (1, -1)]
+    cols = [np.ones_like(t), (t - tc) / (t[-1] - t[0])]
+    for f in fs:
+        cols += [np.cos(2 * np.pi * f * t), np.sin(2 * np.pi * f * t)]
+    return np.column_stack(cols)
+
+
+def tone_phasors(t, sig, f_t, f_lo, t0, t1, harmonics=RLMV_HARMONICS, sidebands=RLMV_SIDEBANDS,
+                 dt=RLMV_DT, resid_max=RLMV_RESID):
+    """Each signal's phasor at the tone f_t (complex a - j b for a cos + b sin) over t0-t1, by least
+    squares beside a DC, a drift, the LO's harmonics up to `harmonics` and the tone's sidebands
+    k f_LO +- f_t up to k = `sidebands`, f_LO from the tank's zero crossings (refining it moved
+    R_LMV by 1e-7 at tt). Returns (phasors, residual rms over each tone's amplitude). A window
+    shorter than one tone period, a signal that is missing samples or not finite, or one whose
+    residual exceeds resid_max of its tone's amplitude raises MeasureError."""
+    t = np.asarray(t, float)
+    if t1 - t0 < 1.0 / f_t * (1 - 1e-9):
+        raise ms.MeasureError(f"tone window {(t1 - t0) * 1e9:.1f} ns is under one period of {f_t / 1e6:.3g} MHz")
+    names, cols = list(sig), []
+    for name in names:
+        y = np.asarray(sig[name], float)
+        if y.shape != t.shape or not np.all(np.isfinite(y)):
+            raise ms.MeasureError(f"signal {name} is missing samples or not finite")
+        tu, yu = ms.window(t, y, t0, t1, dt)
+        cols.append(yu)
+    y = np.column_stack(cols)
+    a = _tone_design(tu, f_t, f_lo, harmonics, sidebands)
+    c, *_ = linalg.lstsq(a, y, lapack_driver="gelsy", check_finite=False)
+    r = np.sqrt(np.mean((y - a @ c) ** 2, axis=0))
+    ph, rel = {}, {}
+    for k, name in enumerate(names):
+        ph[name] = complex(c[2, k], -c[3, k])
+        rel[name] = float(r[k]) / abs(ph[name]) if ph[name] != 0 else np.inf
+        if rel[name] > resid_max:
+            raise ms.MeasureError(f"tone fit of {name}: residual {rel[name]:.2f} of the tone's amplitude, "
+                                  f"over {resid_max}")
+    return ph, rel
+
+
+def r_lmv_signals(path):
+    """model_rlmv's raw file: the time, the LO's tank nodes and the four differential signals of
+    the tone (model.if_port). A missing vector raises MeasureError."""
+    try:
+        p = raw.read(path)[-1]
+        v = {n: p[n].real for n in ("v(lop)", "v(lon)", "v(ifp)", "v(ifn)", "v(vgp)", "v(vgn)",
+                                    "v(outp)", "v(outn)", "i(vtp)", "i(vtn)")}
+    except (OSError, KeyError, raw.RawError) as e:
+        raise ms.MeasureError(f"model_rlmv: no traces in {path}: {e}")
+    sig = {"v_ifd": v["v(ifp)"] - v["v(ifn)"], "x": v["v(vgp)"] - v["v(vgn)"],
+           "v_od": v["v(outp)"] - v["v(outn)"], "i_d": 0.5 * (v["i(vtp)"] - v["i(vtn)"])}
+    return p.scale.real, v["v(lop)"], v["v(lon)"], sig
+
+
+def r_lmv_measure(t, lop, lon, sig, f_t, t0, t1, v_t=RLMV_VT):
+    """R_LMV and the loop around it from model_rlmv's traces over t0-t1: the LO and its amplitude
+    (each side at least 0.3 V over the window's last 5 ns, or MeasureError), each signal's phasor
+    at f_t (tone_phasors), the tone itself within 2% of v_t, then model.if_port."""
+    f_lo, _, _ = ms.lo_frequency(t, lop, lon, t0, t1)
+    _, a_p, a_n = ms.lo_frequency(t, lop, lon, t1 - 5e-9, t1)
+    ph, rel = tone_phasors(t, sig, f_t, f_lo, t0, t1)
+    tone = abs(ph["x"] - ph["v_ifd"])
+    if abs(tone / v_t - 1) > 0.02:
+        raise ms.MeasureError(f"the tone reads {tone * 1e3:.4g} mV across the sources, not {v_t * 1e3:.4g} mV")
+    try:
+        port = mdl.if_port(ph["v_ifd"], ph["x"], ph["v_od"], ph["i_d"])
+    except ValueError as e:
+        raise ms.MeasureError(str(e))
+    port.update(f_lo=f_lo, amp_end=min(a_p, a_n), resid=max(rel.values()),
+                c_lmv=port["b"] / (2 * np.pi * f_t))
+    return port
+
+
+def r_lmv_run(work, code, f_t=RLMV_TONE, t0=RLMV_T0):
+    """model_rlmv at a code: the cell's IF port while it commutates (r_lmv_measure) over one tone
+    period from t0, with the run's time points and CPU seconds (points, cpu_s)."""
+    t1 = t0 + 1.0 / f_t
+    c0 = os.times()
+    log = run("model_rlmv", work, {"code": code, "vt": RLMV_VT, "ft": f_t, "tend": t1 + 0.5e-9})
+    c1 = os.times()
+    port = r_lmv_measure(*r_lmv_signals(os.path.join(work, "model_rlmv.raw")), f_t, t0, t1)
+    port.update(points=values(log, ["points_rlmv"])["points_rlmv"], f_t=f_t,
+                cpu_s=c1.children_user + c1.children_system - c0.children_user - c0.children_system)
+    return port
+
+
+def vg_tone(log, tag):
+    """model_vg's phasors of its tone run `tag` (if: at f_IF, t: at the model_rlmv tone), as
+    model.if_port takes them."""
+    names = [f"tone {tag} {q} {p}" for q in ("v_ifd", "x", "v_od", "i_d") for p in ("re", "im")]
+    v = values(log, names)
+    ph = {q: complex(v[f"tone {tag} {q} re"], v[f"tone {tag} {q} im"]) for q in ("v_ifd", "x", "v_od", "i_d")}
+    return mdl.if_port(ph["v_ifd"], ph["x"], ph["v_od"], ph["i_d"])
+
+
 def gain_blocks(work, code, f_lo=F_LO):
     """The runs that the conversion gain rests on, and the gain: M0's stage (RF current per pin
-    volt), the assembled IF node (C_par at f_LO and 2 f_LO), the passive tank (R_T), the
-    amplifier with the cell's output resistance at its inputs (z_t). Returns a dict of every
-    figure, the logs of the input and amplifier runs under 'log_input' and 'log_vg'."""
+    volt), the assembled IF node (C_par at f_LO and 2 f_LO), the passive tank (R_T), the cell's IF
+    output resistance while it commutates at `code` (model_rlmv), the amplifier with it at its
+    inputs (z_t). Returns a dict of every figure, the logs of the input and amplifier runs under
+    'log_input' and 'log_vg'."""
     log_in = run("model_input", work, {"flo": f_lo})
     fig = values(log_in, ["i_m0_a", "gm1_s", "gm3_s", "gm0_s", "v_if_v", "v_x_v", "v_b3_v", "v_b0_v",
                           "g_in_s", "a_gs", "zin_re_ohm", "zin_im_ohm"])
@@ -207,11 +340,25 @@ def gain_blocks(work, code, f_lo=F_LO):
                tank_c_f=tank["c"], tank_l_h=tank["l"],
                k_gate=float(np.interp(f_lo, t[:, 0], t[:, 3])))
     fig["k_c"] = mdl.current_gain(fig["c_par_cell_f"], tank["r_t"], f_lo)
+    # the cell's IF output resistance: measured while it commutates, at this code; the LMV cell
+    # paper's equation 5 in parallel with A.6 at R_T (an upper bound, Appendix I) beside it
     fig["r_x5_ohm"] = mdl.r_x_switching(tank["r_t"])
     fig["r_xa6_ohm"] = mdl.r_x_switched_cap(fig["c_par_2lo_f"], tank["r_t"], f_lo)
-    fig["r_lmv_ohm"] = mdl.parallel(fig["r_x5_ohm"], fig["r_xa6_ohm"])
-    log_vg = run("model_vg", work, {"vif": fig["v_if_v"], "rlmv": fig["r_lmv_ohm"]})
+    fig["r_lmv_eq5_a6_ohm"] = mdl.parallel(fig["r_x5_ohm"], fig["r_xa6_ohm"])
+    rl = r_lmv_run(work, code)
+    fig.update(r_lmv_ohm=rl["r_lmv"], c_lmv_f=rl["c_lmv"], rlmv_lo_hz=rl["f_lo"], rlmv_amp_v=rl["amp_end"],
+               rlmv_resid=rl["resid"], rlmv_points=rl["points"], rlmv_cpu_s=rl["cpu_s"], rlmv_tone_hz=rl["f_t"])
+    log_vg = run("model_vg", work, {"vif": fig["v_if_v"], "rlmv": fig["r_lmv_ohm"], "ft": rl["f_t"]})
     fig.update(values(log_vg, ["z_t_ohm"]))
+    # the noise gain of the amplifier's input noise: in the oscillating channel and in model_vg
+    # at the tone, and model_vg's at f_IF, with the measured R_LMV and with equation 5 || A.6
+    vg_t, vg_if = vg_tone(log_vg, "t"), vg_tone(log_vg, "if")
+    fig["g_noise_tone_measured"] = mdl.noise_gain(rl["z_f"], rl["y"], rl["a"])
+    fig["g_noise_tone_model"] = mdl.noise_gain(vg_t["z_f"], vg_t["y"], vg_t["a"])
+    fig["t_tone_measured"], fig["t_tone_model"] = abs(rl["t"]), abs(vg_t["t"])
+    fig["g_noise_if_model"] = mdl.noise_gain(vg_if["z_f"], vg_if["y"], vg_if["a"])
+    y_eq = 1.0 / fig["r_lmv_eq5_a6_ohm"] + 1j * vg_if["y"].imag
+    fig["g_noise_if_eq5_a6"] = mdl.noise_gain(vg_if["z_f"], y_eq, vg_if["a"])
     fig["gain_model_db"] = mdl.conversion_gain_db(fig["g_in_s"], fig["k_c"], fig["z_t_ohm"])
     fig["tank"] = tank
     fig["log_input"], fig["log_vg"] = log_in, log_vg

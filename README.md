@@ -137,7 +137,7 @@ installs what it uses, runs `make test`, prints signoff/pending and its own CPU 
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: lmv, bank, vgamp, bias, startup; the top cell ramlmv.sp (not a sign-off cell) and the inductor models inductors.sp |
-| benches/ | channel.py, tank.py and model.py (command benches); model_input.sp, model_node.sp, model_tank.sp, model_vg.sp, model_dc.sp and model_osc.sp (the model's block runs, which the model bench and the channel run through ramlmv/modelruns.py); vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); bank_ac.sp (the bank alone: its capacitance, weights, DNL at each carry from the totals and bit-node settling, signoff/bank.toml); bank_swing.sp, lmv_block.sp, lmv_bias.sp (block benches for design work) |
+| benches/ | channel.py, tank.py and model.py (command benches); model_input.sp, model_node.sp, model_tank.sp, model_vg.sp, model_dc.sp, model_osc.sp and model_rlmv.sp (the model's block runs, which the model bench and the channel run through ramlmv/modelruns.py; model_rlmv: the cell's IF output resistance while it commutates); vgstab.sp, startup.sp, headroom.sp, bank_vm.sp (the bank's mid-rail loop) (decks); lmv_cpar.sp (the lmv cell's IF-node capacitance, signoff/lmv.toml); bank_ac.sp (the bank alone: its capacitance, weights, DNL at each carry from the totals and bit-node settling, signoff/bank.toml); bank_swing.sp, lmv_block.sp, lmv_bias.sp (block benches for design work) |
 | ramlmv/ | the model (model.py: the LMV cell paper's equations; modelruns.py: its block runs and their parsing); measurement code: raw-file reader, fits, waves, LO, settling, trim, worst-of, the bank's bit-weight fit, the device-voltage watch; the bench fixture; ngspice pipe control; the reader of signoff's run folders (runfolder.py) |
 | tools/ | gmid.py (gm/ID tables), sim.py (one deck at one corner, for design work), pexmerge.py (merges extracted MOS fingers and MIM units, removes floating nets), readme_table.py (writes the results table above from signoff's run), datasheet.py (doc/datasheet.md and its plots from signoff's run), mc_summary.py (doc/mc.md from `make mc`) |
 | layout/ | lmv.py and bank.py (the drawn cells, KLayout with the kit's PCells), png.py (layout pictures) |

@@ -990,6 +990,62 @@ Notes 3-5 name runs of benches/model_osc.sp in plain ngspice with the header and
    reads the wall clock. Fix: none in the deck; it prints rusage's counts for each run, which
    equal the CPU time only on a free core, and the process's own CPU time is the caller's to take.
 
+Notes 7-9 name runs in /work/runs/rlmv of this tree's branch: `signoff sim signoff/ramlmv.toml
+model --corner C --out /work/runs/rlmv/model_C` (and `channel --corner tt --samples 2`), and
+scratch runs of benches/model_rlmv.sp in plain ngspice with the header and netlist of the model
+bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
+
+7. **The model's R_LMV was eight times the cell's while it commutates; measured, the noise figure
+   misses 8 dB at every corner.** What failed: noise_figure 14.89 dB at tt, 14.31 at ss_cold,
+   16.64 at ss_hot and 15.64 at ff_hot against the row's 8 dB (model_C, started 15:41-15:45 UTC),
+   where the model with its former R_LMV read 6.49 dB at tt (base_tt, 15:15 UTC). Cause: the model
+   took R_LMV from the LMV cell paper's equation 5 in parallel with Appendix I's A.6 at R_T,
+   954-1021 ohm differential, which the paper gives as an upper bound for a complete LC tank;
+   while the cell commutates, each IF node sees the source of the conducting M1 or M2, and the
+   oscillating channel reads 109-139 ohm differential (55-69 ohm a side, note 8). The amplifier's
+   input noise reaches the output with its noise gain (ramlmv/model.py, noise_gain),
+   G_n = (1 + 2 Z_f / R_LMV) / (1 + (1 + 2 Z_f / R_LMV) / A), Z_f = Rf || Cf (986 ohm at f_IF):
+   12.2-14.4 at f_IF against 2.87-3.52 with equation 5 || A.6, so nf_term_vgamp rises from 0.80
+   (tt) to 23.6-41.6. The lower R_LMV also takes part of the IF current from the amplifier: z_t
+   1467-1711 ohm (1897 ohm at tt before), gain_model_db 2.06 dB lower at tt. Fix in the model:
+   R_LMV from model_rlmv (note 8), in model_vg and so in z_t, nf_term_vgamp, gain_model_db and
+   nf_dsb_db. The circuit is not mended in this tree: the amplifier's input noise (cells/vgamp.sp)
+   is being redesigned; the row is listed as open (signoff/pending).
+
+   | corner | R_LMV (ohm) | eq. 5 \|\| A.6 (ohm) | G_n at f_IF | G_n, eq. 5 \|\| A.6 | z_t (ohm) | nf_term_vgamp | noise figure (dB) | gain_model_db |
+   |---|---|---|---|---|---|---|---|---|
+   | tt | 119.8 | 997.9 | 13.25 | 2.88 | 1497 | 27.1 | 14.89 | 30.16 |
+   | ss_cold | 128.2 | 964.8 | 12.20 | 2.90 | 1467 | 23.6 | 14.31 | 28.99 |
+   | ss_hot | 138.8 | 953.6 | 12.97 | 3.52 | 1711 | 41.6 | 16.64 | 29.84 |
+   | ff_hot | 109.0 | 1020.6 | 14.36 | 2.87 | 1485 | 32.7 | 15.64 | 30.58 |
+
+8. **How model_rlmv reads R_LMV, and what its tone costs.** The deck runs the whole channel as
+   model_osc does (RF source off, code 64, from the operating point, 8 ps step ceiling), the top
+   cell split at the amplifier's inputs (modelruns.top_split: cells/ramlmv.sp with XVG on ports of
+   its own), and a differential tone of 2 mV in series with INP and INN. R_LMV = 1 / Re(i_d / v_ifd),
+   i_d the sources' differential current, v_ifd the IF nodes' voltage. What was seen (scratch runs
+   at tt):
+   - The IF nodes carry 35 mV of LO differentially and its odd harmonics to about the 21st, and
+     the sources pass 175 uA of LO current against 6 uA of tone. Fitted with a DC and a drift
+     alone, R_LMV read 115-124 ohm from one 25 ns window to the next; with the LO's first 25
+     harmonics and the tone's sidebands k f_LO +- f_t (k up to 3), 119.6-119.9 ohm over windows
+     from 20 to 195 ns, the residual 11% of the tone. Refining the LO beyond its zero crossings
+     moved R_LMV by 1e-7.
+   - At the 4.42 MHz IF, one period from 190 ns (53,460 time points, 249 CPU-s with a second run
+     on the machine): R_LMV 121.03 ohm, the tone's gain to OUTP-OUTN 12.65, the noise gain 13.42
+     (model_vg with the 40 MHz tone's R_LMV at f_IF: 13.25). At 40 MHz, one period from 30 ns
+     (7,061 time points, 20.8 CPU-s): 119.83 ohm, 1.0% under. The model bench runs the 40 MHz
+     tone. An 8 mV tone read 119.91 ohm (0.07% apart); code 54 (LO 1487 MHz) against code 64
+     (1470 MHz), 120.84 ohm (0.8%).
+   - model_vg with the measured R_LMV gives the oscillating channel's loop at the tone: the noise
+     gain 3.65 against 3.57 at tt, 3.01 / 3.03 at ss_cold, 2.66 / 2.66 at ss_hot, 4.35 / 4.18 at
+     ff_hot (g_noise_tone_model / g_noise_tone_measured). The cell's differential capacitance at
+     the tone reads 1.05-2.80 pF over the corners (3.6 pF at 4.42 MHz, where it is 0.7 deg of
+     phase) against model_vg's 5.14 pF (C_diff and C_par); it is not taken into the model: at
+     f_IF it is over 7 kOhm beside R_LMV.
+   - Cost: 7,043-7,099 time points and 20.8-26.3 CPU-s a corner; the model bench took 88-100
+     CPU-s a corner against 79 CPU-s at tt before.
+
 
 ## CPU time of the benches (design review R10, C6)
 
