@@ -997,8 +997,9 @@ bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
 
 7. **The model's R_LMV was eight times the cell's while it commutates; measured, the noise figure
    misses 8 dB at every corner.** What failed: noise_figure 14.89 dB at tt, 14.31 at ss_cold,
-   16.64 at ss_hot and 15.64 at ff_hot against the row's 8 dB (model_C, started 15:41-15:45 UTC),
-   where the model with its former R_LMV read 6.49 dB at tt (base_tt, 15:15 UTC). Cause: the model
+   16.64 at ss_hot and 15.64 at ff_hot against the row's 8 dB (model_C, started 16:07, 16:08,
+   16:10 and 16:12 UTC; the same figures in model_C_first, 15:41-15:45 UTC), where the model with
+   its former R_LMV read 6.49 dB at tt (base_tt, 15:15 UTC). Cause: the model
    took R_LMV from the LMV cell paper's equation 5 in parallel with Appendix I's A.6 at R_T,
    954-1021 ohm differential, which the paper gives as an upper bound for a complete LC tank;
    while the cell commutates, each IF node sees the source of the conducting M1 or M2, and the
@@ -1035,16 +1036,42 @@ bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
      on the machine): R_LMV 121.03 ohm, the tone's gain to OUTP-OUTN 12.65, the noise gain 13.42
      (model_vg with the 40 MHz tone's R_LMV at f_IF: 13.25). At 40 MHz, one period from 30 ns
      (7,061 time points, 20.8 CPU-s): 119.83 ohm, 1.0% under. The model bench runs the 40 MHz
-     tone. An 8 mV tone read 119.91 ohm (0.07% apart); code 54 (LO 1487 MHz) against code 64
-     (1470 MHz), 120.84 ohm (0.8%).
+     tone. An 8 mV tone read 119.91 ohm (0.07% apart).
+   - R_LMV rises with the LO: at tt 119.83 ohm at code 64 (1470.2 MHz), 120.84 at code 54
+     (1487.3 MHz), 133.19 at code 10 (1571.5 MHz); with the channel's sample 1 at tt, 125.32 at
+     code 30 (1530.8 MHz), 126.65 at code 24 (1542.5 MHz), 132.76 at code 10 (1570.8 MHz). The
+     model bench runs the bank's middle, code 64, which lies 80-125 MHz under 1571 MHz in this tree
+     (lo_code64_mhz 1446-1491) while the bank is re-centred: its R_LMV reads about 10% under the
+     one at 1571 MHz. model_vg at tt with 133.19 ohm: nf_term_vgamp 0.82 times, z_t 1537 ohm, the
+     noise figure about 14.1 dB against 14.89 (scratch runs of model_vg, 16:24 UTC).
    - model_vg with the measured R_LMV gives the oscillating channel's loop at the tone: the noise
      gain 3.65 against 3.57 at tt, 3.01 / 3.03 at ss_cold, 2.66 / 2.66 at ss_hot, 4.35 / 4.18 at
      ff_hot (g_noise_tone_model / g_noise_tone_measured). The cell's differential capacitance at
      the tone reads 1.05-2.80 pF over the corners (3.6 pF at 4.42 MHz, where it is 0.7 deg of
      phase) against model_vg's 5.14 pF (C_diff and C_par); it is not taken into the model: at
      f_IF it is over 7 kOhm beside R_LMV.
-   - Cost: 7,043-7,099 time points and 20.8-26.3 CPU-s a corner; the model bench took 88-100
-     CPU-s a corner against 79 CPU-s at tt before.
+   - Cost: 7,043-7,099 time points and 20.2-27.9 CPU-s a corner (rlmv_points, rlmv_cpu_s, with
+     up to two other designers' runs on the machine); the model bench took 77.8-99.1 CPU-s a
+     corner against 78.7 CPU-s at tt before (base_tt).
+
+9. **The channel's model agreement misses by 2.75 dB with the measured R_LMV (a design run).**
+   The channel's model gain (modelruns.gain_blocks) takes R_LMV from model_rlmv at the channel's
+   corner, sample and written code. Its long run cannot give it: the long run's one excitation,
+   the RF tone, yields the IF nodes' and the outputs' voltages, one complex equation in two
+   unknowns, the cell's IF current and its IF admittance. The cost is one more short oscillating
+   run a channel run: 7,301 time points and 37.2 CPU-s (the channel's model runs 48.1 CPU-s
+   against 3-11 before). What was seen: `signoff sim ... channel --corner tt --samples 2`
+   (/work/runs/rlmv/channel_tt, 15:50 UTC) failed at both samples in the trim before any model
+   run: code 64 oscillates at 1469.9 MHz there, and the trim's IF search (within 1.5 MHz of
+   |RF - LO|, under 80 MHz) has no band at a 105 MHz IF; the bank is being re-centred. A design
+   run of the long run at code 10 instead (`benches/channel.py --code 10` with the header and
+   netlist of tt sample 1, /work/runs/rlmv/ch_code10_s1, 16:07 UTC): LO 1571.37 MHz, IF 4.05 MHz,
+   conversion gain 32.79 dB, the model's 30.04 dB with R_LMV 132.76 ohm: gain_model_error_db
+   2.75 against the row's 1.5 dB. With equation 5 || A.6 the model reads about 1.8 dB more (z_t
+   about 1900 ohm against 1537 at tt), 0.9 dB from the channel, which is how it met the row
+   before: its gain rested on an R_LMV eight times too large, which left the amplifier nearly all
+   of the IF current. Not mended here: the model's other gain terms (equation 13's k_c with the
+   cell's C_par, model 1) now carry the gap.
 
 
 ## CPU time of the benches (design review R10, C6)
