@@ -51,15 +51,15 @@ def if_port(v_ifd, x, v_od, i_d):
     across the amplifier's inputs, v_od across its outputs, i_d = (i_P - i_N) / 2 from the
     amplifier's inputs into the cell. Returns
 
-        Y_LMV = i_d / v_ifd                      the cell's differential IF admittance
-        R_LMV = 1 / Re Y_LMV                     its IF output resistance, differential
-        C_LMV = Im Y_LMV / w                     its differential capacitance
-        A     = v_od / x                         the amplifier's differential gain in the loop
-        Z_f   = -(v_od + x) / (2 i_d)            the feedback impedance of one side (Rf || Cf)
-        T     = v_od / v_t                       the tone's own gain
+        y     = Y_LMV = i_d / v_ifd              the cell's differential IF admittance
+        r_lmv = R_LMV = 1 / Re Y_LMV             its IF output resistance, differential
+        b     = Im Y_LMV                         w C_LMV, its differential capacitance
+        a     = A = v_od / x                     the amplifier's differential gain in the loop
+        z_f   = Z_f = -(v_od + x) / (2 i_d)      the feedback impedance of one side (Rf || Cf)
+        t     = T = v_od / v_t                   the tone's own gain
 
-    A passive port (Re Y_LMV > 0) is required: a negative or missing real part raises
-    ValueError. w is not known here: C_LMV is returned as Im Y_LMV, to be divided by it."""
+    A passive port (Re Y_LMV > 0) is required: a negative real part, or a phasor that is zero or
+    not finite, raises ValueError."""
     vals = np.array([v_ifd, x, v_od, i_d], complex)
     if not np.all(np.isfinite(vals)) or np.any(vals == 0):
         raise ValueError("IF port: a phasor is missing, zero or not finite")
