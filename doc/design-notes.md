@@ -1077,6 +1077,89 @@ Notes 3-5 name runs of benches/model_osc.sp in plain ngspice with the header and
    reads the wall clock. Fix: none in the deck; it prints rusage's counts for each run, which
    equal the CPU time only on a free core, and the process's own CPU time is the caller's to take.
 
+Notes 7-9 name runs in /work/runs/rlmv of this tree's branch: `signoff sim signoff/ramlmv.toml
+model --corner C --out /work/runs/rlmv/model_C` (and `channel --corner tt --samples 2`), and
+scratch runs of benches/model_rlmv.sp in plain ngspice with the header and netlist of the model
+bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
+
+7. **The model's R_LMV was eight times the cell's while it commutates; measured, the noise figure
+   misses 8 dB at every corner.** What failed: noise_figure 14.89 dB at tt, 14.31 at ss_cold,
+   16.64 at ss_hot and 15.64 at ff_hot against the row's 8 dB (model_C, started 16:07, 16:08,
+   16:10 and 16:12 UTC; the same figures in model_C_first, 15:41-15:45 UTC), where the model with
+   its former R_LMV read 6.49 dB at tt (base_tt, 15:15 UTC). Cause: the model
+   took R_LMV from the LMV cell paper's equation 5 in parallel with Appendix I's A.6 at R_T,
+   954-1021 ohm differential, which the paper gives as an upper bound for a complete LC tank;
+   while the cell commutates, each IF node sees the source of the conducting M1 or M2, and the
+   oscillating channel reads 109-139 ohm differential (55-69 ohm a side, note 8). The amplifier's
+   input noise reaches the output with its noise gain (ramlmv/model.py, noise_gain),
+   G_n = (1 + 2 Z_f / R_LMV) / (1 + (1 + 2 Z_f / R_LMV) / A), Z_f = Rf || Cf (986 ohm at f_IF):
+   12.2-14.4 at f_IF against 2.87-3.52 with equation 5 || A.6, so nf_term_vgamp rises from 0.80
+   (tt) to 23.6-41.6. The lower R_LMV also takes part of the IF current from the amplifier: z_t
+   1467-1711 ohm (1897 ohm at tt before), gain_model_db 2.06 dB lower at tt. Fix in the model:
+   R_LMV from model_rlmv (note 8), in model_vg and so in z_t, nf_term_vgamp, gain_model_db and
+   nf_dsb_db. The circuit is not mended in this tree: the amplifier's input noise (cells/vgamp.sp)
+   is being redesigned; the row is listed as open (signoff/pending).
+
+   | corner | R_LMV (ohm) | eq. 5 \|\| A.6 (ohm) | G_n at f_IF | G_n, eq. 5 \|\| A.6 | z_t (ohm) | nf_term_vgamp | noise figure (dB) | gain_model_db |
+   |---|---|---|---|---|---|---|---|---|
+   | tt | 119.8 | 997.9 | 13.25 | 2.88 | 1497 | 27.1 | 14.89 | 30.16 |
+   | ss_cold | 128.2 | 964.8 | 12.20 | 2.90 | 1467 | 23.6 | 14.31 | 28.99 |
+   | ss_hot | 138.8 | 953.6 | 12.97 | 3.52 | 1711 | 41.6 | 16.64 | 29.84 |
+   | ff_hot | 109.0 | 1020.6 | 14.36 | 2.87 | 1485 | 32.7 | 15.64 | 30.58 |
+
+8. **How model_rlmv reads R_LMV, and what its tone costs.** The deck runs the whole channel as
+   model_osc does (RF source off, code 64, from the operating point, 8 ps step ceiling), the top
+   cell split at the amplifier's inputs (modelruns.top_split: cells/ramlmv.sp with XVG on ports of
+   its own), and a differential tone of 2 mV in series with INP and INN. R_LMV = 1 / Re(i_d / v_ifd),
+   i_d the sources' differential current, v_ifd the IF nodes' voltage. What was seen (scratch runs
+   at tt):
+   - The IF nodes carry 35 mV of LO differentially and its odd harmonics to about the 21st, and
+     the sources pass 175 uA of LO current against 6 uA of tone. Fitted with a DC and a drift
+     alone, R_LMV read 115-124 ohm from one 25 ns window to the next; with the LO's first 25
+     harmonics and the tone's sidebands k f_LO +- f_t (k up to 3), 119.6-119.9 ohm over windows
+     from 20 to 195 ns, the residual 11% of the tone. Refining the LO beyond its zero crossings
+     moved R_LMV by 1e-7.
+   - At the 4.42 MHz IF, one period from 190 ns (53,460 time points, 249 CPU-s with a second run
+     on the machine): R_LMV 121.03 ohm, the tone's gain to OUTP-OUTN 12.65, the noise gain 13.42
+     (model_vg with the 40 MHz tone's R_LMV at f_IF: 13.25). At 40 MHz, one period from 30 ns
+     (7,061 time points, 20.8 CPU-s): 119.83 ohm, 1.0% under. The model bench runs the 40 MHz
+     tone. An 8 mV tone read 119.91 ohm (0.07% apart).
+   - R_LMV rises with the LO: at tt 119.83 ohm at code 64 (1470.2 MHz), 120.84 at code 54
+     (1487.3 MHz), 133.19 at code 10 (1571.5 MHz); with the channel's sample 1 at tt, 125.32 at
+     code 30 (1530.8 MHz), 126.65 at code 24 (1542.5 MHz), 132.76 at code 10 (1570.8 MHz). The
+     model bench runs the bank's middle, code 64, which lies 80-125 MHz under 1571 MHz in this tree
+     (lo_code64_mhz 1446-1491) while the bank is re-centred: its R_LMV reads about 10% under the
+     one at 1571 MHz. model_vg at tt with 133.19 ohm: nf_term_vgamp 0.82 times, z_t 1537 ohm, the
+     noise figure about 14.1 dB against 14.89 (scratch runs of model_vg, 16:24 UTC).
+   - model_vg with the measured R_LMV gives the oscillating channel's loop at the tone: the noise
+     gain 3.65 against 3.57 at tt, 3.01 / 3.03 at ss_cold, 2.66 / 2.66 at ss_hot, 4.35 / 4.18 at
+     ff_hot (g_noise_tone_model / g_noise_tone_measured). The cell's differential capacitance at
+     the tone reads 1.05-2.80 pF over the corners (3.6 pF at 4.42 MHz, where it is 0.7 deg of
+     phase) against model_vg's 5.14 pF (C_diff and C_par); it is not taken into the model: at
+     f_IF it is over 7 kOhm beside R_LMV.
+   - Cost: 7,043-7,099 time points and 20.2-27.9 CPU-s a corner (rlmv_points, rlmv_cpu_s, with
+     up to two other designers' runs on the machine); the model bench took 77.8-99.1 CPU-s a
+     corner against 78.7 CPU-s at tt before (base_tt).
+
+9. **The channel's model agreement misses by 2.75 dB with the measured R_LMV (a design run).**
+   The channel's model gain (modelruns.gain_blocks) takes R_LMV from model_rlmv at the channel's
+   corner, sample and written code. Its long run cannot give it: the long run's one excitation,
+   the RF tone, yields the IF nodes' and the outputs' voltages, one complex equation in two
+   unknowns, the cell's IF current and its IF admittance. The cost is one more short oscillating
+   run a channel run: 7,301 time points and 37.2 CPU-s (the channel's model runs 48.1 CPU-s
+   against 3-11 before). What was seen: `signoff sim ... channel --corner tt --samples 2`
+   (/work/runs/rlmv/channel_tt, 15:50 UTC) failed at both samples in the trim before any model
+   run: code 64 oscillates at 1469.9 MHz there, and the trim's IF search (within 1.5 MHz of
+   |RF - LO|, under 80 MHz) has no band at a 105 MHz IF; the bank is being re-centred. A design
+   run of the long run at code 10 instead (`benches/channel.py --code 10` with the header and
+   netlist of tt sample 1, /work/runs/rlmv/ch_code10_s1, 16:07 UTC): LO 1571.37 MHz, IF 4.05 MHz,
+   conversion gain 32.79 dB, the model's 30.04 dB with R_LMV 132.76 ohm: gain_model_error_db
+   2.75 against the row's 1.5 dB. With equation 5 || A.6 the model reads about 1.8 dB more (z_t
+   about 1900 ohm against 1537 at tt), 0.9 dB from the channel, which is how it met the row
+   before: its gain rested on an R_LMV eight times too large, which left the amplifier nearly all
+   of the IF current. Not mended here: the model's other gain terms (equation 13's k_c with the
+   cell's C_par, model 1) now carry the gap.
+
 
 ## CPU time of the benches (design review R10, C6)
 
