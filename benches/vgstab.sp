@@ -29,12 +29,13 @@ VIN an bn dc 0 ac 0
 IIP 0 bp dc 0 ac 0
 IIN 0 bn dc 0 ac 0
 * LMV side of the inputs (ramlmv architecture, Budgets, stability): C_diff 4.5 / 5.5 pF, C_par
-* 0.1 / 0.5 pF, 300 Ohm / 5 kOhm to the IF-node CM; every corner of that box is run
+* 0.1 / 0.5 pF, 60 Ohm / 5 kOhm to the IF-node CM (60 Ohm: the commutating cell's 1/gm, about
+* 85 Ohm a side at tt), and 300 Ohm between; every corner of that box is run
 CDIF inp inn 5p
 CPP inp 0 0.1p
 CPN inn 0 0.1p
-RLP inp vs 300
-RLN inn vs 300
+RLP inp vs 60
+RLN inn vs 60
 * outputs: 1 pF each, 10 kOhm between them
 COP bp 0 1p
 CON bn 0 1p
@@ -61,7 +62,7 @@ set bad = 0
 set ocm_w = 0
 set pair_w = 1000
 set tail_w = 1000
-foreach rl 300 5k
+foreach rl 60 5k
   alter rlp = $rl
   alter rln = $rl
   op
@@ -75,7 +76,7 @@ foreach rl 300 5k
     let tmp = $bad + 1
     set bad = $&tmp
   end
-  if $rl = 300
+  if $rl = 60
     set ib_w = $&ibu
     set ivbn_w = $&ivbn
   end
@@ -120,7 +121,7 @@ foreach rl 300 5k
   if tsat < $tail_w
     set tail_w = $&tsat
   end
-  if $rl = 300
+  if $rl = 60
     let idd_ma = 1000 * i(via)
     set idd_w = $&idd_ma
   end
@@ -148,8 +149,8 @@ set posc_w = $&pair_osc
 set tosc_w = $&tail_osc
 destroy $curplot
 alter vofs dc = 0
-alter rlp = 300
-alter rln = 300
+alter rlp = 60
+alter rln = 60
 
 * input impedance at 4.42 MHz (per side, differential drive)
 alter @izp[acmag] = 0.5
@@ -170,7 +171,7 @@ set ugf_w = 1e12
 set gain_w = 1e9
 set ndm = 0
 set ncm = 0
-foreach rl 300 5k
+foreach rl 60 300 5k
   alter rlp = $rl
   alter rln = $rl
   foreach cd 4.5p 5.5p
@@ -285,13 +286,13 @@ end
 * dm_ugf_mhz the lowest DM crossover, dc_gain_db the lowest loaded gain; pair and tail margins the
 * least of the two LMV resistance ends, ocm_err_mv the larger
 if $bad = 0
-  if $ndm = 8
+  if $ndm = 12
     let dm_pm_deg = $dm_pm_w
     let dm_ugf_mhz = $ugf_w / 1e6
     let dc_gain_db = 20 * log10($gain_w)
     print dm_pm_deg dm_ugf_mhz dc_gain_db
   end
-  if $ncm = 8
+  if $ncm = 12
     let cm_pm_deg = $cm_pm_w
     print cm_pm_deg
   end
