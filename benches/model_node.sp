@@ -48,7 +48,7 @@ set flo = "$&flo"
 set f2 = "$&f2"
 op
 * supply, M0 (the extracted device by its nets) and the amplifier (every vgamp_core device
-* whose drain or source is on VDD)
+* whose drain or source is on VDD or on a degeneration resistor from VDD)
 let itot = -i(vsup)
 let im0 = abs(@n.xdut.xlmv.xm_s0_g_x.nsg13_lv_nmos[ids])
 let ivg = abs(@n.xdut.xvg.xcore.xmb2.nsg13_lv_pmos[ids]) + abs(@n.xdut.xvg.xcore.xmb3.nsg13_lv_pmos[ids])
@@ -58,6 +58,8 @@ let ivg = ivg + abs(@n.xdut.xvg.xcore.xm9a.nsg13_lv_pmos[ids]) + abs(@n.xdut.xvg
 let ivg = ivg + abs(@n.xdut.xvg.xcore.xmcp1.nsg13_lv_pmos[ids]) + abs(@n.xdut.xvg.xcore.xmcp2.nsg13_lv_pmos[ids])
 let ivg = ivg + abs(@n.xdut.xvg.xcore.xmpca.nsg13_lv_pmos[ids]) + abs(@n.xdut.xvg.xcore.xmpcb.nsg13_lv_pmos[ids])
 let ivg = ivg + abs(@n.xdut.xvg.xcore.xmrp.nsg13_lv_nmos[ids])
+let ivg = ivg + abs(@n.xdut.xvg.xcore.xmqa.nsg13_lv_pmos[ids]) + abs(@n.xdut.xvg.xcore.xmqb.nsg13_lv_pmos[ids])
+let ivg = ivg + abs(@n.xdut.xvg.xcore.xmb5.nsg13_lv_pmos[ids])
 let vif = v(xdut.ifp)
 echo "i_total_a = $&itot"
 echo "i_m0_a = $&im0"
