@@ -2,7 +2,7 @@
 * pair in weak inversion; rsil Rf = 1 kOhm with Cf = 6 pF across each, OUTP to INN and OUTN to INP.
 * The inputs sit at the LMV's V_S (about 0.6 V at ss_cold, 0.9 V at ff_hot), which the amplifier
 * does not set; a CMFB holds the output CM at a replica of V_S, so Rf and Cf carry no DC at the
-* balanced point. Supply 1.91 mA at tt by design (VBN 20 uA); measured 2.0 mA at tt, 1.65-2.55 mA
+* balanced point. Supply 1.91 mA at tt by design (VBN 20 uA); measured 2.02 mA at tt, 1.67-2.51 mA
 * over the corners. While the LMV cell commutates it shows about 85 Ohm a side at the inputs, so
 * the input noise voltage reaches the IF current as vn / R_LMV; the first stage is sized for a low
 * vn: a wide pair at 2 x 260 uA, and loads that carry most of the pair's current from degenerated

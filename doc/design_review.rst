@@ -26,13 +26,14 @@ R1. RFIN has no DC block (binding)
 R2. C_diff left out of the stability load (binding)
    Failing case: 5 pF across the amplifier's inputs, phase margin 14-44 deg in a bench loaded
    without it. Fix: Cf across each Rf; vgstab loads the inputs with C_diff 4.5/5.5 pF, C_par
-   0.1/0.5 pF and 300 ohm/5 kOhm. Covered by: vgstab at every corner, -20 and 85 C (rows
-   vg_phase_margin, cmfb_phase_margin). Status: handled on the schematic: DM 69.6-73.7 deg and CM 65.0-80.1 deg over the corners at -20 and 85 C.
+   0.1/0.5 pF and 60 ohm/300 ohm/5 kOhm (60 ohm: the commutating cell's 1/gm, about 85 ohm a side
+   at tt). Covered by: vgstab at every corner, -20 and 85 C (rows vg_phase_margin,
+   cmfb_phase_margin). Status: handled on the schematic: DM 69.6-73.7 deg and CM 65.0-80.1 deg over the corners at -20 and 85 C in the CI run; with the amplifier's low-noise first stage (design notes, virtual-ground amplifier 15-20; `signoff sim` of vgstab at each corner on f66cfd7, 2026-12-21 15:59-16:01 UTC, /work/runs/vgamp/final_vgstab_CORNER) DM 65.2-76.4 deg and CM 76.1-85.2 deg, the 60 ohm end 119-131 (DM) and 86-89 deg (CM).
 
 R3. No tail headroom for the amplifier's input pair (binding)
    Fix: NMOS long-channel pair; the headroom deck includes the tail; the channel bench prints
    the IF-node common mode and the tail's margin over the fit window. Covered by: headroom
-   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: handled on the schematic: headroom row 60.5 mV at ss_cold; the tail keeps 114-349 mV over the fit window while oscillating (channel's tail_margin_mv, IF-node mean 0.64-0.82 V).
+   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: handled on the schematic: headroom row 60.5 mV at ss_cold; the tail keeps 114-349 mV over the fit window while oscillating (channel's tail_margin_mv, IF-node mean 0.64-0.82 V). With the amplifier's pair at 2 x 260 uA (f66cfd7): headroom row 50.97 mV at ss_cold (/work/runs/vgamp/final_headroom_ss_cold, 2026-12-21 16:00 UTC).
 
 R4. Fits with no DC term and a fixed window (binding)
    Fix: least-squares fit of DC, drift and cos/sin at LO (refined, with its harmonics), RF and
@@ -200,7 +201,10 @@ tank rows judged at every corner are met except tank_step at ff, wcs, 1.26 V, 85
 (X3); vtune_range 2.64-4.73 MHz, device voltage over the codes at most 1.37 V, the amplifier's
 margins at least 61.8 deg (DM) and 62.4 deg (CM). The first crossed runs (clean clone of 9b387eb,
 10:34-12:30 UTC, the 8 um varactor and the first VM rail) gave the same picture: tank_step 3.04
-MHz at that crossing, lo_error at most 0.89 MHz.
+MHz at that crossing, lo_error at most 0.89 MHz. With the amplifier's low-noise first stage (design notes,
+virtual-ground amplifier 15-20), vgstab alone at the seven crossings on the cell of f66cfd7, nominal
+sample, the load range from 60 ohm (/work/runs/vgamp/v10_crossed, 2026-12-21 15:54 UTC): DM
+63.9-73.4 deg, CM 77.0-84.3 deg, DC gain 51.5-55.8 dB; the other benches were not rerun there.
 
 X1. The amplifier's differential margin at slow transistors with fast passives, cold
    Failing case: vgstab at ss, 1.14 V, -20 C, rppd and MIM at bcs: 54.5-55.0 deg against the
@@ -209,13 +213,17 @@ X1. The amplifier's differential margin at slow transistors with fast passives, 
    crossover from 46 to 61 MHz. Fix: Rz from 0.95 to 1.59 kOhm and Cc 1.7% smaller (design
    notes, virtual-ground amplifier 14): 61.8-62.4 deg there (make crossed) and 69.6-73.7 deg at
    the locked corners. Kept as the project's row vg_phase_margin_x_ss_bcs_cold on a corner of
-   its own in signoff/ramlmv.toml. Status: mended; the row is met in this run at 62.8 deg.
+   its own in signoff/ramlmv.toml. Status: mended; the row is met in this run at 62.8 deg, and
+   at 63.9 deg with the amplifier's low-noise first stage (f66cfd7, /work/runs/vgamp/final_vgstab_xbcs,
+   2026-12-21 16:00 UTC; design notes, virtual-ground amplifier 20).
 
 X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast corners
    Seen: vgstab's pair_osc_sat_mv -16.8 to -3.4 mV at ff, 1.14 V, 85 C and -3.0 mV at ff_hot,
    85 C (the pair enters triode by a few mV in that stand-in case; make crossed and signoff sim
    of vgstab, 2026-12-20, before the amplifier's Rz change). No row rests on it; the
-   channel bench's tail_margin_mv and gain show the oscillating case. Status: recorded.
+   channel bench's tail_margin_mv and gain show the oscillating case. Status: recorded. With the
+   amplifier's low-noise first stage (f66cfd7, vgstab alone, nominal sample, 2026-12-21 15:54-16:01
+   UTC): +13.4 mV at ff_hot, 85 C and -2.3 mV at ff, 1.14 V, 85 C.
 
 X3. The largest LO step with slow MIMs at the hot, fast, high-supply crossing
    Failing case: tank bench at ff, wcs passives, 1.26 V, 85 C: tank_step 3.00-3.04 MHz against
