@@ -151,7 +151,7 @@ latter also on a scratch copy with the schematic's cparasitic lines removed (bui
    Magic's single fingers keeps a whole one. Per tank node of the lmv cell 156.6 fF merged against
    412.0 fF on Magic's netlist, at IF 276.2 against 351.7 fF, at M0's gate net 3812 against
    3889 fF; the bank alone C0 985.0 against 1016.6 fF and LSB 6.43 against 6.19 fF. The tank bench
-   at tt on the two cells' netlists with the capacitance (/work/runs/base/tank_tt, 14:55-15:20 UTC)
+   at tt on the two cells' netlists with the capacitance (/work/runs/base/tank_tt, 15:00-15:16 UTC)
    put code 0 at 1592.86 and 1601.61 MHz and code 127 at 1372.79 and 1378.42 MHz (samples 1, 2),
    the bank 100 MHz under its +-8% range, where sign-off had read 1703.9-1714.5 MHz. Fix: each
    group of fingers written as m copies of one finger, pre_layout=0, their mean junction areas
@@ -639,13 +639,13 @@ variants and the split extractions in its scratch folder):
    extensions go up to 300 ns (in aff50d8's run that sample settled with 54 extensions in all,
    tank_step 2.73 MHz, vtune_range 4.54 MHz).
 14. **The bank 100 MHz under its range on the netlist with the devices' capacitance; re-centred**
-   (lmv layout 10; run folders /work/runs/base and /work/runs/bank3, 2026-12-21 14:55-18:05 UTC).
+   (lmv layout 10; run folders /work/runs/base and /work/runs/bank3, 2026-12-21 14:55-17:56 UTC).
    What failed: with each cell's fingers carrying their fringe as Magic's netlist does, the tank
    bench at tt read code 0 at 1592.86 and 1601.61 MHz and code 127 at 1372.79 and 1378.42 MHz
    (C0 1975-1997 fF per side, LSB 5.42 fF at amplitude), against tank_top's 1696.68 and
    tank_bottom's 1445.32 MHz; the channel's trim at tt stopped on its first code, whose 105 MHz IF
    lay above the IF search (channel 9). At slow transistors and passives, 1.26 V, -20 C (the new
-   row lo_error_x_ss_hv_cold, two samples, base/ch_xhv, 15:14-15:42 UTC) the trim read code 64
+   row lo_error_x_ss_hv_cold, two samples, base/ch_xhv, 15:14-15:37 UTC) the trim read code 64
    at 1444.2 and 1451.1 MHz and code 13 at 1543.4 MHz, wrote codes 1 and 5, and the long run met
    the row at 0.62 and 1.11 MHz: 1571 MHz lay 1-2 MHz under the bank's top there (code 0 read
    1572.1-1572.7 MHz in the trim's check window, about 770 ns after the ramp). A reading of the
@@ -659,14 +659,14 @@ variants and the split extractions in its scratch folder):
    by Newton on its carry's DNL from the totals (the MSB's 4.215 to 3.993 um, the others by
    -0.08 to 0 um: carries -0.011 to -0.035 LSB at tt); the fixed MIM from 16.857 to 9.7 um (429 to
    143 fF), for a bank-alone C0 of 742 fF. Steps of C0: 766 fF put code 0 at 1696.55 and 1706.11
-   MHz (top missed on sample 1 by 0.13 MHz; tank_tt_i2, 15:37-16:00 UTC), 754 fF at 1702.18 and
-   1711.85, code 127 at 1433.81 and 1439.38 MHz (tank_tt_i3, 15:48-16:12 UTC); the varactor's
+   MHz (top missed on sample 1 by 0.13 MHz; tank_tt_i2, 15:22-15:42 UTC), 754 fF at 1702.18 and
+   1711.85, code 127 at 1433.81 and 1439.38 MHz (tank_tt_i3, 15:47-16:06 UTC); the varactor's
    widening (note 15) lowered the top 5-7 MHz at amplitude at ss_cold though the bank alone's C0
    was held, so C0 742 fF: at tt code 0 at 1702.73 and 1711.00 MHz, code 127 at 1434.42 and
    1438.94 MHz, largest step 2.77-2.79 MHz, DNL at the carries -0.042 to +0.036 LSB, fit misfit
-   167-175 kHz, VTUNE range 3.63 MHz, largest device voltage 1.25-1.26 V (v12c_tank_tt, 17:08-17:50
+   167-175 kHz, VTUNE range 3.63 MHz, largest device voltage 1.25-1.26 V (v12c_tank_tt, 17:12-17:38
    UTC), about 6 MHz inside both rows on the worse sample. The channel and the tank bench at the
-   other corners ran on the 754 fF bank with the 10 um varactor (i3_*, 16:14-18:05 UTC): tank at
+   other corners ran on the 754 fF bank with the 10 um varactor (i3_*, 16:13-17:55 UTC): tank at
    ss_cold 1689.9/1700.0 and 1407.7/1413.3 MHz, step 3.04/3.16 MHz; ss_hot 1698.4/1708.0 and
    1411.0/1416.1 MHz, 3.07/3.18 MHz; ff_hot 1709.7/1718.7 and 1458.1/1464.1 MHz, 2.68/2.62 MHz
    (tank_step stays open at the slow corners, 3.06-3.16 MHz before); channel lo_error 0.23-0.85
@@ -684,13 +684,13 @@ variants and the split extractions in its scratch folder):
    matched, pex_agreement 0.0006% (`signoff run signoff/bank.toml --only drc,lvs`,
    `signoff sim signoff/bank.toml pex_agreement`).
 15. **VTUNE range at ss_cold 1.996 MHz on sample 2, under the project's 2 MHz row** (i3_tank_ss_cold,
-   16:14-16:40 UTC: 2.049 and 1.996 MHz; 2.04 MHz at least before, on the merged netlist without
+   16:13-16:33 UTC: 2.049 and 1.996 MHz; 2.04 MHz at least before, on the merged netlist without
    the capacitance). Cause, not separated: the shift toward VTUNE 0.2 V, the smaller one at the
    slow cold corner (bank 22), over a tank with more device capacitance at amplitude. Fix: the
    varactor 12 um (6 fingers of 2 um) for 10, its coupling MIMs 0.3 pF (14.1 um square) for
    0.25, its gate feed 42 kOhm (rppd 0.5 x 81 um) for 50, so that the gate's time constant stays
    about 35 ns (the tank bench's VTUNE hold); the bank alone's tuning from 0.2 to 1.0 V 35.6 fF
-   against 29.5. Tank bench at ss_cold (v12_tank_ss_cold, 16:44-17:30 UTC): 2.50 and 2.45 MHz;
+   against 29.5. Tank bench at ss_cold (v12_tank_ss_cold, 16:44-17:08 UTC): 2.50 and 2.45 MHz;
    at tt 3.63 MHz (note 14).
 
 ## bias and startup
