@@ -34,5 +34,11 @@ let cdiff = cp - cn
 echo "c_par_ifp_ff = $&cp"
 echo "c_par_ifn_ff = $&cn"
 echo "c_par_imbalance_ff = $&cdiff"
+* the part of it to ground: the IF node's current less what returns through the tank nodes (M1-M2's
+* channels and their gate and drain capacitance, M3-M4's gates through their coupling MIMs), which
+* reaches the tank as the switches' current does; equation 13's C_par (ramlmv/model.py)
+let itank = (i(vtp) + i(vtn)) / 2
+let cshunt = imag((1 - itank) / v(ifp)) / (2 * pi * 1.571e9) * 1e15
+echo "c_par_shunt_ifp_ff = $&cshunt"
 .endc
 .end

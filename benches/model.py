@@ -46,7 +46,7 @@ SOURCES = [
     ("k_i", "model_osc: two runs at M0 currents 2% apart"),
     ("lo_code64", "model_osc: the LO at code 64"), ("amp_v", "model_osc"), ("i_m0_osc", "model_osc"),
     ("tank_q", "model_tank AC fit"), ("r_t", "model_tank AC fit"), ("k_gate", "model_tank AC"),
-    ("c_par_cell", "lmv_cpar AC (the lmv cell alone at the same bias) and the top cell's IF wire: equation 13's C_par"),
+    ("c_par_cell", "lmv_cpar AC (the lmv cell alone at the same bias: the IF node's capacitance to ground, less what returns through the tank nodes) and the top cell's IF wire: equation 13's C_par"),
     ("c_par", "model_node AC, common-mode injection: the assembled IF node"), ("k_c", "equation 13"),
     ("g_in", "model_input AC"), ("z_t", "model_vg AC, model_rlmv's R_LMV at its inputs"),
     ("r_lmv_eq5_a6", "equation 5 and Appendix I (A.6) at R_T: the former R_LMV, an upper bound"),

@@ -329,10 +329,11 @@ def gain_blocks(work, code, f_lo=F_LO):
                           "g_in_s", "a_gs", "zin_re_ohm", "zin_im_ohm"])
     log_node = run("model_node", work, {"flo": f_lo, "code": code})
     fig.update(values(log_node, ["i_total_a", "i_vgamp_a", "c_par_lo_f", "c_par_2lo_f"]))
-    # the cell's side of the IF node: the lmv cell alone at the same bias (the sign-off deck of
-    # its own row) and the top cell's wire to the amplifier
+    # equation 13's C_par: the cell's side of the IF node to ground (lmv_cpar at the same bias, the
+    # IF node's capacitance less what returns through the tank nodes) and the top cell's wire to
+    # the amplifier (design notes, model 10)
     log_cell = run("lmv_cpar", work, {"vb0v": fig["v_b0_v"], "vb3v": fig["v_b3_v"]})
-    fig["c_par_cell_f"] = values(log_cell, ["c_par_ifp_ff"])["c_par_ifp_ff"] * 1e-15 + if_wire()
+    fig["c_par_cell_f"] = values(log_cell, ["c_par_shunt_ifp_ff"])["c_par_shunt_ifp_ff"] * 1e-15 + if_wire()
     log_tank = run("model_tank", work, {"code": code, "vb3v": fig["v_b3_v"]})
     t = table(log_tank, "@@table", 5)
     tank = mdl.tank_fit(t[:, 0], t[:, 1] + 1j * t[:, 2])
