@@ -59,7 +59,9 @@ SOURCES = [
     ("t_tone_measured", "model_rlmv: the tone's gain to OUTP-OUTN in the oscillating channel"),
     ("t_tone_model", "model_vg AC: the tone's gain to OUTP-OUTN, R_LMV from model_rlmv"),
     ("rlmv_", "model_rlmv: its tone, its LO, the LO amplitude at the window's end, the fit's largest residual, its time points and CPU seconds"),
-    ("overlap", "model_dc pair sweeps and model_osc amplitude"), ("i_", "model_node op"),
+    ("overlap", "model_dc pair sweeps and model_osc amplitude"),
+    ("i_lmv", "model_input op, M0 at its mean current while the cell oscillates (model_rlmv)"),
+    ("i_m0_bal", "model_input op at the balanced point"), ("i_", "model_node op"),
     ("osc_steps", "model_osc: time points of its two runs"),
 ]
 
@@ -219,8 +221,8 @@ def main():
                rlmv_points=fig["rlmv_points"], rlmv_cpu_s=fig["rlmv_cpu_s"], k_gate=fig["k_gate"],
                lo_code64_mhz=osc["lo_mhz"], amp_v=amp, i_m0_osc_ma=osc["i_m0_ma"],
                overlap_m12=fig["overlap_m12"], overlap_m34=fig["overlap_m34"],
-               i_lmv_ma=fig["i_m0_a"] * 1e3, i_vgamp_ma=fig["i_vgamp_a"] * 1e3,
-               i_bias_ma=(fig["i_total_a"] - fig["i_m0_a"] - fig["i_vgamp_a"]) * 1e3,
+               i_lmv_ma=fig["i_m0_a"] * 1e3, i_m0_bal_ma=fig["i_m0_bal_a"] * 1e3, i_vgamp_ma=fig["i_vgamp_a"] * 1e3,
+               i_bias_ma=(fig["i_total_a"] - fig["i_m0_bal_a"] - fig["i_vgamp_a"]) * 1e3,
                osc_steps=osc["points_1"] + osc["points_2"], cpu_s=cpu_children() - c0)
     for k, v in out.items():
         print(f"{k} = {v:.6g}")

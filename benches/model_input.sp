@@ -10,6 +10,10 @@ model_input: M0's stage and both switching pairs at the balanced point, for the 
 .include $ROOT/cells/ramlmv.sp
 * RF, LO (the model bench sets the LO it measured), the pushing offset
 .csparam frf=1575.42e6 flo=1571e6 fpush=1e6
+* M0's mean current while the cell oscillates (im0osc, from the model's oscillating run; 0 keeps the
+* operating point's): the oscillation raises it 10-18% at a fixed gate (design notes, model 11),
+* and the stage converts at that bias. It is set by a current into M0's gate net, as model_osc does.
+.csparam im0osc=0
 
 * the top cell with its fixture at DC; its tank nodes held at VDD (AC grounds)
 VDD vdd 0 {vdd}
@@ -31,6 +35,7 @@ Rd3 d3 0 1k
 Rd4 d4 0 1k
 Rd5 d5 0 1k
 Xdut rfin outp outn lop lon vtune d0 d1 d2 d3 d4 d5 d6 vdd 0 ramlmv
+Ik 0 xdut.xlmv.g dc 0
 * IF nodes: DC free, AC short (0.04 ohm at 4.42 MHz, against the amplifier's input) through
 * ammeters; a top-level element may name a node inside the top cell
 VIP xdut.ifp ap 0
@@ -60,7 +65,24 @@ set f3b = "$&f3b"
 set f5a = "$&f5a"
 set f5b = "$&f5b"
 set fpush = "$&fpush"
+set im0t = "$&im0osc"
 op
+* M0's current by lsrc's series resistance; with im0osc given, the gate current that takes it there
+* from the response to 1 uA
+let rls = @r.xdut.xls.r1[resistance]
+set rlsv = "$&rls"
+let ibal = v(xdut.xls.m)/rls
+set ibalv = "$&ibal"
+echo "i_m0_bal_a = $&ibal"
+if $im0t > 0
+  alter @ik[dc] = 1u
+  op
+  let gr = (v(xdut.xls.m)/$rlsv - $ibalv)/1u
+  let ik = ($im0t - $ibalv)/gr
+  set ikv = "$&ik"
+  alter @ik[dc] = $ikv
+  op
+end
 * operating point: M0's current, the pairs' gm (the extracted devices by their nets:
 * M1 xm_tp_tn_ifp, M3 xm_ifp_g3_x, M0 xm_s0_g_x), the IF nodes' level
 let im0 = abs(@n.xdut.xlmv.xm_s0_g_x.nsg13_lv_nmos[ids])

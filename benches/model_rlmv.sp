@@ -38,7 +38,8 @@ Xdut rfin outp outn lop lon vtune d0 d1 d2 d3 d4 d5 d6 vdd 0 ifp ifn vgp vgn ram
 * i(vtn) flow from the amplifier's input into the cell's IF node
 VTP vgp ifp dc 0 sin(0 {vt/2} {ft})
 VTN vgn ifn dc 0 sin(0 {-vt/2} {ft})
-.save v(lop) v(lon) v(ifp) v(ifn) v(vgp) v(vgn) v(outp) v(outn) i(vtp) i(vtn)
+* v(xdut.xls.m): the voltage on lsrc's series resistance, M0's source current times it
+.save v(lop) v(lon) v(ifp) v(ifn) v(vgp) v(vgn) v(outp) v(outn) i(vtp) i(vtn) v(xdut.xls.m)
 
 .control
 * the oscillator runs' step ceiling (model_osc)
@@ -46,6 +47,8 @@ set tmax = 8p
 set tend = "$&tend"
 tran $tmax $tend 0 $tmax
 write model_rlmv.raw
+let rls = @r.xdut.xls.r1[resistance]
+echo "r_ls_ohm = $&rls"
 let points = length(time)
 echo "points_rlmv = $&points"
 * ngspice's own count; its analysis time reads the wall clock (design notes, model 5)

@@ -296,15 +296,35 @@ def r_lmv_measure(t, lop, lon, sig, f_t, t0, t1, v_t=RLMV_VT):
     return port
 
 
+def mean_current(path, name, r_ohm, t0, t1, dt=RLMV_DT):
+    """The mean over t0-t1 of the voltage `name` of a raw file on a resistance r_ohm, over it: the
+    current through that resistance. A missing or non-finite trace, a window with no samples or a
+    resistance that is not positive raises MeasureError."""
+    if not r_ohm > 0:
+        raise ms.MeasureError(f"no positive resistance for {name}: {r_ohm}")
+    try:
+        p = raw.read(path)[-1]
+        t, v = p.scale.real, p[name].real
+    except (OSError, KeyError, raw.RawError) as e:
+        raise ms.MeasureError(f"no {name} in {path}: {e}")
+    if not np.all(np.isfinite(v)) or t[0] > t0 or t[-1] < t1:
+        raise ms.MeasureError(f"{name} in {path} is not finite or does not span {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns")
+    _, vu = ms.window(t, v, t0, t1, dt)
+    return float(np.mean(vu)) / r_ohm
+
+
 def r_lmv_run(work, code, f_t=RLMV_TONE, t0=RLMV_T0):
     """model_rlmv at a code: the cell's IF port while it commutates (r_lmv_measure) over one tone
-    period from t0, with the run's time points and CPU seconds (points, cpu_s)."""
+    period from t0, M0's mean current there (i_m0, from lsrc's series resistance), with the run's
+    time points and CPU seconds (points, cpu_s)."""
     t1 = t0 + 1.0 / f_t
     c0 = os.times()
     log = run("model_rlmv", work, {"code": code, "vt": RLMV_VT, "ft": f_t, "tend": t1 + 0.5e-9})
     c1 = os.times()
-    port = r_lmv_measure(*r_lmv_signals(os.path.join(work, "model_rlmv.raw")), f_t, t0, t1)
-    port.update(points=values(log, ["points_rlmv"])["points_rlmv"], f_t=f_t,
+    rawf = os.path.join(work, "model_rlmv.raw")
+    port = r_lmv_measure(*r_lmv_signals(rawf), f_t, t0, t1)
+    v = values(log, ["points_rlmv", "r_ls_ohm"])
+    port.update(points=v["points_rlmv"], f_t=f_t, i_m0=mean_current(rawf, "v(xdut.xls.m)", v["r_ls_ohm"], t0, t1),
                 cpu_s=c1.children_user + c1.children_system - c0.children_user - c0.children_system)
     return port
 
@@ -319,14 +339,17 @@ def vg_tone(log, tag):
 
 
 def gain_blocks(work, code, f_lo=F_LO):
-    """The runs that the conversion gain rests on, and the gain: M0's stage (RF current per pin
-    volt), the assembled IF node (C_par at f_LO and 2 f_LO), the passive tank (R_T), the cell's IF
+    """The runs that the conversion gain rests on, and the gain: M0's stage at its oscillating mean
+    current (RF current per pin volt), the assembled IF node (C_par at f_LO and 2 f_LO), the passive tank (R_T), the cell's IF
     output resistance while it commutates at `code` (model_rlmv), the amplifier with it at its
     inputs (z_t). Returns a dict of every figure, the logs of the input and amplifier runs under
     'log_input' and 'log_vg'."""
-    log_in = run("model_input", work, {"flo": f_lo})
-    fig = values(log_in, ["i_m0_a", "gm1_s", "gm3_s", "gm0_s", "v_if_v", "v_x_v", "v_b3_v", "v_b0_v",
-                          "g_in_s", "a_gs", "zin_re_ohm", "zin_im_ohm"])
+    # the cell commutating at this code first: its IF port and M0's mean current, at which M0's
+    # stage then runs (model_input)
+    rl = r_lmv_run(work, code)
+    log_in = run("model_input", work, {"flo": f_lo, "im0osc": rl["i_m0"]})
+    fig = values(log_in, ["i_m0_a", "i_m0_bal_a", "gm1_s", "gm3_s", "gm0_s", "v_if_v", "v_x_v", "v_b3_v",
+                          "v_b0_v", "g_in_s", "a_gs", "zin_re_ohm", "zin_im_ohm"])
     log_node = run("model_node", work, {"flo": f_lo, "code": code})
     fig.update(values(log_node, ["i_total_a", "i_vgamp_a", "c_par_lo_f", "c_par_2lo_f"]))
     # equation 13's C_par: the cell's side of the IF node to ground (lmv_cpar at the same bias, the
@@ -346,8 +369,7 @@ def gain_blocks(work, code, f_lo=F_LO):
     fig["r_x5_ohm"] = mdl.r_x_switching(tank["r_t"])
     fig["r_xa6_ohm"] = mdl.r_x_switched_cap(fig["c_par_2lo_f"], tank["r_t"], f_lo)
     fig["r_lmv_eq5_a6_ohm"] = mdl.parallel(fig["r_x5_ohm"], fig["r_xa6_ohm"])
-    rl = r_lmv_run(work, code)
-    fig.update(r_lmv_ohm=rl["r_lmv"], c_lmv_f=rl["c_lmv"], rlmv_lo_hz=rl["f_lo"], rlmv_amp_v=rl["amp_end"],
+    fig.update(i_m0_osc_a=rl["i_m0"], r_lmv_ohm=rl["r_lmv"], c_lmv_f=rl["c_lmv"], rlmv_lo_hz=rl["f_lo"], rlmv_amp_v=rl["amp_end"],
                rlmv_resid=rl["resid"], rlmv_points=rl["points"], rlmv_cpu_s=rl["cpu_s"], rlmv_tone_hz=rl["f_t"])
     log_vg = run("model_vg", work, {"vif": fig["v_if_v"], "rlmv": fig["r_lmv_ohm"], "ft": rl["f_t"]})
     fig.update(values(log_vg, ["z_t_ohm"]))

@@ -160,3 +160,34 @@ def test_top_split():
     with open(f"{mr.ROOT}/cells/ramlmv.sp") as f:
         top = [ln.split() for ln in f if ln[:1].upper() == "X"]
     assert [ln for ln in lines if ln and ln[0][:1] == "X" and ln[0] != "XVG"] == [ln for ln in top if ln[0] != "XVG"]
+
+
+def _m0_raw(tmp_path, names=("v(xdut.xls.m)",), value=None):
+    """lsrc's series-resistance voltage of M0 at 1.4 mA on 0.82 ohm, with ripple at 2 f_LO and the
+    start-up's rise before the window."""
+    t, _ = traces()
+    r = 0.82
+    v = r * (1.4e-3 - 0.3e-3 * np.exp(-t / 5e-9)) + 0.2e-3 * np.cos(2 * np.pi * 2 * F_LO * t) \
+        if value is None else value(t)
+    return write_raw(tmp_path / "m0.raw", t, {n: v for n in names}, names), r
+
+
+def test_mean_current_known_value(tmp_path):
+    path, r = _m0_raw(tmp_path)
+    got = mr.mean_current(path, "v(xdut.xls.m)", r, T0, T1)
+    assert got == pytest.approx(1.4e-3, rel=2e-3)         # a factor of 2 or a wrong r fails
+    assert mr.mean_current(path, "v(xdut.xls.m)", 2 * r, T0, T1) == pytest.approx(0.7e-3, rel=2e-3)
+
+
+def test_mean_current_missing_or_garbled_fails(tmp_path):
+    path, r = _m0_raw(tmp_path, names=("v(other)",))
+    with pytest.raises(MeasureError):
+        mr.mean_current(path, "v(xdut.xls.m)", r, T0, T1)
+    path, r = _m0_raw(tmp_path, value=lambda t: np.full_like(t, np.nan))
+    with pytest.raises(MeasureError):
+        mr.mean_current(path, "v(xdut.xls.m)", r, T0, T1)
+    path, r = _m0_raw(tmp_path)
+    with pytest.raises(MeasureError):
+        mr.mean_current(path, "v(xdut.xls.m)", 0.0, T0, T1)
+    with pytest.raises(MeasureError):
+        mr.mean_current(path, "v(xdut.xls.m)", r, T0, 80e-9)   # past the run's end

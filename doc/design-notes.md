@@ -1260,6 +1260,49 @@ bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
    before: its gain rested on an R_LMV eight times too large, which left the amplifier nearly all
    of the IF current. Not mended here: the model's other gain terms (equation 13's k_c with the
    cell's C_par, model 1) now carry the gap.
+10. **Equation 13's C_par counted the cell's capacitance to the tank side** (the channel at the four
+   corners on the netlist with the devices' capacitance, /work/runs/bank3/ch_tt_i3 and i3_channel_*,
+   2026-12-21 15:47-17:27 UTC). What failed: with each finger's fringe carried (lmv layout 10),
+   lmv_cpar's IF-node capacitance rose from 276 to 352 fF at tt, and the model read the gain 1.49
+   and 1.92 dB under the channel at tt, 1.72 and 2.17 at ss_cold, 1.74 and 2.07 at ff_hot (0.07 and
+   0.42 at ss_hot) against the row's 1.5 dB, while the channel's gain hardly moved (33.24-33.90 dB
+   at tt against 33.54-33.83). Cause: the lmv cell alone at its balanced point with its tank nodes
+   held (AC at 1.571 GHz, tt, /work/runs/pex): of the IF node's 351.7 fF, 237 fF returns through
+   the tank nodes (M1-M2's gate-source and drain-source capacitance, M3-M4's gate-drain through the
+   coupling MIMs) and 114 fF goes to ground (on the former netlist 166 and 110 fF). In the LMV cell
+   paper's equation 10 the RF current divides between C_par to ground and the switching pair's
+   path into the tank; current through the first kind reaches the tank as the switches' current
+   does. Fix: lmv_cpar prints c_par_shunt_ifp_ff, the IF node's current less what the tank nodes'
+   sources take back, over its voltage, and equation 13 takes it with the top cell's wire (126.7 fF
+   at tt, k_c pi 1.744 against 1.268); the row c_par_ifp still reads the whole node. With the R_LMV
+   of equation 5 || A.6 the same i3 runs would have read 0.5-2.5 dB over the channel (ss_hot, where
+   that R_LMV gave z_t 2466 ohm); with the measured R_LMV (notes 7-9) and the amplifier of
+   virtual-ground amplifier notes 15-21 (/work/runs/int/ch1, 18:08-18:40 UTC): model 32.14 and
+   32.41 dB against the channel's 33.43 and 33.72 at tt (1.29 and 1.31 dB under), 31.72 and 32.07
+   against 32.56 and 32.71 at ss_hot (0.84 and 0.64 under). The model stays 0.6-1.3 dB under the
+   channel; what carries the rest is not separated. ngspice's echo drops the spaces around '=' in a
+   string that holds 'gnd', which the project's parsers need (hence the figure's name).
+11. **The model's M0 stage ran at the balanced point's current, 10-18% under its mean while the cell
+   oscillates** (the channel at the four corners with the measured R_LMV, equation 13's C_par to
+   ground and the amplifier of virtual-ground amplifier notes 15-21, /work/runs/int/ch1 and ch2,
+   2026-12-21 18:08-19:07 UTC). What failed: the model read the gain 1.29 and 1.31 dB under the
+   channel at tt, 1.96 and 1.79 at ss_cold, 1.56 and 1.27 at ff_hot, 0.84 and 0.64 at ss_hot
+   (row 1.5 dB). Cause, in part: M0's gate sits at the same DC while the cell oscillates, but its
+   mean current rises (the drain X follows the IF nodes' mean up, 50-95 mV at tt and the slow
+   corners): in model_rlmv's window (30-55 ns from the operating point) 1.38 mA against 1.16 mA at
+   the balanced point at ss_cold, sample 1, and 1.36 mA from 100 to 200 ns (a scratch run of the
+   deck to 200 ns); model_input's RF current per pin volt rises 3.5% for 10% more current (ss_cold,
+   scratch runs with a current into M0's gate net). Fix: model_rlmv also reads M0's mean current
+   over its window (lsrc's series-resistance voltage over that resistance,
+   modelruns.mean_current), and model_input first brings M0 there through a current into its gate
+   net, as model_osc does, then runs its AC and .noise; it prints the balanced point's current
+   beside it. The same eight channel runs' model gains, run again on their own headers and
+   netlists (/work/runs/int/regain, 19:10-19:15 UTC): 0.03 to 1.41 dB under the channel (tt 0.95
+   and 0.94, ss_cold 1.41 and 1.21, ss_hot 0.28 and 0.03, ff_hot 1.38 and 1.07). The amplifier's
+   input CM at the IF nodes' oscillating level instead of the balanced one moves z_t by 0.1 dB
+   (model_vg at both levels, ss_cold and tt). The model bench (/work/runs/int/model2, 19:17-19:22
+   UTC): noise_figure 7.95 dB at tt, 7.63 at ss_cold, 9.39 at ss_hot, 8.37 at ff_hot (8.44, 8.20,
+   10.01, 8.71 at the balanced point's current), the RF terms now over a larger source term.
 
 
 ## CPU time of the benches (design review R10, C6)
