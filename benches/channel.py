@@ -32,12 +32,15 @@ CODE_FIRST = 64
 SECOND_BELOW = 8e6
 # Settled LO: the start-up carries the LO for about 200 ns after the ramp (M0's gate network,
 # R_b into C_b + Cgs + Cex, 24 ns, sets M0's current, the amplitude and so the LO). Each run goes
-# on in steps of EXTEND until the LO's two halves over the last LO_WIN agree within LO_HALVES,
-# at most SETTLE_TRIES times. The -70 dBm tone pulls the LO at the IF rate by tens of kHz
-# (design notes, channel 1), so LO_HALVES is 100 kHz, not the tank bench's 20 kHz.
+# on in steps of EXTEND until the LO over the last TRIM_WINDOWS windows of LO_SUB spreads at most
+# LO_HALVES, at most SETTLE_TRIES times; two windows were fooled at the bottom of a dip, where the
+# LO turned and rose 2.3 MHz more (design notes, channel 10). The -70 dBm tone pulls the LO at the
+# IF rate by tens of kHz (design notes, channel 1), so LO_HALVES is 100 kHz, not the tank bench's
+# 20 kHz.
 FIRST_MIN = 150e-9       # from the ramp's end: the earliest the oscillation has grown (osc_settle)
 LO_SUB = 20e-9           # the LO is compared between consecutive windows of LO_SUB
-LO_WIN = 2 * LO_SUB      # the trim's first LO: two windows within LO_HALVES
+LO_WIN = 2 * LO_SUB      # the window of a settled LO's reading
+TRIM_WINDOWS = 3
 LO_HALVES = 100e3
 EXTEND = 20e-9
 SETTLE_TRIES = 20        # up to 380 ns past FIRST_MIN
@@ -135,7 +138,7 @@ def trim(work, vdd):
         return t_end, t, v
 
     with NgPipe(deck, work, os.path.join(work, "trim.log")) as ng:
-        t_lo = settle_lo(ng, os.path.join(work, "trim1.raw"), T_RAMP + FIRST_MIN)
+        t_lo = settle_lo(ng, os.path.join(work, "trim1.raw"), T_RAMP + FIRST_MIN, n=TRIM_WINDOWS)
         # the first code's IF over TRIM_WIN from the LO's settled window on (before it, the
         # start-up sweeps the IF across the band and smears the fit)
         t1 = t_lo - LO_WIN + TRIM_WIN

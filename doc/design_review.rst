@@ -5,7 +5,7 @@ Every finding of the reviews of ramlmv, with its failing case, its severity, wha
 about it and the test or run that covers it. The findings are those of "ramlmv design review of
 the plan" (R1-R12), of a second reading of the plan (S1-S2; S3 is a case found while building the bank) and of
 "Review of the first cut" (C1-C8, in the same document), the cases found at the crossed corners (X1-X4), and
-"Review of the drawn cells" (D1-D6, same document). Severity:
+"Review of the drawn cells" (D1-D6, same document), and one found since (N1). Severity:
 *binding* where a row of the specification fails without the fix, *open item* where a part or a
 figure of the project is wrong or missing but no binding row is at stake, *process* where the
 finding is about the sign-off itself.
@@ -244,14 +244,9 @@ Findings of the review of the drawn cells
 D1-D6 of "Review of the drawn cells" (lmv and bank extracted, held on 67bf458).
 
 D1. The sign-off netlist leaves out a large part of the devices' capacitance (binding for the tank rows, lo_error and the trim)
-   Failing case: tools/pexmerge.py writes the merged devices with pre_layout=0, for which the
-   kit's parameters shorten the overlap and divide the outer fringe by ng; Magic's extraction does
-   not supply what they drop. A tank node of the lmv cell at its balanced point (AC, 1.571 GHz,
-   tt) carries 156.5 fF per side on the merged netlist, 357.7 fF with pre_layout=1, 412.0 fF on
-   Magic's own netlist, 251.7 fF on the schematic; with pre_layout=1 on both cells code 0 falls
-   from 1703.9-1714.5 to 1612.3-1622.9 MHz at tt. Fix: none in this tree yet: the netlist that
-   sign-off simulates is unchanged, so every LO figure and the bank's centring still rest on the
-   outlier reading. Status: open (signoff/pending, netlist-device-capacitance).
+   Fix: fingers merged as m copies of one finger, equal to Magic's netlist (row pex_agreement);
+   bank re-centred on it (design notes, lmv layout 10, bank layout 14). Status: handled; rows
+   pex_agreement, lo_error, lo_error_x_ss_hv_cold.
 
 D2. The IF-node capacitance row measures a third of the node (binding for model_agreement)
    Failing case: lmv_cpar simulates the lmv cell alone (271-280 fF), while the assembled IF node
@@ -299,3 +294,11 @@ D6. The device-voltage rows leave out the kit's bounds to the bulk (open item, t
    bounds are not written yet. Status: open (signoff/pending, device-voltage-bulk); in
    the clean-clone CI run of deaa39a (2026-12-21, started 04:04 UTC): channel 1.66-1.86 V, tank bench 1.71-1.90 V, M1 (lmv.xm1, |Vsb| and
    the tank-side terminals) the largest at ff_hot.
+
+Findings since the review of the drawn cells
+--------------------------------------------
+
+N1. The model's R_LMV was an upper bound, not the commutating cell's (binding for noise_figure)
+   Fix: R_LMV measured in the oscillating channel (model_rlmv); lower-noise amplifier (design
+   notes, model 7-12, virtual-ground amplifier 15-24). Status: open, noise_figure unmet at ss_hot
+   and ff_hot (signoff/pending).

@@ -371,7 +371,11 @@ def gain_blocks(work, code, f_lo=F_LO):
     fig["r_lmv_eq5_a6_ohm"] = mdl.parallel(fig["r_x5_ohm"], fig["r_xa6_ohm"])
     fig.update(i_m0_osc_a=rl["i_m0"], r_lmv_ohm=rl["r_lmv"], c_lmv_f=rl["c_lmv"], rlmv_lo_hz=rl["f_lo"], rlmv_amp_v=rl["amp_end"],
                rlmv_resid=rl["resid"], rlmv_points=rl["points"], rlmv_cpu_s=rl["cpu_s"], rlmv_tone_hz=rl["f_t"])
-    log_vg = run("model_vg", work, {"vif": fig["v_if_v"], "rlmv": fig["r_lmv_ohm"], "ft": rl["f_t"]})
+    # z_t at the IF where this LO converts: the amplifier's loop gain falls as 1 / f there, so its
+    # input node (the error voltage) and z_t move with the IF (design notes, model 12)
+    fig["f_if_hz"] = abs(F_RF - f_lo)
+    log_vg = run("model_vg", work, {"vif": fig["v_if_v"], "rlmv": fig["r_lmv_ohm"], "ft": rl["f_t"],
+                                    "fif": fig["f_if_hz"]})
     fig.update(values(log_vg, ["z_t_ohm"]))
     # the noise gain of the amplifier's input noise: in the oscillating channel and in model_vg
     # at the tone, and model_vg's at f_IF, with the measured R_LMV and with equation 5 || A.6

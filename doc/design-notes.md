@@ -1016,6 +1016,63 @@ variants and the split extractions in its scratch folder):
    The headroom bench at the crossing ss, bcs, 1.14 V, -20 C gives 29.9 mV (39.9 mV with the
    former amplifier, same extraction; /work/runs/vgamp/final_headroom_xbcs and base_headroom_xbcs).
 
+22. **The amplifier's input noise against the measured R_LMV, noise figure 8.2-10.0 dB** (noise
+   figure, first attempt: notes 15-21 with the model's R_LMV from model_rlmv, model notes 7-9;
+   model bench at the four corners, /work/runs/int/model1, 2026-12-21 19:00 UTC: 8.44 dB at tt,
+   8.20 at ss_cold, 10.01 at ss_hot, 8.71 at ff_hot; 7.95, 7.63, 9.39 and 8.37 dB with M0 at its
+   oscillating current, model note 11, /work/runs/int/model2). What failed: nf_term_vgamp 2.9-4.9
+   and nf_term_vgamp_rf 1.1-1.5 of the noise factor. Causes: the pair at L = 0.5 um and
+   1.2 uA/um reaches gm/ID 20.5 at tt and only 5.6 mS a side at ss, 85 C; and at f_LO Cf (17 ohm)
+   passes the output stage's RF noise current into the IF nodes, where the switches commutate it
+   with the signal. Fix: note 23.
+23. **Second attempt: a short pair in deep weak inversion, and Rs in series with Cf; not kept.**
+   Trial A (work branch, 31a4178): the pair at L = 0.25 um, 2 x 520 uA in 1156 um (0.45 uA/um),
+   Rs 300 ohm (rsil) in series with each Cf, Cc 7 pF, Rz 0.63 kOhm, RCM 6.4 kOhm, the tail at
+   0.83 uA/um. What failed: the pair's gate capacitance, 0.46 pF a side, lowered the cell's R_LMV
+   (123 against 141 ohm at ff_hot), and the model's tone fit at ff_hot left a residual of 0.34 of
+   the tone, over the 0.3 that model_rlmv accepts, so the model bench printed no noise figure
+   there (/work/runs/vgamp2/model_b, 2026-12-21 19:16 UTC; 5.16 dB at tt and 6.34 at ss_hot,
+   model_a). Trial B (0f24012): the pair at 2 x 260 uA, 578 um at L = 0.25 um (gm 7.7 mS a side
+   at tt, 5.7 mS at ss, 85 C; Cgg 0.23 pF a side), Cc 5.1 pF, Rz 0.82 kOhm, the replica at the
+   pair's density. Rs lifts the output's capacitance off the IF nodes at f_LO (the assembled node
+   0.39-0.43 against 1.05-1.11 pF at tt) and cuts the output stage's RF term from 1.0 to 0.13 of
+   the noise factor at tt, adding 0.19 of its own; R_LMV rises by about a third (145-154 against
+   105-110 ohm at tt). On the work branch (/work/runs/vgamp2/model2_a and model2_b, 19:36-19:41
+   UTC, the model before model note 11): noise_figure 5.35 dB at tt, 5.18 at ss_cold, 6.65 at
+   ss_hot, 5.60 at ff_hot; vgstab (vgstab2, 19:31 UTC) DM 69.9-78.6 deg, CM 73.1-92.6 deg, input
+   impedance 17.5-61.3 ohm; headroom 50.83 mV. Merged with model note 11 (/work/runs/s3,
+   2026-12-21 21:13-22:25 UTC): noise_figure 6.17 dB at ss_hot (model bench there alone); the
+   planted faults on patched copies still caught (vgamp_rz_short 29.0 and 33.8 deg at ff_hot,
+   -20 and 85 C; lsrc_decade 13.16 dB at tt). What failed: the whole channel at tt. First the trim
+   (channel note 10, note 24); then, with that mended (/work/runs/s3/channel_tt2, 22:00-22:23 UTC),
+   conv_gain 34.17 / 34.15 dB, s11 -12.45 / -12.11 dB, power 4.62 / 4.63 mW, lo_error 0.90 /
+   0.29 MHz, but model_agreement 2.02 / 1.77 dB against the row's 1.5 dB (samples 1 / 2), where
+   it held with the amplifier of notes 15-21 (0.94 / 0.95 dB at tt, model note 11). The channel
+   gained 0.45-0.74 dB while the model's z_t fell 0.3 dB: the input impedance at the IF doubled
+   (33 against 15 ohm at tt), so the IF current's division and the loop gain at the IF weigh
+   more. z_t at the channel's own IF (model note 12) takes 0.36 dB of it at sample 1 (1.66 / 1.66
+   dB); the amplifier's gain from its input node to its output reads 32.0 at -61 deg in the
+   channel and 29.8 at -54 deg in model_vg at the same IF, 0.6 dB, and the model's RF current into
+   the IF port about 1 dB under the channel's, as before. Not separated further in this tree.
+   Trial C (/work/runs/s3/cmx and modelN2_ss_hot, 22:57-23:06 UTC): trial B without Rs, Cc 2.9
+   pF, Rz 0.82-1.08 kOhm: DM 60.4-82.3 deg, input impedance 13.4-42.0 ohm, but noise_figure 8.20
+   dB at ss_hot (nf_term_vgamp 2.89 against 1.52, nf_term_vgamp_rf 1.34 against 0.51): without
+   Rs the output's capacitance returns to the IF nodes and R_LMV falls with it. The amplifier
+   stays that of notes 15-21; the noise figure is not met (signoff/pending, noise_figure).
+24. **The output CM settled for 300 ns after the start-up with Cc 5.1 pF (trial B of note 23).**
+   In the channel the output CM stood at 0.86 V 50 ns after the ramp, fell through its reference
+   to 0.631 V at 190 ns and crept back, 28 mV over the next 180 ns; the IF nodes' CM and the
+   amplitude followed it through Rf, and the LO with them, 2.3 MHz. The amplifier of notes 15-21
+   started at 0.72 V and had settled 110 ns after the ramp. The amplifier alone (the stability
+   bench's loads at 60 ohm, the supply ramped over 100 ns, tt; /work/runs/s3/cmstep and cmx,
+   21:40-22:05 UTC): the output CM 43 mV under its end value 100 ns after the ramp, 4.6 mV at
+   250 ns. Cause: the CM loop's crossover (2.2-4.9 MHz) sets a tail of 60-100 ns, and Cc 5.1 pF,
+   through M9 about 130 pF on the outputs in CM, makes the start-up excursion larger. Tried: the
+   CMFB's error amplifier at four times its current and width (40 uA): CM crossover 8.0-17.9 MHz,
+   CM margin 73.8-110.5 deg, the output CM within 0.4 mV 200 ns after the ramp; in the channel
+   at tt, sample 2, the LO settled 270 ns after the ramp (/work/runs/s3/trimA2_s2). Not kept,
+   with trial B.
+
 ## channel
 
 1. **The trim's LO halves disagreed by 20-56 kHz** (channel at tt, seeds 1 and 2, scratch runs).
@@ -1108,6 +1165,24 @@ variants and the split extractions in its scratch folder):
    an LO 105 MHz under RF). The same crossing now stands as a row of its own,
    lo_error_x_ss_hv_cold (two samples): slow transistors and passives at 1.26 V and -20 C put
    the bank's top lowest (bank layout 14).
+
+10. **The trim's first code read before the LO had settled: code 57 missed 1571 MHz by 4.35 MHz**
+   (channel at tt, two samples, with the amplifier of virtual-ground amplifier note 23,
+   /work/runs/s3/channel_tt, 2026-12-21 21:12-21:35 UTC; sample 2 failed in the trim, sample 1
+   trimmed to code 56, 0.84 MHz). What failed: the LO at code 64 dipped to 1558.0 MHz 190-210 ns
+   after the ramp and rose 2.3 MHz over the next 200 ns, and the trim's two-window test (100 kHz)
+   passed at the bottom of the dip; the IF window's mean, 1559.20 MHz, against 1554.17 MHz at
+   code 67 made the step 1.68 MHz a code, the solve chose code 57, which read 1575.35 MHz, more
+   than two of the true steps (about 2.3 MHz) away, and the check refused it. Causes: the output
+   CM of that amplifier started 0.2 V high and settled through its CM loop (crossover 2-5 MHz)
+   for 300 ns after an undershoot, and through Rf the IF nodes' CM and the amplitude followed it
+   (the former amplifier's output CM had settled 110 ns after the ramp in the same bench); and a
+   two-window test, as in note 8, passes where the LO turns. Fix in the bench: the trim's first
+   code waits until three consecutive 20 ns windows lie within 100 kHz (benches/channel.py,
+   TRIM_WINDOWS); with it and a faster CMFB both samples trimmed, to codes 56 and 59 (0.90 and
+   0.29 MHz; /work/runs/s3/channel_tt2). That amplifier was not kept (virtual-ground amplifier
+   notes 23 and 24); the three-window test stays, since a dip can meet two windows with any
+   amplifier.
 
 ## model
 
@@ -1304,6 +1379,20 @@ bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
    UTC): noise_figure 7.95 dB at tt, 7.63 at ss_cold, 9.39 at ss_hot, 8.37 at ff_hot (8.44, 8.20,
    10.01, 8.71 at the balanced point's current), the RF terms now over a larger source term.
 
+
+12. **z_t was taken at 4.42 MHz whatever the channel's IF** (the channel at tt with trial B of
+   virtual-ground amplifier note 23, /work/runs/s3/channel_tt2 and regain, 2026-12-21 22:23-22:45
+   UTC). The channel converts at F_RF - LO, 3.5-5.1 MHz after the trim, while model_vg ran at
+   4.42 MHz. The amplifier's input node carries the loop's error, which grows as f over its
+   dominant pole, so the IF divides between the cell's R_LMV and the amplifier's input impedance
+   differently at each IF. Fix: gain_blocks passes the channel's IF to model_vg (f_if_hz). At tt
+   with that amplifier, sample 1 at 3.52 MHz: z_t 1431.5 against 1372.2 ohm at 4.42 MHz, the
+   model's gain 0.37 dB nearer the channel (1.66 against 2.02 dB under it); sample 2 at 4.13 MHz:
+   1.66 against 1.77 dB. With the amplifier of virtual-ground amplifier notes 15-21, the eight
+   channel runs of model note 11 run again on their own headers, netlists, codes and LOs
+   (/work/runs/s3/regain/old, 23:10 UTC): the model 0.35-1.34 dB under the channel (tt 1.11 and
+   0.99, ss_cold 1.25 and 1.13, ss_hot 0.40 and 0.35, ff_hot 1.34 and 1.22; 0.03-1.41 at
+   4.42 MHz). The model bench, at 1571 MHz, is unchanged.
 
 ## CPU time of the benches (design review R10, C6)
 
