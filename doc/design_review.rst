@@ -28,12 +28,12 @@ R2. C_diff left out of the stability load (binding)
    without it. Fix: Cf across each Rf; vgstab loads the inputs with C_diff 4.5/5.5 pF, C_par
    0.1/0.5 pF and 60 ohm/300 ohm/5 kOhm (60 ohm: the commutating cell's 1/gm, about 85 ohm a side
    at tt). Covered by: vgstab at every corner, -20 and 85 C (rows vg_phase_margin,
-   cmfb_phase_margin). Status: handled on the schematic: DM 69.6-73.7 deg and CM 65.0-80.1 deg over the corners at -20 and 85 C in the CI run; with the amplifier's low-noise first stage (design notes, virtual-ground amplifier 15-20; `signoff sim` of vgstab at each corner on f66cfd7, 2026-12-21 15:59-16:01 UTC, /work/runs/vgamp/final_vgstab_CORNER) DM 65.2-76.4 deg and CM 76.1-85.2 deg, the 60 ohm end 119-131 (DM) and 86-89 deg (CM).
+   cmfb_phase_margin). Status: handled on the schematic: DM 65.2-76.4 deg and CM 76.1-85.2 deg over the corners at -20 and 85 C (clean-clone CI run of 3020411, 2026-12-21 22:47 UTC).
 
 R3. No tail headroom for the amplifier's input pair (binding)
    Fix: NMOS long-channel pair; the headroom deck includes the tail; the channel bench prints
    the IF-node common mode and the tail's margin over the fit window. Covered by: headroom
-   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: handled on the schematic: headroom row 60.5 mV at ss_cold; the tail keeps 114-349 mV over the fit window while oscillating (channel's tail_margin_mv, IF-node mean 0.64-0.82 V). With the amplifier's pair at 2 x 260 uA (f66cfd7): headroom row 50.97 mV at ss_cold (/work/runs/vgamp/final_headroom_ss_cold, 2026-12-21 16:00 UTC).
+   (ss_cold), channel's tail_margin_mv and if_cm_v. Status: handled on the schematic: headroom row 50.97 mV at ss_cold; the tail keeps 116-345 mV over the fit window while oscillating (channel's tail_margin_mv, IF-node mean 0.64-0.82 V; clean-clone CI run of 3020411, 2026-12-21 22:47 UTC).
 
 R4. Fits with no DC term and a fixed window (binding)
    Fix: least-squares fit of DC, drift and cos/sin at LO (refined, with its harmonics), RF and
@@ -213,17 +213,16 @@ X1. The amplifier's differential margin at slow transistors with fast passives, 
    crossover from 46 to 61 MHz. Fix: Rz from 0.95 to 1.59 kOhm and Cc 1.7% smaller (design
    notes, virtual-ground amplifier 14): 61.8-62.4 deg there (make crossed) and 69.6-73.7 deg at
    the locked corners. Kept as the project's row vg_phase_margin_x_ss_bcs_cold on a corner of
-   its own in signoff/ramlmv.toml. Status: mended; the row is met in this run at 62.8 deg, and
-   at 63.9 deg with the amplifier's low-noise first stage (f66cfd7, /work/runs/vgamp/final_vgstab_xbcs,
-   2026-12-21 16:00 UTC; design notes, virtual-ground amplifier 20).
+   its own in signoff/ramlmv.toml. Status: mended; the row is met at 63.9 deg with the amplifier's
+   low-noise first stage (clean-clone CI run of 3020411, 2026-12-21 22:47 UTC; design notes, virtual-ground amplifier 20).
 
 X2. The amplifier's input pair while the IF nodes' mean is 0.2 V up, at the fast corners
    Seen: vgstab's pair_osc_sat_mv -16.8 to -3.4 mV at ff, 1.14 V, 85 C and -3.0 mV at ff_hot,
    85 C (the pair enters triode by a few mV in that stand-in case; make crossed and signoff sim
    of vgstab, 2026-12-20, before the amplifier's Rz change). No row rests on it; the
    channel bench's tail_margin_mv and gain show the oscillating case. Status: recorded. With the
-   amplifier's low-noise first stage (f66cfd7, vgstab alone, nominal sample, 2026-12-21 15:54-16:01
-   UTC): +13.4 mV at ff_hot, 85 C and -2.3 mV at ff, 1.14 V, 85 C.
+   amplifier's low-noise first stage: +13.4 mV at ff_hot, 85 C (clean-clone CI run of 3020411, 2026-12-21 22:47 UTC) and -2.3 mV at ff, 1.14 V,
+   85 C (f66cfd7, vgstab alone, nominal sample, 2026-12-21 15:54-16:01 UTC).
 
 X3. The largest LO step with slow MIMs at the hot, fast, high-supply crossing
    Failing case: tank bench at ff, wcs passives, 1.26 V, 85 C: tank_step 3.00-3.04 MHz against
@@ -244,9 +243,9 @@ Findings of the review of the drawn cells
 D1-D6 of "Review of the drawn cells" (lmv and bank extracted, held on 67bf458).
 
 D1. The sign-off netlist leaves out a large part of the devices' capacitance (binding for the tank rows, lo_error and the trim)
-   Fix: fingers merged as m copies of one finger, equal to Magic's netlist (row pex_agreement);
-   bank re-centred on it (design notes, lmv layout 10, bank layout 14). Status: handled; rows
-   pex_agreement, lo_error, lo_error_x_ss_hv_cold.
+   Fix: fingers merged as m copies of one finger, equal to Magic's netlist;
+   bank re-centred on it (design notes, lmv layout 10, bank layout 14). Status: handled, CI run of
+   3020411: pex_agreement 0.0%, lo_error 0.19-0.78 MHz, lo_error_x_ss_hv_cold 0.59-0.77 MHz.
 
 D2. The IF-node capacitance row measures a third of the node (binding for model_agreement)
    Failing case: lmv_cpar simulates the lmv cell alone (271-280 fF), while the assembled IF node
@@ -300,5 +299,5 @@ Findings since the review of the drawn cells
 
 N1. The model's R_LMV was an upper bound, not the commutating cell's (binding for noise_figure)
    Fix: R_LMV measured in the oscillating channel (model_rlmv); lower-noise amplifier (design
-   notes, model 7-12, virtual-ground amplifier 15-24). Status: open, noise_figure unmet at ss_hot
-   and ff_hot (signoff/pending).
+   notes, model 7-12, virtual-ground amplifier 15-24). Status: open, CI run of 3020411:
+   noise_figure 9.39 dB at ss_hot, 8.37 at ff_hot (signoff/pending).

@@ -89,6 +89,17 @@ def test_noise_terms_add_up(case):
     assert "| ss_cold | not measured |" in md
 
 
+def test_noise_figure_verdict_in_words(case):
+    md = sheet(*case).markdown()
+    # the made-up run's tt figure, 4.77 dB, is under the row's 8 dB; ss_cold printed none
+    assert "Row noise_figure, at most 8 dB: met at tt (4.77 dB). Not measured at ss_cold." in md
+    run, doc = case
+    log = run / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("nf_dsb_db = 4.771", "nf_dsb_db = 9.39"))
+    md = sheet(run, doc).markdown()
+    assert "the noise figure fails the specification at tt (9.39 dB)." in md
+
+
 def test_no_model_bench(case):
     run, doc = case
     shutil.rmtree(run / "spec" / "model")

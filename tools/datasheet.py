@@ -443,7 +443,24 @@ class Sheet:
             nf_txt = "not measured" if math.isnan(nf) else f"{nf:.2f} dB"
             sum_txt = f"{10 * math.log10(1 + total):.2f} dB" if len(ok) == len(vals) else "not all terms measured"
             lines.append(f"| {r.point} | {nf_txt} | " + " | ".join(cells) + f" | {sum_txt} |")
-        return lines + [""]
+        lines.append("")
+        # the row's verdict in words, from its limit and this run's figures
+        row = next((x for x in self.limits.get("spec", []) if x.get("name") == "noise_figure"), None)
+        if row is not None and "max" in row:
+            got = [(r.point, r.values.get("nf_dsb_db", [math.nan])[-1]) for r in runs]
+            missed = [f"{pt} ({v:.2f} dB)" for pt, v in got if not math.isnan(v) and v > row["max"]]
+            met = [f"{pt} ({v:.2f} dB)" for pt, v in got if not math.isnan(v) and v <= row["max"]]
+            absent = [str(pt) for pt, v in got if math.isnan(v)]
+            words = f"Row noise_figure, at most {row['max']:g} dB: "
+            if missed:
+                words += f"the noise figure fails the specification at {', '.join(missed)}"
+                words += f"; met at {', '.join(met)}." if met else "."
+            else:
+                words += f"met at {', '.join(met)}." if met else "no figure."
+            if absent:
+                words += f" Not measured at {', '.join(absent)}."
+            lines += [words, ""]
+        return lines
 
     def model_figures(self):
         lines = ["## Model figures", "", "| Figure | What | This run |", "|---|---|---|"]

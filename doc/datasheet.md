@@ -3,7 +3,7 @@
 
 GPS L1 receiver front-end macro in IHP SG13G2: one current-mode LNA-mixer-VCO (LMV) cell, a 7-bit MIM tank bank with a PMOS varactor, a virtual-ground IF amplifier, a constant-gm bias and its start-up. RF 1575.42 MHz, LO 1571.00 MHz (low side), IF 4.42 MHz.
 
-Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit deaa39a (the checkout that the run was made in, with no uncommitted change); started 2026-12-21 04:05 UTC, ended 2026-12-21 05:24 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
+Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit 3020411 (the checkout that the run was made in, with no uncommitted change); started 2026-12-21 22:49 UTC, ended 2026-12-22 00:03 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
 
 ## Operating conditions
 
@@ -16,18 +16,18 @@ Supply 1.14 to 1.26 V, -20 to 85 C. The rows hold at the four corners of the spe
 | ss_hot | ss | 1.14 | 85 | wcs, wcs, wcs |
 | ff_hot | ff | 1.26 | 85 | bcs, bcs, bcs |
 
-The project's configuration adds x_ss_bcs_cold for its own rows (below).
+The project's configuration adds x_ss_bcs_cold, x_ss_hv_cold for its own rows (below).
 
 ## Pins
 
 | Pin | What | Needs from its neighbour | This run |
 |---|---|---|---|
-| RFIN | input | a 50 ohm source, DC-coupled at 0 V (M0's gate is fed through C_b inside the cell); benched with a -70 dBm tone | S11 at 1575.42 MHz while oscillating (row s11): -20.04 to -12.08 dB, worst -12.077 at ss_hot sample 2<br>conversion gain to OUTP-OUTN (row conv_gain): 32.09 to 34.1 dB, worst 32.088 at ss_cold sample 1 |
-| LOP, LON | tank nodes, LO to the PLL | DC at VDD through the tank inductors (5 nH, Q 13, off layout); a prescaler must AC-couple to them and load each with at most 20 fF, the load every bench applies | swing per side (the smaller side's peak, amp_v): 0.493 to 0.57 V (8 runs)<br>peak VDD + amplitude: 1.633 to 1.8 V, highest at ff_hot sample 1<br>LO at the trimmed code: 1570.21 to 1572.17 MHz (8 runs) |
-| OUTP, OUTN | IF output | a load of at most 1 pF on each and at least 10 kOhm between them, as benched; the LO that they carry (right) must be filtered after them | IF, differential peak (out_if_mv): 3.865 to 4.81 mV (8 runs)<br>LO, differential peak at f_LO (out_lo_mv): 25.93 to 37.21 mV (8 runs)<br>differential peak at 3 f_LO (out_3lo_mv): 4.589 to 7.827 mV (8 runs)<br>single-ended peak at 2 f_LO on OUTP (out_2lo_mv): 13.27 to 21.25 mV (8 runs)<br>out_lo_mv against the IF peak: 16.1 to 17.8 dB<br>out_3lo_mv against the IF peak: 1.43 to 4.58 dB<br>out_2lo_mv against the IF peak: 10.7 to 13.6 dB |
-| D0..D6 | tank code, D6 the MSB | static 0 V or VDD (benched through 1 kOhm with 1 ns edges); set by the trim | trimmed code (channel): 43 to 70 (8 runs) |
-| VTUNE | varactor, from the PLL | 0.2 to 1 V; mid-rail (VDD/2, through 10 kOhm) in every row | tuning gain 0.2 to 1 V: -12.6 to -10.2 MHz/V (8 runs); -10.6 to -5.52 MHz/V below mid-rail, -15.7 to -14.1 MHz/V above<br>LO shift at 0.2 V from mid-rail: 2.04 to 4.54 MHz; at 1 V: -6.45 to -5.49 MHz<br>sign -1: the LO falls as VTUNE rises |
-| VDD, VSS | supply | 1.14 to 1.26 V; benched as a 100 ns ramp from 0 through 1 ohm, with 20 pF of decoupling inside the macro | supply power while converting (channel power_mw): 3.286 to 5.053 mW (8 runs) |
+| RFIN | input | a 50 ohm source, DC-coupled at 0 V (M0's gate is fed through C_b inside the cell); benched with a -70 dBm tone | S11 at 1575.42 MHz while oscillating (row s11): -18.63 to -9.462 dB, worst -9.462 at ss_hot sample 2<br>conversion gain to OUTP-OUTN (row conv_gain): 32.51 to 34.38 dB, worst 32.511 at ss_cold sample 1 |
+| LOP, LON | tank nodes, LO to the PLL | DC at VDD through the tank inductors (5 nH, Q 13, off layout); a prescaler must AC-couple to them and load each with at most 20 fF, the load every bench applies | swing per side (the smaller side's peak, amp_v): 0.5 to 0.587 V (10 runs)<br>peak VDD + amplitude: 1.64 to 1.847 V, highest at x_ss_hv_cold sample 1<br>LO at the trimmed code: 1570.22 to 1571.77 MHz (10 runs) |
+| OUTP, OUTN | IF output | a load of at most 1 pF on each and at least 10 kOhm between them, as benched; the LO that they carry (right) must be filtered after them | IF, differential peak (out_if_mv): 4.07 to 4.662 mV (10 runs)<br>LO, differential peak at f_LO (out_lo_mv): 26.28 to 36.17 mV (10 runs)<br>differential peak at 3 f_LO (out_3lo_mv): 4.282 to 6.831 mV (10 runs)<br>single-ended peak at 2 f_LO on OUTP (out_2lo_mv): 9.866 to 13.59 mV (10 runs)<br>out_lo_mv against the IF peak: 16.1 to 17.9 dB<br>out_3lo_mv against the IF peak: 0.384 to 3.32 dB<br>out_2lo_mv against the IF peak: 7.63 to 9.68 dB |
+| D0..D6 | tank code, D6 the MSB | static 0 V or VDD (benched through 1 kOhm with 1 ns edges); set by the trim | trimmed code (channel): 47 to 68 (10 runs) |
+| VTUNE | varactor, from the PLL | 0.2 to 1 V; mid-rail (VDD/2, through 10 kOhm) in every row | tuning gain 0.2 to 1 V: -14.6 to -12.2 MHz/V (8 runs); -13.4 to -6.56 MHz/V below mid-rail, -18.6 to -16.1 MHz/V above<br>LO shift at 0.2 V from mid-rail: 2.43 to 5.76 MHz; at 1 V: -7.74 to -5.95 MHz<br>sign -1: the LO falls as VTUNE rises |
+| VDD, VSS | supply | 1.14 to 1.26 V; benched as a 100 ns ramp from 0 through 1 ohm, with 20 pF of decoupling inside the macro | supply power while converting (channel power_mw): 3.733 to 5.708 mW (10 runs) |
 
 ## Rows
 
@@ -35,28 +35,29 @@ signoff's judgement of every row (its spec/table.md), with the bench and netlist
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| osc_settle | at most 300 | 124.54 | ns | ss_cold sample 2 | 40.462 | 124.54 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | at most 2 | 1.1684 | MHz | ss_hot sample 1 | 0.033963 | 1.1684 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | at least 24 | 32.088 | dB | ss_cold sample 1 | 32.088 | 34.105 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain_typical | at least 24 | 33.54 | dB | tt sample 2 | 33.54 | 33.834 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | at most -8 | -12.077 | dB | ss_hot sample 2 | -20.039 | -12.077 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| power | at most 6 | 4.1457 | mW | tt sample 1 | 3.8741 | 4.1457 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_top | at least 1696.68 | 1703.9 | MHz | tt sample 1 | 1703.9 | 1714.5 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_bottom | at most 1445.32 | 1440.4 | MHz | tt sample 2 | 1434 | 1440.4 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | at most 3 | 3.1639 | MHz | ss_hot sample 2 | 2.7257 | 3.1639 | missed on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vg_phase_margin | at least 55 | 69.568 | deg | ff_hot temp=-20 | 69.568 | 73.71 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | at least 55 | 64.964 | deg | ff_hot temp=85 | 64.964 | 80.064 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| osc_settle | at most 300 | 124.42 | ns | ss_cold sample 2 | 37.174 | 124.42 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | at most 2 | 0.78369 | MHz | ff_hot sample 2 | 0.19427 | 0.78369 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | at least 24 | 32.511 | dB | ss_cold sample 1 | 32.511 | 34.377 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain_typical | at least 24 | 33.434 | dB | tt sample 1 | 33.434 | 33.72 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | at most -8 | -9.462 | dB | ss_hot sample 2 | -18.634 | -9.462 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| power | at most 6 | 4.5925 | mW | tt sample 1 | 4.474 | 4.5925 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_top | at least 1696.68 | 1709.3 | MHz | tt sample 1 | 1709.3 | 1715.6 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_bottom | at most 1445.32 | 1441.6 | MHz | tt sample 2 | 1438.2 | 1441.6 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | at most 3 | 3.1049 | MHz | ss_hot sample 2 | 2.6481 | 3.1049 | missed on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vg_phase_margin | at least 55 | 65.192 | deg | ff_hot temp=-20 | 65.192 | 76.427 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | at least 55 | 76.138 | deg | ff_hot temp=85 | 76.138 | 85.203 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
 | bias_startup | at most 150 | 0 | ns | tt temp=-20 | 0 | 0 | met on the schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
-| headroom | at least 0 | 60.48 | mV | ss_cold | 60.48 | 60.48 | met on the schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
-| noise_figure | at most 8 | 6.944 | dB | ss_hot | 5.601 | 6.944 | met on the schematic | model |
-| model_agreement | at most 1.5 | 1.4219 | dB | ss_hot sample 2 | 0.15343 | 1.4219 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| iip3 | at least -22 | -6.6807 | dBm | tt | -6.6807 | -4.9049 | met on the schematic (stretch) | model |
-| phase_noise | at most -105 | -94.449 | dBc/Hz | ff_hot | -97.54 | -94.449 | missed on the schematic (stretch) | model |
-| vtune_range | at least 2 | 2.0413 | MHz | ss_cold sample 2 | 2.0413 | 4.5414 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | at most 1.6 | 1.304 | V | ff_hot sample 1 | 1.1576 | 1.304 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | at most 1.6 | 1.3111 | V | ff_hot sample 1 | 1.1686 | 1.3111 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vm_phase_margin | at least 75 | 84.325 | deg | tt | 84.325 | 96.981 | met | bench bank_vm: extracted bank |
-| vg_phase_margin_x_ss_bcs_cold | at least 55 | 62.785 | deg | x_ss_bcs_cold | 62.785 | 62.785 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| headroom | at least 0 | 50.965 | mV | ss_cold | 50.965 | 50.965 | met on the schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
+| noise_figure | at most 8 | 9.3938 | dB | ss_hot | 7.6338 | 9.3938 | missed on the schematic | model |
+| model_agreement | at most 1.5 | 1.3398 | dB | ff_hot sample 1 | 0.3524 | 1.3398 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| iip3 | at least -22 | -5.5577 | dBm | tt | -5.5577 | -3.3357 | met on the schematic (stretch) | model |
+| phase_noise | at most -105 | -95.284 | dBc/Hz | ff_hot | -97.299 | -95.284 | missed on the schematic (stretch) | model |
+| vtune_range | at least 2 | 2.4255 | MHz | ss_cold sample 2 | 2.4255 | 5.7586 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | at most 1.6 | 1.3152 | V | ff_hot sample 1 | 1.1655 | 1.3152 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | at most 1.6 | 1.3224 | V | ff_hot sample 1 | 1.1777 | 1.3224 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vm_phase_margin | at least 75 | 80.673 | deg | tt | 80.673 | 96.233 | met | bench bank_vm: extracted bank |
+| vg_phase_margin_x_ss_bcs_cold | at least 55 | 63.882 | deg | x_ss_bcs_cold | 63.882 | 63.882 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| lo_error_x_ss_hv_cold | at most 2 | 0.76746 | MHz | x_ss_hv_cold sample 1 | 0.594 | 0.76746 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
 
 ## Device voltages
 
@@ -64,38 +65,33 @@ Against the kit's bounds for sg13_lv, 1.6 V each for VGS, VGD, VDS, VGB, VDB and
 
 | Corner | channel vmax_dev_v (V) | channel vmax_bulk_v (V) | tank vmax_dev_v (V) | tank vmax_bulk_v (V) |
 |---|---|---|---|---|
-| tt | 1.230 (tt sample 1) | 1.800 (tt sample 1) | 1.245 (tt sample 1) | 1.847 (tt sample 1) |
-| ss_cold | 1.200 (ss_cold sample 1) | 1.755 (ss_cold sample 1) | 1.235 (ss_cold sample 1) | 1.805 (ss_cold sample 1) |
-| ss_hot | 1.162 (ss_hot sample 1) | 1.698 (ss_hot sample 1) | 1.173 (ss_hot sample 1) | 1.748 (ss_hot sample 1) |
-| ff_hot | 1.304 (ff_hot sample 1) | 1.861 (ff_hot sample 1) | 1.311 (ff_hot sample 1) | 1.898 (ff_hot sample 1) |
+| tt | 1.239 (tt sample 1) | 1.810 (tt sample 1) | 1.255 (tt sample 1) | 1.864 (tt sample 1) |
+| ss_cold | 1.181 (ss_cold sample 1) | 1.765 (ss_cold sample 1) | 1.227 (ss_cold sample 1) | 1.826 (ss_cold sample 1) |
+| ss_hot | 1.170 (ss_hot sample 1) | 1.704 (ss_hot sample 1) | 1.180 (ss_hot sample 1) | 1.766 (ss_hot sample 1) |
+| ff_hot | 1.315 (ff_hot sample 1) | 1.870 (ff_hot sample 1) | 1.322 (ff_hot sample 1) | 1.910 (ff_hot sample 1) |
+| x_ss_hv_cold | 1.299 (x_ss_hv_cold sample 1) | 1.910 (x_ss_hv_cold sample 1) | not measured: no run at this corner | not measured: no run at this corner |
 
 Largest device in each bench's worst run, as its log names it:
 
-- channel, to its terminals: 1.304 V, bank.xn6 vgs (ff_hot sample 1)
-- channel, to the bulk: 1.861 V, lmv.xm1 vsb (ff_hot sample 1)
-- tank, to its terminals: 1.311 V, bank.xn6 vgs (ff_hot sample 1)
-- tank, to the bulk: 1.898 V, lmv.xm1 vsb (ff_hot sample 1)
+- channel, to its terminals: 1.315 V, bank.xn6 vgs (ff_hot sample 1)
+- channel, to the bulk: 1.910 V, lmv.xm1 vsb (x_ss_hv_cold sample 1)
+- tank, to its terminals: 1.322 V, bank.xn6 vgs (ff_hot sample 1)
+- tank, to the bulk: 1.910 V, lmv.xm1 vsb (ff_hot sample 1)
 
-At tt sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.800 V, over the kit's 1.6 V bound.
-At tt sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.847 V, over the kit's 1.6 V bound.
-At ss_cold sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.755 V, over the kit's 1.6 V bound.
-At ss_cold sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.805 V, over the kit's 1.6 V bound.
-At ss_hot sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.698 V, over the kit's 1.6 V bound.
-At ss_hot sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.748 V, over the kit's 1.6 V bound.
-At ff_hot sample 1 the channel bench's largest |Vgb|, |Vdb| or |Vsb| is 1.861 V, over the kit's 1.6 V bound.
-At ff_hot sample 1 the tank bench's largest |Vgb|, |Vdb| or |Vsb| is 1.898 V, over the kit's 1.6 V bound.
+The channel bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.810 V), ss_cold sample 1 (1.765 V), ss_hot sample 1 (1.704 V), ff_hot sample 1 (1.870 V), x_ss_hv_cold sample 1 (1.910 V).
+The tank bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.864 V), ss_cold sample 1 (1.826 V), ss_hot sample 1 (1.766 V), ff_hot sample 1 (1.910 V).
 
 ## Power
 
-Whole channel while oscillating and converting (channel power_mw, averaged over the fit window): 3.286 to 5.053 mW (8 runs).
+Whole channel while oscillating and converting (channel power_mw, averaged over the fit window): 3.733 to 5.708 mW (10 runs).
 
 By block, at the balanced point (model bench):
 
 | Block | Current (mA) | Power at the corner's VDD (mW) |
 |---|---|---|
-| lmv | 1.207 to 1.518 | 1.376 to 1.913 |
-| vgamp | 1.337 to 1.833 | 1.524 to 2.309 |
-| bias and start-up | 0.2762 to 0.3911 | 0.3149 to 0.4928 |
+| lmv | 1.417 to 1.685 | 1.615 to 2.123 |
+| vgamp | 1.647 to 2.479 | 1.878 to 3.123 |
+| bias and start-up | 0.2794 to 0.4016 | 0.3186 to 0.506 |
 
 ## Noise budget (model)
 
@@ -103,30 +99,32 @@ The DSB noise figure is an estimate from .noise runs (ngspice has no periodic no
 
 | Run | nf_dsb_db | bias | gate_feed | harmonics | m0 | m12_flicker | m12_white | m34_flicker | m34_white | match | other | r_b | rf | vgamp | vgamp_rf | 10 log10(1 + sum) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.84 dB | 0.0327, 1.2%, 0.14 dB | 0.241, 8.5%, 0.94 dB | 0.36, 12.7%, 1.33 dB | 0.19, 6.7%, 0.76 dB | 0.00177, 0.1%, 0.01 dB | 0.0317, 1.1%, 0.14 dB | 0.00289, 0.1%, 0.01 dB | 0.0325, 1.1%, 0.14 dB | 0.121, 4.3%, 0.50 dB | 3.83e-21, 0.0%, 0.00 dB | 0.0319, 1.1%, 0.14 dB | 0.0516, 1.8%, 0.22 dB | 0.581, 20.5%, 1.99 dB | 1.16, 40.9%, 3.35 dB | 5.84 dB |
-| ss_cold | 5.60 dB | 0.0312, 1.2%, 0.13 dB | 0.193, 7.3%, 0.77 dB | 0.326, 12.4%, 1.23 dB | 0.179, 6.8%, 0.71 dB | 0.00161, 0.1%, 0.01 dB | 0.0269, 1.0%, 0.12 dB | 0.00234, 0.1%, 0.01 dB | 0.0257, 1.0%, 0.11 dB | 0.101, 3.8%, 0.42 dB | 3.55e-21, 0.0%, 0.00 dB | 0.0271, 1.0%, 0.12 dB | 0.0469, 1.8%, 0.20 dB | 0.6, 22.8%, 2.04 dB | 1.07, 40.7%, 3.16 dB | 5.60 dB |
-| ss_hot | 6.94 dB | 0.0309, 0.8%, 0.13 dB | 0.381, 9.7%, 1.40 dB | 0.459, 11.6%, 1.64 dB | 0.295, 7.5%, 1.12 dB | 0.00265, 0.1%, 0.01 dB | 0.0452, 1.1%, 0.19 dB | 0.00453, 0.1%, 0.02 dB | 0.0473, 1.2%, 0.20 dB | 0.143, 3.6%, 0.58 dB | 5.09e-21, 0.0%, 0.00 dB | 0.038, 1.0%, 0.16 dB | 0.0582, 1.5%, 0.25 dB | 1.05, 26.6%, 3.12 dB | 1.39, 35.3%, 3.79 dB | 6.94 dB |
-| ff_hot | 6.15 dB | 0.0351, 1.1%, 0.15 dB | 0.333, 10.7%, 1.25 dB | 0.389, 12.5%, 1.43 dB | 0.209, 6.7%, 0.82 dB | 0.00244, 0.1%, 0.01 dB | 0.0377, 1.2%, 0.16 dB | 0.00401, 0.1%, 0.02 dB | 0.0412, 1.3%, 0.18 dB | 0.145, 4.7%, 0.59 dB | 4.02e-21, 0.0%, 0.00 dB | 0.0371, 1.2%, 0.16 dB | 0.0549, 1.8%, 0.23 dB | 0.58, 18.6%, 1.99 dB | 1.25, 40.0%, 3.52 dB | 6.15 dB |
+| tt | 7.95 dB | 0.0308, 0.6%, 0.13 dB | 0.168, 3.2%, 0.68 dB | 0.281, 5.4%, 1.07 dB | 0.196, 3.7%, 0.78 dB | 0.00117, 0.0%, 0.01 dB | 0.0218, 0.4%, 0.09 dB | 0.00206, 0.0%, 0.01 dB | 0.0235, 0.4%, 0.10 dB | 0.119, 2.3%, 0.49 dB | 3.71e-21, 0.0%, 0.00 dB | 0.0324, 0.6%, 0.14 dB | 0.0392, 0.7%, 0.17 dB | 3.03, 57.9%, 6.06 dB | 1.29, 24.6%, 3.60 dB | 7.95 dB |
+| ss_cold | 7.63 dB | 0.0295, 0.6%, 0.13 dB | 0.126, 2.6%, 0.51 dB | 0.242, 5.0%, 0.94 dB | 0.188, 3.9%, 0.75 dB | 0.000999, 0.0%, 0.00 dB | 0.0193, 0.4%, 0.08 dB | 0.00155, 0.0%, 0.01 dB | 0.0194, 0.4%, 0.08 dB | 0.0994, 2.1%, 0.41 dB | 3.45e-21, 0.0%, 0.00 dB | 0.0276, 0.6%, 0.12 dB | 0.0347, 0.7%, 0.15 dB | 2.9, 60.4%, 5.91 dB | 1.11, 23.2%, 3.25 dB | 7.63 dB |
+| ss_hot | 9.39 dB | 0.0291, 0.4%, 0.12 dB | 0.253, 3.3%, 0.98 dB | 0.365, 4.7%, 1.35 dB | 0.313, 4.1%, 1.18 dB | 0.0017, 0.0%, 0.01 dB | 0.0334, 0.4%, 0.14 dB | 0.00309, 0.0%, 0.01 dB | 0.0364, 0.5%, 0.16 dB | 0.14, 1.8%, 0.57 dB | 4.92e-21, 0.0%, 0.00 dB | 0.0384, 0.5%, 0.16 dB | 0.0485, 0.6%, 0.21 dB | 4.9, 63.7%, 7.71 dB | 1.54, 20.0%, 4.04 dB | 9.39 dB |
+| ff_hot | 8.37 dB | 0.0332, 0.6%, 0.14 dB | 0.217, 3.7%, 0.85 dB | 0.321, 5.5%, 1.21 dB | 0.21, 3.6%, 0.83 dB | 0.00147, 0.0%, 0.01 dB | 0.0252, 0.4%, 0.11 dB | 0.00266, 0.0%, 0.01 dB | 0.0291, 0.5%, 0.12 dB | 0.143, 2.4%, 0.58 dB | 3.9e-21, 0.0%, 0.00 dB | 0.0377, 0.6%, 0.16 dB | 0.0434, 0.7%, 0.18 dB | 3.32, 56.5%, 6.35 dB | 1.49, 25.4%, 3.96 dB | 8.37 dB |
+
+Row noise_figure, at most 8 dB: the noise figure fails the specification at ss_hot (9.39 dB), ff_hot (8.37 dB); met at tt (7.95 dB), ss_cold (7.63 dB).
 
 ## Model figures
 
 | Figure | What | This run |
 |---|---|---|
-| gain_model_db | conversion gain, model (equation 13 with fitted C_par and tank Q) | 32.36 to 34.52 dB (4 runs) |
-| pn_1mhz_dbc_hz | phase noise at 1 MHz offset | -97.54 to -94.45 dBc/Hz (4 runs) |
+| gain_model_db | conversion gain, model (equation 13 with fitted C_par and tank Q) | 32.15 to 33.55 dB (4 runs) |
+| pn_1mhz_dbc_hz | phase noise at 1 MHz offset | -97.3 to -95.28 dBc/Hz (4 runs) |
 | pn_leeson_dbc_hz | its Leeson part | -130.5 to -128.2 dBc/Hz (4 runs) |
-| pn_push_dbc_hz | its part from M0's current noise through the LO's pushing | -97.54 to -94.45 dBc/Hz (4 runs) |
-| iip3_dbm | input third-order intercept | -6.681 to -4.905 dBm (4 runs) |
-| tank_q | tank Q, fitted | 10.43 to 10.68 (4 runs) |
-| c_par_lo_ff | IF-node C_par at f_LO | 812.9 to 921.6 fF (4 runs) |
-| c_par_2lo_ff | IF-node C_par at 2 f_LO | 1532 to 1608 fF (4 runs) |
-| k_i_mhz_per_ma | LO pushing by M0's current | -52.37 to -46.56 MHz/mA (4 runs) |
+| pn_push_dbc_hz | its part from M0's current noise through the LO's pushing | -97.3 to -95.29 dBc/Hz (4 runs) |
+| iip3_dbm | input third-order intercept | -5.558 to -3.336 dBm (4 runs) |
+| tank_q | tank Q, fitted | 10.51 to 10.76 (4 runs) |
+| c_par_lo_ff | IF-node C_par at f_LO | 1022 to 1114 fF (4 runs) |
+| c_par_2lo_ff | IF-node C_par at 2 f_LO | 1623 to 1714 fF (4 runs) |
+| k_i_mhz_per_ma | LO pushing by M0's current | -47.45 to -41.27 MHz/mA (4 runs) |
 
 ## Conversion gain and S11 against corner
 
 ![Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11)](gain_s11.png)
 
-Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
+Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
 
 ## LO against code
 
@@ -134,24 +132,24 @@ Bit weights at tt, fF per side (tank bench, fitted from the measured codes: C(co
 
 | Run | c0 | D0 | D1 | D2 | D3 | D4 | D5 | D6 | kappa (1/fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt sample 1 | 1745.3 | 5.53 | 11.25 | 22.65 | 45.16 | 90.34 | 179.73 | 360.55 | 5.71e-06 |
-| tt sample 2 | 1723.6 | 5.61 | 11.18 | 22.58 | 45.12 | 90.25 | 179.99 | 359.69 | 7.23e-06 |
+| tt sample 1 | 1734.1 | 5.68 | 11.08 | 22.42 | 44.71 | 89.44 | 178.74 | 357.47 | 1.12e-05 |
+| tt sample 2 | 1721.5 | 5.68 | 11.13 | 22.46 | 44.86 | 89.57 | 178.91 | 357.82 | 1.13e-05 |
 
 ![LO against code at tt: the fit from the bit weights (line) and the measured codes (points)](lo_code.png)
 
-LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
+LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
 
 ## LO against VTUNE
 
 ![LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample](vtune.png)
 
-LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
+LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
 
 ## Noise figure by source and phase noise against corner (model)
 
 ![Added noise factor by source and LO phase noise at 1 MHz at each corner (model)](model_noise.png)
 
-Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit deaa39a, 2026-12-21 05:24 UTC); plotted by `make datasheet`.
+Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
 
 ## Layout
 
@@ -166,7 +164,6 @@ The drawn bank cell (layout/bank.py); picture by `make layout-png`, committed in
 ## Mismatch samples (make mc)
 
 Outside the sign-off run: from doc/mc.md, which names its own run.
-
 
 Run: `make mc JOBS=3` on commit 0f1ec9a, started 2026-12-21 02:05 UTC, summarised 2026-12-21 03:34 UTC. Each bench is one `signoff sim signoff/ramlmv.toml BENCH --corner CORNERS --samples N -j JOBS --out build/mc/BENCH` with signoff's fixed seeds (sample k has seed k, so samples 1 and 2 are those of sign-off). Mean, sigma (n - 1) and worst over the mismatch samples alone, worst in the direction of the rows that judge the figure; the nominal runs are not counted. The samples run at each corner's own supply and temperature (a row's `at` temperatures apply to its nominal runs). A figure printed more than once in a run counts with its worst.
 
@@ -226,70 +223,70 @@ Each line of the run's spec/values.csv: the row, the corner and mismatch sample,
 
 | Row | Corner | Conditions | Sample | Value | Unit | Netlist | Source |
 |---|---|---|---|---|---|---|---|
-| osc_settle | tt |  | 1 | 77.246 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | tt |  | 2 | 82.51 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_cold |  | 1 | 122.049 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_cold |  | 2 | 124.543 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_hot |  | 1 | 105.142 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_hot |  | 2 | 108.006 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ff_hot |  | 1 | 40.462 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ff_hot |  | 2 | 46.842 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | tt |  | 1 | 1.00275 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | tt |  | 2 | 0.529518 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_cold |  | 1 | 0.790364 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_cold |  | 2 | 0.616254 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_hot |  | 1 | 1.16842 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_hot |  | 2 | 0.0339632 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ff_hot |  | 1 | 0.491683 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ff_hot |  | 2 | 0.763082 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | tt |  | 1 | 33.8338 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | tt |  | 2 | 33.54 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_cold |  | 1 | 32.088 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_cold |  | 2 | 32.4866 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_hot |  | 1 | 33.5638 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_hot |  | 2 | 32.8108 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ff_hot |  | 1 | 34.1047 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ff_hot |  | 2 | 33.9473 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain_typical | tt |  | 1 | 33.8338 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain_typical | tt |  | 2 | 33.54 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | tt |  | 1 | -18.8696 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | tt |  | 2 | -17.3923 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_cold |  | 1 | -13.4317 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_cold |  | 2 | -12.7584 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_hot |  | 1 | -12.5879 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_hot |  | 2 | -12.0773 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ff_hot |  | 1 | -20.0391 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ff_hot |  | 2 | -18.821 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| power | tt |  | 1 | 4.14575 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| power | tt |  | 2 | 3.87413 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_top | tt |  | 1 | 1703.87 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_top | tt |  | 2 | 1714.49 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_bottom | tt |  | 1 | 1434.02 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_bottom | tt |  | 2 | 1440.41 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | tt |  | 1 | 2.81581 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | tt |  | 2 | 2.82734 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_cold |  | 1 | 3.06073 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_cold |  | 2 | 3.12835 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_hot |  | 1 | 3.10106 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_hot |  | 2 | 3.16385 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ff_hot |  | 1 | 2.75861 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ff_hot |  | 2 | 2.72567 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vg_phase_margin | tt | temp=-20 | nominal | 71.4862 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | tt | temp=85 | nominal | 72.8339 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_cold | temp=-20 | nominal | 72.1995 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_cold | temp=85 | nominal | 73.7099 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_hot | temp=-20 | nominal | 72.1995 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_hot | temp=85 | nominal | 73.7099 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ff_hot | temp=-20 | nominal | 69.5678 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ff_hot | temp=85 | nominal | 71.0047 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | tt | temp=-20 | nominal | 75.6365 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | tt | temp=85 | nominal | 73.1216 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_cold | temp=-20 | nominal | 80.0641 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_cold | temp=85 | nominal | 78.061 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_hot | temp=-20 | nominal | 80.0641 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_hot | temp=85 | nominal | 78.061 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ff_hot | temp=-20 | nominal | 68.8196 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ff_hot | temp=85 | nominal | 64.9638 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| osc_settle | tt |  | 1 | 76.514 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | tt |  | 2 | 81.942 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_cold |  | 1 | 120.75 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_cold |  | 2 | 124.425 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_hot |  | 1 | 103.134 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_hot |  | 2 | 108.642 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ff_hot |  | 1 | 37.174 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ff_hot |  | 2 | 46.61 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | tt |  | 1 | 0.642638 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | tt |  | 2 | 0.194269 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_cold |  | 1 | 0.505367 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_cold |  | 2 | 0.281781 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_hot |  | 1 | 0.250876 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_hot |  | 2 | 0.678299 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ff_hot |  | 1 | 0.235644 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ff_hot |  | 2 | 0.783692 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | tt |  | 1 | 33.4335 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | tt |  | 2 | 33.7196 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_cold |  | 1 | 32.511 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_cold |  | 2 | 32.7029 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_hot |  | 1 | 32.5618 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_hot |  | 2 | 32.713 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ff_hot |  | 1 | 34.3771 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ff_hot |  | 2 | 34.2973 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain_typical | tt |  | 1 | 33.4335 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain_typical | tt |  | 2 | 33.7196 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | tt |  | 1 | -13.1657 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | tt |  | 2 | -12.9089 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_cold |  | 1 | -9.99163 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_cold |  | 2 | -9.80522 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_hot |  | 1 | -9.58936 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_hot |  | 2 | -9.46204 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ff_hot |  | 1 | -18.6335 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ff_hot |  | 2 | -18.2594 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| power | tt |  | 1 | 4.59254 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| power | tt |  | 2 | 4.47399 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_top | tt |  | 1 | 1709.31 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_top | tt |  | 2 | 1715.56 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_bottom | tt |  | 1 | 1438.18 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_bottom | tt |  | 2 | 1441.6 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | tt |  | 1 | 2.7945 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | tt |  | 2 | 2.82408 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_cold |  | 1 | 3.00903 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_cold |  | 2 | 3.04394 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_hot |  | 1 | 3.08635 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_hot |  | 2 | 3.10489 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ff_hot |  | 1 | 2.64806 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ff_hot |  | 2 | 2.87015 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vg_phase_margin | tt | temp=-20 | nominal | 68.9745 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | tt | temp=85 | nominal | 75.6373 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_cold | temp=-20 | nominal | 71.8438 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_cold | temp=85 | nominal | 76.4271 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_hot | temp=-20 | nominal | 71.8438 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_hot | temp=85 | nominal | 76.4271 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ff_hot | temp=-20 | nominal | 65.1917 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ff_hot | temp=85 | nominal | 73.1041 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | tt | temp=-20 | nominal | 82.9492 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | tt | temp=85 | nominal | 80.3493 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_cold | temp=-20 | nominal | 85.2026 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_cold | temp=85 | nominal | 82.9817 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_hot | temp=-20 | nominal | 85.2026 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_hot | temp=85 | nominal | 82.9817 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ff_hot | temp=-20 | nominal | 80.3314 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ff_hot | temp=85 | nominal | 76.1384 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
 | bias_startup | tt | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | tt | temp=85 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | ss_cold | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
@@ -298,56 +295,58 @@ Each line of the run's spec/values.csv: the row, the corner and mismatch sample,
 | bias_startup | ss_hot | temp=85 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | ff_hot | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | ff_hot | temp=85 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
-| headroom | ss_cold |  | nominal | 60.4804 | mV | schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
-| noise_figure | tt |  | nominal | 5.84318 | dB | schematic | model |
-| noise_figure | ss_cold |  | nominal | 5.60103 | dB | schematic | model |
-| noise_figure | ss_hot |  | nominal | 6.94399 | dB | schematic | model |
-| noise_figure | ff_hot |  | nominal | 6.14537 | dB | schematic | model |
-| model_agreement | tt |  | 1 | 0.763324 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | tt |  | 2 | 0.611052 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_cold |  | 1 | 0.153435 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_cold |  | 2 | 0.472628 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_hot |  | 1 | 0.863679 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_hot |  | 2 | 1.4219 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ff_hot |  | 1 | 1.0644 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ff_hot |  | 2 | 1.06686 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| iip3 | tt |  | nominal | -6.68066 | dBm | schematic | model |
-| iip3 | ss_cold |  | nominal | -4.90491 | dBm | schematic | model |
-| iip3 | ss_hot |  | nominal | -5.89603 | dBm | schematic | model |
-| iip3 | ff_hot |  | nominal | -5.42206 | dBm | schematic | model |
-| phase_noise | tt |  | nominal | -95.9459 | dBc/Hz | schematic | model |
-| phase_noise | ss_cold |  | nominal | -97.5399 | dBc/Hz | schematic | model |
-| phase_noise | ss_hot |  | nominal | -95.446 | dBc/Hz | schematic | model |
-| phase_noise | ff_hot |  | nominal | -94.4491 | dBc/Hz | schematic | model |
-| vtune_range | tt |  | 1 | 3.13282 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | tt |  | 2 | 3.13314 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_cold |  | 1 | 2.10871 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_cold |  | 2 | 2.04128 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_hot |  | 1 | 2.55012 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_hot |  | 2 | 2.52094 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ff_hot |  | 1 | 4.44963 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ff_hot |  | 2 | 4.54139 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | tt |  | 1 | 1.23034 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | tt |  | 2 | 1.22493 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_cold |  | 1 | 1.19997 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_cold |  | 2 | 1.17574 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_hot |  | 1 | 1.16249 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_hot |  | 2 | 1.15764 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ff_hot |  | 1 | 1.30405 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ff_hot |  | 2 | 1.29812 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | tt |  | 1 | 1.2448 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | tt |  | 2 | 1.23729 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_cold |  | 1 | 1.23458 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_cold |  | 2 | 1.21124 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_hot |  | 1 | 1.17278 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_hot |  | 2 | 1.16858 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ff_hot |  | 1 | 1.31107 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ff_hot |  | 2 | 1.30782 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vm_phase_margin | tt |  | nominal | 84.3246 | deg | configured | bench bank_vm: extracted bank |
-| vm_phase_margin | ss_cold |  | nominal | 84.5041 | deg | configured | bench bank_vm: extracted bank |
-| vm_phase_margin | ss_hot |  | nominal | 84.8553 | deg | configured | bench bank_vm: extracted bank |
-| vm_phase_margin | ff_hot |  | nominal | 96.9806 | deg | configured | bench bank_vm: extracted bank |
-| vg_phase_margin_x_ss_bcs_cold | x_ss_bcs_cold |  | nominal | 62.785 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| headroom | ss_cold |  | nominal | 50.9654 | mV | schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
+| noise_figure | tt |  | nominal | 7.95192 | dB | schematic | model |
+| noise_figure | ss_cold |  | nominal | 7.63384 | dB | schematic | model |
+| noise_figure | ss_hot |  | nominal | 9.39375 | dB | schematic | model |
+| noise_figure | ff_hot |  | nominal | 8.37037 | dB | schematic | model |
+| model_agreement | tt |  | 1 | 1.11035 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | tt |  | 2 | 0.986045 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_cold |  | 1 | 1.2557 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_cold |  | 2 | 1.12416 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_hot |  | 1 | 0.398601 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_hot |  | 2 | 0.352396 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ff_hot |  | 1 | 1.33983 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ff_hot |  | 2 | 1.21792 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| iip3 | tt |  | nominal | -5.55773 | dBm | schematic | model |
+| iip3 | ss_cold |  | nominal | -3.33569 | dBm | schematic | model |
+| iip3 | ss_hot |  | nominal | -4.21931 | dBm | schematic | model |
+| iip3 | ff_hot |  | nominal | -5.1951 | dBm | schematic | model |
+| phase_noise | tt |  | nominal | -96.1646 | dBc/Hz | schematic | model |
+| phase_noise | ss_cold |  | nominal | -97.2986 | dBc/Hz | schematic | model |
+| phase_noise | ss_hot |  | nominal | -95.4254 | dBc/Hz | schematic | model |
+| phase_noise | ff_hot |  | nominal | -95.2839 | dBc/Hz | schematic | model |
+| vtune_range | tt |  | 1 | 3.64665 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | tt |  | 2 | 3.64386 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_cold |  | 1 | 2.47781 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_cold |  | 2 | 2.42549 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_hot |  | 1 | 3.01114 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_hot |  | 2 | 2.98979 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ff_hot |  | 1 | 5.13226 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ff_hot |  | 2 | 5.75862 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | tt |  | 1 | 1.23942 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | tt |  | 2 | 1.23512 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_cold |  | 1 | 1.18093 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_cold |  | 2 | 1.1715 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_hot |  | 1 | 1.16966 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_hot |  | 2 | 1.16549 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ff_hot |  | 1 | 1.31523 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ff_hot |  | 2 | 1.30954 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | tt |  | 1 | 1.25493 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | tt |  | 2 | 1.24889 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_cold |  | 1 | 1.22681 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_cold |  | 2 | 1.20897 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_hot |  | 1 | 1.17954 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_hot |  | 2 | 1.17767 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ff_hot |  | 1 | 1.32243 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ff_hot |  | 2 | 1.31912 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vm_phase_margin | tt |  | nominal | 80.6732 | deg | configured | bench bank_vm: extracted bank |
+| vm_phase_margin | ss_cold |  | nominal | 81.9845 | deg | configured | bench bank_vm: extracted bank |
+| vm_phase_margin | ss_hot |  | nominal | 81.7518 | deg | configured | bench bank_vm: extracted bank |
+| vm_phase_margin | ff_hot |  | nominal | 96.2334 | deg | configured | bench bank_vm: extracted bank |
+| vg_phase_margin_x_ss_bcs_cold | x_ss_bcs_cold |  | nominal | 63.8815 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| lo_error_x_ss_hv_cold | x_ss_hv_cold |  | 1 | 0.767464 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error_x_ss_hv_cold | x_ss_hv_cold |  | 2 | 0.594001 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
 
 ## Every printed figure
 
@@ -359,66 +358,69 @@ Source: extracted bank.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| vm_pm_deg | 84.3246 | 84.5041 | 84.8553 | 96.9806 |
-| vm_pm0_deg | 90.1736 | 91.5444 | 91.2869 | 96.9806 |
-| vm_pm127_deg | 84.3246 | 84.5041 | 84.8553 | 97.7548 |
-| vm_ugf_mhz | 26.2021 | 12.5824 | 16.5043 | 16.8282 |
-| vm_t0_db | 19.2349 | 16.1653 | 16.6437 | 18.2535 |
-| vm_zlf_ohm | 383.583 | 859.237 | 659.953 | 799.298 |
-| vm_zpeak_ohm | 638.56 | 1244.32 | 966.451 | 837.932 |
-| vm_zpeak_mhz | 25.2024 | 14.1697 | 17.8399 | 12.6283 |
-| vm_zpeak_ratio | 1.66473 | 1.44817 | 1.46442 | 1.04834 |
+| vm_pm_deg | 80.6732 | 81.9845 | 81.7518 | 96.2334 |
+| vm_pm0_deg | 87.9044 | 90.2301 | 89.5479 | 96.2527 |
+| vm_pm127_deg | 80.6732 | 81.9845 | 81.7518 | 96.2334 |
+| vm_ugf_mhz | 24.9874 | 12.1122 | 15.8428 | 16.2964 |
+| vm_t0_db | 19.2349 | 16.1653 | 16.6437 | 18.2536 |
+| vm_zlf_ohm | 383.583 | 859.238 | 659.954 | 799.306 |
+| vm_zpeak_ohm | 671.526 | 1288.45 | 1008.05 | 846.227 |
+| vm_zpeak_mhz | 26.6962 | 14.1697 | 18.8973 | 13.3768 |
+| vm_zpeak_ratio | 1.75066 | 1.49952 | 1.52745 | 1.0587 |
 | vm_v | 0.7397 | 0.741879 | 0.719118 | 0.771381 |
 | vm_v127 | 0.739701 | 0.741879 | 0.719118 | 0.771409 |
 | m1_sat_mv | 154.851 | 408.509 | 201.087 | -112.117 |
-| idd0_ua | 31.7892 | 18.4101 | 25.9178 | 58.4012 |
-| idd127_ua | 31.7885 | 18.4101 | 25.9173 | 58.3683 |
-| vm_overshoot_pct | 50.6992 | 35.4454 | 35.5786 | 6.48174 |
-| vm_settle_ns | 30.125 | 46.245 | 36.155 | 12.775 |
+| idd0_ua | 31.7892 | 18.4101 | 25.9178 | 58.401 |
+| idd127_ua | 31.7885 | 18.4101 | 25.9173 | 58.3681 |
+| vm_overshoot_pct | 58.6108 | 39.4942 | 40.6799 | 7.26279 |
+| vm_settle_ns | 30.875 | 48.055 | 37.505 | 12.855 |
 
 ### channel
 
 Source: extracted lmv, bank; schematic vgamp, bias, startup.
 
-| Figure | tt sample 1 | tt sample 2 | ss_cold sample 1 | ss_cold sample 2 | ss_hot sample 1 | ss_hot sample 2 | ff_hot sample 1 | ff_hot sample 2 |
-|---|---|---|---|---|---|---|---|---|
-| trim_lo1_mhz | 1550.77 | 1558.84 | 1523.08 | 1531.26 | 1529.1 | 1536.79 | 1575.56 | 1583.69 |
-| trim_code2 | 59 | 67 | 48 | 52 | 51 | 54 | 71 | 76 |
-| trim_lo2_mhz | 1561.27 | 1552.55 | 1558.61 | 1557.69 | 1558.32 | 1559.1 | 1561.75 | 1560.01 |
-| trim_if2_mhz | 14.233 | 22.8636 | 16.7852 | 17.638 | 17.0589 | 16.2631 | 13.722 | 15.4405 |
-| trim_code_exact | 54.4561 | 58.3056 | 42.6752 | 46.1827 | 45.5818 | 48.8389 | 66.2901 | 70.3626 |
-| trim_code3 | 54 | 58 | 43 | 46 | 46 | 49 | 66 | 70 |
-| trim_lo3_mhz | 1571.99 | 1571.38 | 1570.18 | 1571.57 | 1569.83 | 1570.95 | 1571.49 | 1571.76 |
-| trim_first_ns | 210 | 210 | 290 | 290 | 270 | 270 | 150 | 190 |
-| trim_sim_ns | 812 | 812 | 892 | 892 | 872 | 872 | 752 | 792 |
-| trim_steps | 203030 | 203030 | 223042 | 223044 | 218039 | 218041 | 188021 | 198028 |
-| trim_if1_mhz | 24.686 | 16.5929 | 52.3907 | 43.9879 | 46.3327 | 38.4725 | not measured | 8.29122 |
-| code | 54 | 58 | 43 | 46 | 45 | 49 | 66 | 70 |
-| vmax_dev_v | 1.23034 | 1.22493 | 1.19997 | 1.17574 | 1.16249 | 1.15764 | 1.30405 | 1.29812 |
-| vmax_bulk_v | 1.79971 | 1.76045 | 1.75508 | 1.71439 | 1.69835 | 1.66125 | 1.86066 | 1.82076 |
-| tail_margin_mv | 231.148 | 246.767 | 116.11 | 131.97 | 166.542 | 180.788 | 340.57 | 356.61 |
-| lo_mhz | 1572 | 1571.53 | 1570.21 | 1571.62 | 1572.17 | 1570.97 | 1571.49 | 1571.76 |
-| lo_error_mhz | 1.00275 | 0.529518 | 0.790364 | 0.616254 | 1.16842 | 0.0339632 | 0.491683 | 0.763082 |
-| osc_settle_ns | 77.246 | 82.51 | 122.049 | 124.543 | 105.142 | 108.006 | 40.462 | 46.842 |
-| conv_gain_db | 33.8338 | 33.54 | 32.088 | 32.4866 | 33.5638 | 32.8108 | 34.1047 | 33.9473 |
-| s11_db | -18.8696 | -17.3923 | -13.4317 | -12.7584 | -12.5879 | -12.0773 | -20.0391 | -18.821 |
-| power_mw | 4.14575 | 3.87413 | 3.55457 | 3.28559 | 3.56187 | 3.33956 | 5.05345 | 4.7859 |
-| if_cm_v | 0.727447 | 0.744646 | 0.641845 | 0.659014 | 0.676076 | 0.691828 | 0.808805 | 0.827008 |
-| amp_v | 0.549324 | 0.51886 | 0.569883 | 0.538291 | 0.521776 | 0.493102 | 0.539746 | 0.509058 |
-| out_if_mv | 4.48394 | 4.21277 | 3.86476 | 3.92758 | 4.33794 | 3.89444 | 4.80965 | 4.64675 |
-| out_lo_mv | 32.3059 | 30.017 | 29.4302 | 27.2254 | 27.7371 | 25.9309 | 37.2054 | 34.704 |
-| out_3lo_mv | 7.00411 | 5.87644 | 6.55181 | 5.33408 | 5.682 | 4.58916 | 7.82698 | 6.79477 |
-| out_2lo_mv | 19.3338 | 16.8068 | 18.5698 | 15.5875 | 15.8812 | 13.2744 | 21.2499 | 19.1216 |
-| if_mhz | 3.41725 | 3.89048 | 5.21036 | 3.80375 | 3.25158 | 4.45396 | 3.92832 | 3.65692 |
-| fit_start_ns | 370 | 470 | 450 | 450 | 450 | 430 | 310 | 330 |
-| fit_resid_rel | 0.0261217 | 0.0233902 | 0.0356996 | 0.0259347 | 0.0185649 | 0.0161745 | 0.0193727 | 0.0545507 |
-| long_sim_ns | 663.769 | 727.022 | 643.242 | 713.352 | 758.676 | 655.237 | 564.207 | 597.173 |
-| long_steps | 165975 | 181803 | 160857 | 178386 | 189714 | 163851 | 141077 | 149320 |
-| gain_model_db | 33.0705 | 32.9289 | 32.2414 | 32.0139 | 34.4275 | 34.2327 | 33.0403 | 32.8804 |
-| gain_model_error_db | 0.763324 | 0.611052 | 0.153435 | 0.472628 | 0.863679 | 1.4219 | 1.0644 | 1.06686 |
-| model_cpu_s | 6.99 | 4.12 | 9.51 | 9.15 | 10.87 | 2.92 | 3.6 | 4.12 |
-| trim_cpu_s | 841.25 | 818.57 | 902.41 | 910.92 | 873.28 | 898.1 | 766.22 | 808.58 |
-| long_cpu_s | 552.36 | 615.95 | 536.99 | 580.04 | 625.45 | 540.29 | 522.05 | 523.6 |
+| Figure | tt sample 1 | tt sample 2 | ss_cold sample 1 | ss_cold sample 2 | ss_hot sample 1 | ss_hot sample 2 | ff_hot sample 1 | ff_hot sample 2 | x_ss_hv_cold sample 1 | x_ss_hv_cold sample 2 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| trim_lo1_mhz | 1555.72 | 1560.28 | 1535.13 | 1539.36 | 1540.87 | 1545.07 | 1573.34 | 1578.18 | 1533.24 | 1537.36 |
+| trim_code2 | 61 | 67 | 53 | 55 | 55 | 57 | 70 | 73 | 52 | 54 |
+| trim_lo2_mhz | 1561.87 | 1553.81 | 1559.65 | 1559.54 | 1561.35 | 1560.95 | 1561.7 | 1560.4 | 1560.07 | 1559.82 |
+| trim_if2_mhz | 13.6677 | 21.6635 | 15.7581 | 16.0172 | 13.961 | 14.4767 | 13.6819 | 14.9583 | 15.328 | 15.5775 |
+| trim_code_exact | 56.6065 | 59.1085 | 48.079 | 50.0414 | 50.8775 | 52.6764 | 65.1941 | 67.5967 | 47.2839 | 49.184 |
+| trim_code3 | 57 | 59 | 48 | 50 | 51 | 53 | 65 | 68 | 47 | 49 |
+| trim_lo3_mhz | 1570.36 | 1570.69 | 1571.52 | 1571.27 | 1570.78 | 1570.32 | 1571.23 | 1570.13 | 1571.76 | 1571.57 |
+| trim_first_ns | 250 | 270 | 310 | 330 | 290 | 310 | 210 | 290 | 310 | 310 |
+| trim_sim_ns | 852 | 872 | 912 | 932 | 892 | 912 | 812 | 892 | 912 | 912 |
+| trim_steps | 213036 | 218039 | 228045 | 233048 | 223042 | 228045 | 203030 | 223044 | 228045 | 228045 |
+| trim_if1_mhz | 19.7476 | 15.0461 | 40.4102 | 36.0744 | 34.5283 | 30.3977 | not measured | not measured | 42.2035 | 38.1025 |
+| code | 57 | 59 | 48 | 50 | 51 | 53 | 65 | 68 | 47 | 49 |
+| vmax_dev_v | 1.23942 | 1.23512 | 1.18093 | 1.1715 | 1.16966 | 1.16549 | 1.31523 | 1.30954 | 1.29876 | 1.29483 |
+| vmax_bulk_v | 1.80969 | 1.78176 | 1.76473 | 1.73752 | 1.70382 | 1.67779 | 1.87035 | 1.84031 | 1.90957 | 1.88231 |
+| tail_margin_mv | 229.223 | 236.097 | 115.831 | 122.033 | 162.595 | 168.418 | 337.015 | 345.098 | 203.702 | 210.139 |
+| lo_mhz | 1570.36 | 1570.81 | 1571.51 | 1571.28 | 1570.75 | 1570.32 | 1571.24 | 1570.22 | 1571.77 | 1571.59 |
+| lo_error_mhz | 0.642638 | 0.194269 | 0.505367 | 0.281781 | 0.250876 | 0.678299 | 0.235644 | 0.783692 | 0.767464 | 0.594001 |
+| osc_settle_ns | 76.514 | 81.942 | 120.75 | 124.425 | 103.134 | 108.642 | 37.174 | 46.61 | 111.466 | 115.146 |
+| conv_gain_db | 33.4335 | 33.7196 | 32.511 | 32.7029 | 32.5618 | 32.713 | 34.3771 | 34.2973 | 33.0132 | 33.1323 |
+| s11_db | -13.1657 | -12.9089 | -9.99163 | -9.80522 | -9.58936 | -9.46204 | -18.6335 | -18.2594 | -10.095 | -9.95299 |
+| power_mw | 4.59254 | 4.47399 | 3.83596 | 3.73311 | 3.90691 | 3.80598 | 5.70773 | 5.59137 | 4.57073 | 4.45648 |
+| if_cm_v | 0.729963 | 0.741229 | 0.644471 | 0.654839 | 0.679415 | 0.689458 | 0.811795 | 0.824636 | 0.751477 | 0.76214 |
+| amp_v | 0.547172 | 0.527225 | 0.567508 | 0.548376 | 0.518568 | 0.499931 | 0.536876 | 0.515195 | 0.587211 | 0.567876 |
+| out_if_mv | 4.29812 | 4.37708 | 4.19685 | 4.2537 | 4.06999 | 4.09677 | 4.66241 | 4.58693 | 4.46276 | 4.48305 |
+| out_lo_mv | 31.3194 | 30.9421 | 28.2604 | 27.972 | 26.8118 | 26.2791 | 36.1711 | 35.8214 | 29.7832 | 29.6157 |
+| out_3lo_mv | 6.09756 | 5.47975 | 5.67196 | 5.04912 | 4.86924 | 4.28209 | 6.83129 | 6.23249 | 5.89994 | 5.2732 |
+| out_2lo_mv | 12.5773 | 11.6883 | 12.2602 | 11.2802 | 10.7861 | 9.86642 | 13.218 | 12.4131 | 13.5946 | 12.5169 |
+| if_mhz | 5.06264 | 4.61427 | 3.91463 | 4.13822 | 4.67088 | 5.0983 | 4.18436 | 5.20369 | 3.65254 | 3.826 |
+| fit_start_ns | 390 | 410 | 430 | 450 | 430 | 450 | 350 | 490 | 430 | 450 |
+| fit_resid_rel | 0.0265946 | 0.0212726 | 0.0432085 | 0.0291262 | 0.0368471 | 0.0176973 | 0.0190858 | 0.0246191 | 0.0311582 | 0.0264625 |
+| long_sim_ns | 587.071 | 627.479 | 681.744 | 690.286 | 641.184 | 646.052 | 589.587 | 685.02 | 702.911 | 711.424 |
+| long_steps | 146804 | 156909 | 170478 | 172617 | 160338 | 161558 | 147427 | 171306 | 175770 | 177901 |
+| gain_model_db | 32.3232 | 32.7336 | 31.2553 | 31.5787 | 32.1632 | 32.3606 | 33.0373 | 33.0794 | 31.8537 | 32.1035 |
+| gain_model_error_db | 1.11035 | 0.986045 | 1.2557 | 1.12416 | 0.398601 | 0.352396 | 1.33983 | 1.21792 | 1.15951 | 1.02878 |
+| r_lmv_ohm | 105.26 | 110.23 | 110.013 | 115.607 | 119.795 | 126.556 | 98.4763 | 100.633 | 108.881 | 113.848 |
+| rlmv_points | 7210 | 7130 | 7359 | 7242 | 7167 | 7129 | 7153 | 7092 | 7353 | 7252 |
+| rlmv_cpu_s | 26.74 | 27.07 | 28.34 | 31.91 | 24.1 | 23.95 | 34.24 | 26.45 | 30.01 | 28.49 |
+| model_cpu_s | 35.37 | 33.43 | 39.09 | 43.65 | 33.81 | 29.89 | 43.2 | 33.25 | 40.42 | 40.32 |
+| trim_cpu_s | 959.59 | 896.6 | 929.82 | 978.56 | 951.49 | 919.98 | 845.66 | 970.73 | 634.5 | 646.15 |
+| long_cpu_s | 607.54 | 653.77 | 686.79 | 716.53 | 663.51 | 636.29 | 625.55 | 679.97 | 482.8 | 482.85 |
 
 ### headroom
 
@@ -426,18 +428,18 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 
 | Figure | ss_cold |
 |---|---|
-| m1_margin_mv | 473.155 |
-| m2_margin_mv | 473.155 |
-| m3_margin_mv | 76.2782 |
-| m4_margin_mv | 76.2782 |
-| m0_margin_mv | 216.25 |
-| pair_p_margin_mv | 331.055 |
-| pair_n_margin_mv | 331.055 |
-| tail_margin_mv | 60.4804 |
-| x_v | 0.355777 |
-| if_cm_v | 0.551035 |
-| idd_ma | 2.82451 |
-| sat_margin_mv | 60.4804 |
+| m1_margin_mv | 473.214 |
+| m2_margin_mv | 473.214 |
+| m3_margin_mv | 76.0978 |
+| m4_margin_mv | 76.0978 |
+| m0_margin_mv | 216.011 |
+| pair_p_margin_mv | 368.861 |
+| pair_n_margin_mv | 368.861 |
+| tail_margin_mv | 50.9654 |
+| x_v | 0.355539 |
+| if_cm_v | 0.55062 |
+| idd_ma | 3.13802 |
+| sat_margin_mv | 50.9654 |
 
 ### model
 
@@ -445,50 +447,65 @@ Source: model.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| nf_dsb_db | 5.84318 | 5.60103 | 6.94399 | 6.14537 |
-| gain_model_db | 33.0895 | 32.3608 | 34.5217 | 32.9685 |
-| nf_term_other | 3.83161e-21 | 3.54928e-21 | 5.08878e-21 | 4.0248e-21 |
-| nf_term_bias | 0.0326959 | 0.0312409 | 0.030924 | 0.0350818 |
-| nf_term_r_b | 0.0319166 | 0.0271496 | 0.0380351 | 0.0371448 |
-| nf_term_m0 | 0.189982 | 0.178873 | 0.295143 | 0.208755 |
-| nf_term_vgamp_rf | 1.16249 | 1.07048 | 1.39325 | 1.24759 |
-| nf_term_match | 0.120799 | 0.101213 | 0.143164 | 0.145311 |
-| nf_term_harmonics | 0.359699 | 0.326059 | 0.458799 | 0.389183 |
-| nf_term_m12_white | 0.0317094 | 0.026871 | 0.0451794 | 0.0376844 |
-| nf_term_m12_flicker | 0.00177147 | 0.00160759 | 0.0026482 | 0.00243575 |
-| nf_term_m34_white | 0.0325294 | 0.0256786 | 0.0472651 | 0.0412493 |
-| nf_term_m34_flicker | 0.0028895 | 0.00234379 | 0.0045285 | 0.004007 |
-| nf_term_gate_feed | 0.240516 | 0.19305 | 0.381004 | 0.333251 |
-| nf_term_rf | 0.0515574 | 0.046925 | 0.0582016 | 0.0549066 |
-| nf_term_vgamp | 0.581325 | 0.600155 | 1.0495 | 0.579977 |
-| pn_1mhz_dbc_hz | -95.9459 | -97.5399 | -95.446 | -94.4491 |
-| pn_leeson_dbc_hz | -129.446 | -130.514 | -128.19 | -128.353 |
-| pn_push_dbc_hz | -95.9478 | -97.5421 | -95.4483 | -94.4509 |
-| pn_excess_factor | 1.34897 | 1.31994 | 1.31566 | 1.39359 |
-| i_n_m0_pa_rthz | 461.65 | 403.126 | 456.037 | 555.682 |
-| k_i_mhz_per_ma | -48.8438 | -46.5556 | -52.372 | -48.2107 |
-| iip3_dbm | -6.68066 | -4.90491 | -5.89603 | -5.42206 |
-| iip3_m0_dbm | -6.64725 | -4.85931 | -5.86052 | -5.39221 |
-| tank_q | 10.6823 | 10.5874 | 10.4285 | 10.6383 |
-| r_t_ohm | 543.888 | 525.327 | 517.893 | 555.304 |
-| c_par_lo_ff | 844.933 | 859.868 | 921.627 | 812.86 |
-| c_par_2lo_ff | 1567.83 | 1608.08 | 1592.62 | 1532.12 |
-| c_par_cell_ff | 285.567 | 291.028 | 287.868 | 282.149 |
-| k_c_pi | 1.37674 | 1.38396 | 1.3956 | 1.37276 |
-| g_in_ms | 54.1295 | 50.7878 | 48.6938 | 52.7438 |
-| z_t_ohm | 1902.57 | 1854.83 | 2460.39 | 1931.11 |
-| r_lmv_ohm | 1089.35 | 1052.2 | 1037.39 | 1112.22 |
-| k_gate | 0.887885 | 0.898803 | 0.89999 | 0.875042 |
-| lo_code64_mhz | 1550.87 | 1523.18 | 1529.5 | 1575.63 |
-| amp_v | 0.538023 | 0.548072 | 0.502064 | 0.534419 |
-| i_m0_osc_ma | 1.5087 | 1.42211 | 1.40498 | 1.68114 |
-| overlap_m12 | 0.0681866 | 0.0599976 | 0.0739718 | 0.0760089 |
-| overlap_m34 | 0.0760652 | 0.0648174 | 0.0826344 | 0.0869509 |
-| i_lmv_ma | 1.31399 | 1.21146 | 1.20699 | 1.51841 |
-| i_vgamp_ma | 1.53369 | 1.33682 | 1.35182 | 1.83278 |
-| i_bias_ma | 0.31982 | 0.27623 | 0.28883 | 0.39109 |
-| osc_steps | 18230 | 18222 | 18056 | 18322 |
-| cpu_s | 69.45 | 71.65 | 65.64 | 76.4 |
+| nf_dsb_db | 7.95192 | 7.63384 | 9.39375 | 8.37037 |
+| gain_model_db | 33.1683 | 32.15 | 33.1314 | 33.5533 |
+| nf_term_other | 3.70563e-21 | 3.44534e-21 | 4.92421e-21 | 3.89959e-21 |
+| nf_term_bias | 0.0308145 | 0.0295382 | 0.0291486 | 0.0331668 |
+| nf_term_r_b | 0.0324377 | 0.0275635 | 0.0384214 | 0.0377267 |
+| nf_term_m0 | 0.196146 | 0.18818 | 0.312813 | 0.209579 |
+| nf_term_vgamp_rf | 1.29077 | 1.11391 | 1.53563 | 1.48938 |
+| nf_term_match | 0.118587 | 0.0993844 | 0.140467 | 0.14265 |
+| nf_term_harmonics | 0.280827 | 0.241893 | 0.364879 | 0.32114 |
+| nf_term_m12_white | 0.0218037 | 0.0193272 | 0.0333582 | 0.0251924 |
+| nf_term_m12_flicker | 0.00117002 | 0.000999174 | 0.00169977 | 0.00147318 |
+| nf_term_m34_white | 0.0235448 | 0.0194236 | 0.036419 | 0.0290682 |
+| nf_term_m34_flicker | 0.00206466 | 0.00154737 | 0.00308565 | 0.00266111 |
+| nf_term_gate_feed | 0.168341 | 0.125627 | 0.253091 | 0.216885 |
+| nf_term_rf | 0.0392352 | 0.0347167 | 0.0484517 | 0.0433858 |
+| nf_term_vgamp | 3.03437 | 2.8973 | 4.89965 | 3.31896 |
+| pn_1mhz_dbc_hz | -96.1646 | -97.2986 | -95.4254 | -95.2839 |
+| pn_leeson_dbc_hz | -129.47 | -130.475 | -128.182 | -128.437 |
+| pn_push_dbc_hz | -96.1666 | -97.3007 | -95.4277 | -95.286 |
+| pn_excess_factor | 1.39901 | 1.38226 | 1.37574 | 1.43555 |
+| i_n_m0_pa_rthz | 505.181 | 447.022 | 504.527 | 589.654 |
+| k_i_mhz_per_ma | -43.5247 | -43.1671 | -47.4508 | -41.2684 |
+| iip3_dbm | -5.55773 | -3.33569 | -4.21931 | -5.1951 |
+| iip3_m0_dbm | -5.5254 | -3.28721 | -4.17818 | -5.16204 |
+| tank_q | 10.7589 | 10.6744 | 10.509 | 10.706 |
+| r_t_ohm | 547.748 | 532.819 | 524.989 | 554.88 |
+| c_par_lo_ff | 1038.08 | 1031.77 | 1114.47 | 1021.9 |
+| c_par_2lo_ff | 1664.99 | 1709.82 | 1713.88 | 1623.46 |
+| c_par_cell_ff | 126.762 | 132.186 | 135 | 121.642 |
+| k_c_pi | 1.7439 | 1.73853 | 1.73615 | 1.75434 |
+| g_in_ms | 53.4162 | 48.4898 | 45.6513 | 55.7784 |
+| z_t_ohm | 1535.92 | 1509.45 | 1797.54 | 1528.39 |
+| r_lmv_ohm | 102.101 | 104.984 | 117.083 | 97.503 |
+| r_lmv_eq5_a6_ohm | 1096.88 | 1066.99 | 1051.34 | 1111.2 |
+| c_lmv_pf | 1.56564 | 1.99408 | 2.86268 | 1.10833 |
+| g_noise_tone_measured | 4.85419 | 4.10121 | 3.59611 | 5.67197 |
+| g_noise_tone_model | 4.92179 | 4.04215 | 3.56708 | 5.80315 |
+| g_noise_if_model | 15.8153 | 15.1571 | 16.0265 | 16.4311 |
+| g_noise_if_eq5_a6 | 2.73506 | 2.74353 | 3.34323 | 2.73445 |
+| t_tone_measured | 4.59847 | 3.8658 | 3.41392 | 5.39841 |
+| t_tone_model | 4.63948 | 3.79415 | 3.37092 | 5.49628 |
+| rlmv_tone_mhz | 40 | 40 | 40 | 40 |
+| rlmv_lo_mhz | 1553.19 | 1532.91 | 1538.46 | 1570.25 |
+| rlmv_amp_v | 0.547223 | 0.557445 | 0.512055 | 0.543771 |
+| rlmv_resid | 0.256626 | 0.267169 | 0.259419 | 0.252253 |
+| rlmv_points | 7193 | 7238 | 7130 | 7158 |
+| rlmv_cpu_s | 26.23 | 25.15 | 24.94 | 24.68 |
+| k_gate | 0.841535 | 0.855418 | 0.85651 | 0.825302 |
+| lo_code64_mhz | 1553.33 | 1533.05 | 1538.62 | 1570.41 |
+| amp_v | 0.547441 | 0.557719 | 0.51248 | 0.544037 |
+| i_m0_osc_ma | 1.50901 | 1.42527 | 1.40646 | 1.67904 |
+| overlap_m12 | 0.0690933 | 0.0624979 | 0.0762385 | 0.0770342 |
+| overlap_m34 | 0.0808068 | 0.0703224 | 0.0886402 | 0.0930097 |
+| i_lmv_ma | 1.51825 | 1.43883 | 1.4165 | 1.68514 |
+| i_m0_bal_ma | 1.31397 | 1.21145 | 1.20697 | 1.51837 |
+| i_vgamp_ma | 1.99191 | 1.64713 | 1.72672 | 2.47894 |
+| i_bias_ma | 0.32527 | 0.27944 | 0.29273 | 0.40162 |
+| osc_steps | 18100 | 18201 | 17942 | 18024 |
+| cpu_s | 106.03 | 103.61 | 95.67 | 94.54 |
 
 ### startup
 
@@ -496,29 +513,29 @@ Source: extracted lmv; schematic bias, startup, vgamp.
 
 | Figure | tt temp=-20 | tt temp=85 | ss_cold temp=-20 | ss_cold temp=85 | ss_hot temp=-20 | ss_hot temp=85 | ff_hot temp=-20 | ff_hot temp=85 |
 |---|---|---|---|---|---|---|---|---|
-| v_rs_late | 0.111982 | 0.171488 | 0.100515 | 0.155743 | 0.100515 | 0.155743 | 0.123873 | 0.188616 |
+| v_rs_late | 0.111959 | 0.171454 | 0.100497 | 0.155716 | 0.100497 | 0.155716 | 0.123843 | 0.188574 |
 | bias_settle_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ref_settle_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | vth_settle_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vb0_settle_ns | 126.317 | 113.542 | 170.874 | 156.176 | 170.874 | 156.176 | 86.8092 | 74.2035 |
-| m0_settle_ns | 125.817 | 108.042 | 172.374 | 152.676 | 172.374 | 152.676 | 85.3092 | 68.7035 |
+| vb0_settle_ns | 127.105 | 114.304 | 171.632 | 156.831 | 171.632 | 156.831 | 87.4506 | 75.0128 |
+| m0_settle_ns | 127.605 | 109.804 | 174.632 | 154.331 | 174.632 | 154.331 | 86.4506 | 70.0128 |
 | bias_settle_fast_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_settle_slow_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| zero_state_ua | 18.6118 | 28.0238 | 15.204 | 23.1598 | 15.204 | 23.1598 | 22.8447 | 34.2064 |
-| zero_state_fast_ua | 18.6118 | 28.0238 | 15.204 | 23.1598 | 15.204 | 23.1598 | 22.8447 | 34.2064 |
-| zero_state_slow_ua | 18.6118 | 28.0238 | 15.204 | 23.1598 | 15.204 | 23.1598 | 22.8447 | 34.2064 |
-| nostartup_settle_fast_ns | 0 | 0 | 21.9657 | 0 | 21.9657 | 0 | 0 | 0 |
+| zero_state_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
+| zero_state_fast_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
+| zero_state_slow_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
+| nostartup_settle_fast_ns | 0 | 0 | 22.1671 | 0 | 22.1671 | 0 | 0 | 0 |
 | nostartup_settle_slow_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| i_bias_ua | 18.6118 | 28.0238 | 15.204 | 23.1598 | 15.204 | 23.1598 | 22.8447 | 34.2064 |
-| i_vth_ua | 14.7717 | 11.9338 | 15.0947 | 12.3019 | 15.0947 | 12.3019 | 14.5463 | 11.692 |
-| i_supply_ua | 248.911 | 270.675 | 224.581 | 240.051 | 224.581 | 240.051 | 281.499 | 312.112 |
-| startup_ua | 0.338929 | 0.242987 | 0.245412 | 0.176022 | 0.245412 | 0.176022 | 0.437734 | 0.317888 |
-| vb0_v | 0.552112 | 0.487876 | 0.604796 | 0.545092 | 0.604796 | 0.545092 | 0.49876 | 0.435675 |
-| vb3_v | 0.992042 | 0.990223 | 0.949587 | 0.946842 | 0.949587 | 0.946842 | 1.03515 | 1.03355 |
-| vbn_v | 0.497529 | 0.494955 | 0.537173 | 0.530269 | 0.537173 | 0.530269 | 0.462188 | 0.465892 |
-| m0_ma | 1.312 | 1.33464 | 1.20989 | 1.20525 | 1.20989 | 1.20525 | 1.4577 | 1.51591 |
-| x_v | 0.439554 | 0.494168 | 0.355771 | 0.406588 | 0.355771 | 0.406588 | 0.525567 | 0.579267 |
-| vs_v | 0.651875 | 0.710139 | 0.552895 | 0.609533 | 0.552895 | 0.609533 | 0.750251 | 0.806601 |
+| i_bias_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
+| i_vth_ua | 14.7711 | 11.933 | 15.0942 | 12.3013 | 15.0942 | 12.3013 | 14.5456 | 11.691 |
+| i_supply_ua | 248.865 | 270.618 | 224.549 | 240.01 | 224.549 | 240.01 | 281.434 | 312.033 |
+| startup_ua | 0.338598 | 0.242724 | 0.245203 | 0.175851 | 0.245203 | 0.175851 | 0.437264 | 0.317515 |
+| vb0_v | 0.552118 | 0.487885 | 0.604801 | 0.545099 | 0.604801 | 0.545099 | 0.498767 | 0.435685 |
+| vb3_v | 0.991686 | 0.9898 | 0.949335 | 0.946529 | 0.949335 | 0.946529 | 1.03466 | 1.033 |
+| vbn_v | 0.497511 | 0.494924 | 0.537159 | 0.530246 | 0.537159 | 0.530246 | 0.462163 | 0.465853 |
+| m0_ma | 1.31175 | 1.33431 | 1.20971 | 1.20501 | 1.20971 | 1.20501 | 1.45734 | 1.51545 |
+| x_v | 0.439216 | 0.493762 | 0.355534 | 0.40629 | 0.355534 | 0.40629 | 0.525101 | 0.578724 |
+| vs_v | 0.651283 | 0.70943 | 0.552484 | 0.609019 | 0.552484 | 0.609019 | 0.749408 | 0.805603 |
 
 ### tank
 
@@ -526,50 +543,50 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 
 | Figure | tt sample 1 | tt sample 2 | ss_cold sample 1 | ss_cold sample 2 | ss_hot sample 1 | ss_hot sample 2 | ff_hot sample 1 | ff_hot sample 2 |
 |---|---|---|---|---|---|---|---|---|
-| fmax_mhz | 1703.87 | 1714.49 | 1681.74 | 1692.64 | 1691 | 1701.42 | 1721.5 | 1731.72 |
-| fmin_mhz | 1434.02 | 1440.41 | 1403.22 | 1409.45 | 1406.88 | 1412.55 | 1463.15 | 1470.11 |
-| step_mhz | 2.81581 | 2.82734 | 3.06073 | 3.12835 | 3.10106 | 3.16385 | 2.75861 | 2.72567 |
-| step_min_mhz | 1.57429 | 1.66925 | 1.25677 | 1.39317 | 1.22517 | 1.40933 | 1.5773 | 1.55697 |
-| c0_ff | 1745.35 | 1723.58 | 1791.57 | 1768.57 | 1771.96 | 1750.31 | 1709.77 | 1689.51 |
-| lsb_ff | 5.6316 | 5.62534 | 6.11293 | 6.11047 | 6.1389 | 6.14112 | 5.16407 | 5.16769 |
-| fit_misfit_khz | 167.218 | 58.9119 | 159.118 | 154.26 | 138.308 | 134.464 | 159.933 | 87.766 |
-| fit_curvature | 0.0040844 | 0.00516852 | 0.00628304 | 0.00710507 | 0.0100663 | 0.0111408 | 0.00116106 | -0.00269416 |
-| dnl_1_2 | 0.0160771 | -0.0093466 | 0.041273 | 0.0341986 | 0.0380432 | 0.0299974 | -0.00875901 | -0.021386 |
-| dnl_3_4 | 0.0416207 | 0.0276533 | 0.0859055 | 0.0892178 | 0.077746 | 0.0792658 | -0.0254466 | -0.0451852 |
-| dnl_7_8 | 0.0188087 | 0.0228773 | -0.0252407 | -0.0136819 | -0.0432391 | -0.0334551 | 0.0510908 | 0.0273034 |
-| dnl_15_16 | 0.0221363 | 0.0224552 | -0.096485 | -0.108479 | -0.115898 | -0.13204 | 0.136178 | 0.103972 |
-| dnl_31_32 | -0.147321 | -0.0663746 | -0.336317 | -0.275563 | -0.365599 | -0.28144 | 0.0302667 | 0.0780953 |
-| dnl_63_64 | 0.0456988 | -0.118192 | -0.0169597 | -0.143361 | -0.036165 | -0.186846 | 0.106231 | -0.136559 |
-| weight_0_ff | 5.5286 | 5.61082 | 5.97751 | 5.98788 | 6.05406 | 6.07562 | 5.12915 | 5.22852 |
-| weight_1_ff | 11.2507 | 11.1836 | 12.3427 | 12.3073 | 12.4265 | 12.401 | 10.248 | 10.2857 |
-| weight_2_ff | 22.6453 | 22.5753 | 24.9583 | 24.9508 | 25.0967 | 25.1045 | 20.4098 | 20.4484 |
-| weight_3_ff | 45.1622 | 45.1237 | 49.2372 | 49.2729 | 49.4507 | 49.5167 | 41.2148 | 41.2714 |
-| weight_4_ff | 90.3431 | 90.2451 | 98.0389 | 97.9665 | 98.4554 | 98.428 | 82.8691 | 82.939 |
-| weight_5_ff | 179.732 | 179.991 | 194.612 | 194.912 | 195.378 | 195.938 | 165.191 | 165.744 |
-| weight_6_ff | 360.551 | 359.69 | 391.176 | 390.632 | 392.778 | 392.458 | 330.775 | 330.379 |
-| fit_kappa_per_ff | 5.71075e-06 | 7.23458e-06 | 8.09313e-06 | 9.15567e-06 | 1.29114e-05 | 1.42845e-05 | 1.77034e-06 | -4.10509e-06 |
-| lo_code_0_mhz | 1703.87 | 1714.49 | 1681.74 | 1692.64 | 1691 | 1701.42 | 1721.5 | 1731.72 |
-| lo_code_1_mhz | 1700.97 | 1711.63 | 1678.75 | 1689.59 | 1687.95 | 1698.31 | 1718.73 | 1728.94 |
-| lo_code_2_mhz | 1698.2 | 1708.88 | 1675.78 | 1686.59 | 1684.93 | 1695.26 | 1716.17 | 1726.36 |
-| lo_code_4_mhz | 1692.72 | 1703.29 | 1669.95 | 1680.63 | 1678.98 | 1689.18 | 1711.12 | 1721.23 |
-| lo_code_8_mhz | 1682.04 | 1692.4 | 1658.89 | 1669.34 | 1667.7 | 1677.67 | 1700.92 | 1710.84 |
-| lo_code_16_mhz | 1661.19 | 1671.19 | 1637.31 | 1647.39 | 1645.67 | 1655.28 | 1681.04 | 1690.62 |
-| lo_code_32_mhz | 1622.1 | 1631.25 | 1596.91 | 1606.1 | 1604.47 | 1613.12 | 1643.7 | 1652.5 |
-| lo_code_64_mhz | 1550.76 | 1559.07 | 1523.05 | 1531.27 | 1529.1 | 1536.84 | 1575.6 | 1583.88 |
-| lo_code_127_mhz | 1434.02 | 1440.41 | 1403.22 | 1409.45 | 1406.88 | 1412.55 | 1463.15 | 1470.11 |
-| lo_code_63_mhz | 1552.99 | 1560.96 | 1525.21 | 1533.19 | 1531.25 | 1538.69 | 1577.85 | 1585.65 |
-| lo_vtune_lo_mhz | 3.13282 | 3.13314 | 2.10871 | 2.04128 | 2.55012 | 2.52094 | 4.44963 | 4.54139 |
-| lo_vtune_hi_mhz | -6.02731 | -6.28665 | -6.04691 | -6.38665 | -6.21138 | -6.45432 | -5.48844 | -5.54082 |
+| fmax_mhz | 1709.31 | 1715.56 | 1697.61 | 1703.47 | 1706.54 | 1712.54 | 1716.48 | 1722.63 |
+| fmin_mhz | 1438.18 | 1441.6 | 1412.37 | 1415.51 | 1415.81 | 1418.81 | 1462.3 | 1466.52 |
+| step_mhz | 2.7945 | 2.82408 | 3.00903 | 3.04394 | 3.08635 | 3.10489 | 2.64806 | 2.87015 |
+| step_min_mhz | 1.61646 | 1.64596 | 1.53486 | 1.51139 | 1.51266 | 1.45795 | 1.50408 | 1.26662 |
+| c0_ff | 1734.1 | 1721.55 | 1757.99 | 1745.99 | 1739.57 | 1727.51 | 1719.75 | 1707.11 |
+| lsb_ff | 5.58698 | 5.59391 | 6.08476 | 6.08908 | 6.1091 | 6.11933 | 5.09667 | 5.13928 |
+| fit_misfit_khz | 91.0458 | 120.201 | 40.9633 | 73.6398 | 4.92303 | 57.097 | 144.459 | 51.2241 |
+| fit_curvature | 0.0079301 | 0.00801325 | 0.0114799 | 0.0116972 | 0.015307 | 0.0153638 | 0.0032581 | -0.00643583 |
+| dnl_1_2 | -0.0348016 | -0.02557 | -0.0172346 | -0.00907787 | -0.0230175 | -0.0104195 | -0.054489 | -0.0504541 |
+| dnl_3_4 | 0.0124482 | 0.00907517 | 0.0424989 | 0.0431923 | 0.0290922 | 0.0344231 | -0.0323583 | -0.148167 |
+| dnl_7_8 | -0.00888952 | -0.00194024 | -0.0614016 | -0.0452283 | -0.0837479 | -0.0731812 | 0.0355676 | -0.169576 |
+| dnl_15_16 | -0.00616865 | -0.028665 | -0.127589 | -0.13379 | -0.145699 | -0.168134 | 0.112762 | -0.215952 |
+| dnl_31_32 | -0.0330987 | -0.0685491 | -0.209285 | -0.227915 | -0.235306 | -0.269496 | 0.125924 | -0.226402 |
+| dnl_63_64 | -0.0343949 | -0.067087 | -0.075883 | -0.104582 | -0.0949099 | -0.106947 | -0.019562 | -0.361358 |
+| weight_0_ff | 5.68395 | 5.68196 | 6.21478 | 6.18962 | 6.30854 | 6.28059 | 5.19968 | 5.70297 |
+| weight_1_ff | 11.0765 | 11.1328 | 12.1947 | 12.2234 | 12.277 | 12.3362 | 10.0186 | 10.5829 |
+| weight_2_ff | 22.417 | 22.4595 | 24.7528 | 24.7651 | 24.8724 | 24.9467 | 20.1501 | 20.6637 |
+| weight_3_ff | 44.7147 | 44.8573 | 48.8734 | 48.9919 | 49.0554 | 49.235 | 40.6463 | 41.2174 |
+| weight_4_ff | 89.4447 | 89.5651 | 97.3441 | 97.4444 | 97.7324 | 97.8889 | 81.6861 | 82.1965 |
+| weight_5_ff | 178.739 | 178.907 | 194.191 | 194.316 | 194.917 | 195.158 | 163.439 | 164.339 |
+| weight_6_ff | 357.471 | 357.822 | 389.194 | 389.383 | 390.692 | 391.31 | 326.137 | 327.985 |
+| fit_kappa_per_ff | 1.11763e-05 | 1.12795e-05 | 1.48557e-05 | 1.51261e-05 | 1.97292e-05 | 1.97693e-05 | 5.03354e-06 | -9.8605e-06 |
+| lo_code_0_mhz | 1709.31 | 1715.56 | 1697.61 | 1703.47 | 1706.54 | 1712.54 | 1716.48 | 1722.63 |
+| lo_code_1_mhz | 1706.4 | 1712.59 | 1694.56 | 1700.36 | 1703.44 | 1709.36 | 1713.72 | 1719.82 |
+| lo_code_2_mhz | 1703.77 | 1709.89 | 1691.7 | 1697.44 | 1700.54 | 1706.38 | 1711.33 | 1717.38 |
+| lo_code_4_mhz | 1698.25 | 1704.33 | 1685.73 | 1691.42 | 1694.45 | 1700.23 | 1706.34 | 1712.36 |
+| lo_code_8_mhz | 1687.57 | 1693.48 | 1674.42 | 1679.95 | 1682.94 | 1688.55 | 1696.37 | 1702.27 |
+| lo_code_16_mhz | 1666.71 | 1672.41 | 1652.36 | 1657.68 | 1660.44 | 1665.83 | 1676.92 | 1682.69 |
+| lo_code_32_mhz | 1627.23 | 1632.51 | 1610.68 | 1615.59 | 1617.96 | 1622.91 | 1640.07 | 1645.44 |
+| lo_code_64_mhz | 1555.8 | 1560.35 | 1535.23 | 1539.46 | 1541.03 | 1545.18 | 1573.41 | 1578.18 |
+| lo_code_127_mhz | 1438.18 | 1441.6 | 1412.37 | 1415.51 | 1415.81 | 1418.81 | 1462.3 | 1466.52 |
+| lo_code_63_mhz | 1557.85 | 1562.36 | 1537.28 | 1541.47 | 1543.07 | 1547.22 | 1575.38 | 1579.43 |
+| lo_vtune_lo_mhz | 3.64665 | 3.64386 | 2.47781 | 2.42549 | 3.01114 | 2.98979 | 5.13226 | 5.75862 |
+| lo_vtune_hi_mhz | -7.20191 | -7.45198 | -7.30238 | -7.58623 | -7.52283 | -7.74434 | -6.47683 | -5.94909 |
 | vtune_sign | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
-| vtune_shift_min_mhz | 3.13282 | 3.13314 | 2.10871 | 2.04128 | 2.55012 | 2.52094 | 4.44963 | 4.54139 |
-| vmax_dev_v | 1.2448 | 1.23729 | 1.23458 | 1.21124 | 1.17278 | 1.16858 | 1.31107 | 1.30782 |
-| vmax_bulk_v | 1.84699 | 1.81041 | 1.80461 | 1.76642 | 1.74761 | 1.71368 | 1.89757 | 1.86177 |
-| sim_ns | 1279 | 1389 | 1399 | 1449 | 1379 | 1449 | 1189 | 1629 |
-| first_code_ns | 260 | 210 | 330 | 320 | 320 | 310 | 200 | 310 |
-| hold_extensions | 24 | 40 | 29 | 35 | 28 | 36 | 21 | 54 |
-| steps | 321804 | 348031 | 350254 | 362576 | 345129 | 362457 | 301409 | 407495 |
-| rejected_steps | 1360 | 449 | 123 | 9 | 52 | 2 | 2828 | 1 |
-| cpu_s | 1135.08 | 1238.53 | 1248.41 | 1282.52 | 1231.22 | 1257.54 | 1093.06 | 1407.04 |
+| vtune_shift_min_mhz | 3.64665 | 3.64386 | 2.47781 | 2.42549 | 3.01114 | 2.98979 | 5.13226 | 5.75862 |
+| vmax_dev_v | 1.25493 | 1.24889 | 1.22681 | 1.20897 | 1.17954 | 1.17767 | 1.32243 | 1.31912 |
+| vmax_bulk_v | 1.86429 | 1.83699 | 1.82595 | 1.80005 | 1.76595 | 1.74133 | 1.91015 | 1.88267 |
+| sim_ns | 1319 | 1499 | 1449 | 1549 | 1349 | 1549 | 1219 | 1719 |
+| first_code_ns | 250 | 270 | 300 | 310 | 290 | 310 | 210 | 320 |
+| hold_extensions | 29 | 45 | 37 | 46 | 28 | 46 | 23 | 62 |
+| steps | 329900 | 374952 | 362910 | 387789 | 337459 | 387468 | 304867 | 430017 |
+| rejected_steps | 2 | 1 | 269 | 201 | 3 | 1 | 0 | 0 |
+| cpu_s | 1206.46 | 1359.81 | 1320.95 | 1454.54 | 1253.71 | 1462.55 | 1152.42 | 1581.87 |
 
 ### vgstab
 
@@ -577,16 +594,16 @@ Source: schematic bias, startup, vgamp.
 
 | Figure | tt temp=-20 | tt temp=85 | ss_cold temp=-20 | ss_cold temp=85 | ss_hot temp=-20 | ss_hot temp=85 | ff_hot temp=-20 | ff_hot temp=85 | x_ss_bcs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| dm_pm_deg | 71.4862 | 72.8339 | 72.1995 | 73.7099 | 72.1995 | 73.7099 | 69.5678 | 71.0047 | 62.785 |
-| dm_ugf_mhz | 72.8613 | 54.9027 | 50.5735 | 38.4896 | 50.5735 | 38.4896 | 99.0915 | 73.7929 | 64.5148 |
-| dc_gain_db | 53.4731 | 50.9112 | 53.3285 | 50.6765 | 53.3285 | 50.6765 | 53.6723 | 51.0531 | 52.7206 |
-| cm_pm_deg | 75.6365 | 73.1216 | 80.0641 | 78.061 | 80.0641 | 78.061 | 68.8196 | 64.9638 | 78.2952 |
-| zin_ohm | 20.237 | 33.2845 | 30.3239 | 48.2165 | 30.3239 | 48.2165 | 13.865 | 23.3083 | 18.5228 |
-| pair_sat_mv | 307.512 | 199.353 | 345.374 | 238.788 | 345.374 | 238.788 | 272.392 | 166.852 | 348.433 |
-| tail_sat_mv | 162.32 | 229.054 | 46.3417 | 114.931 | 46.3417 | 114.931 | 277.75 | 340.005 | 25.3604 |
-| ocm_err_mv | 1.54235 | 4.39074 | -1.50006 | 0.254663 | -1.50006 | 0.254663 | 4.54304 | 8.71594 | -2.0258 |
-| idd_ma | 1.57191 | 1.59034 | 1.36657 | 1.3748 | 1.36657 | 1.3748 | 1.83424 | 1.86976 | 1.7049 |
-| pair_osc_sat_mv | 127.798 | 25.4305 | 164.171 | 61.4698 | 164.171 | 61.4698 | 95.4771 | -3.00531 | 166.142 |
-| tail_osc_sat_mv | 328.2 | 390.393 | 213.131 | 275.995 | 213.131 | 275.995 | 443.755 | 501.268 | 192.699 |
-| i_bias_ua | 18.6116 | 28.0239 | 15.2047 | 23.1605 | 15.2047 | 23.1605 | 22.8437 | 34.2057 | 20.3646 |
-| i_vbn_ua | 20.3047 | 20.003 | 18.7638 | 18.1983 | 18.7638 | 18.1983 | 22.4385 | 22.536 | 23.7298 |
+| dm_pm_deg | 68.9745 | 75.6373 | 71.8438 | 76.4271 | 71.8438 | 76.4271 | 65.1917 | 73.1041 | 63.8815 |
+| dm_ugf_mhz | 27.2442 | 15.658 | 15.2771 | 9.30775 | 15.2771 | 9.30775 | 51.5865 | 27.2472 | 27.0852 |
+| dc_gain_db | 54.8562 | 52.0757 | 54.7725 | 51.7358 | 54.7725 | 51.7358 | 54.963 | 52.1555 | 54.398 |
+| cm_pm_deg | 82.9492 | 80.3493 | 85.2026 | 82.9817 | 85.2026 | 82.9817 | 80.3314 | 76.1384 | 84.2594 |
+| zin_ohm | 13.9771 | 23.2844 | 20.4371 | 32.907 | 20.4371 | 32.907 | 9.97348 | 17.0171 | 12.7912 |
+| pair_sat_mv | 346.689 | 237.3 | 382.784 | 276.277 | 382.784 | 276.277 | 312.604 | 203.665 | 386.131 |
+| tail_sat_mv | 150.968 | 213.451 | 35.5736 | 99.8976 | 35.5736 | 99.8976 | 264.543 | 321.956 | 13.9677 |
+| ocm_err_mv | -0.261972 | 1.67488 | -3.46065 | -2.41157 | -3.46065 | -2.41157 | 2.85579 | 5.77228 | -4.24267 |
+| idd_ma | 1.99466 | 2.08224 | 1.67035 | 1.74362 | 1.67035 | 1.74362 | 2.40592 | 2.51099 | 2.07369 |
+| pair_osc_sat_mv | 164.74 | 51.3928 | 201.341 | 95.4567 | 201.341 | 95.4567 | 130.657 | 13.4395 | 204.014 |
+| tail_osc_sat_mv | 317.302 | 375.131 | 203.151 | 262.273 | 203.151 | 262.273 | 431.86 | 484.125 | 182.062 |
+| i_bias_ua | 18.6041 | 28.0131 | 15.1993 | 23.1526 | 15.1993 | 23.1526 | 22.8331 | 34.1909 | 20.356 |
+| i_vbn_ua | 20.2981 | 19.9952 | 18.7593 | 18.1927 | 18.7593 | 18.1927 | 22.4291 | 22.5249 | 23.7226 |

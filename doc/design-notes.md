@@ -692,6 +692,15 @@ variants and the split extractions in its scratch folder):
    about 35 ns (the tank bench's VTUNE hold); the bank alone's tuning from 0.2 to 1.0 V 35.6 fF
    against 29.5. Tank bench at ss_cold (v12_tank_ss_cold, 16:44-17:08 UTC): 2.50 and 2.45 MHz;
    at tt 3.63 MHz (note 14).
+16. **The tank 4.6-6.6 MHz higher at tt with the amplifier of virtual-ground amplifier notes
+   15-21.** The runs of notes 14 and 15 simulated the former amplifier; the tank bench's cells
+   of v12c_tank_tt and of the clean-clone CI run of 3020411 (2026-12-21 22:47 UTC) differ in
+   vgamp alone (the extractions are the same files). In that CI run: code 0 at 1709.31 and
+   1715.56 MHz, code 127 at 1438.18 and 1441.60 MHz at tt (rows tank_top and tank_bottom met by
+   12.6 and 3.7 MHz on the worse samples), largest step 2.79-2.82 MHz at tt, 3.01-3.04 at
+   ss_cold, 3.09-3.10 at ss_hot, 2.65-2.87 at ff_hot; vtune_range 2.42-5.76 MHz. What in the
+   amplifier moves the tank (its inputs' capacitance on the IF nodes, or the amplitude) is not
+   separated.
 
 ## bias and startup
 
