@@ -3,7 +3,7 @@
 
 GPS L1 receiver front-end macro in IHP SG13G2: one current-mode LNA-mixer-VCO (LMV) cell, a 7-bit MIM tank bank with a PMOS varactor, a virtual-ground IF amplifier, a constant-gm bias and its start-up. RF 1575.42 MHz, LO 1571.00 MHz (low side), IF 4.42 MHz.
 
-Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit 3020411 (the checkout that the run was made in, with no uncommitted change); started 2026-12-21 22:49 UTC, ended 2026-12-22 00:03 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
+Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit 0463df5 (the checkout that the run was made in, with no uncommitted change); started 2026-12-22 00:13 UTC, ended 2026-12-22 01:16 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
 
 ## Operating conditions
 
@@ -124,7 +124,7 @@ Row noise_figure, at most 8 dB: the noise figure fails the specification at ss_h
 
 ![Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11)](gain_s11.png)
 
-Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
+Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
 
 ## LO against code
 
@@ -137,19 +137,19 @@ Bit weights at tt, fF per side (tank bench, fitted from the measured codes: C(co
 
 ![LO against code at tt: the fit from the bit weights (line) and the measured codes (points)](lo_code.png)
 
-LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
+LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
 
 ## LO against VTUNE
 
 ![LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample](vtune.png)
 
-LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
+LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
 
 ## Noise figure by source and phase noise against corner (model)
 
 ![Added noise factor by source and LO phase noise at 1 MHz at each corner (model)](model_noise.png)
 
-Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 3020411, 2026-12-22 00:03 UTC); plotted by `make datasheet`.
+Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
 
 ## Layout
 
@@ -417,10 +417,10 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | gain_model_error_db | 1.11035 | 0.986045 | 1.2557 | 1.12416 | 0.398601 | 0.352396 | 1.33983 | 1.21792 | 1.15951 | 1.02878 |
 | r_lmv_ohm | 105.26 | 110.23 | 110.013 | 115.607 | 119.795 | 126.556 | 98.4763 | 100.633 | 108.881 | 113.848 |
 | rlmv_points | 7210 | 7130 | 7359 | 7242 | 7167 | 7129 | 7153 | 7092 | 7353 | 7252 |
-| rlmv_cpu_s | 26.74 | 27.07 | 28.34 | 31.91 | 24.1 | 23.95 | 34.24 | 26.45 | 30.01 | 28.49 |
-| model_cpu_s | 35.37 | 33.43 | 39.09 | 43.65 | 33.81 | 29.89 | 43.2 | 33.25 | 40.42 | 40.32 |
-| trim_cpu_s | 959.59 | 896.6 | 929.82 | 978.56 | 951.49 | 919.98 | 845.66 | 970.73 | 634.5 | 646.15 |
-| long_cpu_s | 607.54 | 653.77 | 686.79 | 716.53 | 663.51 | 636.29 | 625.55 | 679.97 | 482.8 | 482.85 |
+| rlmv_cpu_s | 33.68 | 25.61 | 23.41 | 23.39 | 22.16 | 21.23 | 36.66 | 20.43 | 32.1 | 31.03 |
+| model_cpu_s | 42.27 | 32.96 | 32.04 | 30.19 | 29.38 | 26.77 | 46.98 | 24.72 | 43.75 | 42.52 |
+| trim_cpu_s | 582.16 | 584.44 | 627.66 | 650.64 | 601 | 626.62 | 548.3 | 617.04 | 617.55 | 620.72 |
+| long_cpu_s | 544.25 | 588 | 626.35 | 613.2 | 593.78 | 594.29 | 539.77 | 623.74 | 470.8 | 478.76 |
 
 ### headroom
 
@@ -493,7 +493,7 @@ Source: model.
 | rlmv_amp_v | 0.547223 | 0.557445 | 0.512055 | 0.543771 |
 | rlmv_resid | 0.256626 | 0.267169 | 0.259419 | 0.252253 |
 | rlmv_points | 7193 | 7238 | 7130 | 7158 |
-| rlmv_cpu_s | 26.23 | 25.15 | 24.94 | 24.68 |
+| rlmv_cpu_s | 22.3 | 21.81 | 21.06 | 22.3 |
 | k_gate | 0.841535 | 0.855418 | 0.85651 | 0.825302 |
 | lo_code64_mhz | 1553.33 | 1533.05 | 1538.62 | 1570.41 |
 | amp_v | 0.547441 | 0.557719 | 0.51248 | 0.544037 |
@@ -505,7 +505,7 @@ Source: model.
 | i_vgamp_ma | 1.99191 | 1.64713 | 1.72672 | 2.47894 |
 | i_bias_ma | 0.32527 | 0.27944 | 0.29273 | 0.40162 |
 | osc_steps | 18100 | 18201 | 17942 | 18024 |
-| cpu_s | 106.03 | 103.61 | 95.67 | 94.54 |
+| cpu_s | 89.36 | 90.78 | 84.77 | 85.33 |
 
 ### startup
 
@@ -586,7 +586,7 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | hold_extensions | 29 | 45 | 37 | 46 | 28 | 46 | 23 | 62 |
 | steps | 329900 | 374952 | 362910 | 387789 | 337459 | 387468 | 304867 | 430017 |
 | rejected_steps | 2 | 1 | 269 | 201 | 3 | 1 | 0 | 0 |
-| cpu_s | 1206.46 | 1359.81 | 1320.95 | 1454.54 | 1253.71 | 1462.55 | 1152.42 | 1581.87 |
+| cpu_s | 1025.36 | 1146.45 | 1143.3 | 1248.69 | 1068.52 | 1202.78 | 967.58 | 1314.93 |
 
 ### vgstab
 
