@@ -133,7 +133,7 @@ def noise_terms(fig, sec_in, sec_vg, roles, pairs_at, temp, amp, i_osc):
     # the amplifier's input noise times its noise gain, and Rf, referred to the IF current
     zt2 = fig["z_t_ohm"] ** 2
     vg = sec_vg["if"]
-    s_rf = sum(s for dev, s in vg.items() if dev.startswith(("n.xv.xcore.xrfa", "n.xv.xcore.xrfb")))
+    s_rf = sum(s for dev, s in vg.items() if dev.startswith(("n.xdut.xvg.xcore.xrfa", "n.xdut.xvg.xcore.xrfb")))
     s_all = vg["spectrum"]
     terms["rf"] = s_rf / zt2
     terms["vgamp"] = max(s_all - s_rf, 0.0) / zt2

@@ -1,5 +1,10 @@
 model_vg: the virtual-ground amplifier's transimpedance and noise at the IF, for the model
-* One of the model bench's block runs (benches/model.py). vgamp with its real bias and start-up,
+* One of the model bench's block runs (benches/model.py). The whole top cell, split at the
+* amplifier's inputs ($RAMLMV_IF, as model_rlmv), so that every device, the amplifier's and the bias
+* cell's among them, takes the mismatch that it takes in the channel at the same seed: the kit
+* draws each instance's mismatch in the netlist's order, and a deck of the amplifier and the bias
+* cell alone drew other values (design notes, model 13). The lmv cell's IF nodes are held at the
+* cell's IF level, so that the cell is still; the amplifier, with its real bias and start-up, has
 * its outputs loaded as in every bench (1 pF each, 10 kOhm between). Its inputs see the LMV cell
 * at the IF: each input held at the cell's IF level (vif) through half the cell's differential IF
 * output resistance (rlmv, measured while the cell commutates: model_rlmv), made noiseless because
@@ -11,13 +16,16 @@ model_vg: the virtual-ground amplifier's transimpedance and noise at the IF, for
 * ngspice refuses .noise under KLU
 .options sparse
 .include $SIGNOFF_NETLIST
+$RAMLMV_IF
 .param vif=0.68 rlmv=2k cdiff=5p clmv=0.27p
 .csparam fif=4.42e6 ft=40e6
 
 VDD vdd 0 {vdd}
-XB vb0 vb3 vbn pg ng vdd 0 bias
-XS pg ng vdd 0 startup
-XV inp inn outp outn vbn vdd 0 vgamp
+* the RF pin on the source's 50 Ohm, VTUNE at mid-rail, the code pins low
+Rrf rfin 0 50
+Vvt vts 0 {vdd/2}
+Rvt vts vtune 10k
+Xdut rfin outp outn lop lon vtune 0 0 0 0 0 0 0 vdd 0 cm cm inp inn ramlmv_if
 Cop outp 0 1p
 Con outn 0 1p
 Rod outp outn 10k

@@ -1,5 +1,6 @@
 * vgamp: virtual-ground IF amplifier, fully differential two-stage Miller, NMOS long-channel input
-* pair in weak inversion; rsil Rf = 1 kOhm with Cf = 6 pF across each, OUTP to INN and OUTN to INP.
+* pair in weak inversion; rsil Rf = 1 kOhm with Cf = 6 pF and Rs = 100 Ohm in series across each,
+* OUTP to INN and OUTN to INP.
 * The inputs sit at the LMV's V_S (about 0.6 V at ss_cold, 0.9 V at ff_hot), which the amplifier
 * does not set; a CMFB holds the output CM at a replica of V_S, so Rf and Cf carry no DC at the
 * balanced point. Supply 1.91 mA at tt by design (VBN 20 uA); measured 2.02 mA at tt, 1.67-2.51 mA
@@ -120,10 +121,10 @@ XMSB OB VBN VSS VSS sg13_lv_nmos w=64u l=1u ng=32
 * 260 Ohm/sq plus 2 x 17.5 Ohm of heads). GBW = gm1 / Cc, about 530 MHz at tt, an open-loop gain
 * of about 120 at 4.42 MHz: input impedance 10-23 Ohm at the locked corners but ss at 85 C
 * (33 Ohm). Cc 1.45 pF took that to 29-30 Ohm but left 61 deg of DM margin at ff_hot,
-* -20 C (crossover 200 MHz); 1.7 pF gives 65 deg there. Rz above 1/gm9 (160-260 Ohm) puts the
-* zero in the left half plane near 1/(2 pi 1.7 pF 0.88 kOhm) = 110 MHz at tt; 0.95 kOhm left
-* 60.7 deg at ss, 1.14 V, -20 C with bcs passives, 1.14 kOhm 64.0 deg at ff_hot, -20 C: 1.08 kOhm
-* gives 63.9 and 65.2 deg
+* -20 C (crossover 200 MHz); 1.7 pF gave 65 deg there before Rs, 57.9 deg with it. Rz above 1/gm9
+* (160-260 Ohm) puts the zero in the left half plane near 1/(2 pi 1.7 pF 0.88 kOhm) = 110 MHz at
+* tt; before Rs 0.95 kOhm left 60.7 deg at ss, 1.14 V, -20 C with bcs passives, 1.14 kOhm 64.0 deg
+* at ff_hot, -20 C: 1.08 kOhm gave 63.9 and 65.2 deg (57.2 and 57.9 deg with Rs)
 XCCA D1 CZA cap_cmim w=33.7u l=33.7u
 XRZA CZA OA VSS rppd w=2u l=8u
 XCCB D2 CZB cap_cmim w=33.7u l=33.7u
@@ -171,14 +172,22 @@ XRSA FBP OCM VSS rppd w=0.5u l=49u
 XRSB FBN OCM VSS rppd w=0.5u l=49u
 
 * feedback: Rf rsil 1 kOhm (2 um x 287 um), Cf 6 pF (63.2 um square, IF pole 26.5 MHz,
-* 0.12 dB at 4.42 MHz). The MIM bottom plate (MINUS) is on the output side, away from the
-* virtual ground, where it is about 60 fF of estimated parasitic.
+* 0.12 dB at 4.42 MHz), Rs 100 Ohm in series with Cf. The MIM bottom plate (MINUS) is on the Rs
+* side, away from the virtual ground, where it is about 60 fF of estimated parasitic.
 XRFA FBP INN VSS rsil w=2u l=287u
 XRFB FBN INP VSS rsil w=2u l=287u
-XCFA INN FBP cap_cmim w=63.2u l=63.2u
-XCFB INP FBN cap_cmim w=63.2u l=63.2u
-XWFA FBP VSS cparasitic c=60f
-XWFB FBN VSS cparasitic c=60f
+XCFA INN CFA cap_cmim w=63.2u l=63.2u
+XCFB INP CFB cap_cmim w=63.2u l=63.2u
+XWFA CFA VSS cparasitic c=60f
+XWFB CFB VSS cparasitic c=60f
+* Rs: rsil 100 Ohm (2 um x 28.7 um). At f_LO Cf alone (17 Ohm) passes the output stage's RF
+* noise current into the IF nodes, where the switches commutate it with the signal, and puts the
+* output's capacitance on them, which lowers the cell's R_LMV; against Rs the output node's own
+* capacitance keeps most of the noise current. 300 Ohm took more of the feedback's lead at the DM
+* crossover than Cc 1.7 pF leaves (48-54 deg); 100 Ohm holds the margin at 57 deg or more. At
+* 4.42 MHz Cf is 6 kOhm and Rs moves the feedback impedance by 0.3%
+XRSFA CFA FBP VSS rsil w=2u l=28.7u
+XRSFB CFB FBN VSS rsil w=2u l=28.7u
 .ends vgamp_core
 
 .subckt vgamp INP INN OUTP OUTN VBN VDD VSS

@@ -15,7 +15,7 @@ Quadrature RF Receiver Front-End: The LMV Cell" (Liscidini et al., IEEE JSSC, De
            LOP = TP           TN = LON      LO outputs to the PLL's prescaler
                 │  bank: fixed MIM, 7-bit MIM-switch-MIM (D6:0), PMOS varactor (VTUNE)
                 M1 ╳ M2          cross-coupled pair, sources at IFP / IFN
-      IFP ──────┤  C_diff 5 pF  ├────── IFN ──► vgamp: two-stage Miller, Rf 1 kOhm ∥ Cf 6 pF,
+      IFP ──────┤  C_diff 5 pF  ├────── IFN ──► vgamp: two-stage Miller, Rf 1 kOhm ∥ (Cf 6 pF + Rs 100 Ω),
                 M3      M4       steering pair, gates AC-coupled to the tank    CMFB ──► OUTP/OUTN
                   └─── X ──┘
  RFIN ─ lgate ─ G0 ─┤C_b├─ M0 ─ S0 ─ lsrc ─ VSS     M0: LNA and the oscillator's tail

@@ -1082,6 +1082,34 @@ variants and the split extractions in its scratch folder):
    at tt, sample 2, the LO settled 270 ns after the ramp (/work/runs/s3/trimA2_s2). Not kept,
    with trial B.
 
+25. **Third attempt: Rs in series with Cf on the amplifier of notes 15-21; kept at 100 Ohm.**
+   Rs 300 Ohm (rsil 2 um x 86.1 um, as trial B of note 23) on this amplifier: noise_figure 6.80 dB
+   at ss_hot (model bench, /work/runs/a3/model_ss_hot, 2026-12-22 02:23 UTC), but the DM margin
+   48.0-54.0 deg over tt, ff_hot at -20 and 85 C, ss_cold at -20 C, ss_hot at 85 C and x_ss_bcs_cold
+   at -20 C (vgstab's decks on a scratch netlist, /work/runs/a3/sw/rs300, 02:30 UTC; 49.9 deg in
+   `signoff sim ... vgstab --corner ff_hot`, /work/runs/a3/vgstab_ff_hot). Cause: the worst load is
+   5 kOhm, where the DM crossover reaches 150-175 MHz; Cf is 156 Ohm there, and its lead, which
+   made up the loop's lag, goes to Rs. Rs 200 Ohm: 53.3 deg at ff_hot, -20 C; 150 Ohm: 55.4 deg;
+   150 Ohm with Cc 2.1 pF: 60.3-68.3 deg and noise_figure 7.19 dB at ss_hot, but the input
+   impedance at 4.42 MHz 11.0-37.5 Ohm against 10.0-32.8 (sw/rs150cc21, modelC_ss_hot). Kept:
+   Rs 100 Ohm (2 um x 28.7 um) with Cc 1.7 pF: DM 57.2-66.1 deg, CM 76.1-85.2 deg, the input
+   impedance as before (sw/rs100, 02:33 UTC); noise_figure 7.53 dB at ss_hot, 6.80 dB at ff_hot
+   (modelB_ss_hot and modelB_ff_hot, 02:40-02:46 UTC), where nf_term_vgamp falls from 4.90 to
+   2.41 and nf_term_vgamp_rf from 1.54 to 1.03 at ss_hot: Rs lifts the output's capacitance off
+   the IF nodes at f_LO, and the model bench's R_LMV reads 170.5 Ohm at ss_hot and 138.4 at ff_hot
+   against 117.1 and 97.5 (clean-clone CI run of 0463df5). The whole channel at tt, ss_cold and ff_hot, samples 1
+   and 2 (`signoff sim signoff/ramlmv.toml channel`, /work/runs/a3/channelB_CORNER, 02:40-03:12
+   UTC): conv_gain 34.31 / 34.77, 33.26 / 33.27 and 35.27 / 35.35 dB, s11 at worst -9.56 dB
+   (ss_cold), power 4.55 mW at tt, lo_error 0.04-1.16 MHz, but model_agreement 1.41 / 1.50 dB at
+   ff_hot (1.503 at sample 1, against 1.5), 1.18 / 1.20 at tt and 1.13 / 1.21 at ss_cold: the
+   model's amplifier was not the channel's (model note 13). With that mended, the same six runs'
+   model read 0.34-1.13 dB under the channel; the channel at ff_hot and ss_hot with it
+   (/work/runs/a3/channelT_ff_hot and channelT_ss_hot, 03:21-03:48 UTC): model_agreement 1.13 /
+   0.90 and 0.37 / 0.16 dB; at ss_hot conv_gain 34.13 / 34.81 dB, lo_error 0.15 / 1.14 MHz. The
+   cost is in S11: Rs moves the IF nodes' load at f_LO, and the match reads about 0.5 dB worse
+   than in the clean-clone CI run of 0463df5 (-8.98 against -9.46 dB at ss_hot, -9.56 against
+   -9.81 at ss_cold, -12.46 against -12.91 at tt, against the row's -8 dB).
+
 ## channel
 
 1. **The trim's LO halves disagreed by 20-56 kHz** (channel at tt, seeds 1 and 2, scratch runs).
@@ -1402,6 +1430,34 @@ bench's run at tt (/work/runs/rlmv/scr), all on 2026-12-21.
    (/work/runs/s3/regain/old, 23:10 UTC): the model 0.35-1.34 dB under the channel (tt 1.11 and
    0.99, ss_cold 1.25 and 1.13, ss_hot 0.40 and 0.35, ff_hot 1.34 and 1.22; 0.03-1.41 at
    4.42 MHz). The model bench, at 1571 MHz, is unchanged.
+
+13. **model_vg's amplifier and bias cell took other mismatch values than the channel's at the same
+   seed** (the channel at tt, ss_cold and ff_hot with the amplifier of virtual-ground amplifier
+   note 25, /work/runs/a3/channelB_CORNER, 2026-12-22 02:40-03:12 UTC). What failed:
+   model_agreement 1.503 dB at ff_hot, sample 1, against 1.5; the model under the channel at all
+   six runs. Split of the gap (each long run's IF nodes and outputs at the IF, the feedback Z_f
+   from model_vg): the amplifier's transimpedance in the channel, V_od over the cell's IF current
+   J, 0.4-0.7 dB over model_vg's z_t, and J per pin volt 0.4-1.1 dB over g_in k_c. At model_rlmv's
+   40 MHz tone the amplifier's gain in the oscillating channel read 8.54 at -91 deg against
+   model_vg's 6.44 at -95 deg (tt, sample 2), and the operating points differed: M9 466 against
+   274 uA, VBN 496.6 against 491.1 mV. With the kit's models without mismatch the same decks
+   agree: M9 343 against 344 uA, VBN 495.0 against 495.2 mV, the tone's gain 7.25 against 7.17
+   (/work/runs/a3/dbg, 03:19 UTC). Cause: the kit's mismatch library gives each device instance
+   its own agauss draws, which ngspice takes from the seed's sequence as it expands the netlist,
+   so model_vg's deck (the bias cell, start-up and amplifier alone) drew other values than the
+   whole channel at the same seed. Fix: model_vg instantiates the whole top cell split at the
+   amplifier's inputs (ramlmv_if, as model_rlmv), the lmv cell's IF nodes held at the IF level;
+   model_input, model_node and model_rlmv already instantiate the top cell. model_vg run again on
+   the six channel runs' headers and netlists (/work/runs/a3/vgt, 03:21 UTC): z_t rises 0.37-0.79
+   dB and lies within 0.1 dB of the channel's V_od / J (1613-1754 against 1608-1749 Ohm), the
+   tone's gain within 7% of the oscillating channel's, and the model 0.34-1.13 dB under the
+   channel (tt 0.75 and 0.60, ss_cold 0.56 and 0.34, ff_hot 1.13 and 0.90). The model bench at
+   nominal reads the same (noise_figure 7.5263 dB at ss_hot before and after,
+   /work/runs/a3/modelB_ss_hot and modelT_ss_hot). Not done: model_tank and lmv_cpar still build
+   their cells in their own order and draw their own values; J's 0.4-1.1 dB is not separated. It
+   stands without mismatch too: the long run at code 59 with the kit's nominal models (tt, a design
+   run, /work/runs/a3/nomch, 03:20 UTC; LO 1566.4 MHz) reads 33.28 dB against the model's 32.63,
+   z_t within 1% of V_od / J and J 0.74 dB over g_in k_c.
 
 ## CPU time of the benches (design review R10, C6)
 
