@@ -297,7 +297,6 @@ D6. The device-voltage rows leave out the kit's bounds to the bulk (open item, t
 Findings since the review of the drawn cells
 --------------------------------------------
 
-N1. The model's R_LMV was an upper bound, not the commutating cell's (binding for noise_figure)
-   Fix: R_LMV measured in the oscillating channel (model_rlmv); lower-noise amplifier (design
-   notes, model 7-12, virtual-ground amplifier 15-24). Status: open, CI run of 3020411:
-   noise_figure 9.39 dB at ss_hot, 8.37 at ff_hot (signoff/pending).
+N1. The model's R_LMV was an upper bound, not the commutating cell's (binding, noise_figure)
+   Fix: R_LMV measured; Rs in series with Cf; model_vg on the channel's mismatch (design notes,
+   model 7-13, virtual-ground amplifier 15-25). Status: met (CI of f1de7e6, 6.06-7.53 dB).

@@ -3,7 +3,7 @@
 
 GPS L1 receiver front-end macro in IHP SG13G2: one current-mode LNA-mixer-VCO (LMV) cell, a 7-bit MIM tank bank with a PMOS varactor, a virtual-ground IF amplifier, a constant-gm bias and its start-up. RF 1575.42 MHz, LO 1571.00 MHz (low side), IF 4.42 MHz.
 
-Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit 0463df5 (the checkout that the run was made in, with no uncommitted change); started 2026-12-22 00:13 UTC, ended 2026-12-22 01:16 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
+Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit f1de7e6 (the checkout that the run was made in, with no uncommitted change); started 2026-12-22 03:51 UTC, ended 2026-12-22 05:04 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
 
 ## Operating conditions
 
@@ -22,12 +22,12 @@ The project's configuration adds x_ss_bcs_cold, x_ss_hv_cold for its own rows (b
 
 | Pin | What | Needs from its neighbour | This run |
 |---|---|---|---|
-| RFIN | input | a 50 ohm source, DC-coupled at 0 V (M0's gate is fed through C_b inside the cell); benched with a -70 dBm tone | S11 at 1575.42 MHz while oscillating (row s11): -18.63 to -9.462 dB, worst -9.462 at ss_hot sample 2<br>conversion gain to OUTP-OUTN (row conv_gain): 32.51 to 34.38 dB, worst 32.511 at ss_cold sample 1 |
-| LOP, LON | tank nodes, LO to the PLL | DC at VDD through the tank inductors (5 nH, Q 13, off layout); a prescaler must AC-couple to them and load each with at most 20 fF, the load every bench applies | swing per side (the smaller side's peak, amp_v): 0.5 to 0.587 V (10 runs)<br>peak VDD + amplitude: 1.64 to 1.847 V, highest at x_ss_hv_cold sample 1<br>LO at the trimmed code: 1570.22 to 1571.77 MHz (10 runs) |
-| OUTP, OUTN | IF output | a load of at most 1 pF on each and at least 10 kOhm between them, as benched; the LO that they carry (right) must be filtered after them | IF, differential peak (out_if_mv): 4.07 to 4.662 mV (10 runs)<br>LO, differential peak at f_LO (out_lo_mv): 26.28 to 36.17 mV (10 runs)<br>differential peak at 3 f_LO (out_3lo_mv): 4.282 to 6.831 mV (10 runs)<br>single-ended peak at 2 f_LO on OUTP (out_2lo_mv): 9.866 to 13.59 mV (10 runs)<br>out_lo_mv against the IF peak: 16.1 to 17.9 dB<br>out_3lo_mv against the IF peak: 0.384 to 3.32 dB<br>out_2lo_mv against the IF peak: 7.63 to 9.68 dB |
+| RFIN | input | a 50 ohm source, DC-coupled at 0 V (M0's gate is fed through C_b inside the cell); benched with a -70 dBm tone | S11 at 1575.42 MHz while oscillating (row s11): -17.28 to -8.978 dB, worst -8.9783 at ss_hot sample 2<br>conversion gain to OUTP-OUTN (row conv_gain): 33.26 to 35.35 dB, worst 33.261 at ss_cold sample 1 |
+| LOP, LON | tank nodes, LO to the PLL | DC at VDD through the tank inductors (5 nH, Q 13, off layout); a prescaler must AC-couple to them and load each with at most 20 fF, the load every bench applies | swing per side (the smaller side's peak, amp_v): 0.504 to 0.6 V (10 runs)<br>peak VDD + amplitude: 1.644 to 1.86 V, highest at x_ss_hv_cold sample 1<br>LO at the trimmed code: 1570.42 to 1572.15 MHz (10 runs) |
+| OUTP, OUTN | IF output | a load of at most 1 pF on each and at least 10 kOhm between them, as benched; the LO that they carry (right) must be filtered after them | IF, differential peak (out_if_mv): 4.448 to 5.109 mV (10 runs)<br>LO, differential peak at f_LO (out_lo_mv): 19.28 to 31.27 mV (10 runs)<br>differential peak at 3 f_LO (out_3lo_mv): 1.405 to 3.07 mV (10 runs)<br>single-ended peak at 2 f_LO on OUTP (out_2lo_mv): 5.31 to 9.209 mV (10 runs)<br>out_lo_mv against the IF peak: 11.5 to 15.9 dB<br>out_3lo_mv against the IF peak: -11.2 to -4.29 dB<br>out_2lo_mv against the IF peak: 0.336 to 5.73 dB |
 | D0..D6 | tank code, D6 the MSB | static 0 V or VDD (benched through 1 kOhm with 1 ns edges); set by the trim | trimmed code (channel): 47 to 68 (10 runs) |
-| VTUNE | varactor, from the PLL | 0.2 to 1 V; mid-rail (VDD/2, through 10 kOhm) in every row | tuning gain 0.2 to 1 V: -14.6 to -12.2 MHz/V (8 runs); -13.4 to -6.56 MHz/V below mid-rail, -18.6 to -16.1 MHz/V above<br>LO shift at 0.2 V from mid-rail: 2.43 to 5.76 MHz; at 1 V: -7.74 to -5.95 MHz<br>sign -1: the LO falls as VTUNE rises |
-| VDD, VSS | supply | 1.14 to 1.26 V; benched as a 100 ns ramp from 0 through 1 ohm, with 20 pF of decoupling inside the macro | supply power while converting (channel power_mw): 3.733 to 5.708 mW (10 runs) |
+| VTUNE | varactor, from the PLL | 0.2 to 1 V; mid-rail (VDD/2, through 10 kOhm) in every row | tuning gain 0.2 to 1 V: -14.7 to -12.2 MHz/V (8 runs); -13.9 to -6.82 MHz/V below mid-rail, -18.6 to -15.8 MHz/V above<br>LO shift at 0.2 V from mid-rail: 2.52 to 5.96 MHz; at 1 V: -7.74 to -5.83 MHz<br>sign -1: the LO falls as VTUNE rises |
+| VDD, VSS | supply | 1.14 to 1.26 V; benched as a 100 ns ramp from 0 through 1 ohm, with 20 pF of decoupling inside the macro | supply power while converting (channel power_mw): 3.79 to 5.671 mW (10 runs) |
 
 ## Rows
 
@@ -35,29 +35,29 @@ signoff's judgement of every row (its spec/table.md), with the bench and netlist
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| osc_settle | at most 300 | 124.42 | ns | ss_cold sample 2 | 37.174 | 124.42 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | at most 2 | 0.78369 | MHz | ff_hot sample 2 | 0.19427 | 0.78369 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | at least 24 | 32.511 | dB | ss_cold sample 1 | 32.511 | 34.377 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain_typical | at least 24 | 33.434 | dB | tt sample 1 | 33.434 | 33.72 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | at most -8 | -9.462 | dB | ss_hot sample 2 | -18.634 | -9.462 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| power | at most 6 | 4.5925 | mW | tt sample 1 | 4.474 | 4.5925 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_top | at least 1696.68 | 1709.3 | MHz | tt sample 1 | 1709.3 | 1715.6 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_bottom | at most 1445.32 | 1441.6 | MHz | tt sample 2 | 1438.2 | 1441.6 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | at most 3 | 3.1049 | MHz | ss_hot sample 2 | 2.6481 | 3.1049 | missed on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vg_phase_margin | at least 55 | 65.192 | deg | ff_hot temp=-20 | 65.192 | 76.427 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | at least 55 | 76.138 | deg | ff_hot temp=85 | 76.138 | 85.203 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| osc_settle | at most 300 | 121.67 | ns | ss_cold sample 1 | 37.766 | 121.67 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | at most 2 | 1.155 | MHz | tt sample 2 | 0.038903 | 1.155 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | at least 24 | 33.261 | dB | ss_cold sample 1 | 33.261 | 35.351 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain_typical | at least 24 | 34.315 | dB | tt sample 1 | 34.315 | 34.767 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | at most -8 | -8.9783 | dB | ss_hot sample 2 | -17.283 | -8.9783 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| power | at most 6 | 4.5541 | mW | tt sample 1 | 4.5522 | 4.5541 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_top | at least 1696.68 | 1710.8 | MHz | tt sample 1 | 1710.8 | 1718.8 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_bottom | at most 1445.32 | 1442 | MHz | tt sample 2 | 1437.6 | 1442 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | at most 3 | 3.1409 | MHz | ss_hot sample 2 | 2.7092 | 3.1409 | missed on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vg_phase_margin | at least 55 | 57.906 | deg | ff_hot temp=-20 | 57.906 | 66.078 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | at least 55 | 76.133 | deg | ff_hot temp=85 | 76.133 | 85.201 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
 | bias_startup | at most 150 | 0 | ns | tt temp=-20 | 0 | 0 | met on the schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | headroom | at least 0 | 50.965 | mV | ss_cold | 50.965 | 50.965 | met on the schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
-| noise_figure | at most 8 | 9.3938 | dB | ss_hot | 7.6338 | 9.3938 | missed on the schematic | model |
-| model_agreement | at most 1.5 | 1.3398 | dB | ff_hot sample 1 | 0.3524 | 1.3398 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| iip3 | at least -22 | -5.5577 | dBm | tt | -5.5577 | -3.3357 | met on the schematic (stretch) | model |
-| phase_noise | at most -105 | -95.284 | dBc/Hz | ff_hot | -97.299 | -95.284 | missed on the schematic (stretch) | model |
-| vtune_range | at least 2 | 2.4255 | MHz | ss_cold sample 2 | 2.4255 | 5.7586 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | at most 1.6 | 1.3152 | V | ff_hot sample 1 | 1.1655 | 1.3152 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | at most 1.6 | 1.3224 | V | ff_hot sample 1 | 1.1777 | 1.3224 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| noise_figure | at most 8 | 7.5263 | dB | ss_hot | 6.0626 | 7.5263 | met on the schematic | model |
+| model_agreement | at most 1.5 | 1.1306 | dB | ff_hot sample 1 | 0.15805 | 1.1306 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| iip3 | at least -22 | -5.4965 | dBm | tt | -5.4965 | -3.2672 | met on the schematic (stretch) | model |
+| phase_noise | at most -105 | -95.197 | dBc/Hz | ff_hot | -97.279 | -95.197 | missed on the schematic (stretch) | model |
+| vtune_range | at least 2 | 2.5217 | MHz | ss_cold sample 2 | 2.5217 | 5.8343 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | at most 1.6 | 1.3093 | V | ff_hot sample 1 | 1.1591 | 1.3093 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | at most 1.6 | 1.3183 | V | ff_hot sample 1 | 1.1761 | 1.3183 | met on the schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
 | vm_phase_margin | at least 75 | 80.673 | deg | tt | 80.673 | 96.233 | met | bench bank_vm: extracted bank |
-| vg_phase_margin_x_ss_bcs_cold | at least 55 | 63.882 | deg | x_ss_bcs_cold | 63.882 | 63.882 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
-| lo_error_x_ss_hv_cold | at most 2 | 0.76746 | MHz | x_ss_hv_cold sample 1 | 0.594 | 0.76746 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| vg_phase_margin_x_ss_bcs_cold | at least 55 | 57.23 | deg | x_ss_bcs_cold | 57.23 | 57.23 | met on the schematic | bench vgstab: schematic bias, startup, vgamp |
+| lo_error_x_ss_hv_cold | at most 2 | 0.95455 | MHz | x_ss_hv_cold sample 1 | 0.4226 | 0.95455 | met on the schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
 
 ## Device voltages
 
@@ -65,31 +65,31 @@ Against the kit's bounds for sg13_lv, 1.6 V each for VGS, VGD, VDS, VGB, VDB and
 
 | Corner | channel vmax_dev_v (V) | channel vmax_bulk_v (V) | tank vmax_dev_v (V) | tank vmax_bulk_v (V) |
 |---|---|---|---|---|
-| tt | 1.239 (tt sample 1) | 1.810 (tt sample 1) | 1.255 (tt sample 1) | 1.864 (tt sample 1) |
-| ss_cold | 1.181 (ss_cold sample 1) | 1.765 (ss_cold sample 1) | 1.227 (ss_cold sample 1) | 1.826 (ss_cold sample 1) |
-| ss_hot | 1.170 (ss_hot sample 1) | 1.704 (ss_hot sample 1) | 1.180 (ss_hot sample 1) | 1.766 (ss_hot sample 1) |
-| ff_hot | 1.315 (ff_hot sample 1) | 1.870 (ff_hot sample 1) | 1.322 (ff_hot sample 1) | 1.910 (ff_hot sample 1) |
-| x_ss_hv_cold | 1.299 (x_ss_hv_cold sample 1) | 1.910 (x_ss_hv_cold sample 1) | not measured: no run at this corner | not measured: no run at this corner |
+| tt | 1.234 (tt sample 1) | 1.810 (tt sample 1) | 1.246 (tt sample 1) | 1.863 (tt sample 1) |
+| ss_cold | 1.186 (ss_cold sample 1) | 1.767 (ss_cold sample 1) | 1.250 (ss_cold sample 1) | 1.827 (ss_cold sample 1) |
+| ss_hot | 1.164 (ss_hot sample 1) | 1.705 (ss_hot sample 1) | 1.178 (ss_hot sample 1) | 1.766 (ss_hot sample 1) |
+| ff_hot | 1.309 (ff_hot sample 1) | 1.870 (ff_hot sample 1) | 1.318 (ff_hot sample 1) | 1.909 (ff_hot sample 1) |
+| x_ss_hv_cold | 1.294 (x_ss_hv_cold sample 1) | 1.911 (x_ss_hv_cold sample 1) | not measured: no run at this corner | not measured: no run at this corner |
 
 Largest device in each bench's worst run, as its log names it:
 
-- channel, to its terminals: 1.315 V, bank.xn6 vgs (ff_hot sample 1)
-- channel, to the bulk: 1.910 V, lmv.xm1 vsb (x_ss_hv_cold sample 1)
-- tank, to its terminals: 1.322 V, bank.xn6 vgs (ff_hot sample 1)
-- tank, to the bulk: 1.910 V, lmv.xm1 vsb (ff_hot sample 1)
+- channel, to its terminals: 1.309 V, bank.xn6 vgs (ff_hot sample 1)
+- channel, to the bulk: 1.911 V, lmv.xm1 vsb (x_ss_hv_cold sample 1)
+- tank, to its terminals: 1.318 V, bank.xn6 vgs (ff_hot sample 1)
+- tank, to the bulk: 1.909 V, lmv.xm1 vsb (ff_hot sample 1)
 
-The channel bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.810 V), ss_cold sample 1 (1.765 V), ss_hot sample 1 (1.704 V), ff_hot sample 1 (1.870 V), x_ss_hv_cold sample 1 (1.910 V).
-The tank bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.864 V), ss_cold sample 1 (1.826 V), ss_hot sample 1 (1.766 V), ff_hot sample 1 (1.910 V).
+The channel bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.810 V), ss_cold sample 1 (1.767 V), ss_hot sample 1 (1.705 V), ff_hot sample 1 (1.870 V), x_ss_hv_cold sample 1 (1.911 V).
+The tank bench's largest |Vgb|, |Vdb| or |Vsb| (vmax_bulk_v) is over the kit's 1.6 V bound at tt sample 1 (1.863 V), ss_cold sample 1 (1.827 V), ss_hot sample 1 (1.766 V), ff_hot sample 1 (1.909 V).
 
 ## Power
 
-Whole channel while oscillating and converting (channel power_mw, averaged over the fit window): 3.733 to 5.708 mW (10 runs).
+Whole channel while oscillating and converting (channel power_mw, averaged over the fit window): 3.79 to 5.671 mW (10 runs).
 
 By block, at the balanced point (model bench):
 
 | Block | Current (mA) | Power at the corner's VDD (mW) |
 |---|---|---|
-| lmv | 1.417 to 1.685 | 1.615 to 2.123 |
+| lmv | 1.414 to 1.683 | 1.612 to 2.121 |
 | vgamp | 1.647 to 2.479 | 1.878 to 3.123 |
 | bias and start-up | 0.2794 to 0.4016 | 0.3186 to 0.506 |
 
@@ -99,32 +99,32 @@ The DSB noise figure is an estimate from .noise runs (ngspice has no periodic no
 
 | Run | nf_dsb_db | bias | gate_feed | harmonics | m0 | m12_flicker | m12_white | m34_flicker | m34_white | match | other | r_b | rf | vgamp | vgamp_rf | 10 log10(1 + sum) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7.95 dB | 0.0308, 0.6%, 0.13 dB | 0.168, 3.2%, 0.68 dB | 0.281, 5.4%, 1.07 dB | 0.196, 3.7%, 0.78 dB | 0.00117, 0.0%, 0.01 dB | 0.0218, 0.4%, 0.09 dB | 0.00206, 0.0%, 0.01 dB | 0.0235, 0.4%, 0.10 dB | 0.119, 2.3%, 0.49 dB | 3.71e-21, 0.0%, 0.00 dB | 0.0324, 0.6%, 0.14 dB | 0.0392, 0.7%, 0.17 dB | 3.03, 57.9%, 6.06 dB | 1.29, 24.6%, 3.60 dB | 7.95 dB |
-| ss_cold | 7.63 dB | 0.0295, 0.6%, 0.13 dB | 0.126, 2.6%, 0.51 dB | 0.242, 5.0%, 0.94 dB | 0.188, 3.9%, 0.75 dB | 0.000999, 0.0%, 0.00 dB | 0.0193, 0.4%, 0.08 dB | 0.00155, 0.0%, 0.01 dB | 0.0194, 0.4%, 0.08 dB | 0.0994, 2.1%, 0.41 dB | 3.45e-21, 0.0%, 0.00 dB | 0.0276, 0.6%, 0.12 dB | 0.0347, 0.7%, 0.15 dB | 2.9, 60.4%, 5.91 dB | 1.11, 23.2%, 3.25 dB | 7.63 dB |
-| ss_hot | 9.39 dB | 0.0291, 0.4%, 0.12 dB | 0.253, 3.3%, 0.98 dB | 0.365, 4.7%, 1.35 dB | 0.313, 4.1%, 1.18 dB | 0.0017, 0.0%, 0.01 dB | 0.0334, 0.4%, 0.14 dB | 0.00309, 0.0%, 0.01 dB | 0.0364, 0.5%, 0.16 dB | 0.14, 1.8%, 0.57 dB | 4.92e-21, 0.0%, 0.00 dB | 0.0384, 0.5%, 0.16 dB | 0.0485, 0.6%, 0.21 dB | 4.9, 63.7%, 7.71 dB | 1.54, 20.0%, 4.04 dB | 9.39 dB |
-| ff_hot | 8.37 dB | 0.0332, 0.6%, 0.14 dB | 0.217, 3.7%, 0.85 dB | 0.321, 5.5%, 1.21 dB | 0.21, 3.6%, 0.83 dB | 0.00147, 0.0%, 0.01 dB | 0.0252, 0.4%, 0.11 dB | 0.00266, 0.0%, 0.01 dB | 0.0291, 0.5%, 0.12 dB | 0.143, 2.4%, 0.58 dB | 3.9e-21, 0.0%, 0.00 dB | 0.0377, 0.6%, 0.16 dB | 0.0434, 0.7%, 0.18 dB | 3.32, 56.5%, 6.35 dB | 1.49, 25.4%, 3.96 dB | 8.37 dB |
+| tt | 6.37 dB | 0.0235, 0.7%, 0.10 dB | 0.155, 4.6%, 0.63 dB | 0.268, 8.0%, 1.03 dB | 0.196, 5.9%, 0.78 dB | 0.00108, 0.0%, 0.00 dB | 0.0221, 0.7%, 0.09 dB | 0.0019, 0.1%, 0.01 dB | 0.0238, 0.7%, 0.10 dB | 0.119, 3.6%, 0.49 dB | 1.68e-21, 0.0%, 0.00 dB | 0.0313, 0.9%, 0.13 dB | 0.0364, 1.1%, 0.16 dB | 1.54, 46.2%, 4.05 dB | 0.917, 27.5%, 2.83 dB | 6.37 dB |
+| ss_cold | 6.06 dB | 0.0213, 0.7%, 0.09 dB | 0.135, 4.4%, 0.55 dB | 0.235, 7.7%, 0.92 dB | 0.188, 6.2%, 0.75 dB | 0.00106, 0.0%, 0.00 dB | 0.0189, 0.6%, 0.08 dB | 0.00166, 0.1%, 0.01 dB | 0.0191, 0.6%, 0.08 dB | 0.0994, 3.3%, 0.41 dB | 1.6e-21, 0.0%, 0.00 dB | 0.0264, 0.9%, 0.11 dB | 0.0326, 1.1%, 0.14 dB | 1.47, 48.2%, 3.92 dB | 0.795, 26.2%, 2.54 dB | 6.06 dB |
+| ss_hot | 7.53 dB | 0.0206, 0.4%, 0.09 dB | 0.252, 5.4%, 0.97 dB | 0.336, 7.2%, 1.26 dB | 0.313, 6.7%, 1.18 dB | 0.00169, 0.0%, 0.01 dB | 0.0333, 0.7%, 0.14 dB | 0.00307, 0.1%, 0.01 dB | 0.0363, 0.8%, 0.15 dB | 0.14, 3.0%, 0.57 dB | 1.6e-21, 0.0%, 0.00 dB | 0.0375, 0.8%, 0.16 dB | 0.044, 0.9%, 0.19 dB | 2.41, 51.7%, 5.32 dB | 1.03, 22.2%, 3.08 dB | 7.53 dB |
+| ff_hot | 6.80 dB | 0.0272, 0.7%, 0.12 dB | 0.199, 5.3%, 0.79 dB | 0.304, 8.0%, 1.15 dB | 0.21, 5.5%, 0.83 dB | 0.00136, 0.0%, 0.01 dB | 0.0255, 0.7%, 0.11 dB | 0.00244, 0.1%, 0.01 dB | 0.0293, 0.8%, 0.13 dB | 0.143, 3.8%, 0.58 dB | 1.73e-21, 0.0%, 0.00 dB | 0.0367, 1.0%, 0.16 dB | 0.0399, 1.1%, 0.17 dB | 1.71, 45.2%, 4.34 dB | 1.06, 27.9%, 3.14 dB | 6.80 dB |
 
-Row noise_figure, at most 8 dB: the noise figure fails the specification at ss_hot (9.39 dB), ff_hot (8.37 dB); met at tt (7.95 dB), ss_cold (7.63 dB).
+Row noise_figure, at most 8 dB: met at tt (6.37 dB), ss_cold (6.06 dB), ss_hot (7.53 dB), ff_hot (6.80 dB).
 
 ## Model figures
 
 | Figure | What | This run |
 |---|---|---|
-| gain_model_db | conversion gain, model (equation 13 with fitted C_par and tank Q) | 32.15 to 33.55 dB (4 runs) |
-| pn_1mhz_dbc_hz | phase noise at 1 MHz offset | -97.3 to -95.28 dBc/Hz (4 runs) |
+| gain_model_db | conversion gain, model (equation 13 with fitted C_par and tank Q) | 32.75 to 34.17 dB (4 runs) |
+| pn_1mhz_dbc_hz | phase noise at 1 MHz offset | -97.28 to -95.2 dBc/Hz (4 runs) |
 | pn_leeson_dbc_hz | its Leeson part | -130.5 to -128.2 dBc/Hz (4 runs) |
-| pn_push_dbc_hz | its part from M0's current noise through the LO's pushing | -97.3 to -95.29 dBc/Hz (4 runs) |
-| iip3_dbm | input third-order intercept | -5.558 to -3.336 dBm (4 runs) |
+| pn_push_dbc_hz | its part from M0's current noise through the LO's pushing | -97.28 to -95.2 dBc/Hz (4 runs) |
+| iip3_dbm | input third-order intercept | -5.496 to -3.267 dBm (4 runs) |
 | tank_q | tank Q, fitted | 10.51 to 10.76 (4 runs) |
-| c_par_lo_ff | IF-node C_par at f_LO | 1022 to 1114 fF (4 runs) |
-| c_par_2lo_ff | IF-node C_par at 2 f_LO | 1623 to 1714 fF (4 runs) |
-| k_i_mhz_per_ma | LO pushing by M0's current | -47.45 to -41.27 MHz/mA (4 runs) |
+| c_par_lo_ff | IF-node C_par at f_LO | 477.6 to 522.5 fF (4 runs) |
+| c_par_2lo_ff | IF-node C_par at 2 f_LO | 873.4 to 956.6 fF (4 runs) |
+| k_i_mhz_per_ma | LO pushing by M0's current | -46.72 to -41.71 MHz/mA (4 runs) |
 
 ## Conversion gain and S11 against corner
 
 ![Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11)](gain_s11.png)
 
-Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
+Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
 
 ## LO against code
 
@@ -132,24 +132,24 @@ Bit weights at tt, fF per side (tank bench, fitted from the measured codes: C(co
 
 | Run | c0 | D0 | D1 | D2 | D3 | D4 | D5 | D6 | kappa (1/fF) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt sample 1 | 1734.1 | 5.68 | 11.08 | 22.42 | 44.71 | 89.44 | 178.74 | 357.47 | 1.12e-05 |
-| tt sample 2 | 1721.5 | 5.68 | 11.13 | 22.46 | 44.86 | 89.57 | 178.91 | 357.82 | 1.13e-05 |
+| tt sample 1 | 1731.0 | 5.76 | 11.19 | 22.64 | 45.18 | 90.41 | 180.68 | 361.28 | 6.25e-06 |
+| tt sample 2 | 1715.1 | 5.72 | 11.23 | 22.67 | 45.31 | 90.50 | 180.75 | 361.48 | 6.64e-06 |
 
 ![LO against code at tt: the fit from the bit weights (line) and the measured codes (points)](lo_code.png)
 
-LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
+LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
 
 ## LO against VTUNE
 
 ![LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample](vtune.png)
 
-LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
+LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
 
 ## Noise figure by source and phase noise against corner (model)
 
 ![Added noise factor by source and LO phase noise at 1 MHz at each corner (model)](model_noise.png)
 
-Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit 0463df5, 2026-12-22 01:16 UTC); plotted by `make datasheet`.
+Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
 
 ## Layout
 
@@ -223,70 +223,70 @@ Each line of the run's spec/values.csv: the row, the corner and mismatch sample,
 
 | Row | Corner | Conditions | Sample | Value | Unit | Netlist | Source |
 |---|---|---|---|---|---|---|---|
-| osc_settle | tt |  | 1 | 76.514 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | tt |  | 2 | 81.942 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_cold |  | 1 | 120.75 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_cold |  | 2 | 124.425 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_hot |  | 1 | 103.134 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ss_hot |  | 2 | 108.642 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ff_hot |  | 1 | 37.174 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| osc_settle | ff_hot |  | 2 | 46.61 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | tt |  | 1 | 0.642638 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | tt |  | 2 | 0.194269 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_cold |  | 1 | 0.505367 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_cold |  | 2 | 0.281781 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_hot |  | 1 | 0.250876 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ss_hot |  | 2 | 0.678299 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ff_hot |  | 1 | 0.235644 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error | ff_hot |  | 2 | 0.783692 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | tt |  | 1 | 33.4335 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | tt |  | 2 | 33.7196 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_cold |  | 1 | 32.511 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_cold |  | 2 | 32.7029 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_hot |  | 1 | 32.5618 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ss_hot |  | 2 | 32.713 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ff_hot |  | 1 | 34.3771 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain | ff_hot |  | 2 | 34.2973 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain_typical | tt |  | 1 | 33.4335 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| conv_gain_typical | tt |  | 2 | 33.7196 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | tt |  | 1 | -13.1657 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | tt |  | 2 | -12.9089 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_cold |  | 1 | -9.99163 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_cold |  | 2 | -9.80522 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_hot |  | 1 | -9.58936 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ss_hot |  | 2 | -9.46204 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ff_hot |  | 1 | -18.6335 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| s11 | ff_hot |  | 2 | -18.2594 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| power | tt |  | 1 | 4.59254 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| power | tt |  | 2 | 4.47399 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_top | tt |  | 1 | 1709.31 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_top | tt |  | 2 | 1715.56 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_bottom | tt |  | 1 | 1438.18 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_bottom | tt |  | 2 | 1441.6 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | tt |  | 1 | 2.7945 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | tt |  | 2 | 2.82408 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_cold |  | 1 | 3.00903 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_cold |  | 2 | 3.04394 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_hot |  | 1 | 3.08635 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ss_hot |  | 2 | 3.10489 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ff_hot |  | 1 | 2.64806 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| tank_step | ff_hot |  | 2 | 2.87015 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vg_phase_margin | tt | temp=-20 | nominal | 68.9745 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | tt | temp=85 | nominal | 75.6373 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_cold | temp=-20 | nominal | 71.8438 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_cold | temp=85 | nominal | 76.4271 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_hot | temp=-20 | nominal | 71.8438 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ss_hot | temp=85 | nominal | 76.4271 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ff_hot | temp=-20 | nominal | 65.1917 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| vg_phase_margin | ff_hot | temp=85 | nominal | 73.1041 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | tt | temp=-20 | nominal | 82.9492 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | tt | temp=85 | nominal | 80.3493 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_cold | temp=-20 | nominal | 85.2026 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_cold | temp=85 | nominal | 82.9817 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_hot | temp=-20 | nominal | 85.2026 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ss_hot | temp=85 | nominal | 82.9817 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ff_hot | temp=-20 | nominal | 80.3314 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| cmfb_phase_margin | ff_hot | temp=85 | nominal | 76.1384 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| osc_settle | tt |  | 1 | 77.106 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | tt |  | 2 | 79.354 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_cold |  | 1 | 121.666 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_cold |  | 2 | 121.57 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_hot |  | 1 | 104.358 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ss_hot |  | 2 | 106.046 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ff_hot |  | 1 | 37.766 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| osc_settle | ff_hot |  | 2 | 44.346 | ns | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | tt |  | 1 | 0.581254 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | tt |  | 2 | 1.15496 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_cold |  | 1 | 0.549684 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_cold |  | 2 | 0.0389031 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_hot |  | 1 | 0.152852 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ss_hot |  | 2 | 1.13634 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ff_hot |  | 1 | 0.0652878 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error | ff_hot |  | 2 | 0.110822 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | tt |  | 1 | 34.3147 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | tt |  | 2 | 34.7668 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_cold |  | 1 | 33.2606 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_cold |  | 2 | 33.2687 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_hot |  | 1 | 34.1266 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ss_hot |  | 2 | 34.8067 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ff_hot |  | 1 | 35.2702 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain | ff_hot |  | 2 | 35.3507 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain_typical | tt |  | 1 | 34.3147 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| conv_gain_typical | tt |  | 2 | 34.7668 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | tt |  | 1 | -12.7608 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | tt |  | 2 | -12.4569 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_cold |  | 1 | -9.88434 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_cold |  | 2 | -9.56104 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_hot |  | 1 | -9.1452 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ss_hot |  | 2 | -8.97826 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ff_hot |  | 1 | -17.2829 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| s11 | ff_hot |  | 2 | -16.6357 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| power | tt |  | 1 | 4.55413 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| power | tt |  | 2 | 4.55221 | mW | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_top | tt |  | 1 | 1710.85 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_top | tt |  | 2 | 1718.77 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_bottom | tt |  | 1 | 1437.57 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_bottom | tt |  | 2 | 1442.02 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | tt |  | 1 | 2.83695 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | tt |  | 2 | 2.85924 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_cold |  | 1 | 3.04737 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_cold |  | 2 | 3.10724 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_hot |  | 1 | 3.1247 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ss_hot |  | 2 | 3.14091 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ff_hot |  | 1 | 2.7092 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| tank_step | ff_hot |  | 2 | 2.93275 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vg_phase_margin | tt | temp=-20 | nominal | 61.2432 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | tt | temp=85 | nominal | 65.3753 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_cold | temp=-20 | nominal | 63.4224 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_cold | temp=85 | nominal | 66.0779 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_hot | temp=-20 | nominal | 63.4224 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ss_hot | temp=85 | nominal | 66.0779 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ff_hot | temp=-20 | nominal | 57.9058 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| vg_phase_margin | ff_hot | temp=85 | nominal | 63.1561 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | tt | temp=-20 | nominal | 82.9464 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | tt | temp=85 | nominal | 80.3457 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_cold | temp=-20 | nominal | 85.2007 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_cold | temp=85 | nominal | 82.9792 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_hot | temp=-20 | nominal | 85.2007 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ss_hot | temp=85 | nominal | 82.9792 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ff_hot | temp=-20 | nominal | 80.3276 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| cmfb_phase_margin | ff_hot | temp=85 | nominal | 76.1333 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
 | bias_startup | tt | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | tt | temp=85 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | ss_cold | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
@@ -296,57 +296,57 @@ Each line of the run's spec/values.csv: the row, the corner and mismatch sample,
 | bias_startup | ff_hot | temp=-20 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | bias_startup | ff_hot | temp=85 | nominal | 0 | ns | schematic | bench startup: extracted lmv; schematic bias, startup, vgamp |
 | headroom | ss_cold |  | nominal | 50.9654 | mV | schematic | bench headroom: extracted lmv, bank; schematic vgamp, bias, startup |
-| noise_figure | tt |  | nominal | 7.95192 | dB | schematic | model |
-| noise_figure | ss_cold |  | nominal | 7.63384 | dB | schematic | model |
-| noise_figure | ss_hot |  | nominal | 9.39375 | dB | schematic | model |
-| noise_figure | ff_hot |  | nominal | 8.37037 | dB | schematic | model |
-| model_agreement | tt |  | 1 | 1.11035 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | tt |  | 2 | 0.986045 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_cold |  | 1 | 1.2557 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_cold |  | 2 | 1.12416 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_hot |  | 1 | 0.398601 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ss_hot |  | 2 | 0.352396 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ff_hot |  | 1 | 1.33983 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| model_agreement | ff_hot |  | 2 | 1.21792 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| iip3 | tt |  | nominal | -5.55773 | dBm | schematic | model |
-| iip3 | ss_cold |  | nominal | -3.33569 | dBm | schematic | model |
-| iip3 | ss_hot |  | nominal | -4.21931 | dBm | schematic | model |
-| iip3 | ff_hot |  | nominal | -5.1951 | dBm | schematic | model |
-| phase_noise | tt |  | nominal | -96.1646 | dBc/Hz | schematic | model |
-| phase_noise | ss_cold |  | nominal | -97.2986 | dBc/Hz | schematic | model |
-| phase_noise | ss_hot |  | nominal | -95.4254 | dBc/Hz | schematic | model |
-| phase_noise | ff_hot |  | nominal | -95.2839 | dBc/Hz | schematic | model |
-| vtune_range | tt |  | 1 | 3.64665 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | tt |  | 2 | 3.64386 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_cold |  | 1 | 2.47781 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_cold |  | 2 | 2.42549 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_hot |  | 1 | 3.01114 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ss_hot |  | 2 | 2.98979 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ff_hot |  | 1 | 5.13226 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| vtune_range | ff_hot |  | 2 | 5.75862 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | tt |  | 1 | 1.23942 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | tt |  | 2 | 1.23512 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_cold |  | 1 | 1.18093 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_cold |  | 2 | 1.1715 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_hot |  | 1 | 1.16966 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ss_hot |  | 2 | 1.16549 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ff_hot |  | 1 | 1.31523 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage | ff_hot |  | 2 | 1.30954 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | tt |  | 1 | 1.25493 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | tt |  | 2 | 1.24889 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_cold |  | 1 | 1.22681 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_cold |  | 2 | 1.20897 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_hot |  | 1 | 1.17954 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ss_hot |  | 2 | 1.17767 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ff_hot |  | 1 | 1.32243 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
-| device_voltage_codes | ff_hot |  | 2 | 1.31912 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| noise_figure | tt |  | nominal | 6.37337 | dB | schematic | model |
+| noise_figure | ss_cold |  | nominal | 6.06261 | dB | schematic | model |
+| noise_figure | ss_hot |  | nominal | 7.52633 | dB | schematic | model |
+| noise_figure | ff_hot |  | nominal | 6.80302 | dB | schematic | model |
+| model_agreement | tt |  | 1 | 0.755776 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | tt |  | 2 | 0.59439 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_cold |  | 1 | 0.564982 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_cold |  | 2 | 0.33711 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_hot |  | 1 | 0.365707 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ss_hot |  | 2 | 0.158048 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ff_hot |  | 1 | 1.13063 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| model_agreement | ff_hot |  | 2 | 0.900472 | dB | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| iip3 | tt |  | nominal | -5.49647 | dBm | schematic | model |
+| iip3 | ss_cold |  | nominal | -3.26718 | dBm | schematic | model |
+| iip3 | ss_hot |  | nominal | -4.27107 | dBm | schematic | model |
+| iip3 | ff_hot |  | nominal | -5.19077 | dBm | schematic | model |
+| phase_noise | tt |  | nominal | -96.1707 | dBc/Hz | schematic | model |
+| phase_noise | ss_cold |  | nominal | -97.2795 | dBc/Hz | schematic | model |
+| phase_noise | ss_hot |  | nominal | -95.5679 | dBc/Hz | schematic | model |
+| phase_noise | ff_hot |  | nominal | -95.1969 | dBc/Hz | schematic | model |
+| vtune_range | tt |  | 1 | 3.74062 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | tt |  | 2 | 3.73469 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_cold |  | 1 | 2.58785 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_cold |  | 2 | 2.52175 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_hot |  | 1 | 3.11338 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ss_hot |  | 2 | 3.08069 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ff_hot |  | 1 | 5.19835 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| vtune_range | ff_hot |  | 2 | 5.83434 | MHz | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | tt |  | 1 | 1.23439 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | tt |  | 2 | 1.22907 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_cold |  | 1 | 1.18588 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_cold |  | 2 | 1.16685 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_hot |  | 1 | 1.16446 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ss_hot |  | 2 | 1.15911 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ff_hot |  | 1 | 1.30928 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage | ff_hot |  | 2 | 1.30266 | V | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | tt |  | 1 | 1.2465 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | tt |  | 2 | 1.24316 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_cold |  | 1 | 1.25006 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_cold |  | 2 | 1.20636 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_hot |  | 1 | 1.17757 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ss_hot |  | 2 | 1.17605 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ff_hot |  | 1 | 1.31834 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
+| device_voltage_codes | ff_hot |  | 2 | 1.30996 | V | schematic | bench tank: extracted lmv, bank; schematic vgamp, bias, startup |
 | vm_phase_margin | tt |  | nominal | 80.6732 | deg | configured | bench bank_vm: extracted bank |
 | vm_phase_margin | ss_cold |  | nominal | 81.9845 | deg | configured | bench bank_vm: extracted bank |
 | vm_phase_margin | ss_hot |  | nominal | 81.7518 | deg | configured | bench bank_vm: extracted bank |
 | vm_phase_margin | ff_hot |  | nominal | 96.2334 | deg | configured | bench bank_vm: extracted bank |
-| vg_phase_margin_x_ss_bcs_cold | x_ss_bcs_cold |  | nominal | 63.8815 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
-| lo_error_x_ss_hv_cold | x_ss_hv_cold |  | 1 | 0.767464 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
-| lo_error_x_ss_hv_cold | x_ss_hv_cold |  | 2 | 0.594001 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| vg_phase_margin_x_ss_bcs_cold | x_ss_bcs_cold |  | nominal | 57.2305 | deg | schematic | bench vgstab: schematic bias, startup, vgamp |
+| lo_error_x_ss_hv_cold | x_ss_hv_cold |  | 1 | 0.954552 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
+| lo_error_x_ss_hv_cold | x_ss_hv_cold |  | 2 | 0.422597 | MHz | schematic | bench channel: extracted lmv, bank; schematic vgamp, bias, startup |
 
 ## Every printed figure
 
@@ -381,46 +381,46 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 
 | Figure | tt sample 1 | tt sample 2 | ss_cold sample 1 | ss_cold sample 2 | ss_hot sample 1 | ss_hot sample 2 | ff_hot sample 1 | ff_hot sample 2 | x_ss_hv_cold sample 1 | x_ss_hv_cold sample 2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| trim_lo1_mhz | 1555.72 | 1560.28 | 1535.13 | 1539.36 | 1540.87 | 1545.07 | 1573.34 | 1578.18 | 1533.24 | 1537.36 |
-| trim_code2 | 61 | 67 | 53 | 55 | 55 | 57 | 70 | 73 | 52 | 54 |
-| trim_lo2_mhz | 1561.87 | 1553.81 | 1559.65 | 1559.54 | 1561.35 | 1560.95 | 1561.7 | 1560.4 | 1560.07 | 1559.82 |
-| trim_if2_mhz | 13.6677 | 21.6635 | 15.7581 | 16.0172 | 13.961 | 14.4767 | 13.6819 | 14.9583 | 15.328 | 15.5775 |
-| trim_code_exact | 56.6065 | 59.1085 | 48.079 | 50.0414 | 50.8775 | 52.6764 | 65.1941 | 67.5967 | 47.2839 | 49.184 |
-| trim_code3 | 57 | 59 | 48 | 50 | 51 | 53 | 65 | 68 | 47 | 49 |
-| trim_lo3_mhz | 1570.36 | 1570.69 | 1571.52 | 1571.27 | 1570.78 | 1570.32 | 1571.23 | 1570.13 | 1571.76 | 1571.57 |
-| trim_first_ns | 250 | 270 | 310 | 330 | 290 | 310 | 210 | 290 | 310 | 310 |
-| trim_sim_ns | 852 | 872 | 912 | 932 | 892 | 912 | 812 | 892 | 912 | 912 |
-| trim_steps | 213036 | 218039 | 228045 | 233048 | 223042 | 228045 | 203030 | 223044 | 228045 | 228045 |
-| trim_if1_mhz | 19.7476 | 15.0461 | 40.4102 | 36.0744 | 34.5283 | 30.3977 | not measured | not measured | 42.2035 | 38.1025 |
-| code | 57 | 59 | 48 | 50 | 51 | 53 | 65 | 68 | 47 | 49 |
-| vmax_dev_v | 1.23942 | 1.23512 | 1.18093 | 1.1715 | 1.16966 | 1.16549 | 1.31523 | 1.30954 | 1.29876 | 1.29483 |
-| vmax_bulk_v | 1.80969 | 1.78176 | 1.76473 | 1.73752 | 1.70382 | 1.67779 | 1.87035 | 1.84031 | 1.90957 | 1.88231 |
-| tail_margin_mv | 229.223 | 236.097 | 115.831 | 122.033 | 162.595 | 168.418 | 337.015 | 345.098 | 203.702 | 210.139 |
-| lo_mhz | 1570.36 | 1570.81 | 1571.51 | 1571.28 | 1570.75 | 1570.32 | 1571.24 | 1570.22 | 1571.77 | 1571.59 |
-| lo_error_mhz | 0.642638 | 0.194269 | 0.505367 | 0.281781 | 0.250876 | 0.678299 | 0.235644 | 0.783692 | 0.767464 | 0.594001 |
-| osc_settle_ns | 76.514 | 81.942 | 120.75 | 124.425 | 103.134 | 108.642 | 37.174 | 46.61 | 111.466 | 115.146 |
-| conv_gain_db | 33.4335 | 33.7196 | 32.511 | 32.7029 | 32.5618 | 32.713 | 34.3771 | 34.2973 | 33.0132 | 33.1323 |
-| s11_db | -13.1657 | -12.9089 | -9.99163 | -9.80522 | -9.58936 | -9.46204 | -18.6335 | -18.2594 | -10.095 | -9.95299 |
-| power_mw | 4.59254 | 4.47399 | 3.83596 | 3.73311 | 3.90691 | 3.80598 | 5.70773 | 5.59137 | 4.57073 | 4.45648 |
-| if_cm_v | 0.729963 | 0.741229 | 0.644471 | 0.654839 | 0.679415 | 0.689458 | 0.811795 | 0.824636 | 0.751477 | 0.76214 |
-| amp_v | 0.547172 | 0.527225 | 0.567508 | 0.548376 | 0.518568 | 0.499931 | 0.536876 | 0.515195 | 0.587211 | 0.567876 |
-| out_if_mv | 4.29812 | 4.37708 | 4.19685 | 4.2537 | 4.06999 | 4.09677 | 4.66241 | 4.58693 | 4.46276 | 4.48305 |
-| out_lo_mv | 31.3194 | 30.9421 | 28.2604 | 27.972 | 26.8118 | 26.2791 | 36.1711 | 35.8214 | 29.7832 | 29.6157 |
-| out_3lo_mv | 6.09756 | 5.47975 | 5.67196 | 5.04912 | 4.86924 | 4.28209 | 6.83129 | 6.23249 | 5.89994 | 5.2732 |
-| out_2lo_mv | 12.5773 | 11.6883 | 12.2602 | 11.2802 | 10.7861 | 9.86642 | 13.218 | 12.4131 | 13.5946 | 12.5169 |
-| if_mhz | 5.06264 | 4.61427 | 3.91463 | 4.13822 | 4.67088 | 5.0983 | 4.18436 | 5.20369 | 3.65254 | 3.826 |
-| fit_start_ns | 390 | 410 | 430 | 450 | 430 | 450 | 350 | 490 | 430 | 450 |
-| fit_resid_rel | 0.0265946 | 0.0212726 | 0.0432085 | 0.0291262 | 0.0368471 | 0.0176973 | 0.0190858 | 0.0246191 | 0.0311582 | 0.0264625 |
-| long_sim_ns | 587.071 | 627.479 | 681.744 | 690.286 | 641.184 | 646.052 | 589.587 | 685.02 | 702.911 | 711.424 |
-| long_steps | 146804 | 156909 | 170478 | 172617 | 160338 | 161558 | 147427 | 171306 | 175770 | 177901 |
-| gain_model_db | 32.3232 | 32.7336 | 31.2553 | 31.5787 | 32.1632 | 32.3606 | 33.0373 | 33.0794 | 31.8537 | 32.1035 |
-| gain_model_error_db | 1.11035 | 0.986045 | 1.2557 | 1.12416 | 0.398601 | 0.352396 | 1.33983 | 1.21792 | 1.15951 | 1.02878 |
-| r_lmv_ohm | 105.26 | 110.23 | 110.013 | 115.607 | 119.795 | 126.556 | 98.4763 | 100.633 | 108.881 | 113.848 |
-| rlmv_points | 7210 | 7130 | 7359 | 7242 | 7167 | 7129 | 7153 | 7092 | 7353 | 7252 |
-| rlmv_cpu_s | 33.68 | 25.61 | 23.41 | 23.39 | 22.16 | 21.23 | 36.66 | 20.43 | 32.1 | 31.03 |
-| model_cpu_s | 42.27 | 32.96 | 32.04 | 30.19 | 29.38 | 26.77 | 46.98 | 24.72 | 43.75 | 42.52 |
-| trim_cpu_s | 582.16 | 584.44 | 627.66 | 650.64 | 601 | 626.62 | 548.3 | 617.04 | 617.55 | 620.72 |
-| long_cpu_s | 544.25 | 588 | 626.35 | 613.2 | 593.78 | 594.29 | 539.77 | 623.74 | 470.8 | 478.76 |
+| trim_lo1_mhz | 1555.68 | 1561.53 | 1534.94 | 1541.14 | 1540.81 | 1546.66 | 1573.18 | 1579.13 | 1533.14 | 1539.16 |
+| trim_code2 | 61 | 67 | 53 | 56 | 55 | 58 | 70 | 74 | 52 | 55 |
+| trim_lo2_mhz | 1561.87 | 1555.01 | 1559.61 | 1559.14 | 1561.39 | 1560.4 | 1561.46 | 1559.37 | 1560.15 | 1559.54 |
+| trim_if2_mhz | 13.6184 | 20.3664 | 15.8311 | 16.3291 | 13.9904 | 15.0065 | 13.9328 | 16.0967 | 15.2577 | 15.8164 |
+| trim_code_exact | 56.6425 | 59.7113 | 48.098 | 50.8789 | 50.9183 | 53.4763 | 65.1057 | 68.0694 | 47.3537 | 50.0933 |
+| trim_code3 | 57 | 60 | 48 | 51 | 51 | 53 | 65 | 68 | 47 | 50 |
+| trim_lo3_mhz | 1570.43 | 1569.8 | 1571.56 | 1570.95 | 1570.88 | 1572.12 | 1571.06 | 1571.03 | 1571.94 | 1571.4 |
+| trim_first_ns | 250 | 270 | 310 | 310 | 290 | 310 | 210 | 290 | 310 | 310 |
+| trim_sim_ns | 852 | 872 | 912 | 912 | 892 | 912 | 812 | 892 | 912 | 912 |
+| trim_steps | 213036 | 218039 | 228045 | 228045 | 223042 | 228045 | 203030 | 223042 | 228046 | 228045 |
+| trim_if1_mhz | 19.7613 | 13.8603 | 40.4643 | 34.2453 | 34.6153 | 28.7243 | not measured | not measured | 42.2741 | 36.1999 |
+| code | 57 | 59 | 48 | 51 | 51 | 53 | 65 | 68 | 47 | 50 |
+| vmax_dev_v | 1.23439 | 1.22907 | 1.18588 | 1.16685 | 1.16446 | 1.15911 | 1.30928 | 1.30266 | 1.29358 | 1.28778 |
+| vmax_bulk_v | 1.80985 | 1.7753 | 1.76683 | 1.72756 | 1.70485 | 1.67023 | 1.87031 | 1.83422 | 1.91117 | 1.87221 |
+| tail_margin_mv | 218.616 | 224.864 | 104.414 | 112.234 | 151.454 | 157.809 | 327.306 | 333.996 | 191.306 | 199.273 |
+| lo_mhz | 1570.42 | 1572.15 | 1571.55 | 1570.96 | 1570.85 | 1572.14 | 1571.07 | 1571.11 | 1571.95 | 1571.42 |
+| lo_error_mhz | 0.581254 | 1.15496 | 0.549684 | 0.0389031 | 0.152852 | 1.13634 | 0.0652878 | 0.110822 | 0.954552 | 0.422597 |
+| osc_settle_ns | 77.106 | 79.354 | 121.666 | 121.57 | 104.358 | 106.046 | 37.766 | 44.346 | 111.745 | 112.598 |
+| conv_gain_db | 34.3147 | 34.7668 | 33.2606 | 33.2687 | 34.1266 | 34.8067 | 35.2702 | 35.3507 | 33.7372 | 33.6772 |
+| s11_db | -12.7608 | -12.4569 | -9.88434 | -9.56104 | -9.1452 | -8.97826 | -17.2829 | -16.6357 | -10.055 | -9.7386 |
+| power_mw | 4.55413 | 4.55221 | 3.82448 | 3.78967 | 3.88509 | 3.85657 | 5.64724 | 5.67085 | 4.55086 | 4.52479 |
+| if_cm_v | 0.723729 | 0.737961 | 0.637239 | 0.652475 | 0.672874 | 0.686863 | 0.805949 | 0.821558 | 0.744015 | 0.759499 |
+| amp_v | 0.558346 | 0.532596 | 0.580048 | 0.551229 | 0.529957 | 0.503584 | 0.547609 | 0.520835 | 0.600142 | 0.571368 |
+| out_if_mv | 4.64439 | 4.78612 | 4.50004 | 4.44776 | 4.80289 | 5.10871 | 5.02939 | 5.00744 | 4.76206 | 4.67111 |
+| out_lo_mv | 25.9982 | 26.4114 | 23.0829 | 23.3031 | 19.2837 | 19.2821 | 30.6444 | 31.2739 | 24.7835 | 25.367 |
+| out_3lo_mv | 2.64031 | 2.39719 | 2.40401 | 2.11513 | 1.60866 | 1.40536 | 3.06976 | 2.85265 | 2.56181 | 2.27157 |
+| out_2lo_mv | 8.39612 | 7.5518 | 8.36656 | 7.26282 | 6.12948 | 5.31026 | 8.64769 | 7.8823 | 9.20909 | 8.05791 |
+| if_mhz | 5.00125 | 3.26504 | 3.87032 | 4.4589 | 4.57285 | 3.28366 | 4.35471 | 4.30918 | 3.46545 | 3.9974 |
+| fit_start_ns | 370 | 410 | 430 | 450 | 430 | 450 | 330 | 470 | 430 | 450 |
+| fit_resid_rel | 0.0109352 | 0.00431593 | 0.0216036 | 0.00989388 | 0.0179053 | 0.00990383 | 0.0042315 | 0.01342 | 0.00963315 | 0.00566798 |
+| long_sim_ns | 569.093 | 716.459 | 683.964 | 673.275 | 645.363 | 751.943 | 560.189 | 705.695 | 716.98 | 700.265 |
+| long_steps | 142306 | 179154 | 171037 | 168364 | 161384 | 188031 | 140074 | 176475 | 179288 | 175111 |
+| gain_model_db | 33.5589 | 34.1724 | 32.6956 | 32.9316 | 33.7609 | 34.6487 | 34.1396 | 34.4503 | 33.077 | 33.2522 |
+| gain_model_error_db | 0.755776 | 0.59439 | 0.564982 | 0.33711 | 0.365707 | 0.158048 | 1.13063 | 0.900472 | 0.660132 | 0.424994 |
+| r_lmv_ohm | 145.368 | 154.111 | 149.124 | 159.952 | 164.513 | 178.666 | 137.985 | 144.189 | 148.974 | 158.918 |
+| rlmv_points | 7427 | 7273 | 7865 | 7397 | 7470 | 7212 | 7288 | 7180 | 7817 | 7393 |
+| rlmv_cpu_s | 27.92 | 32.48 | 38.64 | 34.61 | 35.37 | 28.29 | 25.77 | 32.14 | 31.29 | 39.16 |
+| model_cpu_s | 38.8 | 44.19 | 50.54 | 46.65 | 46.45 | 34.54 | 35.58 | 41.68 | 44.8 | 61.51 |
+| trim_cpu_s | 770.2 | 807.52 | 849.59 | 824.29 | 814.62 | 838.55 | 744.41 | 839.77 | 706.94 | 707.3 |
+| long_cpu_s | 491.46 | 608.82 | 588.48 | 566.64 | 544.11 | 630.66 | 494.11 | 618.6 | 684.66 | 682.03 |
 
 ### headroom
 
@@ -447,65 +447,65 @@ Source: model.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| nf_dsb_db | 7.95192 | 7.63384 | 9.39375 | 8.37037 |
-| gain_model_db | 33.1683 | 32.15 | 33.1314 | 33.5533 |
-| nf_term_other | 3.70563e-21 | 3.44534e-21 | 4.92421e-21 | 3.89959e-21 |
-| nf_term_bias | 0.0308145 | 0.0295382 | 0.0291486 | 0.0331668 |
-| nf_term_r_b | 0.0324377 | 0.0275635 | 0.0384214 | 0.0377267 |
-| nf_term_m0 | 0.196146 | 0.18818 | 0.312813 | 0.209579 |
-| nf_term_vgamp_rf | 1.29077 | 1.11391 | 1.53563 | 1.48938 |
-| nf_term_match | 0.118587 | 0.0993844 | 0.140467 | 0.14265 |
-| nf_term_harmonics | 0.280827 | 0.241893 | 0.364879 | 0.32114 |
-| nf_term_m12_white | 0.0218037 | 0.0193272 | 0.0333582 | 0.0251924 |
-| nf_term_m12_flicker | 0.00117002 | 0.000999174 | 0.00169977 | 0.00147318 |
-| nf_term_m34_white | 0.0235448 | 0.0194236 | 0.036419 | 0.0290682 |
-| nf_term_m34_flicker | 0.00206466 | 0.00154737 | 0.00308565 | 0.00266111 |
-| nf_term_gate_feed | 0.168341 | 0.125627 | 0.253091 | 0.216885 |
-| nf_term_rf | 0.0392352 | 0.0347167 | 0.0484517 | 0.0433858 |
-| nf_term_vgamp | 3.03437 | 2.8973 | 4.89965 | 3.31896 |
-| pn_1mhz_dbc_hz | -96.1646 | -97.2986 | -95.4254 | -95.2839 |
-| pn_leeson_dbc_hz | -129.47 | -130.475 | -128.182 | -128.437 |
-| pn_push_dbc_hz | -96.1666 | -97.3007 | -95.4277 | -95.286 |
-| pn_excess_factor | 1.39901 | 1.38226 | 1.37574 | 1.43555 |
-| i_n_m0_pa_rthz | 505.181 | 447.022 | 504.527 | 589.654 |
-| k_i_mhz_per_ma | -43.5247 | -43.1671 | -47.4508 | -41.2684 |
-| iip3_dbm | -5.55773 | -3.33569 | -4.21931 | -5.1951 |
-| iip3_m0_dbm | -5.5254 | -3.28721 | -4.17818 | -5.16204 |
+| nf_dsb_db | 6.37337 | 6.06261 | 7.52633 | 6.80302 |
+| gain_model_db | 33.7626 | 32.748 | 34.0324 | 34.1718 |
+| nf_term_other | 1.6782e-21 | 1.5957e-21 | 1.60472e-21 | 1.73154e-21 |
+| nf_term_bias | 0.0234806 | 0.0212567 | 0.0205599 | 0.0271652 |
+| nf_term_r_b | 0.0313357 | 0.0263978 | 0.0374903 | 0.0366999 |
+| nf_term_m0 | 0.196161 | 0.188367 | 0.313051 | 0.209547 |
+| nf_term_vgamp_rf | 0.917337 | 0.795122 | 1.03212 | 1.05864 |
+| nf_term_match | 0.118571 | 0.0993716 | 0.140449 | 0.14263 |
+| nf_term_harmonics | 0.268186 | 0.234688 | 0.336228 | 0.303639 |
+| nf_term_m12_white | 0.0220999 | 0.0189475 | 0.0332701 | 0.0254886 |
+| nf_term_m12_flicker | 0.00108384 | 0.00106446 | 0.00168879 | 0.00135959 |
+| nf_term_m34_white | 0.0237847 | 0.0190834 | 0.0363245 | 0.0293359 |
+| nf_term_m34_flicker | 0.00190019 | 0.0016569 | 0.00306675 | 0.00244373 |
+| nf_term_gate_feed | 0.154951 | 0.134535 | 0.251585 | 0.199201 |
+| nf_term_rf | 0.036419 | 0.032586 | 0.044035 | 0.0398652 |
+| nf_term_vgamp | 1.54317 | 1.4658 | 2.40774 | 1.71362 |
+| pn_1mhz_dbc_hz | -96.1707 | -97.2795 | -95.5679 | -95.1969 |
+| pn_leeson_dbc_hz | -129.477 | -130.516 | -128.205 | -128.45 |
+| pn_push_dbc_hz | -96.1728 | -97.2816 | -95.5702 | -95.1989 |
+| pn_excess_factor | 1.40425 | 1.37411 | 1.37432 | 1.44055 |
+| i_n_m0_pa_rthz | 504.841 | 446.382 | 504.1 | 589.304 |
+| k_i_mhz_per_ma | -43.5233 | -43.3241 | -46.7183 | -41.7089 |
+| iip3_dbm | -5.49647 | -3.26718 | -4.27107 | -5.19077 |
+| iip3_m0_dbm | -5.45845 | -3.22453 | -4.23056 | -5.15237 |
 | tank_q | 10.7589 | 10.6744 | 10.509 | 10.706 |
 | r_t_ohm | 547.748 | 532.819 | 524.989 | 554.88 |
-| c_par_lo_ff | 1038.08 | 1031.77 | 1114.47 | 1021.9 |
-| c_par_2lo_ff | 1664.99 | 1709.82 | 1713.88 | 1623.46 |
-| c_par_cell_ff | 126.762 | 132.186 | 135 | 121.642 |
-| k_c_pi | 1.7439 | 1.73853 | 1.73615 | 1.75434 |
-| g_in_ms | 53.4162 | 48.4898 | 45.6513 | 55.7784 |
-| z_t_ohm | 1535.92 | 1509.45 | 1797.54 | 1528.39 |
-| r_lmv_ohm | 102.101 | 104.984 | 117.083 | 97.503 |
-| r_lmv_eq5_a6_ohm | 1096.88 | 1066.99 | 1051.34 | 1111.2 |
-| c_lmv_pf | 1.56564 | 1.99408 | 2.86268 | 1.10833 |
-| g_noise_tone_measured | 4.85419 | 4.10121 | 3.59611 | 5.67197 |
-| g_noise_tone_model | 4.92179 | 4.04215 | 3.56708 | 5.80315 |
-| g_noise_if_model | 15.8153 | 15.1571 | 16.0265 | 16.4311 |
-| g_noise_if_eq5_a6 | 2.73506 | 2.74353 | 3.34323 | 2.73445 |
-| t_tone_measured | 4.59847 | 3.8658 | 3.41392 | 5.39841 |
-| t_tone_model | 4.63948 | 3.79415 | 3.37092 | 5.49628 |
+| c_par_lo_ff | 513.796 | 522.533 | 477.562 | 484.732 |
+| c_par_2lo_ff | 911.453 | 956.582 | 873.688 | 873.396 |
+| c_par_cell_ff | 126.762 | 132.186 | 135 | 121.641 |
+| k_c_pi | 1.7439 | 1.73853 | 1.73615 | 1.75435 |
+| g_in_ms | 53.4197 | 48.4663 | 45.6351 | 55.7878 |
+| z_t_ohm | 1644.58 | 1617.81 | 1994.72 | 1640.92 |
+| r_lmv_ohm | 146.3 | 151.146 | 170.451 | 138.383 |
+| r_lmv_eq5_a6_ohm | 1100.11 | 1069.94 | 1055.21 | 1114.71 |
+| c_lmv_pf | 3.74159 | 4.32544 | 4.71349 | 3.18687 |
+| g_noise_tone_measured | 4.27279 | 3.66891 | 3.24158 | 4.94188 |
+| g_noise_tone_model | 4.3097 | 3.60376 | 3.19515 | 5.03416 |
+| g_noise_if_model | 12.0721 | 11.5434 | 12.4575 | 12.6727 |
+| g_noise_if_eq5_a6 | 2.7253 | 2.73337 | 3.32166 | 2.72505 |
+| t_tone_measured | 3.86723 | 3.28304 | 2.89481 | 4.52511 |
+| t_tone_model | 3.88947 | 3.22035 | 2.85209 | 4.59417 |
 | rlmv_tone_mhz | 40 | 40 | 40 | 40 |
-| rlmv_lo_mhz | 1553.19 | 1532.91 | 1538.46 | 1570.25 |
-| rlmv_amp_v | 0.547223 | 0.557445 | 0.512055 | 0.543771 |
-| rlmv_resid | 0.256626 | 0.267169 | 0.259419 | 0.252253 |
-| rlmv_points | 7193 | 7238 | 7130 | 7158 |
-| rlmv_cpu_s | 22.3 | 21.81 | 21.06 | 22.3 |
+| rlmv_lo_mhz | 1555.44 | 1535.32 | 1540.82 | 1572.22 |
+| rlmv_amp_v | 0.54865 | 0.558548 | 0.513185 | 0.545436 |
+| rlmv_resid | 0.129785 | 0.133875 | 0.125833 | 0.129499 |
+| rlmv_points | 7311 | 7366 | 7221 | 7279 |
+| rlmv_cpu_s | 29.69 | 28.58 | 29.52 | 31.44 |
 | k_gate | 0.841535 | 0.855418 | 0.85651 | 0.825302 |
-| lo_code64_mhz | 1553.33 | 1533.05 | 1538.62 | 1570.41 |
-| amp_v | 0.547441 | 0.557719 | 0.51248 | 0.544037 |
-| i_m0_osc_ma | 1.50901 | 1.42527 | 1.40646 | 1.67904 |
-| overlap_m12 | 0.0690933 | 0.0624979 | 0.0762385 | 0.0770342 |
-| overlap_m34 | 0.0808068 | 0.0703224 | 0.0886402 | 0.0930097 |
-| i_lmv_ma | 1.51825 | 1.43883 | 1.4165 | 1.68514 |
+| lo_code64_mhz | 1555.59 | 1535.47 | 1540.99 | 1572.39 |
+| amp_v | 0.548924 | 0.5587 | 0.513571 | 0.545776 |
+| i_m0_osc_ma | 1.50716 | 1.42344 | 1.40445 | 1.67684 |
+| overlap_m12 | 0.0700626 | 0.0612733 | 0.0760388 | 0.0779834 |
+| overlap_m34 | 0.0816705 | 0.0691056 | 0.0884163 | 0.0939233 |
+| i_lmv_ma | 1.5165 | 1.43518 | 1.41442 | 1.68339 |
 | i_m0_bal_ma | 1.31397 | 1.21145 | 1.20697 | 1.51837 |
 | i_vgamp_ma | 1.99191 | 1.64713 | 1.72672 | 2.47894 |
 | i_bias_ma | 0.32527 | 0.27944 | 0.29273 | 0.40162 |
-| osc_steps | 18100 | 18201 | 17942 | 18024 |
-| cpu_s | 89.36 | 90.78 | 84.77 | 85.33 |
+| osc_steps | 18390 | 18503 | 18160 | 18294 |
+| cpu_s | 125.15 | 120.86 | 110.66 | 120.78 |
 
 ### startup
 
@@ -517,14 +517,14 @@ Source: extracted lmv; schematic bias, startup, vgamp.
 | bias_settle_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ref_settle_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | vth_settle_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vb0_settle_ns | 127.105 | 114.304 | 171.632 | 156.831 | 171.632 | 156.831 | 87.4506 | 75.0128 |
-| m0_settle_ns | 127.605 | 109.804 | 174.632 | 154.331 | 174.632 | 154.331 | 86.4506 | 70.0128 |
+| vb0_settle_ns | 127.097 | 114.157 | 171.721 | 156.947 | 171.721 | 156.947 | 87.3284 | 75.1922 |
+| m0_settle_ns | 127.597 | 109.657 | 174.221 | 154.447 | 174.221 | 154.447 | 86.8284 | 69.6922 |
 | bias_settle_fast_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | bias_settle_slow_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | zero_state_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
 | zero_state_fast_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
 | zero_state_slow_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
-| nostartup_settle_fast_ns | 0 | 0 | 22.1671 | 0 | 22.1671 | 0 | 0 | 0 |
+| nostartup_settle_fast_ns | 0 | 0 | 21.9404 | 0 | 21.9404 | 0 | 0 | 0 |
 | nostartup_settle_slow_ns | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | i_bias_ua | 18.6079 | 28.0182 | 15.2013 | 23.1557 | 15.2013 | 23.1557 | 22.8392 | 34.1988 |
 | i_vth_ua | 14.7711 | 11.933 | 15.0942 | 12.3013 | 15.0942 | 12.3013 | 14.5456 | 11.691 |
@@ -543,50 +543,50 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 
 | Figure | tt sample 1 | tt sample 2 | ss_cold sample 1 | ss_cold sample 2 | ss_hot sample 1 | ss_hot sample 2 | ff_hot sample 1 | ff_hot sample 2 |
 |---|---|---|---|---|---|---|---|---|
-| fmax_mhz | 1709.31 | 1715.56 | 1697.61 | 1703.47 | 1706.54 | 1712.54 | 1716.48 | 1722.63 |
-| fmin_mhz | 1438.18 | 1441.6 | 1412.37 | 1415.51 | 1415.81 | 1418.81 | 1462.3 | 1466.52 |
-| step_mhz | 2.7945 | 2.82408 | 3.00903 | 3.04394 | 3.08635 | 3.10489 | 2.64806 | 2.87015 |
-| step_min_mhz | 1.61646 | 1.64596 | 1.53486 | 1.51139 | 1.51266 | 1.45795 | 1.50408 | 1.26662 |
-| c0_ff | 1734.1 | 1721.55 | 1757.99 | 1745.99 | 1739.57 | 1727.51 | 1719.75 | 1707.11 |
-| lsb_ff | 5.58698 | 5.59391 | 6.08476 | 6.08908 | 6.1091 | 6.11933 | 5.09667 | 5.13928 |
-| fit_misfit_khz | 91.0458 | 120.201 | 40.9633 | 73.6398 | 4.92303 | 57.097 | 144.459 | 51.2241 |
-| fit_curvature | 0.0079301 | 0.00801325 | 0.0114799 | 0.0116972 | 0.015307 | 0.0153638 | 0.0032581 | -0.00643583 |
-| dnl_1_2 | -0.0348016 | -0.02557 | -0.0172346 | -0.00907787 | -0.0230175 | -0.0104195 | -0.054489 | -0.0504541 |
-| dnl_3_4 | 0.0124482 | 0.00907517 | 0.0424989 | 0.0431923 | 0.0290922 | 0.0344231 | -0.0323583 | -0.148167 |
-| dnl_7_8 | -0.00888952 | -0.00194024 | -0.0614016 | -0.0452283 | -0.0837479 | -0.0731812 | 0.0355676 | -0.169576 |
-| dnl_15_16 | -0.00616865 | -0.028665 | -0.127589 | -0.13379 | -0.145699 | -0.168134 | 0.112762 | -0.215952 |
-| dnl_31_32 | -0.0330987 | -0.0685491 | -0.209285 | -0.227915 | -0.235306 | -0.269496 | 0.125924 | -0.226402 |
-| dnl_63_64 | -0.0343949 | -0.067087 | -0.075883 | -0.104582 | -0.0949099 | -0.106947 | -0.019562 | -0.361358 |
-| weight_0_ff | 5.68395 | 5.68196 | 6.21478 | 6.18962 | 6.30854 | 6.28059 | 5.19968 | 5.70297 |
-| weight_1_ff | 11.0765 | 11.1328 | 12.1947 | 12.2234 | 12.277 | 12.3362 | 10.0186 | 10.5829 |
-| weight_2_ff | 22.417 | 22.4595 | 24.7528 | 24.7651 | 24.8724 | 24.9467 | 20.1501 | 20.6637 |
-| weight_3_ff | 44.7147 | 44.8573 | 48.8734 | 48.9919 | 49.0554 | 49.235 | 40.6463 | 41.2174 |
-| weight_4_ff | 89.4447 | 89.5651 | 97.3441 | 97.4444 | 97.7324 | 97.8889 | 81.6861 | 82.1965 |
-| weight_5_ff | 178.739 | 178.907 | 194.191 | 194.316 | 194.917 | 195.158 | 163.439 | 164.339 |
-| weight_6_ff | 357.471 | 357.822 | 389.194 | 389.383 | 390.692 | 391.31 | 326.137 | 327.985 |
-| fit_kappa_per_ff | 1.11763e-05 | 1.12795e-05 | 1.48557e-05 | 1.51261e-05 | 1.97292e-05 | 1.97693e-05 | 5.03354e-06 | -9.8605e-06 |
-| lo_code_0_mhz | 1709.31 | 1715.56 | 1697.61 | 1703.47 | 1706.54 | 1712.54 | 1716.48 | 1722.63 |
-| lo_code_1_mhz | 1706.4 | 1712.59 | 1694.56 | 1700.36 | 1703.44 | 1709.36 | 1713.72 | 1719.82 |
-| lo_code_2_mhz | 1703.77 | 1709.89 | 1691.7 | 1697.44 | 1700.54 | 1706.38 | 1711.33 | 1717.38 |
-| lo_code_4_mhz | 1698.25 | 1704.33 | 1685.73 | 1691.42 | 1694.45 | 1700.23 | 1706.34 | 1712.36 |
-| lo_code_8_mhz | 1687.57 | 1693.48 | 1674.42 | 1679.95 | 1682.94 | 1688.55 | 1696.37 | 1702.27 |
-| lo_code_16_mhz | 1666.71 | 1672.41 | 1652.36 | 1657.68 | 1660.44 | 1665.83 | 1676.92 | 1682.69 |
-| lo_code_32_mhz | 1627.23 | 1632.51 | 1610.68 | 1615.59 | 1617.96 | 1622.91 | 1640.07 | 1645.44 |
-| lo_code_64_mhz | 1555.8 | 1560.35 | 1535.23 | 1539.46 | 1541.03 | 1545.18 | 1573.41 | 1578.18 |
-| lo_code_127_mhz | 1438.18 | 1441.6 | 1412.37 | 1415.51 | 1415.81 | 1418.81 | 1462.3 | 1466.52 |
-| lo_code_63_mhz | 1557.85 | 1562.36 | 1537.28 | 1541.47 | 1543.07 | 1547.22 | 1575.38 | 1579.43 |
-| lo_vtune_lo_mhz | 3.64665 | 3.64386 | 2.47781 | 2.42549 | 3.01114 | 2.98979 | 5.13226 | 5.75862 |
-| lo_vtune_hi_mhz | -7.20191 | -7.45198 | -7.30238 | -7.58623 | -7.52283 | -7.74434 | -6.47683 | -5.94909 |
+| fmax_mhz | 1710.85 | 1718.77 | 1698.99 | 1707.46 | 1707.88 | 1716.12 | 1717.83 | 1725.48 |
+| fmin_mhz | 1437.57 | 1442.02 | 1411.75 | 1416.42 | 1415.37 | 1419.61 | 1461.48 | 1466.5 |
+| step_mhz | 2.83695 | 2.85924 | 3.04737 | 3.10724 | 3.1247 | 3.14091 | 2.7092 | 2.93275 |
+| step_min_mhz | 1.61755 | 1.65542 | 1.56275 | 1.54315 | 1.51807 | 1.48924 | 1.50936 | 1.19417 |
+| c0_ff | 1730.98 | 1715.14 | 1755.14 | 1737.83 | 1736.82 | 1720.3 | 1717.04 | 1701.43 |
+| lsb_ff | 5.64683 | 5.65092 | 6.15057 | 6.15185 | 6.16734 | 6.17403 | 5.15191 | 5.1976 |
+| fit_misfit_khz | 94.2462 | 123.912 | 38.6138 | 79.8898 | 1.72724 | 59.9306 | 141.627 | 67.0045 |
+| fit_curvature | 0.00448305 | 0.00476641 | 0.00718359 | 0.00767139 | 0.0112786 | 0.0119684 | 0.000699362 | -0.00888249 |
+| dnl_1_2 | -0.0367345 | -0.0245706 | -0.0182369 | -0.00706149 | -0.023049 | -0.00916572 | -0.0550339 | -0.0498955 |
+| dnl_3_4 | 0.0079861 | 0.0122636 | 0.0424057 | 0.0471471 | 0.0270979 | 0.0384287 | -0.0325004 | -0.156225 |
+| dnl_7_8 | -0.0101974 | 0.00541473 | -0.0568236 | -0.0370823 | -0.0844975 | -0.0649636 | 0.0402872 | -0.181791 |
+| dnl_15_16 | -0.000571077 | -0.0152834 | -0.1168 | -0.121409 | -0.143399 | -0.155577 | 0.125176 | -0.232779 |
+| dnl_31_32 | -0.0275251 | -0.0602201 | -0.197634 | -0.217033 | -0.234762 | -0.258377 | 0.138503 | -0.258209 |
+| dnl_63_64 | -0.040044 | -0.0640342 | -0.0798093 | -0.112867 | -0.102428 | -0.114121 | -0.0230348 | -0.404223 |
+| weight_0_ff | 5.75506 | 5.72088 | 6.27569 | 6.22883 | 6.37217 | 6.31404 | 5.24884 | 5.79876 |
+| weight_1_ff | 11.1945 | 11.233 | 12.3141 | 12.3372 | 12.3974 | 12.4315 | 10.1172 | 10.737 |
+| weight_2_ff | 22.6415 | 22.6741 | 25.0012 | 25.008 | 25.104 | 25.1568 | 20.3505 | 20.9214 |
+| weight_3_ff | 45.1802 | 45.3094 | 49.392 | 49.4978 | 49.5197 | 49.6753 | 41.076 | 41.7099 |
+| weight_4_ff | 90.4148 | 90.5019 | 98.4152 | 98.4768 | 98.6762 | 98.7911 | 82.5894 | 83.1547 |
+| weight_5_ff | 180.677 | 180.75 | 196.333 | 196.365 | 196.789 | 196.948 | 165.248 | 166.177 |
+| weight_6_ff | 361.284 | 361.478 | 393.391 | 393.371 | 394.394 | 394.786 | 329.663 | 331.596 |
+| fit_kappa_per_ff | 6.25122e-06 | 6.64153e-06 | 9.1965e-06 | 9.81894e-06 | 1.43997e-05 | 1.52638e-05 | 1.06888e-06 | -1.34564e-05 |
+| lo_code_0_mhz | 1710.85 | 1718.77 | 1698.99 | 1707.46 | 1707.88 | 1716.12 | 1717.83 | 1725.48 |
+| lo_code_1_mhz | 1707.9 | 1715.76 | 1695.91 | 1704.31 | 1704.76 | 1712.91 | 1715.04 | 1722.63 |
+| lo_code_2_mhz | 1705.23 | 1713.01 | 1693.01 | 1701.34 | 1701.82 | 1709.88 | 1712.62 | 1720.15 |
+| lo_code_4_mhz | 1699.66 | 1707.36 | 1686.96 | 1695.21 | 1695.67 | 1703.63 | 1707.57 | 1715.06 |
+| lo_code_8_mhz | 1688.83 | 1696.35 | 1675.52 | 1683.55 | 1684.03 | 1691.78 | 1697.47 | 1704.81 |
+| lo_code_16_mhz | 1667.71 | 1674.96 | 1653.18 | 1660.91 | 1661.28 | 1668.73 | 1677.78 | 1684.93 |
+| lo_code_32_mhz | 1627.8 | 1634.54 | 1611.06 | 1618.22 | 1618.41 | 1625.27 | 1640.51 | 1647.17 |
+| lo_code_64_mhz | 1555.77 | 1561.6 | 1535.05 | 1541.24 | 1540.97 | 1546.78 | 1573.25 | 1579.14 |
+| lo_code_127_mhz | 1437.57 | 1442.02 | 1411.75 | 1416.42 | 1415.37 | 1419.61 | 1461.48 | 1466.5 |
+| lo_code_63_mhz | 1557.82 | 1563.63 | 1537.1 | 1543.25 | 1543 | 1548.82 | 1575.23 | 1580.31 |
+| lo_vtune_lo_mhz | 3.74062 | 3.73469 | 2.58785 | 2.52175 | 3.11338 | 3.08069 | 5.19835 | 5.96458 |
+| lo_vtune_hi_mhz | -7.11513 | -7.43832 | -7.18487 | -7.58286 | -7.40854 | -7.73874 | -6.43792 | -5.83434 |
 | vtune_sign | -1 | -1 | -1 | -1 | -1 | -1 | -1 | -1 |
-| vtune_shift_min_mhz | 3.64665 | 3.64386 | 2.47781 | 2.42549 | 3.01114 | 2.98979 | 5.13226 | 5.75862 |
-| vmax_dev_v | 1.25493 | 1.24889 | 1.22681 | 1.20897 | 1.17954 | 1.17767 | 1.32243 | 1.31912 |
-| vmax_bulk_v | 1.86429 | 1.83699 | 1.82595 | 1.80005 | 1.76595 | 1.74133 | 1.91015 | 1.88267 |
-| sim_ns | 1319 | 1499 | 1449 | 1549 | 1349 | 1549 | 1219 | 1719 |
-| first_code_ns | 250 | 270 | 300 | 310 | 290 | 310 | 210 | 320 |
-| hold_extensions | 29 | 45 | 37 | 46 | 28 | 46 | 23 | 62 |
-| steps | 329900 | 374952 | 362910 | 387789 | 337459 | 387468 | 304867 | 430017 |
-| rejected_steps | 2 | 1 | 269 | 201 | 3 | 1 | 0 | 0 |
-| cpu_s | 1025.36 | 1146.45 | 1143.3 | 1248.69 | 1068.52 | 1202.78 | 967.58 | 1314.93 |
+| vtune_shift_min_mhz | 3.74062 | 3.73469 | 2.58785 | 2.52175 | 3.11338 | 3.08069 | 5.19835 | 5.83434 |
+| vmax_dev_v | 1.2465 | 1.24316 | 1.25006 | 1.20636 | 1.17757 | 1.17605 | 1.31834 | 1.30996 |
+| vmax_bulk_v | 1.86307 | 1.82936 | 1.82673 | 1.7902 | 1.76613 | 1.7328 | 1.9088 | 1.87524 |
+| sim_ns | 1309 | 1479 | 1449 | 1529 | 1349 | 1549 | 1219 | 1679 |
+| first_code_ns | 240 | 270 | 300 | 310 | 290 | 310 | 210 | 300 |
+| hold_extensions | 29 | 43 | 37 | 44 | 28 | 46 | 23 | 60 |
+| steps | 327472 | 369966 | 362444 | 382461 | 337411 | 387466 | 306653 | 420012 |
+| rejected_steps | 18 | 2 | 0 | 0 | 2 | 0 | 1266 | 3 |
+| cpu_s | 1087.83 | 1237.09 | 1210.47 | 1297.75 | 1094.03 | 1279.67 | 1009.62 | 1438.98 |
 
 ### vgstab
 
@@ -594,11 +594,11 @@ Source: schematic bias, startup, vgamp.
 
 | Figure | tt temp=-20 | tt temp=85 | ss_cold temp=-20 | ss_cold temp=85 | ss_hot temp=-20 | ss_hot temp=85 | ff_hot temp=-20 | ff_hot temp=85 | x_ss_bcs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| dm_pm_deg | 68.9745 | 75.6373 | 71.8438 | 76.4271 | 71.8438 | 76.4271 | 65.1917 | 73.1041 | 63.8815 |
-| dm_ugf_mhz | 27.2442 | 15.658 | 15.2771 | 9.30775 | 15.2771 | 9.30775 | 51.5865 | 27.2472 | 27.0852 |
+| dm_pm_deg | 61.2432 | 65.3753 | 63.4224 | 66.0779 | 63.4224 | 66.0779 | 57.9058 | 63.1561 | 57.2305 |
+| dm_ugf_mhz | 28.3792 | 16.23 | 15.6604 | 9.51608 | 15.6604 | 9.51608 | 54.1494 | 28.7591 | 27.788 |
 | dc_gain_db | 54.8562 | 52.0757 | 54.7725 | 51.7358 | 54.7725 | 51.7358 | 54.963 | 52.1555 | 54.398 |
-| cm_pm_deg | 82.9492 | 80.3493 | 85.2026 | 82.9817 | 85.2026 | 82.9817 | 80.3314 | 76.1384 | 84.2594 |
-| zin_ohm | 13.9771 | 23.2844 | 20.4371 | 32.907 | 20.4371 | 32.907 | 9.97348 | 17.0171 | 12.7912 |
+| cm_pm_deg | 82.9464 | 80.3457 | 85.2007 | 82.9792 | 85.2007 | 82.9792 | 80.3276 | 76.1333 | 84.2573 |
+| zin_ohm | 13.9587 | 23.2244 | 20.3918 | 32.767 | 20.3918 | 32.767 | 9.96664 | 16.9934 | 12.7818 |
 | pair_sat_mv | 346.689 | 237.3 | 382.784 | 276.277 | 382.784 | 276.277 | 312.604 | 203.665 | 386.131 |
 | tail_sat_mv | 150.968 | 213.451 | 35.5736 | 99.8976 | 35.5736 | 99.8976 | 264.543 | 321.956 | 13.9677 |
 | ocm_err_mv | -0.261972 | 1.67488 | -3.46065 | -2.41157 | -3.46065 | -2.41157 | 2.85579 | 5.77228 | -4.24267 |
