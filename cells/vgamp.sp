@@ -121,10 +121,10 @@ XMSB OB VBN VSS VSS sg13_lv_nmos w=64u l=1u ng=32
 * 260 Ohm/sq plus 2 x 17.5 Ohm of heads). GBW = gm1 / Cc, about 530 MHz at tt, an open-loop gain
 * of about 120 at 4.42 MHz: input impedance 10-23 Ohm at the locked corners but ss at 85 C
 * (33 Ohm). Cc 1.45 pF took that to 29-30 Ohm but left 61 deg of DM margin at ff_hot,
-* -20 C (crossover 200 MHz); 1.7 pF gave 65 deg there before Rs, 57.9 deg with it. Rz above 1/gm9
+* -20 C (crossover 200 MHz); 1.7 pF gives 57.9 deg there with Rs (below). Rz above 1/gm9
 * (160-260 Ohm) puts the zero in the left half plane near 1/(2 pi 1.7 pF 0.88 kOhm) = 110 MHz at
-* tt; before Rs 0.95 kOhm left 60.7 deg at ss, 1.14 V, -20 C with bcs passives, 1.14 kOhm 64.0 deg
-* at ff_hot, -20 C: 1.08 kOhm gave 63.9 and 65.2 deg (57.2 and 57.9 deg with Rs)
+* tt; Rz from ss, 1.14 V, -20 C with bcs passives and ff_hot, -20 C (without Rs: 0.95 kOhm 60.7,
+* 1.14 kOhm 64.0, 1.08 kOhm 63.9 and 65.2 deg): 1.08 kOhm gives 57.2 and 57.9 deg with Rs
 XCCA D1 CZA cap_cmim w=33.7u l=33.7u
 XRZA CZA OA VSS rppd w=2u l=8u
 XCCB D2 CZB cap_cmim w=33.7u l=33.7u
@@ -183,9 +183,9 @@ XWFB CFB VSS cparasitic c=60f
 * Rs: rsil 100 Ohm (2 um x 28.7 um). At f_LO Cf alone (17 Ohm) passes the output stage's RF
 * noise current into the IF nodes, where the switches commutate it with the signal, and puts the
 * output's capacitance on them, which lowers the cell's R_LMV; against Rs the output node's own
-* capacitance keeps most of the noise current. 300 Ohm took more of the feedback's lead at the DM
-* crossover than Cc 1.7 pF leaves (48-54 deg); 100 Ohm holds the margin at 57 deg or more. At
-* 4.42 MHz Cf is 6 kOhm and Rs moves the feedback impedance by 0.3%
+* capacitance keeps most of the noise current. Rs also takes Cf's lead at the DM crossover
+* (150-175 MHz with the 5 kOhm load, Cf 156 Ohm there): 100 Ohm leaves 57 deg or more, 300 Ohm
+* 48-54 deg. At 4.42 MHz Cf is 6 kOhm and Rs moves the feedback impedance by 0.3%
 XRSFA CFA FBP VSS rsil w=2u l=28.7u
 XRSFB CFB FBN VSS rsil w=2u l=28.7u
 .ends vgamp_core

@@ -92,10 +92,10 @@ power by block and the noise budget; doc/mc.md the mismatch samples of `make mc`
 0f1ec9a, before the low-noise amplifier.
 
 The CI run above (of f1de7e6) took 437.3 CPU-minutes and 75 minutes on eight cores with nothing else on
-the machine. The ten channel runs took 1,274-1,504 CPU-s each (21-25 of their 45 minutes), the eight tank runs
-1,010-1,439 CPU-s (16-24 minutes), against the architecture's 200 CPU-minutes for the whole sign-off; on a
-two-core machine the sign-off would not fit CI's 120
-minutes (signoff/pending, ci-cpu and channel-cpu). Each open item,
+the machine. The ten channel runs took 1,274-1,504 CPU-s each (21-25 of their 45 minutes: over half in eight
+of them), the eight tank runs 1,010-1,439 CPU-s (16-24 minutes: over half in one), against the architecture's
+200 CPU-minutes for the whole sign-off; on a two-core machine the sign-off would not fit CI's 120 minutes
+(signoff/pending, ci-cpu and channel-cpu). Each open item,
 with its best figure, is in signoff/pending. The design failures met so far and their fixes are
 in doc/design-notes.md; every review finding, with what shows it handled or open, is in the
 review table doc/design_review.rst.
