@@ -299,4 +299,4 @@ Findings since the review of the drawn cells
 
 N1. The model's R_LMV was an upper bound, not the commutating cell's (binding, noise_figure)
    Fix: R_LMV measured; Rs in series with Cf; model_vg on the channel's mismatch (design notes,
-   model 7-13, virtual-ground amplifier 15-25). Status: met (CI of f1de7e6, 6.06-7.53 dB).
+   model 7-13, virtual-ground amplifier 15-25). Status: met (CI of cde78c0, 6.06-7.53 dB).

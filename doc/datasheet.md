@@ -3,7 +3,7 @@
 
 GPS L1 receiver front-end macro in IHP SG13G2: one current-mode LNA-mixer-VCO (LMV) cell, a 7-bit MIM tank bank with a PMOS varactor, a virtual-ground IF amplifier, a constant-gm bias and its start-up. RF 1575.42 MHz, LO 1571.00 MHz (low side), IF 4.42 MHz.
 
-Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit f1de7e6 (the checkout that the run was made in, with no uncommitted change); started 2026-12-22 03:51 UTC, ended 2026-12-22 05:04 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
+Every figure below comes from one run unless it names another: `signoff run signoff/ramlmv.toml` (build/signoff/ramlmv of that checkout), commit cde78c0 (the checkout that the run was made in, with no uncommitted change); started 2026-12-22 05:14 UTC, ended 2026-12-22 06:24 UTC; verdict OPEN. Each figure names its source: the model, or the bench and the cells it simulated, extracted or schematic.
 
 ## Operating conditions
 
@@ -124,7 +124,7 @@ Row noise_figure, at most 8 dB: met at tt (6.37 dB), ss_cold (6.06 dB), ss_hot (
 
 ![Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11)](gain_s11.png)
 
-Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
+Conversion gain and S11 of the whole channel at each corner, both mismatch samples (rows conv_gain and s11). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit cde78c0, 2026-12-22 06:24 UTC); plotted by `make datasheet`.
 
 ## LO against code
 
@@ -137,19 +137,19 @@ Bit weights at tt, fF per side (tank bench, fitted from the measured codes: C(co
 
 ![LO against code at tt: the fit from the bit weights (line) and the measured codes (points)](lo_code.png)
 
-LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
+LO against code at tt: the fit from the bit weights (line) and the measured codes (points). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit cde78c0, 2026-12-22 06:24 UTC); plotted by `make datasheet`.
 
 ## LO against VTUNE
 
 ![LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample](vtune.png)
 
-LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
+LO at code 63 against VTUNE: 0.2 V, mid-rail and 1.0 V (tank bench), every corner and sample. From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit cde78c0, 2026-12-22 06:24 UTC); plotted by `make datasheet`.
 
 ## Noise figure by source and phase noise against corner (model)
 
 ![Added noise factor by source and LO phase noise at 1 MHz at each corner (model)](model_noise.png)
 
-Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit f1de7e6, 2026-12-22 05:04 UTC); plotted by `make datasheet`.
+Added noise factor by source and LO phase noise at 1 MHz at each corner (model). From the run above (ramlmv, signoff run signoff/ramlmv.toml, commit cde78c0, 2026-12-22 06:24 UTC); plotted by `make datasheet`.
 
 ## Layout
 
@@ -417,10 +417,10 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | gain_model_error_db | 0.755776 | 0.59439 | 0.564982 | 0.33711 | 0.365707 | 0.158048 | 1.13063 | 0.900472 | 0.660132 | 0.424994 |
 | r_lmv_ohm | 145.368 | 154.111 | 149.124 | 159.952 | 164.513 | 178.666 | 137.985 | 144.189 | 148.974 | 158.918 |
 | rlmv_points | 7427 | 7273 | 7865 | 7397 | 7470 | 7212 | 7288 | 7180 | 7817 | 7393 |
-| rlmv_cpu_s | 27.92 | 32.48 | 38.64 | 34.61 | 35.37 | 28.29 | 25.77 | 32.14 | 31.29 | 39.16 |
-| model_cpu_s | 38.8 | 44.19 | 50.54 | 46.65 | 46.45 | 34.54 | 35.58 | 41.68 | 44.8 | 61.51 |
-| trim_cpu_s | 770.2 | 807.52 | 849.59 | 824.29 | 814.62 | 838.55 | 744.41 | 839.77 | 706.94 | 707.3 |
-| long_cpu_s | 491.46 | 608.82 | 588.48 | 566.64 | 544.11 | 630.66 | 494.11 | 618.6 | 684.66 | 682.03 |
+| rlmv_cpu_s | 33.42 | 30.91 | 42.24 | 36.91 | 36.01 | 31.58 | 32.68 | 33.21 | 28.09 | 29.74 |
+| model_cpu_s | 45.44 | 45.43 | 54.27 | 47.43 | 46.75 | 38.27 | 43.02 | 42.32 | 40.01 | 48.91 |
+| trim_cpu_s | 800.53 | 824.71 | 880.05 | 864.73 | 824.27 | 849.89 | 778.98 | 851.39 | 701.63 | 714.74 |
+| long_cpu_s | 492.12 | 607.29 | 589.95 | 577.68 | 534.1 | 627.51 | 442.11 | 590.54 | 492.02 | 494.41 |
 
 ### headroom
 
@@ -493,7 +493,7 @@ Source: model.
 | rlmv_amp_v | 0.54865 | 0.558548 | 0.513185 | 0.545436 |
 | rlmv_resid | 0.129785 | 0.133875 | 0.125833 | 0.129499 |
 | rlmv_points | 7311 | 7366 | 7221 | 7279 |
-| rlmv_cpu_s | 29.69 | 28.58 | 29.52 | 31.44 |
+| rlmv_cpu_s | 30.81 | 27.02 | 31.82 | 28.18 |
 | k_gate | 0.841535 | 0.855418 | 0.85651 | 0.825302 |
 | lo_code64_mhz | 1555.59 | 1535.47 | 1540.99 | 1572.39 |
 | amp_v | 0.548924 | 0.5587 | 0.513571 | 0.545776 |
@@ -505,7 +505,7 @@ Source: model.
 | i_vgamp_ma | 1.99191 | 1.64713 | 1.72672 | 2.47894 |
 | i_bias_ma | 0.32527 | 0.27944 | 0.29273 | 0.40162 |
 | osc_steps | 18390 | 18503 | 18160 | 18294 |
-| cpu_s | 125.15 | 120.86 | 110.66 | 120.78 |
+| cpu_s | 116.63 | 115.14 | 117.7 | 125 |
 
 ### startup
 
@@ -586,7 +586,7 @@ Source: extracted lmv, bank; schematic vgamp, bias, startup.
 | hold_extensions | 29 | 43 | 37 | 44 | 28 | 46 | 23 | 60 |
 | steps | 327472 | 369966 | 362444 | 382461 | 337411 | 387466 | 306653 | 420012 |
 | rejected_steps | 18 | 2 | 0 | 0 | 2 | 0 | 1266 | 3 |
-| cpu_s | 1087.83 | 1237.09 | 1210.47 | 1297.75 | 1094.03 | 1279.67 | 1009.62 | 1438.98 |
+| cpu_s | 1075.14 | 1266.78 | 1212.93 | 1298.46 | 1184.77 | 1260.97 | 1045.03 | 1424.24 |
 
 ### vgstab
 
